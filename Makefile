@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------
+# Makefile  set-up, lane run and tests of asabaudlink
+# ------------------------------------------------------------------
+PYTHON_BASE ?= /usr/bin/python3
+VENV        := build/venv
+PY          := $(VENV)/bin/python
+CONFIG      := signoff/asabaudlink.toml
+CORNER      ?= tt
+
+.PHONY: all setup lane test pytest signoff pending char plots clean
+
+all: test
+
+# ------------------------------------------------------------------ environment
+setup: $(VENV)/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------ lane at one corner
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# ------------------------------------------------------------------ tests and sign-off
+test: pytest signoff pending
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending:
+	@echo "---------------- signoff/pending"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------ design-time tables and plots
+char: setup
+	for corner in tt slow fast; do $(PY) char/gmid.py --corner $$corner; done
+
+plots: setup
+	$(PY) model/plot_channel.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+* ------------------------------------------------------------------
+* slicer_data.spice  behavioural stand-in of the data slicer
+* ------------------------------------------------------------------
+.subckt slicer_data inp inn clk q qb vdd vss
+bd d vss v = v(inp) > v(inn) ? v(vdd, vss) : 0
+* master tracks while clk is low, slave while clk is high
+s1 d m vss clk swlow
+cm m vss 5f
+s2 m s clk vss swhigh
+cs s vss 5f
+bq qi vss v = v(s, vss) > 0.5*v(vdd, vss) ? v(vdd, vss) : 0
+rq qi q 2k
+cq q vss 20f
+.model swlow sw vt=-0.9 vh=0.01 ron=200 roff=1e12
+.model swhigh sw vt=0.9 vh=0.01 ron=200 roff=1e12
+bqb qbi vss v = v(vdd, vss) - v(qi, vss)
+rqb qbi qb 2k
+cqb qb vss 20f
+.ends slicer_data
