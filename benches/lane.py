@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure, search, transmitter  # noqa: E402
 from model import channel as channel_model     # noqa: E402
 from model.pi_code import code_to_lines          # noqa: E402
+from benches import pi as pi_bench               # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -34,11 +35,14 @@ UI            = 1 / BAUD
 PRESET        = "B"
 BITS_SENT     = 360          # PRBS7 bits; the first SETTLE_BITS are not compared
 SETTLE_BITS   = 60
-STEP_PS       = 2
+STEP_PS       = 5
+MAX_STEP_PS   = 20
+TX_START_S    = 1e-9
 LANE_TIMEOUT  = 3600         # seconds of CPU for the lane transient
 DAC_FULL_MV   = 300.0
 DAC_CODES     = 63
-VOTE_MARGIN_MV = 5.0         # eout is checked where the input is this far from the threshold
+VOTE_MARGIN_MV = 5.0
+CODE_PAIRS    = [(gdc, gdc2) for gdc in range(0, 32, 2) for gdc2 in range(8)]         # eout is checked where the input is this far from the threshold
 
 SEL_PORTS  = [f"sel{k}" for k in range(15, -1, -1)]
 DOUT_PORTS = [f"dout{k}" for k in range(7, -1, -1)]
@@ -103,14 +107,18 @@ def dac_code(dlev_mv):
 def find_codes(env, workdir):
     """Block simulations at the corner, then the first-cut search on the model."""
     from benches.ctle import run_ctle_ac
-    from benches.pi import run_pi_table
 
     started = time.time()
-    responses = run_ctle_ac(env["header"], env["netlist"], workdir / "ctle", search.CODE_PAIRS, half=False)
-    phases = run_pi_table(env["header"], env["netlist"], workdir / "pi", half=False)
-    result = search.first_cut(channel_model.pulse_response(baud=BAUD, preset=PRESET), responses, phases)
+    (workdir / "ctle").mkdir(exist_ok=True)
+    (workdir / "pi").mkdir(exist_ok=True)
+    responses = run_ctle_ac(env["header"], env["netlist"], workdir / "ctle", CODE_PAIRS, half=False)
+    table = pi_bench.run_pi_table(env["header"], env["netlist"], workdir / "pi", half=0)
+    phases = model_phase_table(table["clk_phase"])
+    pulse_t, pulse_v = channel_model.pulse_response(baud=BAUD, preset=PRESET)
+    result = search.search(pulse_t, pulse_v, responses, phases, baud=BAUD)
     print(f"codes found on the model in {time.time() - started:.0f} s: {result}", file=sys.stderr)
-    return {"gdc": result.gdc, "gdc2": result.gdc2, "dlev_mv": result.dlev_mv, "pi": result.pi_code}
+    return {"gdc": result.gdc, "gdc2": result.gdc2, "dlev_mv": result.dlev_mv, "pi": result.pi_code,
+            "model_eye_height_mv": result.eye_height_mv}
 
 
 # ------------------------------------------------------------------
@@ -131,10 +139,34 @@ def sources(codes, vdd):
     return lines, {"dac": dac, "range": use_range, "si": si, "sq": sq, "sel": sel}
 
 
+def quadrature_clocks(period):
+    """The interpolator bench's clock sources: 50 ohm, 50 ps 20-80 % edges, I from t = 0."""
+    edge = pi_bench.CLOCK_EDGE_S
+    lines = []
+    for name, delay, inverted in (("clkip", 0.0, False), ("clkin", 0.0, True),
+                                  ("clkqp", period / 4, False), ("clkqn", period / 4, True)):
+        low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+        lines.append(f"v_{name} s_{name} 0 pulse({low} {high} {delay:.6e} {edge:.3e} {edge:.3e} "
+                     f"{period / 2 - edge:.6e} {period:.6e})")
+        lines.append(f"r_{name} s_{name} {name} {pi_bench.SOURCE_OHMS:g}")
+    return "\n".join(lines)
+
+
+def model_phase_table(clk_phase_periods, period=2 * UI):
+    """Interpolator codes as sampling phases in UI after the launch of a bit at the transmitter.
+
+    The I clock crosses zero half an edge after t = 0, the transmitter launches bit k at
+    TX_START_S + k UI, and one clock period holds 2 UI.
+    """
+    reference = pi_bench.CLOCK_EDGE_S / 2
+    instants = reference + np.asarray(clk_phase_periods, dtype=float) * period
+    return np.mod((instants - TX_START_S) / UI, 2.0)
+
+
 def write_deck(env, netlist, workdir, codes, bits):
     tx_path = workdir / "tx.spice"
     channel_path = workdir / "channel.spice"
-    transmitter.write_tx_spice(tx_path, bits, PRESET, baud=BAUD)
+    transmitter.write_tx_spice(tx_path, bits, PRESET, baud=BAUD, start_ns=TX_START_S * 1e9)
     channel_model.write_spice(channel_path)
     vdd = env["vdd"]
     code_lines, applied = sources(codes, vdd)
@@ -144,6 +176,7 @@ def write_deck(env, netlist, workdir, codes, bits):
               "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)"]
     probes += [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
     probes += ["i(v_vdd)"]
+    clock_lines = quadrature_clocks(period)
     deck = f"""* asabaudlink lane, PRBS7 at 2 GBd, preset {PRESET}, corner {env['corner']}
 .include {env['header']}
 .include {netlist}
@@ -160,15 +193,8 @@ r_ref vdd iref 1meg
 xtx txp txn module_tx
 xchannel txp txn padp padn channel
 
-* quadrature clocks through 50 ohm with 50 ps edges, I leading Q
-v_clkip clkip_s 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})
-v_clkin clkin_s 0 pulse({vdd} 0 0 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})
-v_clkqp clkqp_s 0 pulse(0 {vdd} {period / 4:.4g} 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})
-v_clkqn clkqn_s 0 pulse({vdd} 0 {period / 4:.4g} 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})
-r_clkip clkip_s clkip 50
-r_clkin clkin_s clkin 50
-r_clkqp clkqp_s clkqp 50
-r_clkqn clkqn_s clkqn 50
+* quadrature clocks as in the interpolator bench, I leading Q
+{clock_lines}
 
 * codes found on the model
 {chr(10).join(code_lines)}
@@ -187,7 +213,7 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 save {' '.join(probes)}
-tran {STEP_PS}p {stop:.4g}
+tran {STEP_PS}p {stop:.4g} 0 {MAX_STEP_PS}p
 wrdata {workdir / 'lane.txt'} {' '.join(probes)}
 quit 0
 .endc

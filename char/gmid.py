@@ -67,7 +67,7 @@ def main():
     for device, (polarity, shortest) in DEVICES.items():
         rows = []
         for length in (length for length in LENGTHS_UM if length >= shortest):
-            vgs, col = sweep(device, polarity, length, args.corner, out / "runs" / f"{device}_{length}")
+            vgs, col = sweep(device, polarity, length, args.corner, out / "runs" / args.corner / f"{device}_{length}")
             gm_id = col["gm"] / np.maximum(col["id"], 1e-15)
             ft = col["gm"] / (2 * np.pi * np.maximum(col["cgg"], 1e-18))
             for k in range(len(vgs)):

@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------
+# test_lane_measure.py  lane bench figures on synthetic waveforms
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import lane
+from model import transmitter
+
+UI = lane.UI
+VDD = 1.8
+START = 1e-9
+STEP = 2e-12
+
+
+def square(t, period, delay, rise=40e-12):
+    """Clock from 0 to VDD whose rising edge crosses VDD/2 at delay + k*period."""
+    phase = np.mod(t - delay + rise / 2, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return VDD * (up - down)
+
+
+def nrz(t, bits, amplitude, start=START, edge=50e-12):
+    """Differential NRZ at the slicer input, bit k centred on start + (k + 0.5) UI."""
+    levels = amplitude * (2 * np.asarray(bits, float) - 1)
+    index = np.clip(((t - start) / UI).astype(int), 0, len(bits) - 1)
+    value = levels[index]
+    previous = levels[np.clip(index - 1, 0, len(bits) - 1)]
+    blend = np.clip((t - start - index * UI) / edge, 0, 1)
+    return previous + (value - previous) * blend
+
+
+def lane_waveforms(bits, word_offset=4, error_shift=0, flip=None, current=-10e-3):
+    """Waveforms of an ideal lane: words of 8 bits with dout[0] earliest."""
+    period = 8 * UI
+    first_edge = START + (word_offset + 8) * UI + 1e-9
+    words = (len(bits) - word_offset) // 8
+    t = np.arange(0, first_edge + (words - 0.75) * period, STEP)
+    slicer = nrz(t, bits, 0.2)
+    data = {
+        "time": t,
+        "v(xlane.slp)": 1.3 + slicer / 2,
+        "v(xlane.sln)": 1.3 - slicer / 2,
+        "v(xlane.vthp)": np.full_like(t, 1.3 + 0.075),
+        "v(xlane.vthn)": np.full_like(t, 1.3 - 0.075),
+        "v(xlane.clk)": square(t, 2 * UI, START + 0.5 * UI),
+        "v(xlane.clkb)": square(t, 2 * UI, START + 1.5 * UI),
+        "i(v_vdd)": np.full_like(t, current),
+    }
+    received = np.array(bits, int)
+    if flip is not None:
+        received[flip] ^= 1
+    data["v(clk_div)"] = square(t, period, first_edge)
+    for k in range(8):
+        data[f"v(dout{k})"] = np.zeros_like(t)
+    for k in range(4):
+        data[f"v(eout{k})"] = np.zeros_like(t)
+    for word in range(words):
+        launch = first_edge + word * period - period / 2
+        window = (t >= launch) & (t < launch + period)
+        base = word_offset + 8 * word
+        for k in range(8):
+            data[f"v(dout{k})"][window] = VDD * received[base + k]
+        for k in range(4):
+            # error bit of dout[2k], 1 above the threshold of 150 mV
+            source = base + 2 * k + error_shift
+            data[f"v(eout{k})"][window] = VDD * received[min(source, len(bits) - 1)]
+    return data
+
+
+@pytest.fixture(scope="module")
+def bits():
+    return transmitter.prbs7(lane.BITS_SENT)
+
+
+def test_clean_lane_has_no_error(bits):
+    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD)
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] >= 254
+    assert figures["eout_mismatches"] == 0
+    assert figures["eout_checked"] > 100
+    assert figures["error_order_ok"] == 1
+    assert figures["eye_height_mv"] == pytest.approx(400, abs=2)
+    assert 0.85 <= figures["eye_width_ui"] <= 1.0
+
+
+def test_word_starting_on_an_odd_bit_is_flagged(bits):
+    figures = lane.measure_lane(lane_waveforms(bits, word_offset=3), bits, VDD)
+    assert figures["error_order_ok"] == 0
+
+
+def test_one_flipped_bit_is_one_error(bits):
+    figures = lane.measure_lane(lane_waveforms(bits, flip=200), bits, VDD)
+    assert figures["bit_errors"] == 1
+
+
+def test_error_bits_one_slot_late_are_caught(bits):
+    figures = lane.measure_lane(lane_waveforms(bits, error_shift=2), bits, VDD)
+    assert figures["eout_mismatches"] > 20
+
+
+def test_energy_known_answer(bits):
+    # 10 mA from 1.8 V is 18 mW, 9 pJ at 2 Gb/s; twice the current reads twice
+    single = lane.measure_lane(lane_waveforms(bits), bits, VDD)["energy_pj_per_bit"]
+    double = lane.measure_lane(lane_waveforms(bits, current=-20e-3), bits, VDD)["energy_pj_per_bit"]
+    assert single == pytest.approx(9.0, rel=1e-3)
+    assert double == pytest.approx(18.0, rel=1e-3)
+
+
+def test_supply_current_of_wrong_sign_fails(bits):
+    with pytest.raises(ValueError):
+        lane.measure_lane(lane_waveforms(bits, current=+10e-3), bits, VDD)
+
+
+def test_missing_clock_fails(bits):
+    data = lane_waveforms(bits)
+    data["v(clk_div)"] = np.zeros_like(data["time"])
+    with pytest.raises(lane.LaneError):
+        lane.measure_lane(data, bits, VDD)
+
+
+def test_rising_edges_interpolate_and_ignore_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
+    assert lane.rising_edges(t, v, 0.5) == pytest.approx([0.5, 3.0 + 1e-9], abs=1e-6)
+
+
+def test_duplicate_time_points_are_dropped():
+    data = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 2.0, 3.0])}
+    clean = lane.strictly_increasing(data)
+    assert list(clean["time"]) == [0.0, 1.0, 2.0]
+    assert list(clean["v(a)"]) == [0.0, 2.0, 3.0]
+
+
+def test_dac_code_sets_range_only_above_full_scale():
+    assert lane.dac_code(150.0) == (32, 0)
+    assert lane.dac_code(300.0) == (63, 0)
+    assert lane.dac_code(450.0) == (47, 1)
+    with pytest.raises(lane.LaneError):
+        lane.dac_code(-5.0)
