@@ -140,14 +140,11 @@ def sources(codes, vdd):
 
 
 def quadrature_clocks(period):
-    """The interpolator bench's clock sources: 50 ohm, 50 ps 20-80 % edges, I from t = 0."""
-    edge = pi_bench.CLOCK_EDGE_S
+    """The interpolator bench's clock sources: 50 ohm, 50 ps 20-80 % edges, I crossing first."""
     lines = []
     for name, delay, inverted in (("clkip", 0.0, False), ("clkin", 0.0, True),
                                   ("clkqp", period / 4, False), ("clkqn", period / 4, True)):
-        low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-        lines.append(f"v_{name} s_{name} 0 pulse({low} {high} {delay:.6e} {edge:.3e} {edge:.3e} "
-                     f"{period / 2 - edge:.6e} {period:.6e})")
+        lines.append(f"v_{name} s_{name} 0 {pi_bench.clock_pwl(delay, inverted, period)}")
         lines.append(f"r_{name} s_{name} {name} {pi_bench.SOURCE_OHMS:g}")
     return "\n".join(lines)
 

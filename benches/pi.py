@@ -1,0 +1,364 @@
+# ------------------------------------------------------------------
+# pi.py  interpolator phase table over all 64 codes
+# ------------------------------------------------------------------
+"""Phase of clk and clkb against the I input clock for every interpolator code."""
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.pi_code import CELLS, CODES, code_to_lines  # noqa: E402
+
+# ==================================================================
+# Stimulus and schedule
+# ==================================================================
+# The code lines are PWL sources stepped inside one transient rather than altered
+# between runs, so the AC-coupled converter in clkbuf settles once and the whole
+# table costs about one CPU-minute.
+
+# name              value
+SOURCE_OHMS       = 50.0
+LINE_OHMS         = 1000.0
+CLOCK_EDGE_S      = 83e-12     # 0-100 %, which is 50 ps 20-80 %
+LINE_EDGE_S       = 50e-12
+IREF_A            = 100e-6
+LOAD_F            = 40e-15
+WIRE_F            = 10e-15
+WARMUP_PERIODS    = 16
+SETTLE_PERIODS    = 1
+MEASURE_PERIODS   = 2
+LINE_SHIFT_PERIOD = 0.375      # code lines switch between clock edges
+NGSPICE_TIMEOUT_S = 900
+
+SAVED = ("v(clk)", "v(clkb)", "v(clkip)", "v(clkin)", "i(vpi)", "i(vcb)", "v(vdd)")
+
+
+def clock_period(half):
+    return 2e-9 if half else 1e-9
+
+
+def slot_start(code, period):
+    hold = SETTLE_PERIODS + MEASURE_PERIODS
+    return (WARMUP_PERIODS + code * hold + LINE_SHIFT_PERIOD) * period
+
+
+def measure_window(code, period):
+    start = slot_start(code, period) + SETTLE_PERIODS * period
+    return start, start + MEASURE_PERIODS * period
+
+
+def stop_time(period):
+    return slot_start(CODES, period) + 0.5 * period
+
+
+# ==================================================================
+# Deck
+# ==================================================================
+def line_pwl(values, period):
+    """PWL points of one switch line that takes values[code] during the slot of each code."""
+    points = [(0.0, values[0])]
+    for code in range(1, CODES):
+        if values[code] != values[code - 1]:
+            start = slot_start(code, period)
+            points += [(start, values[code - 1]), (start + LINE_EDGE_S, values[code])]
+    return " ".join(f"{time:.6e} {'{vdd}' if value else '0'}" for time, value in points)
+
+
+def clock_pwl(delay, inverted, period):
+    """Square wave that rests at mid-supply until its first edge, then repeats every period.
+
+    Starting from the balanced state puts the operating point near the running average,
+    so the AC-coupled nodes of clkbuf start close to their final bias.
+    """
+    high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+    edge = CLOCK_EDGE_S
+    points = [(0.0, "{vdd/2}"), (delay + edge / 2, "{vdd/2}"), (delay + edge, high),
+              (delay + period / 2, high), (delay + period / 2 + edge, low),
+              (delay + period, low), (delay + period + edge, high)]
+    return ("pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points)
+            + f") r={delay + edge:.6e}")
+
+
+def deck(header, netlist, half, raw_path):
+    period = clock_period(half)
+    lines = [code_to_lines(code) for code in range(CODES)]
+    sel = [[line[0][k] for line in lines] for k in range(CELLS)]
+    si = [line[1] for line in lines]
+    sq = [line[2] for line in lines]
+    tstop = stop_time(period)
+
+    text = [f"* pi phase table, {1e-9 / period:.1f} GHz clocks",
+            f".include {header}",
+            f".include {netlist}",
+            "",
+            "* supplies",
+            "vdd   vdd    0 {vdd}",
+            "vpi   vdd_pi 0 {vdd}",
+            "vcb   vdd_cb 0 {vdd}",
+            f"iref  vdd    iref {IREF_A}",
+            "xbias iref 0 nbias_ctle nbias_clk nbias_dac vcm vdd 0 rx_bias",
+            "",
+            "* quadrature clocks, I leads Q by a quarter period"]
+    for name, delay, inverted in (("clkip", 0.0, False), ("clkin", 0.0, True),
+                                  ("clkqp", period / 4, False), ("clkqn", period / 4, True)):
+        text.append(f"v{name} s_{name} 0 {clock_pwl(delay, inverted, period)}")
+        text.append(f"r{name} s_{name} {name} {SOURCE_OHMS}")
+
+    text += ["", "* code lines"]
+    names = [f"sel{k}" for k in range(CELLS)] + ["si", "sq"]
+    for name, values in zip(names, sel + [si, sq]):
+        text.append(f"v{name} s_{name} 0 pwl({line_pwl(values, period)})")
+        text.append(f"r{name} s_{name} {name} {LINE_OHMS}")
+    text += [f"vhalf half 0 {'{vdd}' if half else '0'}",
+             "vpd   pd   0 0",
+             "",
+             "* blocks and slicer plus deserialiser load",
+             "xpi clkip clkin clkqp clkqn " + " ".join(f"sel{k}" for k in reversed(range(CELLS)))
+             + " si sq half nbias_clk outp outn vdd_pi 0 pi",
+             "xcb outp outn pd nbias_clk clk clkb vdd_cb 0 clkbuf",
+             f"cclk  clk  0 {LOAD_F + WIRE_F:.3e}",
+             f"cclkb clkb 0 {LOAD_F + WIRE_F:.3e}",
+             "",
+             ".control",
+             "set num_threads=1",
+             "set filetype=binary",
+             "save " + " ".join(SAVED),
+             f"tran 10p {tstop:.6e} 0 20p",
+             f"write {raw_path} " + " ".join(SAVED),
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(text)
+
+
+# ==================================================================
+# Simulator output
+# ==================================================================
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of real data, by lower-case name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no ngspice output at {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise RuntimeError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].isdigit():
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise RuntimeError(f"{path} has a garbled header") from error
+    if "complex" in fields.get("flags", "") or len(names) != count or points < 2:
+        raise RuntimeError(f"{path} has a garbled header")
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != count * points:
+        raise RuntimeError(f"{path} holds {data.size} values, {count * points} expected")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise RuntimeError(f"{path} holds non-finite values or a time axis out of order")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be equal-length vectors")
+    before, after = value[:-1], value[1:]
+    if rising:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before >= 0) & (after < 0))[0]
+    fraction = before[index] / (before[index] - after[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def run_ngspice(text, workdir, name):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"ngspice timed out on {name}.sp") from error
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "aborted" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed on {name}.sp: " + "; ".join(failed[:5]))
+
+
+# ==================================================================
+# Measurement
+# ==================================================================
+def wrap(value, span):
+    """value folded into (-span/2, span/2]."""
+    return value - span * np.ceil(value / span - 0.5)
+
+
+def edge_phase(edges, reference, start, end, period):
+    """Mean phase in periods (0 <= phase < 1) of the edges in [start, end) against the reference edges."""
+    chosen = edges[(edges >= start) & (edges < end)]
+    if chosen.size == 0:
+        raise RuntimeError(f"no clock edge between {start:.4e} and {end:.4e} s")
+    if reference.size == 0 or reference[0] > chosen[0]:
+        raise RuntimeError("no reference edge ahead of the measured edges")
+    previous = reference[np.searchsorted(reference, chosen, side="right") - 1]
+    offset = (chosen - previous) / period
+    first = offset[0] % 1.0
+    return float((first + np.mean(wrap(offset - first, 1.0))) % 1.0)
+
+
+def duty_cycle(rises, falls, start, end, period):
+    """High time over the nominal period for every rising edge in [start, end) whose fall is in it too.
+
+    The following rise is not used, because it may already carry the next code.
+    """
+    duties = []
+    for rise in rises[(rises >= start) & (rises < end)]:
+        later_falls = falls[falls > rise]
+        if later_falls.size and later_falls[0] < end:
+            duties.append((later_falls[0] - rise) / period)
+    if not duties:
+        raise RuntimeError(f"no whole high phase between {start:.4e} and {end:.4e} s")
+    return duties
+
+
+def worst(values, target):
+    """The value farthest from target."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to rank")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
+def phase_figures(phase):
+    """INL, smallest step and DNL in LSB of a 64-entry phase table given in periods.
+
+    The steps are taken between neighbouring codes with the wrap from the last
+    code to code 0 included, each folded into half a period either way, so a
+    step backwards is negative. The INL is the largest residual after removing
+    the least-squares line of slope 1 LSB, with the offset free.
+    """
+    phase = np.asarray(phase, dtype=float)
+    if phase.shape != (CODES,) or not np.all(np.isfinite(phase)):
+        raise ValueError(f"phase table must hold {CODES} finite values")
+    lsb = phase * CODES
+    steps = wrap(np.roll(lsb, -1) - lsb, CODES)
+    unwrapped = lsb[0] + np.concatenate(([0.0], np.cumsum(steps[:-1])))
+    residual = unwrapped - np.arange(CODES)
+    residual -= residual.mean()
+    return {"inl_lsb": float(np.max(np.abs(residual))),
+            "min_step_lsb": float(np.min(steps)),
+            "dnl_lsb": worst(steps - 1.0, 0.0)}
+
+
+def measure(waves, half):
+    """Phase table and clock figures from the saved vectors of one run."""
+    period = clock_period(half)
+    for name in SAVED:
+        if name not in waves:
+            raise RuntimeError(f"vector {name} missing from the simulator output")
+    time = waves["time"]
+    if time[-1] < stop_time(period) * 0.999:
+        raise RuntimeError(f"transient stopped at {time[-1]:.4e} s")
+    vdd = float(np.median(waves["v(vdd)"]))
+    reference = crossings(time, waves["v(clkip)"] - waves["v(clkin)"], 0.0, True)
+    clk_rise = crossings(time, waves["v(clk)"], vdd / 2, True)
+    clk_fall = crossings(time, waves["v(clk)"], vdd / 2, False)
+    clkb_rise = crossings(time, waves["v(clkb)"], vdd / 2, True)
+    clkb_fall = crossings(time, waves["v(clkb)"], vdd / 2, False)
+
+    clk_phase, clkb_phase, duties, skews = [], [], [], []
+    for code in range(CODES):
+        start, end = measure_window(code, period)
+        clk_phase.append(edge_phase(clk_rise, reference, start, end, period))
+        clkb_phase.append(edge_phase(clkb_rise, reference, start, end, period))
+        duties.append(worst(duty_cycle(clk_rise, clk_fall, start, end, period)
+                            + duty_cycle(clkb_rise, clkb_fall, start, end, period), 0.5))
+        skews.append(wrap(clkb_phase[-1] - clk_phase[-1] - 0.5, 1.0) * period)
+
+    first, last = measure_window(0, period)[0], measure_window(CODES - 1, period)[1]
+    inside = (time >= first) & (time <= last)
+    supply = {name: -float(np.trapezoid(waves[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+              for name in ("i(vpi)", "i(vcb)")}
+
+    figures = phase_figures(np.array(clk_phase))
+    figures["duty_pct"] = 100 * worst(duties, 0.5)
+    figures["skew_ps"] = 1e12 * worst(skews, 0.0)
+    figures["pi_current_ma"] = 1e3 * supply["i(vpi)"]
+    figures["clkbuf_power_mw"] = 1e3 * supply["i(vcb)"] * vdd
+    return {"clk_phase": clk_phase, "clkb_phase": clkb_phase, "duty": duties, "skew": skews,
+            "figures": figures, "period": period}
+
+
+def run_pi_table(header, netlist, workdir, half=0):
+    """Simulate all 64 codes and return the phase table (periods) with its figures."""
+    workdir = pathlib.Path(workdir).resolve()
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    name = "pi_half" if half else "pi_full"
+    raw = workdir / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    run_ngspice(deck(header, netlist, half, raw.name), workdir, name)
+    return measure(read_raw(raw), half)
+
+
+def write_csv(table, path):
+    periods_per_ui = 2.0   # one UI is half a clock period in both modes
+    with open(path, "w") as handle:
+        handle.write("code,clk_phase_ui,clkb_phase_ui\n")
+        for code in range(CODES):
+            handle.write(f"{code},{table['clk_phase'][code] * periods_per_ui:.5f},"
+                         f"{table['clkb_phase'][code] * periods_per_ui:.5f}\n")
+
+
+# ==================================================================
+# Command bench
+# ==================================================================
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"missing environment variable {error}", file=sys.stderr)
+        return 2
+    try:
+        table = run_pi_table(header, netlist, workdir, half=0)
+        write_csv(table, workdir / "pi_phase.csv")
+    except (RuntimeError, ValueError) as error:
+        print(f"pi bench failed: {error}", file=sys.stderr)
+        return 1
+    for name in ("inl_lsb", "min_step_lsb", "dnl_lsb", "duty_pct", "skew_ps", "pi_current_ma", "clkbuf_power_mw"):
+        value = table["figures"].get(name)
+        if value is None or not math.isfinite(value):
+            print(f"figure {name} missing", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
