@@ -1,0 +1,20 @@
+#!/bin/sh
+# ------------------------------------------------------------------
+# run_corners.sh  run a shelf deck at tt, slow and fast
+# ------------------------------------------------------------------
+# usage: char/shelf/run_corners.sh DECK [CORNER ...]
+set -e
+deck=$(readlink -f "$1")
+shift
+corners=${*:-"tt slow fast"}
+root=$(cd "$(dirname "$0")/../.." && pwd)
+out="$root/build/char/shelf"
+mkdir -p "$out"
+name=$(basename "$deck" .spice)
+
+for corner in $corners; do
+    sed "s#build/char/header_tt.spice#build/char/header_$corner.spice#" "$deck" > "$out/${name}_$corner.spice"
+    (cd "$out" && ngspice -b "${name}_$corner.spice" > "${name}_$corner.log" 2>&1)
+    echo "== $name $corner"
+    grep -E '^[a-z0-9_]+ += |_db = ' "$out/${name}_$corner.log" || { echo "no figures, see $out/${name}_$corner.log"; exit 1; }
+done
