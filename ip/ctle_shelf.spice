@@ -26,38 +26,36 @@ XMNd   ntail ntail  vss   vss sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as
 XMPdn2 ntail pd     vss   vss sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ------------------------------------------------- input pair and tails
-XMinp  cp    inp    sp    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  $ gm/ID 12.7 at 0.75 mA
-XMinn  cn    inn    sn    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
-XR0p   sp    xp     vss sky130_fd_pr__res_high_po_5p73 l=0.3    $ 89 ohm, stage gm near 5 mS
-XR0n   sn    xn     vss sky130_fd_pr__res_high_po_5p73 l=0.3
+* The tails sit on the sources and R0 joins them to the shelf network, so R0
+* carries no bias current and sets the stage gain near 0 dB without headroom.
+* The drains go straight to the loads because a cascode at vdd would clip
+* the output below its source at 300 mV of input swing.
+XMinp  outn    inp    sp    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8  $ gm/ID 12.7 at 0.75 mA
+XMinn  outp    inn    sn    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
+XR0p   sp    xp     vss sky130_fd_pr__res_high_po_5p73 l=6.84  $ 460 ohm, stage gm near 1.8 mS
+XR0n   sn    xn     vss sky130_fd_pr__res_high_po_5p73 l=6.84
 
-* The cascode gates sit at vdd, which leaves 0.3 V across them at the slow
-* corner. They remove the Miller capacitance that ctle_peak would see and
-* add 1.3 dB of gain.
-XMcp   outn  vdd    cp    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
-XMcn   outp  vdd    cn    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8
-
-XMtp   xp    ntail  vss   vss sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 m=26 $ 1.25 mA at 0.5 V drain
-XMtn   xn    ntail  vss   vss sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 m=26
+XMtp   sp    ntail  vss   vss sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 m=22 $ 1.07 mA at 0.56 V drain
+XMtn   sn    ntail  vss   vss sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58 m=22
 
 * ---------------------------------------------------------- shelf network
-* binary Rs bank of 125 ohm units, 0.5 dB a step for gm near 5 mS
-XRs2   xp    r1     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XRs1a  r1    r2     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XRs1b  r1    r2     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XRs0a  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XRs0b  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XRs0c  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XRs0d  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=0.93
-XMs2   xp    by2    r1    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40 $ 4.7 ohm on
-XMs1   r1    by1    r2    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
-XMs0   r2    by0    xn    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40
+* binary Rs bank of 364 ohm units, 0.5 dB a step for gm near 1.8 mS
+XRs2   xp    r1     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XRs1a  r1    r2     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XRs1b  r1    r2     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XRs0a  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XRs0b  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XRs0c  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XRs0d  r2    xn     vss sky130_fd_pr__res_high_po_5p73 l=5.14
+XMs2   xp    by2    r1    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 $ 13 ohm on
+XMs1   r1    by1    r2    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14
+XMs0   r2    by0    xn    vss sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14
 
 * Cs is sized once for fLF = 50 MHz at code 7 and doubled by half
-XCs    xp    xn     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13                      $ 23.6 pF
-XMh1   xp    half   hp    vss sky130_fd_pr__nfet_01v8     w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-XCh    hp    hn     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=13
-XMh2   hn    half   xn    vss sky130_fd_pr__nfet_01v8     w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+XCs    xp    xn     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4                      $ 7.3 pF
+XMh1   xp    half   hp    vss sky130_fd_pr__nfet_01v8     w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
+XCh    hp    hn     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+XMh2   hn    half   xn    vss sky130_fd_pr__nfet_01v8     w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
 
 * ------------------------------------------------------------------ loads
 * Each load is one 558 ohm resistor. The resistor m= multiplier is avoided
@@ -72,9 +70,8 @@ XCon   outn  hon    sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMon   hon   half   vss   vss sky130_fd_pr__nfet_01v8     w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ---------------------------------------------------- common-mode control
-* The output CM is held at 8/11 of vdd by current fed into the tail nodes,
-* where the feed devices' capacitance is hidden behind Cs. A plain resistor
-* load would give 1.11 V at slow and 1.48 V at fast.
+* The output CM is held at 8/11 of vdd by current fed into the tail nodes.
+* A plain resistor load would give 1.11 V at slow and 1.48 V at fast.
 XRsp   outp  ocm    vss sky130_fd_pr__res_high_po_0p35 l=40     $ 38 kohm sense
 XRsn   outn  ocm    vss sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -97,8 +94,8 @@ XMlb   vcmfb oa     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5  ad=1.16 as
 XMot   ot    ntail  vss   vss sky130_fd_pr__nfet_01v8     w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58      $ 50 uA
 XCc    vcmfb vdd    sky130_fd_pr__cap_mim_m3_1 w=20 l=20                            $ 0.8 pF, dominant pole of the CM loop
 
-XMjp   xp    vcmfb  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58 m=6  $ gm/ID 4 for low noise
-XMjn   xn    vcmfb  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58 m=6
+XMjp   sp    vcmfb  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58 m=6  $ gm/ID 4 for low noise
+XMjn   sn    vcmfb  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58 m=6
 
 * --------------------------------------------------------- wire estimates
 Cwop   outp  vss    5f
