@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # ctle.py  CTLE AC responses over every code pair
 # ------------------------------------------------------------------
-import os
 import pathlib
 import re
 import resource
@@ -11,6 +10,9 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.environment import bench_environment  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -316,17 +318,7 @@ def save_npz(path, freq, responses):
 # ------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise CtleError(f"missing environment: {', '.join(missing)}")
-    return {
-        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
+    return bench_environment(CtleError)
 
 
 def main():

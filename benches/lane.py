@@ -9,7 +9,6 @@ deserialised bits with those sent.
 """
 import argparse
 import json
-import os
 import pathlib
 import re
 import resource
@@ -26,6 +25,7 @@ from model import measure, search, transmitter  # noqa: E402
 from model import channel as channel_model     # noqa: E402
 from model.pi_code import code_to_lines          # noqa: E402
 from benches import pi as pi_bench               # noqa: E402
+from benches.environment import bench_environment  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -58,17 +58,7 @@ class LaneError(RuntimeError):
 # ------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError(f"missing environment: {', '.join(missing)}")
-    return {
-        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-    }
+    return bench_environment(LaneError)
 
 
 def substitute_stand_ins(netlist, names, workdir):

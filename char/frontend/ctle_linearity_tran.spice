@@ -4,13 +4,13 @@
 * A 1 GHz sine at the pads, codes 31 and 7, slicers in reset. The fundamental
 * from pads to slicer inputs is taken from the last period of 24 ns, once at
 * +-10 mV and once at about +-300 mV differential at the pads.
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/rx_pad.spice
-.include /work/main/ip/rx_term.spice
-.include /work/main/ip/rx_bias.spice
-.include /work/main/ip/ctle_peak.spice
-.include /work/main/ip/ctle_shelf.spice
-.include /work/main/ip/slicer_data.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/rx_pad.spice
+.include ../../../ip/rx_term.spice
+.include ../../../ip/rx_bias.spice
+.include ../../../ip/ctle_peak.spice
+.include ../../../ip/ctle_shelf.spice
+.include ../../../ip/slicer_data.spice
 
 * ------------------------------------------------------------------ supplies and bias
 Vdd    vdd   0     {vdd}

@@ -3,9 +3,9 @@
 * ctle_peak_ac.spice  gain of ctle_peak over codes and modes
 * ------------------------------------------------------------------
 * gdc is read at 1 MHz, which lies below the lowest zero (about 60 MHz).
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/ctle_peak.spice
-.include /work/main/ip/rx_bias.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/ctle_peak.spice
+.include ../../../ip/rx_bias.spice
 
 * ------------------------------------------------------------------ supplies and bias
 Vdd    vdd   0     {vdd}

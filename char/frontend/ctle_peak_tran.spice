@@ -4,9 +4,9 @@
 * ------------------------------------------------------------------
 * pd falls at 20 ns, the input common mode steps by 50 mV at 600 ns and a
 * 1 GHz clock pattern of 100 mVppd starts at 800 ns. Code 24, full rate.
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/ctle_peak.spice
-.include /work/main/ip/rx_bias.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/ctle_peak.spice
+.include ../../../ip/rx_bias.spice
 
 * ------------------------------------------------------------------ supplies and bias
 Vdd    vdd   0     {vdd}

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------
 * rx_bias_op.spice  bias nets, vcm and power of rx_bias
 * ------------------------------------------------------------------
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/rx_bias.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/rx_bias.spice
 
 * ------------------------------------------------------------------ supplies and reference
 Vdd    vdd   0     {vdd}

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------
 * rx_pad_ac.spice  pad capacitance of one leg at 1 GHz
 * ------------------------------------------------------------------
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/rx_pad.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/rx_pad.spice
 
 Vdd    vdd   0     {vdd}
 Vss    vss   0     0

@@ -2,8 +2,8 @@
 * ------------------------------------------------------------------
 * rx_term_dc.spice  differential resistance of the termination
 * ------------------------------------------------------------------
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/rx_term.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/rx_term.spice
 
 Vdd    vdd   0     {vdd}
 Vss    vss   0     0

@@ -4,8 +4,8 @@
 * ------------------------------------------------------------------
 * Driven through 1 kohm per side from 1.35 V, loaded by three slicer inputs
 * and their route (55 fF per side). DC is read at 100 kHz.
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/ctle_shelf.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/ctle_shelf.spice
 
 * ------------------------------------------------------------------ supplies and bias
 Vdd    vdd   0     {vdd}

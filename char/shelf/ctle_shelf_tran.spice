@@ -4,8 +4,8 @@
 * ------------------------------------------------------------------
 * pd falls at 20 ns, the input common mode steps by 50 mV at 600 ns and a
 * 1 GHz clock pattern of 300 mVppd starts at 800 ns. gdc2 code 7, full rate.
-.include /work/main/build/char/header_tt.spice
-.include /work/main/ip/ctle_shelf.spice
+.include ../../../build/char/header_tt.spice
+.include ../../../ip/ctle_shelf.spice
 
 * ------------------------------------------------------------------ supplies and bias
 Vdd    vdd   0     {vdd}

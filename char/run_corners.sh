@@ -1,14 +1,14 @@
 #!/bin/sh
 # ------------------------------------------------------------------
-# run_corners.sh  run a frontend deck at tt, slow and fast
+# run_corners.sh  run a design deck at tt, slow and fast
 # ------------------------------------------------------------------
-# usage: char/frontend/run_corners.sh DECK [CORNER ...]
+# usage: char/run_corners.sh DECK [CORNER ...]
 set -e
 deck=$(readlink -f "$1")
 shift
 corners=${*:-"tt slow fast"}
-root=$(cd "$(dirname "$0")/../.." && pwd)
-out="$root/build/char/frontend"
+root=$(cd "$(dirname "$0")/.." && pwd)
+out="$root/build/char/$(basename "$(dirname "$deck")")"
 mkdir -p "$out"
 name=$(basename "$deck" .spice)
 
@@ -16,5 +16,5 @@ for corner in $corners; do
     sed "s#build/char/header_tt.spice#build/char/header_$corner.spice#" "$deck" > "$out/${name}_$corner.spice"
     (cd "$out" && ngspice -b "${name}_$corner.spice" > "${name}_$corner.log" 2>&1)
     echo "== $name $corner"
-    grep -E '^[a-z0-9_]+ = ' "$out/${name}_$corner.log" || { echo "no figures, see $out/${name}_$corner.log"; exit 1; }
+    grep -E '^[a-z0-9_]+ += ' "$out/${name}_$corner.log" || { echo "no figures, see $out/${name}_$corner.log"; exit 1; }
 done
