@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -84,6 +85,31 @@ def clock_pwl(delay, inverted, period):
             + f") r={delay + edge:.6e}")
 
 
+def clock_load(netlist_text):
+    """The slicers and deserialiser on clk and clkb as wired in the lane, else capacitors.
+
+    Their clock inputs hold about 190 fF on clk, which delays its edge by some 45 ps against
+    the plain 50 fF, so the phase table that the model reads must see them.
+    """
+    blocks = ("slicer_data", "slicer_err", "deser")
+    if not all(re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I) for name in blocks):
+        return [f"cclk  clk  0 {LOAD_F + WIRE_F:.3e}",
+                f"cclkb clkb 0 {LOAD_F + WIRE_F:.3e}"]
+    douts = " ".join(f"d{k}" for k in range(7, -1, -1))
+    eouts = " ".join(f"e{k}" for k in range(3, -1, -1))
+    return ["vload vdd_load 0 {vdd}",
+            "vinp  sin_p 0 {0.72*vdd + 0.05}",
+            "vinn  sin_n 0 {0.72*vdd - 0.05}",
+            "vthp  sth_p 0 {0.72*vdd + 0.1}",
+            "vthn  sth_n 0 {0.72*vdd - 0.1}",
+            "xeven sin_p sin_n clk de deb vdd_load 0 slicer_data",
+            "xodd  sin_p sin_n clkb do dob vdd_load 0 slicer_data",
+            "xerr  sin_p sin_n sth_p sth_n clk ee vdd_load 0 slicer_err",
+            f"xdes  de do ee clk clkb {douts} {eouts} clk_div vdd_load 0 deser",
+            f"cwclk  clk  0 {WIRE_F:.3e}",
+            f"cwclkb clkb 0 {WIRE_F:.3e}"]
+
+
 def deck(header, netlist, half, raw_path):
     period = clock_period(half)
     lines = [code_to_lines(code) for code in range(CODES)]
@@ -121,8 +147,7 @@ def deck(header, netlist, half, raw_path):
              "xpi clkip clkin clkqp clkqn " + " ".join(f"sel{k}" for k in reversed(range(CELLS)))
              + " si sq half nbias_clk outp outn vdd_pi 0 pi",
              "xcb outp outn pd nbias_clk clk clkb vdd_cb 0 clkbuf",
-             f"cclk  clk  0 {LOAD_F + WIRE_F:.3e}",
-             f"cclkb clkb 0 {LOAD_F + WIRE_F:.3e}",
+             *clock_load(pathlib.Path(netlist).read_text()),
              "",
              ".control",
              "set num_threads=1",

@@ -42,8 +42,9 @@ foreach prior -0.05 0.05
     alterparam vin = $trial
     reset
     tran 2p 2.95n
-    meas tran qlevel find v(q) at=2.9n
-    meas tran supply find v(vdd) at=2.9n
+    let last = length(v(q)) - 1
+    let qlevel = v(q)[last]
+    let supply = v(vdd)[last]
     if qlevel > supply/2
       set hi = $trial
     else

@@ -73,7 +73,63 @@ The top subcircuit ``rx_lane`` has the pins below. Codes are static CMOS levels 
 Each block is one hand-written SPICE subcircuit in ``ip/``. The table gives the measured current
 or power at the typical corner from the block's own testbench.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Design
+     - Current or power at tt
+     - Plan
+   * - rx_pad
+     - pad metal, wire estimate and the drain junctions of a gate-grounded NMOS and a gate-tied
+       PMOS as ESD diodes, 180 fF per leg
+     - leakage about 10 pA
+     - 180 fF
+   * - rx_term
+     - 2 x 50 ohm of res_high_po (4 strips of l = 2.2 per leg), centre tap decoupled by
+       cap_mim_m3_1, 98.7 / 116.6 / 83.3 ohm at tt / slow / fast
+     - none
+     - 100 ohm +-20 %
+   * - rx_bias
+     - iref mirrors to nbias_ctle (gated by pd), nbias_clk and nbias_dac, vcm divider at 0.69 vdd
+     - 30 uW
+     - 0.3 mW
+   * - ctle_peak
+     - split-tail degenerated lvt pair, segmented Rs bank and switched Cs, common-mode loop
+     - 2.46 mA
+     - 2.5 mA
+   * - ctle_shelf
+     - degenerated pair, Rs bank for gDC2, 7.3 pF shelf capacitors (doubled at half speed),
+       common-mode loop
+     - 2.41 mA
+     - 2.5 mA
+   * - slicer_data
+     - StrongARM, nfet_01v8 w = 36 l = 0.18 input pair, NAND SR latch, 147 / 188 ps clk-to-q at
+       +-5 mV
+     - 0.55 to 0.60 pJ a decision
+     - sigma <= 3.5 mV
+   * - slicer_err
+     - StrongARM with a threshold pair on the same tail
+     - 0.55 to 0.60 pJ a decision
+     - 5 mV in 250 ps
+   * - dac_ladder
+     - 127-segment res_high_po string, two binary NMOS trees, PMOS followers, range bit
+     - 0.39 to 0.42 mW
+     - 0.4 mW, 2 ns settling (not met)
+   * - pi
+     - quadrature buffers with slew control, 16 cells of 50 uA with their own I and Q pairs
+     - 1.09 mA
+     - 2 mA
+   * - clkbuf
+     - differential preamplifier, AC-coupled CML-to-CMOS converter, two inverter chains with
+       keepers
+     - 1.2 mW (50 fF loads), 1.5 mW with the slicers and deserialiser
+     - 3 mW
+   * - deser
+     - 28 transmission-gate flip-flops, Johnson divide-by-4 on clkb, words launched on the
+       falling edge of clk_div
+     - 0.72 mW
+     - 1.5 mW
 
 4. Performance
 ==============
@@ -81,7 +137,88 @@ BLOCK_TABLE
 The figures below name the run that made them. "Schematic" means transistors from the SPICE
 subcircuits with junction areas and estimated wire loads. Nothing is from an extracted layout yet.
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source and run
+   * - PRBS7 bit errors at 2 GBd, preset B
+     - 0 of 312
+     - 0 of 312
+     - 0 of 304
+     - 0
+     - schematic, lane bench of ``signoff run``
+   * - Eye height at the slicer inputs
+     - 279 mV
+     - 353 mV
+     - 192 mV
+     - 80 mV at slow
+     - schematic, lane bench
+   * - Eye width at the slicer inputs
+     - 0.75 UI
+     - 0.77 UI
+     - 0.73 UI
+     - 0.35 UI at slow
+     - schematic, lane bench
+   * - Eye width at +-30 mV
+     - 0.72 UI
+     - 0.73 UI
+     - 0.69 UI
+     - (plan 0.53 UI)
+     - schematic, lane bench
+   * - Energy per bit
+     - 7.6 pJ
+     - 7.0 pJ
+     - 8.1 pJ
+     - 20 pJ at tt
+     - schematic, lane bench
+   * - CTLE boost at 1 GHz, strongest codes
+     - 20.8 dB
+     - 19.4 dB
+     - 20.2 dB
+     - 10 dB at slow
+     - schematic, ctle bench
+   * - Half-speed boost against full rate, worst pair
+     - 0.62 dB
+     - 1.04 dB
+     - 0.41 dB
+     - 1.5 dB at slow
+     - schematic, ctle bench
+   * - CTLE gain at 1 GHz, every pair
+     - 7.5 to 8.1 dB
+     - 8.0 to 8.6 dB
+     - 6.6 to 7.4 dB
+     - (plan 6 dB or more)
+     - schematic, ctle bench
+   * - Interpolator INL
+     - 0.76 LSB
+     - 0.81 LSB
+     - 0.73 LSB
+     - 4 LSB after extraction
+     - schematic, pi bench
+   * - Interpolator smallest step
+     - 0.55 LSB
+     - 0.53 LSB
+     - 0.57 LSB
+     - 0.05 LSB after extraction
+     - schematic, pi bench
+   * - Data slicer offset, mean +- 3 sigma of 20 samples
+     - 6.2 mV
+     - not run
+     - not run
+     - 15 mV
+     - schematic, slicer bench with fixed-seed mismatch
+
+The lane figures come from 360 PRBS7 bits of which the first 60 and the deserialiser latency
+are not compared, so a run proves no low error rate. The interpolator figures above were taken
+with 50 fF on clk and clkb. With the slicers and the deserialiser as the load, which the bench
+now uses, clkb rises 37 ps early against clk at tt, because clk carries two slicers.
+
+.. image:: eye_lane_tt.png
 
 5. Test conditions
 ==================

@@ -63,4 +63,19 @@ from then on, and every block not yet named is its stand-in.
        saturated the DAC at 600 mV. 17 of 143 error bits disagreed with the sampled input, all
        within 50 mV below the threshold, which shows the threshold pair's gain below one at
        600 mV
-FINAL_ROWS
+   * - rx_pad with MOS-junction ESD devices, the re-gained CTLE stages (every block but
+       dac_ladder)
+     - 6, 5, 212, 9 from the model search
+     - 312
+     - 0
+     - eye 196 mV and 0.73 UI. With the stand-in DAC's common mode at 1.0 V against the
+       signal's 1.3 V, the threshold pair of slicer_err had less gain than the data pair, and
+       75 of 149 error bits read above a threshold that the sampled input was below
+   * - dac_ladder (every block transistors, run by ``signoff sim signoff/asabaudlink.toml lane
+       --corner tt``)
+     - 6, 5, 213, 9 from the model search
+     - 312
+     - 0
+     - eye 279 mV and 0.75 UI (0.72 UI at +-30 mV), 7.5 pJ/bit, 5 early and 34 late votes,
+       32 of 149 error bits disagree with the sampled input and threshold, 1358 CPU-s on a
+       loaded machine

@@ -40,12 +40,14 @@ XMPS0      u63     pref    vdd     vdd   sky130_fd_pr__pfet_01v8_lvt w=8    l=1 
 XMPS1      ps1     pref    vdd     vdd   sky130_fd_pr__pfet_01v8_lvt w=8    l=1    ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMPSS      u63     rangeb  ps1     vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS0       d63     nbias   vss     vss   sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1       ns1     nbias   vss     vss   sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1       ns1     nbias   vss     vss   sky130_fd_pr__nfet_01v8     w=2.6  l=1    ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMSS       d63     range   ns1     vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------ centre tap divider
-* The centre tap sits at a quarter of vdd, so the follower outputs track the shelf
-* output common mode (a fixed share of vdd) less the kickback at the sampling instant.
+* The centre tap sits near a quarter of vdd, which puts vthp and vthn about 150 mV below
+* the shelf output common mode. The error slicer's data pair is kicked down by about as
+* much at the sampling instant, so both of its pairs then see one common mode and the
+* threshold gain stays near 1.
 XRD1       vdd     u0      vss sky130_fd_pr__res_high_po_0p35 l=68.0
 XRD2       u0      vss     vss sky130_fd_pr__res_high_po_0p35 l=20.0
 

@@ -30,13 +30,15 @@ XMR3   sp   clk  vdd  vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15      ad=0.8
 XMR4   sn   clk  vdd  vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15      ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ------------------------------------------------------------------ NAND SR latch
-* rp low sets q and rn low resets it. The decision nets drive the bottom of each stack and the
-* pull-up pmos is kept small, because a load that follows the stored state adds hysteresis.
-XMSP1  q    rp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15      ad=0.725 as=0.725 pd=5.58  ps=5.58
+* rp low sets q and rn low resets it. The decision nets drive the bottom of each stack, and the
+* pull-up pmos has l=0.18 so that its higher threshold keeps it off while rp and rn dip together
+* early in a decision. A load that follows the stored state would otherwise add hysteresis,
+* and the narrower input pairs of this slicer magnify it.
+XMSP1  q    rp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.18      ad=0.87  as=0.87  pd=6.58  ps=6.58
 XMSP2  q    qb   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMSN1  q    qb   sq   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMSN2  sq   rp   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMRP1  qb   rn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15      ad=0.725 as=0.725 pd=5.58  ps=5.58
+XMRP1  qb   rn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.18      ad=0.87  as=0.87  pd=6.58  ps=6.58
 XMRP2  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMRN1  qb   q    sqb  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMRN2  sqb  rn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58

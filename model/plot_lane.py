@@ -50,7 +50,7 @@ def main():
     axis.grid(alpha=0.3)
     axis.set_title(args.title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=90)
+    figure.savefig(args.output, dpi=80)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ SWITCH_W = (0.42, 0.6, 1, 1.5, 2, 3)   # nfet_01v8_lvt pass devices, leaf level 
 FOLLOWER = (20, 0.5)       # pfet_01v8_lvt w, l
 FOLLOWER_BIAS_W = 24       # pfet_01v8_lvt l=1, 3 x the 25 uA reference
 MIRROR_W = 8               # pfet_01v8_lvt l=1 for the 25 uA reference and the ladder source
+RANGE_SOURCE_W = 8         # pfet_01v8_lvt l=1 added in range 1
+RANGE_SINK_W = 2.6         # nfet_01v8 l=1 added in range 1, above 2 because the sink runs near triode there
 DECOUPLING = 15            # cap_mim_m3_1 side on the decoupled taps
 DECOUPLED = ["u0"]
 GATE_CAP = 0               # cap_mim_m3_1 side on each follower gate, none
@@ -55,15 +57,17 @@ def netlist():
     lines.append(mos("XMR0", "pref", "nbias", "vss", "vss", "nfet_01v8", 2, 1))
     lines.append(mos("XMPD", "pref", "pref", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, 1))
     lines.append(mos("XMPS0", "u63", "pref", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, 1))
-    lines.append(mos("XMPS1", "ps1", "pref", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, 1))
+    lines.append(mos("XMPS1", "ps1", "pref", "vdd", "vdd", "pfet_01v8_lvt", RANGE_SOURCE_W, 1))
     lines.append(mos("XMPSS", "u63", "rangeb", "ps1", "vdd", "pfet_01v8", 2, 0.15))
     lines.append(mos("XMS0", "d63", "nbias", "vss", "vss", "nfet_01v8", 2, 1))
-    lines.append(mos("XMS1", "ns1", "nbias", "vss", "vss", "nfet_01v8", 2, 1))
+    lines.append(mos("XMS1", "ns1", "nbias", "vss", "vss", "nfet_01v8", RANGE_SINK_W, 1))
     lines.append(mos("XMSS", "d63", "range", "ns1", "vss", "nfet_01v8", 2, 0.15))
 
     lines.append(ruled("centre tap divider"))
-    lines.append("* The centre tap sits at a quarter of vdd, so the follower outputs track the shelf")
-    lines.append("* output common mode (a fixed share of vdd) less the kickback at the sampling instant.")
+    lines.append("* The centre tap sits near a quarter of vdd, which puts vthp and vthn about 150 mV below")
+    lines.append("* the shelf output common mode. The error slicer's data pair is kicked down by about as")
+    lines.append("* much at the sampling instant, so both of its pairs then see one common mode and the")
+    lines.append("* threshold gain stays near 1.")
     lines.append(f"XRD1       vdd     u0      vss sky130_fd_pr__res_high_po_0p35 l={DIVIDER_L[0]}")
     lines.append(f"XRD2       u0      vss     vss sky130_fd_pr__res_high_po_0p35 l={DIVIDER_L[1]}")
 
