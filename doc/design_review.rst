@@ -51,8 +51,10 @@ later work does not exist yet, and the finding stays open in ``signoff/pending``
      - rx_bias feeds the interpolator, clkbuf and deserialiser from ``nbias_clk``, which pd never
        removes. pd gates only ``nbias_ctle`` and the slicer branches of clkbuf. Reset is
        asynchronous and sets pd.
-     - Built into rx_bias and clkbuf. The transistor idle-exit bench and the Icarus reset case
-       with clk_div stopped are later work.
+     - Built into rx_bias, whose nbias_clk feeds the interpolator and clkbuf whatever pd is.
+       clkbuf does not yet stop the slicer clocks in idle, because its one pair of outputs serves
+       the slicers and the deserialiser alike (listed as ``clkbuf-idle``). The transistor
+       idle-exit bench and the Icarus reset case with clk_div stopped are later work.
    * - R5
      - At half speed the main cursor at the slicer is about 380 mV, above the 300 mV full scale of
        the DAC, so dLev sticks at 63.
@@ -124,15 +126,19 @@ current design.
    * - S2
      - Nothing defines which dout bit each eout bit belongs to, so a one-word skew or an inverted
        error path would go unseen by the lane bench.
-     - Fixed. dout[0] is the earliest bit of the word, eout[k] is the error bit of dout[2k] in the
-       same word, and 1 means above the threshold.
+     - Fixed in the definition and checked on transistors. dout[0] is the earliest bit of the
+       word, eout[k] is the error bit of dout[2k] in the same word, and 1 means above the
+       threshold. The check finds about a quarter of the error bits at odds with the sampled
+       input against vthp - vthn, which stays open under ``eout-threshold-agreement``.
      - The lane bench checks every error bit against the sampled slicer input and threshold
-       (``eout_mismatches``, ``error_order_ok``).
+       (``eout_mismatches``, ``error_order_ok``) and prints the early and late votes.
    * - S3
      - The loop centres only the even samples, so duty-cycle error of clkb places every odd sample
        off centre unseen by the model.
-     - Partly handled. The interpolator bench prints ``skew_ps`` of clkb against clk over every
-       code. A BER estimate for each data slicer at its own phase is later work.
+     - Still open and listed. The interpolator bench now loads clk and clkb with the two data
+       slicers, the error slicer and the deserialiser, and prints ``skew_ps``. At tt clkb rises
+       37 ps (0.07 UI) early, because clk carries two slicers. A BER estimate for each data
+       slicer at its own phase, with this skew in the closure budget, is later work.
      - ``skew_ps`` of the pi bench; the model bench BER row (later work).
    * - S4
      - The edge of word_clk on which the host captures the word is not defined.
