@@ -30,6 +30,7 @@ LINE_EDGE_S       = 50e-12
 IREF_A            = 100e-6
 LOAD_F            = 40e-15
 WIRE_F            = 10e-15
+DESER_CLOCK_F     = 3e-15
 WARMUP_PERIODS    = 16
 SETTLE_PERIODS    = 1
 MEASURE_PERIODS   = 2
@@ -86,17 +87,17 @@ def clock_pwl(delay, inverted, period):
 
 
 def clock_load(netlist_text):
-    """The slicers and deserialiser on clk and clkb as wired in the lane, else capacitors.
+    """The slicers on clk and clkb as wired in the lane, else capacitors.
 
-    Their clock inputs hold about 190 fF on clk, which delays its edge by some 45 ps against
-    the plain 50 fF, so the phase table that the model reads must see them.
+    The three slicers hold about 58 fF of clock input each and delay the edge of clk by some
+    45 ps against a plain 50 fF, so the phase table that the model reads must see them. The
+    deserialiser's clock inputs are single inverters of about 3 fF; they stay capacitors
+    because its 470 devices would multiply the bench's CPU time.
     """
-    blocks = ("slicer_data", "slicer_err", "deser")
+    blocks = ("slicer_data", "slicer_err")
     if not all(re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I) for name in blocks):
         return [f"cclk  clk  0 {LOAD_F + WIRE_F:.3e}",
                 f"cclkb clkb 0 {LOAD_F + WIRE_F:.3e}"]
-    douts = " ".join(f"d{k}" for k in range(7, -1, -1))
-    eouts = " ".join(f"e{k}" for k in range(3, -1, -1))
     return ["vload vdd_load 0 {vdd}",
             "vinp  sin_p 0 {0.72*vdd + 0.05}",
             "vinn  sin_n 0 {0.72*vdd - 0.05}",
@@ -105,7 +106,8 @@ def clock_load(netlist_text):
             "xeven sin_p sin_n clk de deb vdd_load 0 slicer_data",
             "xodd  sin_p sin_n clkb do dob vdd_load 0 slicer_data",
             "xerr  sin_p sin_n sth_p sth_n clk ee vdd_load 0 slicer_err",
-            f"xdes  de do ee clk clkb {douts} {eouts} clk_div vdd_load 0 deser",
+            f"cdes_clk  clk  0 {DESER_CLOCK_F:.3e}",
+            f"cdes_clkb clkb 0 {DESER_CLOCK_F:.3e}",
             f"cwclk  clk  0 {WIRE_F:.3e}",
             f"cwclkb clkb 0 {WIRE_F:.3e}"]
 
