@@ -153,21 +153,21 @@ subcircuits with junction areas and estimated wire loads. Nothing is from an ext
      - 0
      - schematic, lane bench of ``signoff run``
    * - Eye height at the slicer inputs
-     - 279 mV
-     - 353 mV
-     - 192 mV
+     - 330 mV
+     - 390 mV
+     - 227 mV
      - 80 mV at slow
      - schematic, lane bench
    * - Eye width at the slicer inputs
-     - 0.75 UI
-     - 0.77 UI
-     - 0.73 UI
+     - 0.83 UI
+     - 0.83 UI
+     - 0.83 UI
      - 0.35 UI at slow
      - schematic, lane bench
    * - Eye width at +-30 mV
-     - 0.72 UI
-     - 0.73 UI
-     - 0.69 UI
+     - 0.77 UI
+     - 0.77 UI
+     - 0.75 UI
      - (plan 0.53 UI)
      - schematic, lane bench
    * - Energy per bit
@@ -195,9 +195,9 @@ subcircuits with junction areas and estimated wire loads. Nothing is from an ext
      - (plan 6 dB or more)
      - schematic, ctle bench
    * - Interpolator INL
-     - 0.76 LSB
-     - 0.81 LSB
-     - 0.73 LSB
+     - 0.75 LSB
+     - 0.82 LSB
+     - 0.74 LSB
      - 4 LSB after extraction
      - schematic, pi bench
    * - Interpolator smallest step
@@ -213,10 +213,13 @@ subcircuits with junction areas and estimated wire loads. Nothing is from an ext
      - 15 mV
      - schematic, slicer bench with fixed-seed mismatch
 
-The lane figures come from 360 PRBS7 bits of which the first 60 and the deserialiser latency
-are not compared, so a run proves no low error rate. The interpolator figures above were taken
-with 50 fF on clk and clkb. With the slicers and the deserialiser as the load, which the bench
-now uses, clkb rises 37 ps early against clk at tt, because clk carries two slicers.
+The figures come from one ``signoff run`` in ``.ci/run`` on a clean clone. The lane figures
+come from 360 PRBS7 bits of which the first 60 and the deserialiser latency are not compared, so
+a run proves no low error rate. The interpolator bench loads clk and clkb with the slicers, and
+clkb rises 32 to 40 ps early against clk at every corner, because clk carries two slicers. At the
+model's interpolator code the lane gives 10 early and 29 late Mueller-Muller votes at tt, and 28
+of 149 error bits disagree with the sampled input against the threshold. Both stand in the
+pending list.
 
 .. image:: eye_lane_tt.png
 

@@ -136,8 +136,8 @@ current design.
      - The loop centres only the even samples, so duty-cycle error of clkb places every odd sample
        off centre unseen by the model.
      - Still open and listed. The interpolator bench now loads clk and clkb with the two data
-       slicers, the error slicer and the deserialiser, and prints ``skew_ps``. At tt clkb rises
-       37 ps (0.07 UI) early, because clk carries two slicers. A BER estimate for each data
+       slicers and the error slicer, and prints ``skew_ps``. clkb rises 32 to 40 ps (0.07 UI)
+       early at every corner, because clk carries two slicers. A BER estimate for each data
        slicer at its own phase, with this skew in the closure budget, is later work.
      - ``skew_ps`` of the pi bench; the model bench BER row (later work).
    * - S4
