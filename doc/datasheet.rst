@@ -154,13 +154,13 @@ subcircuits with junction areas and estimated wire loads. Nothing is from an ext
      - schematic, lane bench of ``signoff run``
    * - Eye height at the slicer inputs
      - 330 mV
-     - 390 mV
+     - 367 mV
      - 227 mV
      - 80 mV at slow
      - schematic, lane bench
    * - Eye width at the slicer inputs
      - 0.83 UI
-     - 0.83 UI
+     - 0.86 UI
      - 0.83 UI
      - 0.35 UI at slow
      - schematic, lane bench

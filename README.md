@@ -29,8 +29,8 @@ gives its count of bits.
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | PRBS7 bit errors, 2 GBd, preset B | 0 of 312 at tt, 0 of 312 at slow, 0 of 304 at fast | 0 | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, height | 330 mV at tt, 390 mV at slow, 227 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, width | 0.83 UI at tt, 0.83 UI at slow, 0.83 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
+| Eye at the slicer inputs, height | 330 mV at tt, 367 mV at slow, 227 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
+| Eye at the slicer inputs, width | 0.83 UI at tt, 0.86 UI at slow, 0.83 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
 | Eye width at +-30 mV | 0.77 UI at tt, 0.77 UI at slow, 0.75 UI at fast | (plan: 0.53 UI) | `signoff run`, bench `lane` | transistors, schematic |
 | Energy per bit, analog and deserialiser | 7.6 pJ/bit at tt (7.0 at slow, 8.1 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic |
 | CTLE boost at 1 GHz over DC, strongest codes | 19.4 dB at slow | 10 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
@@ -46,7 +46,7 @@ phase table simulated at the same corner, and a behavioural Mueller-Muller loop 
 response). The BER, idle-restart and frequency-offset rows, the model's agreement with the
 transistors, the logic and its flow are not built yet.
 
-The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone (2352 s on 8 cores). The lane's
+The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone (1812 s on 8 cores). The lane's
 Mueller-Muller votes at the model's code (10 early and 29 late at tt) and the error bits that
 disagree with the sampled input (28 of 149 at tt) show that the model's phase table and the error
 slicer's threshold do not yet match the transistors. Both stand in `signoff/pending`.
