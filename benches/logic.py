@@ -1,0 +1,377 @@
+# ------------------------------------------------------------------
+# logic.py  self-checking bench of rx_logic around the sample model
+# ------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import dataclasses
+import os
+import pathlib
+import resource
+import sys
+import time
+import traceback
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import train  # noqa: E402
+from benches.logic import checks  # noqa: E402
+from model import parameters as lane_parameters  # noqa: E402
+from model.sample import Stimulus  # noqa: E402
+
+# ==================================================================
+# Limits
+# ==================================================================
+
+# name                value
+WORKERS             = 4
+TRAIN_LIMIT         = 160_000     # cycles, above the 150,000 that training must stay under
+TRAINING_BUDGET     = 150_000     # cycles
+TRACK_CYCLES        = 1_500
+JITTER_PERIODS      = 5           # of the 500 kHz tone
+IDLE_CYCLES         = 400
+IDLE_ENTRY          = 4           # cycles from the idle write to pd and word_valid settled
+EXIT_LIMIT_US       = 2.0         # idle exit to word_valid, t_wake and relock
+LOOP_BUDGET_UI      = 0.37        # peak-to-peak loop error with both tones
+EYE_TOLERANCE       = 3           # DAC codes between the eye register and the model
+LADDER_BUDGET_NS    = 8.0         # slow-corner settling budget, twice the 3 to 4 ns measured
+HALF_STEPS_PER_VOTE = 0.75        # Kp of 1 code gives about 1, 1/2 code about 0.5
+TONES               = ((1.0, 500e3), (0.1, 10e6))
+CAUSE_LIMITED       = ("no_eye", "no_lock")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ==================================================================
+# Runs
+# ==================================================================
+
+def closed_eye(parameters):
+    """Every code pair a single pole at 1/16 of the baud rate, so no pair opens the eye."""
+    corner = parameters.baud / 16
+    responses = {pair: (freq, 1.0 / (1.0 + 1j * freq / corner))
+                 for pair, (freq, _) in parameters.responses.items()}
+    return dataclasses.replace(parameters, source="closed eye", responses=responses)
+
+
+def cycles(parameters, seconds):
+    return int(round(seconds * parameters.baud / 8))
+
+
+def run_plan():
+    full = lane_parameters.nominal()
+    half = lane_parameters.nominal(baud=lane_parameters.FULL_RATE_BAUD / 2)
+    tone_s = JITTER_PERIODS / TONES[0][1]
+    exit_limit = 2 * cycles(full, EXIT_LIMIT_US * 1e-6)
+    return {
+        "preset_a":        dict(parameters=full, preset="A"),
+        "preset_b_idle":   dict(parameters=full, preset="B", scenario="idle",
+                                idle_cycles=IDLE_CYCLES,
+                                exit_limit=exit_limit),
+        "quiet_positive":  dict(parameters=full, preset="A", stimulus=Stimulus(pattern="none", offset_sign=1)),
+        "quiet_negative":  dict(parameters=full, preset="A", stimulus=Stimulus(pattern="none", offset_sign=-1)),
+        "closed_eye":      dict(parameters=closed_eye(full), preset="A"),
+        "data_stuck":      dict(parameters=full, preset="A", stimulus=Stimulus(fault="data_stuck_zero")),
+        "error_stuck":     dict(parameters=full, preset="A", stimulus=Stimulus(fault="error_stuck_one")),
+        "slow_ladder":     dict(parameters=dataclasses.replace(full, ladder_settle_ns=LADDER_BUDGET_NS),
+                                preset="B"),
+        "ppm":             dict(parameters=full, preset="A", stimulus=Stimulus(ppm=300.0)),
+        "half":            dict(parameters=half, preset="B"),
+        "jitter_full":     dict(parameters=full, preset="A", tracking_tones=TONES,
+                                track_cycles=cycles(full, tone_s)),
+        "jitter_half":     dict(parameters=half, preset="A", tracking_tones=TONES,
+                                track_cycles=cycles(half, tone_s)),
+    }
+
+
+def run_one(name, spec, folder, sources):
+    spec = dict(spec)
+    spec.setdefault("train_limit", TRAIN_LIMIT)
+    spec.setdefault("track_cycles", TRACK_CYCLES)
+    return train.train(workdir=folder / name, sources=sources, **spec)
+
+
+# ==================================================================
+# Cases
+# ==================================================================
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.problems = []
+        self.notes = []
+        self.figures = {}
+
+    def require(self, condition, problem):
+        if not condition:
+            self.problems.append(problem)
+        return condition
+
+    @property
+    def passed(self):
+        return not self.problems
+
+
+def ended(case, result):
+    return case.require(result.events.get("train_end", -1) >= 0,
+                        f"training neither passed nor failed within {TRAIN_LIMIT} cycles")
+
+
+def check_lock(case, result, window=("track", "track_end")):
+    """Problems of a training that should pass; returns whether the lane trained at all."""
+    if not (ended(case, result) and case.require(result.trained, f"not trained, cause {result.cause}")):
+        return False
+    case.require(not result.failed, "failed bit set with trained")
+    case.require(result.events.get("prbs_errors_track") == 0,
+                 f"PRBS_ERRORS reads {result.events.get('prbs_errors_track')} after tracking")
+    seen = result.prbs_errors_seen(*window)
+    case.require(seen == 0, f"{seen} PRBS7 prediction errors in the words while tracking")
+    case.require(abs(result.eye - result.expected_eye) <= EYE_TOLERANCE,
+                 f"eye register {result.eye}, model's inner eye {result.expected_eye} codes")
+    case.notes.append(f"gdc {result.gdc} gdc2 {result.gdc2} code {result.pi_code} dlev {result.dlev} "
+                      f"eye {result.eye} (model {result.expected_eye}) cycles {result.train_cycles}")
+    return True
+
+
+def check_failure(case, result, causes):
+    if not ended(case, result):
+        return False
+    case.require(not result.trained, "trained")
+    case.require(result.failed, "failed bit not set")
+    if causes:
+        case.require(result.cause in causes, f"cause {result.cause}, expected {' or '.join(causes)}")
+    case.notes.append(f"cause {result.cause} after {result.training_cycles_seen} cycles")
+    return case.passed
+
+
+def scan_traces(result):
+    return result.trace["status"] & 0xF, result.trace["dac"] | result.trace["dac_range"] << 6
+
+
+def check_scan_settling(case, result):
+    if not check_lock(case, result):
+        return False
+    searches, unsteady = checks.scan_searches(*scan_traces(result))
+    latency = result.latency_words
+    unsettled_kept = unsettled_all = differing = 0
+    final = None
+    for slots in searches:
+        for slot in slots:
+            unsettled_kept += int(np.count_nonzero(~result.settled[checks.kept_records(slot, latency)]))
+            unsettled_all += int(np.count_nonzero(~result.settled[checks.kept_records(slot, latency, discard=0)]))
+        trials = [int(result.trace["dac"][slot + checks.SLOT_CYCLES - 1]) for slot in slots]
+        kept = checks.replay_search(result.samples, slots, trials, latency)
+        every = checks.replay_search(result.samples, slots, trials, latency, discard=0)
+        differing += int(kept != every)
+        if (result.trace["gdc"][slots[0]], result.trace["gdc2"][slots[0]]) == (result.gdc, result.gdc2):
+            final = kept
+    case.require(bool(searches), "no threshold search found in the trace")
+    case.require(not unsteady, f"the DAC code changed within {len(unsteady)} scan slots, "
+                               f"the first at cycle {unsteady[0] if unsteady else 0}")
+    case.require(unsettled_kept == 0, f"{unsettled_kept} kept words taken before the ladder settled")
+    case.require(unsettled_all > 0, "no word before the ladder settled even without discarding")
+    case.require(final == result.eye, f"eye register {result.eye}, replay of the kept words {final}")
+    case.require(differing > 0, "no search would change without the discarded words")
+    case.figures["scan_searches"] = len(searches)
+    case.figures["scan_unsettled_kept_words"] = unsettled_kept
+    case.notes.append(f"{len(searches)} searches, {unsettled_all} unsettled words without discarding, "
+                      f"{differing} searches would read another eye")
+
+
+def check_positions(case, result):
+    if not check_lock(case, result):
+        return False
+    searches, _ = checks.scan_searches(*scan_traces(result))
+    seen = [checks.positions_seen(result.bits, checks.kept_records(slot, result.latency_words))
+            for slots in searches for slot in slots]
+    case.require(bool(seen), "no scan slot found in the trace")
+    if seen:
+        case.require(min(seen) == checks.PRBS7_PERIOD, f"a scan step saw only {min(seen)} of 127 positions")
+        case.figures["scan_positions_min"] = min(seen)
+    case.notes.append(f"{len(seen)} scan steps")
+
+
+def check_ppm(case, result):
+    if check_lock(case, result):
+        case.figures["ppm_frequency_register"] = result.frequency
+        case.notes.append(f"frequency register {result.frequency}")
+
+
+def check_half(case, result, full):
+    if not check_lock(case, result):
+        return
+    case.require(result.dlev_range == 1, "DAC range bit not set at half speed")
+    window = result.window("track", "track_end")
+    steps = checks.code_steps_per_vote(result.trace["pi"][window], result.samples[window])
+    case.require(steps >= HALF_STEPS_PER_VOTE, f"{steps:.2f} code steps per vote, Kp below 1 code")
+    case.figures["half_steps_per_vote"] = round(steps, 3)
+    if isinstance(full, train.TrainResult) and full.trained:
+        window = full.window("track", "track_end")
+        case.figures["full_steps_per_vote"] = round(
+            checks.code_steps_per_vote(full.trace["pi"][window], full.samples[window]), 3)
+
+
+def check_idle(case, result, baud=lane_parameters.FULL_RATE_BAUD):
+    if not check_lock(case, result):
+        return
+    events = result.events
+    idle = slice(events["idle"] + IDLE_ENTRY, events["exit"])
+    trace = result.trace
+    case.require(not np.any(trace["word_valid"][idle]), "word_valid high in idle")
+    case.require(np.all(trace["pd"][idle] == 1), "pd low in idle")
+    for name in ("pi", "gdc", "gdc2"):
+        case.require(np.ptp(trace[name][idle]) == 0, f"{name} moved in idle")
+    back = events.get("exit_valid", -1)
+    if not case.require(back >= 0, "word_valid did not return after idle"):
+        return
+    exit_cycles = back - events["exit"]
+    case.figures["idle_exit_cycles"] = exit_cycles
+    case.require(exit_cycles * 8e6 / baud <= EXIT_LIMIT_US,
+                 f"word_valid back after {exit_cycles} cycles, over {EXIT_LIMIT_US} us")
+    case.require(result.prbs_errors == 0, f"PRBS_ERRORS reads {result.prbs_errors} after idle exit")
+    seen = result.prbs_errors_seen("after_exit", "after_exit_end")
+    case.require(seen == 0, f"{seen} PRBS7 prediction errors after idle exit")
+
+
+def check_jitter(case, result, label):
+    if not (ended(case, result) and case.require(
+            result.trained, f"not trained before the tones started, cause {result.cause}")):
+        return
+    error = result.phase_error_ui[result.window("track", "track_end"), 0]
+    peak = checks.peak_to_peak(error)
+    case.figures[f"loop_error_pp_{label}_ui"] = round(peak, 4)
+    case.require(peak <= LOOP_BUDGET_UI, f"loop error {peak:.3f} UIpp over {LOOP_BUDGET_UI}")
+    histogram, edges = np.histogram(error, bins=np.arange(-0.5, 0.5 + 1 / 64, 1 / 64))
+    rows = [f"{low:.5f},{count}" for low, count in zip(edges[:-1], histogram)]
+    (result.folder / "phase_error_histogram.csv").write_text("phase_error_ui,count\n" + "\n".join(rows) + "\n")
+
+
+def reset_case(folder, rtl):
+    """Unknown output bits after reset with clk_div stopped, and a case for them."""
+    try:
+        from benches import reset
+    except ImportError as error:
+        raise BenchError(f"the reset bench is missing ({error})") from None
+    count, names = reset.reset_unknown_outputs(folder / "reset", rtl)
+    case = Case("reset")
+    case.require(count == 0, f"{count} output bits unknown after reset: {', '.join(names[:8])}")
+    return int(count), case
+
+
+def evaluate(results):
+    """Every case from the finished runs; a run that raised fails its cases with the error."""
+    plan = {
+        "lock_preset_a":          ("preset_a", check_lock),
+        "lock_preset_b":          ("preset_b_idle", check_lock),
+        "no_transitions_positive": ("quiet_positive", lambda c, r: check_failure(c, r, ("no_signal",))),
+        "no_transitions_negative": ("quiet_negative", lambda c, r: check_failure(c, r, ("no_signal",))),
+        "no_eye":                 ("closed_eye", lambda c, r: check_failure(c, r, CAUSE_LIMITED)),
+        "data_stuck_zero":        ("data_stuck", lambda c, r: check_failure(c, r, ())),
+        "error_stuck_one":        ("error_stuck", lambda c, r: check_failure(c, r, ("no_signal",))),
+        "scan_settling":          ("slow_ladder", check_scan_settling),
+        "scan_positions":         ("preset_a", check_positions),
+        "ppm_300":                ("ppm", check_ppm),
+        "half_speed":             ("half", lambda c, r: check_half(c, r, results.get("preset_a"))),
+        "idle_exit":              ("preset_b_idle", check_idle),
+        "jitter_full_rate":       ("jitter_full", lambda c, r: check_jitter(c, r, "full")),
+        "jitter_half_rate":       ("jitter_half", lambda c, r: check_jitter(c, r, "half")),
+    }
+    cases = []
+    for name, (run, check) in plan.items():
+        case = Case(name)
+        result = results.get(run)
+        if isinstance(result, Exception) or result is None:
+            case.problems.append(f"run {run} did not finish: {result}")
+        else:
+            try:
+                check(case, result)
+            except (ValueError, KeyError, IndexError, TypeError) as error:
+                case.problems.append(f"check could not run: {error!r}")
+        cases.append(case)
+
+    # training length
+    case = Case("training_cycles")
+    for run, label in (("preset_a", "preset_a"), ("preset_b_idle", "preset_b")):
+        result = results.get(run)
+        if isinstance(result, train.TrainResult) and result.trained:
+            case.figures[f"training_cycles_{label}"] = result.train_cycles
+            case.require(result.train_cycles < TRAINING_BUDGET,
+                         f"{label} trained in {result.train_cycles} cycles")
+        else:
+            case.problems.append(f"no training cycles from run {run}")
+    cases.append(case)
+    return cases
+
+
+# ==================================================================
+# Command
+# ==================================================================
+
+def run_all(folder, sources, names=None):
+    plan = run_plan()
+    if names:
+        plan = {name: plan[name] for name in names}
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(run_one, name, spec, folder, sources): name for name, spec in plan.items()}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            try:
+                results[name] = future.result()
+            except Exception as error:  # a crashed run fails its cases and the bench
+                traceback.print_exception(error, file=sys.stderr)
+                results[name] = error
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Self-checking bench of rx_logic around the sample model.")
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--rtl", default=None, help="folder of the SystemVerilog sources (default rtl/)")
+    parser.add_argument("--runs", nargs="*", help="only these runs, while working on the bench")
+    args = parser.parse_args(argv)
+    if not args.workdir:
+        raise BenchError("no run folder: give --workdir or set SIGNOFF_DIR")
+    folder = pathlib.Path(args.workdir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = train.rtl_sources(args.rtl)
+    start = time.monotonic()
+
+    unknown, reset = reset_case(folder, sources[0].parent) if not args.runs else (None, None)
+    results = run_all(folder, sources, args.runs)
+    cases = evaluate(results)
+    if reset is not None:
+        cases.append(reset)
+
+    failures = sum(not case.passed for case in cases)
+    for case in cases:
+        verdict = "pass" if case.passed else "FAIL"
+        detail = "; ".join(case.problems + case.notes)
+        print(f"logic: {case.name}: {verdict}. {detail}", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    if unknown is not None:
+        print(f"reset_unknown_outputs = {unknown}")
+    for case in cases:
+        print(f"case_{case.name} = {int(case.passed)}")
+    for case in cases:
+        for name, value in case.figures.items():
+            print(f"{name} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time():.1f}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    crashed = [name for name, result in results.items() if isinstance(result, Exception)]
+    if crashed:
+        raise BenchError(f"runs that did not finish: {', '.join(sorted(crashed))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, RuntimeError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)
