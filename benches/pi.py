@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # pi.py  interpolator phase table over all 64 codes
 # ------------------------------------------------------------------
-"""Phase of clk and clkb against the I input clock for every interpolator code."""
+"""Phase of each slicer clock against the I input clock for every interpolator code."""
 import math
 import os
 import pathlib
@@ -20,7 +20,8 @@ from model.pi_code import CELLS, CODES, code_to_lines  # noqa: E402
 # ==================================================================
 # The code lines are PWL sources stepped inside one transient rather than altered
 # between runs, so the AC-coupled converter in clkbuf settles once and the whole
-# table costs about one CPU-minute.
+# table costs about two CPU-minutes. pd is raised after the last code to check
+# that the slicer clocks stop while the deserialiser clocks run on.
 
 # name              value
 SOURCE_OHMS       = 50.0
@@ -28,16 +29,22 @@ LINE_OHMS         = 1000.0
 CLOCK_EDGE_S      = 83e-12     # 0-100 %, which is 50 ps 20-80 %
 LINE_EDGE_S       = 50e-12
 IREF_A            = 100e-6
-LOAD_F            = 40e-15
-WIRE_F            = 10e-15
-DESER_CLOCK_F     = 3e-15
+WIRE_F            = 10e-15     # route of each clock net, as in rx_lane
+DESER_TREE_F      = 45e-15     # flip-flops and wire behind the deserialiser's second inverter
 WARMUP_PERIODS    = 16
 SETTLE_PERIODS    = 1
 MEASURE_PERIODS   = 2
 LINE_SHIFT_PERIOD = 0.375      # code lines switch between clock edges
+PD_SETTLE_PERIODS = 2
+PD_PERIODS        = 6
 NGSPICE_TIMEOUT_S = 900
 
-SAVED = ("v(clk)", "v(clkb)", "v(clkip)", "v(clkin)", "i(vpi)", "i(vcb)", "v(vdd)")
+FIGURES = ("inl_lsb", "min_step_lsb", "dnl_lsb", "duty_pct", "spacing_error_ps", "error_skew_ps",
+           "pi_current_ma", "clkbuf_power_mw", "pd_slicer_clock_high", "pd_deser_clock_edges")
+SLICER_CLOCKS = ("clk_e", "clk_o", "clk_x")
+DESER_CLOCKS  = ("clk_d", "clkb_d")
+SAVED = tuple(f"v({name})" for name in SLICER_CLOCKS + DESER_CLOCKS) + (
+    "v(clkip)", "v(clkin)", "v(pd)", "i(vpi)", "i(vcb)", "v(vdd)")
 
 
 def clock_period(half):
@@ -54,8 +61,17 @@ def measure_window(code, period):
     return start, start + MEASURE_PERIODS * period
 
 
+def pd_start(period):
+    return slot_start(CODES, period)
+
+
+def pd_window(period):
+    start = pd_start(period) + PD_SETTLE_PERIODS * period
+    return start, start + PD_PERIODS * period
+
+
 def stop_time(period):
-    return slot_start(CODES, period) + 0.5 * period
+    return pd_window(period)[1] + 0.5 * period
 
 
 # ==================================================================
@@ -86,30 +102,41 @@ def clock_pwl(delay, inverted, period):
             + f") r={delay + edge:.6e}")
 
 
-def clock_load(netlist_text):
-    """The slicers on clk and clkb as wired in the lane, else capacitors.
+def deser_clock_sizes(netlist_text):
+    """Sizes of the deserialiser's first and second clock inverters (XCT1, XCT2) as its netlist gives them."""
+    sizes = []
+    for name in ("XCT1", "XCT2"):
+        match = re.search(rf"^{name}\s+(?:\S+\s+){{4}}deser_inv\s+(wn=\S+\s+wp=\S+)", netlist_text, re.M | re.I)
+        if not match:
+            raise RuntimeError(f"clock inverter {name} of the deserialiser missing from the netlist")
+        sizes.append(match[1])
+    return sizes
 
-    The three slicers hold about 58 fF of clock input each and delay the edge of clk by some
-    45 ps against a plain 50 fF, so the phase table that the model reads must see them. The
-    deserialiser's clock inputs are single inverters of about 3 fF; they stay capacitors
-    because its 470 devices would multiply the bench's CPU time.
+
+def clock_load(netlist_text):
+    """Each clock loaded as in the lane: one slicer per slicer clock, the deserialiser's clock inputs.
+
+    The deserialiser is represented by its two clock inverters per phase and the capacitance
+    they drive, because its 470 devices would multiply the bench's CPU time.
     """
-    blocks = ("slicer_data", "slicer_err")
-    if not all(re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I) for name in blocks):
-        return [f"cclk  clk  0 {LOAD_F + WIRE_F:.3e}",
-                f"cclkb clkb 0 {LOAD_F + WIRE_F:.3e}"]
-    return ["vload vdd_load 0 {vdd}",
-            "vinp  sin_p 0 {0.72*vdd + 0.05}",
-            "vinn  sin_n 0 {0.72*vdd - 0.05}",
-            "vthp  sth_p 0 {0.72*vdd + 0.1}",
-            "vthn  sth_n 0 {0.72*vdd - 0.1}",
-            "xeven sin_p sin_n clk de deb vdd_load 0 slicer_data",
-            "xodd  sin_p sin_n clkb do dob vdd_load 0 slicer_data",
-            "xerr  sin_p sin_n sth_p sth_n clk ee vdd_load 0 slicer_err",
-            f"cdes_clk  clk  0 {DESER_CLOCK_F:.3e}",
-            f"cdes_clkb clkb 0 {DESER_CLOCK_F:.3e}",
-            f"cwclk  clk  0 {WIRE_F:.3e}",
-            f"cwclkb clkb 0 {WIRE_F:.3e}"]
+    for name in ("slicer_data", "slicer_err", "deser_inv"):
+        if not re.search(rf"^\.subckt\s+{name}\s", netlist_text, re.M | re.I):
+            raise RuntimeError(f"subcircuit {name} missing from the netlist, so the clocks lack their load")
+    first, second = deser_clock_sizes(netlist_text)
+    lines = ["vload vdd_load 0 {vdd}",
+             "vinp  sin_p 0 {0.72*vdd + 0.05}",
+             "vinn  sin_n 0 {0.72*vdd - 0.05}",
+             "vthp  sth_p 0 {0.72*vdd + 0.1}",
+             "vthn  sth_n 0 {0.72*vdd - 0.1}",
+             "xeven sin_p sin_n clk_e de deb vdd_load 0 slicer_data",
+             "xodd  sin_p sin_n clk_o do dob vdd_load 0 slicer_data",
+             "xerr  sin_p sin_n sth_p sth_n clk_x ee vdd_load 0 slicer_err"]
+    for name, inner in (("clk_d", "ckt"), ("clkb_d", "ckc")):
+        lines += [f"xdes_{inner}1 {name} {inner}1 vdd_load 0 deser_inv {first}",
+                  f"xdes_{inner}2 {inner}1 {inner} vdd_load 0 deser_inv {second}",
+                  f"cdes_{inner} {inner} 0 {DESER_TREE_F:.3e}"]
+    lines += [f"cw_{name} {name} 0 {WIRE_F:.3e}" for name in SLICER_CLOCKS + DESER_CLOCKS]
+    return lines
 
 
 def deck(header, netlist, half, raw_path):
@@ -129,7 +156,7 @@ def deck(header, netlist, half, raw_path):
             "vpi   vdd_pi 0 {vdd}",
             "vcb   vdd_cb 0 {vdd}",
             f"iref  vdd    iref {IREF_A}",
-            "xbias iref 0 nbias_ctle nbias_clk nbias_dac vcm vdd 0 rx_bias",
+            "xbias iref pd nbias_ctle nbias_clk nbias_dac vcm vdd 0 rx_bias",
             "",
             "* quadrature clocks, I leads Q by a quarter period"]
     for name, delay, inverted in (("clkip", 0.0, False), ("clkin", 0.0, True),
@@ -142,13 +169,16 @@ def deck(header, netlist, half, raw_path):
     for name, values in zip(names, sel + [si, sq]):
         text.append(f"v{name} s_{name} 0 pwl({line_pwl(values, period)})")
         text.append(f"r{name} s_{name} {name} {LINE_OHMS}")
+    pd_points = [(0.0, 0), (pd_start(period), 0), (pd_start(period) + LINE_EDGE_S, 1)]
+    pd_wave = " ".join(f"{time:.6e} {'{vdd}' if value else '0'}" for time, value in pd_points)
     text += [f"vhalf half 0 {'{vdd}' if half else '0'}",
-             "vpd   pd   0 0",
+             f"vpd   s_pd 0 pwl({pd_wave})",
+             f"rpd   s_pd pd {LINE_OHMS}",
              "",
-             "* blocks and slicer plus deserialiser load",
+             "* blocks and the slicer and deserialiser loads",
              "xpi clkip clkin clkqp clkqn " + " ".join(f"sel{k}" for k in reversed(range(CELLS)))
              + " si sq half nbias_clk outp outn vdd_pi 0 pi",
-             "xcb outp outn pd nbias_clk clk clkb vdd_cb 0 clkbuf",
+             "xcb outp outn pd nbias_clk " + " ".join(SLICER_CLOCKS + DESER_CLOCKS) + " vdd_cb 0 clkbuf",
              *clock_load(pathlib.Path(netlist).read_text()),
              "",
              ".control",
@@ -301,8 +331,55 @@ def phase_figures(phase):
             "dnl_lsb": worst(steps - 1.0, 0.0)}
 
 
+def slicer_spacing(even, odd, error, period):
+    """Even-to-odd spacing less 1 UI, and error-to-even skew, per code in seconds.
+
+    The phases are given in periods. One UI is half a period, so a clk_o that rises
+    1 UI + 4 ps after clk_e gives +4 ps and one that rises 4 ps early gives -4 ps.
+    """
+    even, odd, error = (np.asarray(values, dtype=float) for values in (even, odd, error))
+    if not (even.ndim == 1 and even.size > 0 and even.shape == odd.shape == error.shape):
+        raise ValueError("phase tables of the slicer clocks must be equal-length vectors")
+    if not all(np.all(np.isfinite(values)) for values in (even, odd, error)):
+        raise ValueError("phase tables of the slicer clocks must be finite")
+    spacing = wrap(odd - even - 0.5, 1.0) * period
+    skew = wrap(error - even, 1.0) * period
+    return spacing, skew
+
+
+def largest_magnitude(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to rank")
+    return float(np.max(np.abs(values)))
+
+
+def high_phases(time, value, level, start, end):
+    """High phases of a clock that begin in [start, end), one more if it is already high at start."""
+    rises = crossings(time, value, level, True)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise RuntimeError(f"window {start:.4e} to {end:.4e} s lies outside the run")
+    count = int(np.count_nonzero((rises >= start) & (rises < end)))
+    return count + int(np.interp(start, time, value) > level)
+
+
+def idle_figures(waves, vdd, period):
+    """High phases seen on the slicer clocks with pd raised, and the fewest deserialiser clock edges."""
+    time = waves["time"]
+    start, end = pd_window(period)
+    pd_level = float(np.interp(start, time, waves["v(pd)"]))
+    if pd_level < 0.9 * vdd:
+        raise RuntimeError(f"pd is at {pd_level:.3f} V in the idle window")
+    slicer = sum(high_phases(time, waves[f"v({name})"], vdd / 2, start, end) for name in SLICER_CLOCKS)
+    deser = []
+    for name in DESER_CLOCKS:
+        rises = crossings(time, waves[f"v({name})"], vdd / 2, True)
+        deser.append(int(np.count_nonzero((rises >= start) & (rises < end))))
+    return {"pd_slicer_clock_high": slicer, "pd_deser_clock_edges": min(deser)}
+
+
 def measure(waves, half):
-    """Phase table and clock figures from the saved vectors of one run."""
+    """Phase tables and clock figures from the saved vectors of one run."""
     period = clock_period(half)
     for name in SAVED:
         if name not in waves:
@@ -312,36 +389,41 @@ def measure(waves, half):
         raise RuntimeError(f"transient stopped at {time[-1]:.4e} s")
     vdd = float(np.median(waves["v(vdd)"]))
     reference = crossings(time, waves["v(clkip)"] - waves["v(clkin)"], 0.0, True)
-    clk_rise = crossings(time, waves["v(clk)"], vdd / 2, True)
-    clk_fall = crossings(time, waves["v(clk)"], vdd / 2, False)
-    clkb_rise = crossings(time, waves["v(clkb)"], vdd / 2, True)
-    clkb_fall = crossings(time, waves["v(clkb)"], vdd / 2, False)
 
-    clk_phase, clkb_phase, duties, skews = [], [], [], []
-    for code in range(CODES):
-        start, end = measure_window(code, period)
-        clk_phase.append(edge_phase(clk_rise, reference, start, end, period))
-        clkb_phase.append(edge_phase(clkb_rise, reference, start, end, period))
-        duties.append(worst(duty_cycle(clk_rise, clk_fall, start, end, period)
-                            + duty_cycle(clkb_rise, clkb_fall, start, end, period), 0.5))
-        skews.append(wrap(clkb_phase[-1] - clk_phase[-1] - 0.5, 1.0) * period)
+    phases = {name: [] for name in SLICER_CLOCKS}
+    duties = []
+    for name in SLICER_CLOCKS:
+        rises = crossings(time, waves[f"v({name})"], vdd / 2, True)
+        falls = crossings(time, waves[f"v({name})"], vdd / 2, False)
+        for code in range(CODES):
+            start, end = measure_window(code, period)
+            phases[name].append(edge_phase(rises, reference, start, end, period))
+            duties += duty_cycle(rises, falls, start, end, period)
+    spacing, skew = slicer_spacing(phases["clk_e"], phases["clk_o"], phases["clk_x"], period)
 
+    # supply over the code sweep only, pd low
     first, last = measure_window(0, period)[0], measure_window(CODES - 1, period)[1]
     inside = (time >= first) & (time <= last)
     supply = {name: -float(np.trapezoid(waves[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
               for name in ("i(vpi)", "i(vcb)")}
 
-    figures = phase_figures(np.array(clk_phase))
+    figures = phase_figures(np.array(phases["clk_e"]))
     figures["duty_pct"] = 100 * worst(duties, 0.5)
-    figures["skew_ps"] = 1e12 * worst(skews, 0.0)
+    figures["spacing_error_ps"] = 1e12 * largest_magnitude(spacing)
+    figures["error_skew_ps"] = 1e12 * largest_magnitude(skew)
     figures["pi_current_ma"] = 1e3 * supply["i(vpi)"]
     figures["clkbuf_power_mw"] = 1e3 * supply["i(vcb)"] * vdd
-    return {"clk_phase": clk_phase, "clkb_phase": clkb_phase, "duty": duties, "skew": skews,
-            "figures": figures, "period": period}
+    figures.update(idle_figures(waves, vdd, period))
+    return {**phases, "clk_phase": phases["clk_e"], "spacing": spacing, "error_skew": skew,
+            "duty": duties, "figures": figures, "period": period}
 
 
 def run_pi_table(header, netlist, workdir, half=0):
-    """Simulate all 64 codes and return the phase table (periods) with its figures."""
+    """Simulate all 64 codes and return the phase tables (periods) with their figures.
+
+    The tables of clk_e, clk_o and clk_x are under their own names, and clk_phase
+    repeats clk_e.
+    """
     workdir = pathlib.Path(workdir).resolve()
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
     name = "pi_half" if half else "pi_full"
@@ -355,10 +437,10 @@ def run_pi_table(header, netlist, workdir, half=0):
 def write_csv(table, path):
     periods_per_ui = 2.0   # one UI is half a clock period in both modes
     with open(path, "w") as handle:
-        handle.write("code,clk_phase_ui,clkb_phase_ui\n")
+        handle.write("code," + ",".join(f"{name}_phase_ui" for name in SLICER_CLOCKS) + "\n")
         for code in range(CODES):
-            handle.write(f"{code},{table['clk_phase'][code] * periods_per_ui:.5f},"
-                         f"{table['clkb_phase'][code] * periods_per_ui:.5f}\n")
+            handle.write(f"{code}," + ",".join(f"{table[name][code] * periods_per_ui:.5f}"
+                                                for name in SLICER_CLOCKS) + "\n")
 
 
 # ==================================================================
@@ -378,7 +460,7 @@ def main():
     except (RuntimeError, ValueError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1
-    for name in ("inl_lsb", "min_step_lsb", "dnl_lsb", "duty_pct", "skew_ps", "pi_current_ma", "clkbuf_power_mw"):
+    for name in FIGURES:
         value = table["figures"].get(name)
         if value is None or not math.isfinite(value):
             print(f"figure {name} missing", file=sys.stderr)

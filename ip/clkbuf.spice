@@ -1,14 +1,36 @@
 * ------------------------------------------------------------------
-* clkbuf.spice  CML-to-CMOS clock converter and drivers
+* clkbuf.spice  CML-to-CMOS clock converter and split clock drivers
 * ------------------------------------------------------------------
 
 * ==================================================================
-* Converter
+* Gated slicer clock driver
 * ==================================================================
-.subckt clkbuf inp inn pd nbias clk clkb vdd vss
+.subckt clkbuf_gated a pd y vdd vss
 
-* pd has no load here. clk and clkb feed the slicers and the deserialiser alike,
-* so the slicer clocks cannot be stopped without stopping the deserialiser.
+* NOR2, low while pd = 1
+* pd sits at the top of the pull-up stack and is static in operation, so it adds
+* the same series resistance to every slicer clock and no skew between them.
+XMpd  m  pd vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ series pair, 100 ps rise into 70 fF
+XMpa  y  a  m   vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMna  y  a  vss vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ sets the trip point for 50 % duty
+XMnd  y  pd vss vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58    $ only holds the clock low
+
+* wire estimate
+Cwm   m  vss 1f
+.ends clkbuf_gated
+
+* ==================================================================
+* Deserialiser clock driver
+* ==================================================================
+.subckt clkbuf_driver a y vdd vss
+XMp   y  a  vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMn   y  a  vss vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+.ends clkbuf_driver
+
+* ==================================================================
+* Converter and drivers
+* ==================================================================
+.subckt clkbuf inp inn pd nbias clk_e clk_o clk_x clk_d clkb_d vdd vss
 
 * preamplifier, 4 units = 200 uA, gm/ID 11, gain about 2 into 2 kohm
 * It also rejects the interpolator's common-mode ripple at twice the clock rate,
@@ -48,29 +70,42 @@ XK2pn b2n b2p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XK2np b2p b2n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK2nn b2p b2n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* third inverters
-XM3pp b3p b2p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3pn b3p b2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3np b3n b2n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3nn b3n b2n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* third inverters, each phase drives three clock drivers
+XM3pp b3p b2p vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3pn b3p b2p vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3np b3n b2n vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3nn b3n b2n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second keepers, half the third inverters
-XK3pp b3n b3p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XK3pn b3n b3p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XK3np b3p b3n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XK3nn b3p b3n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK3pp b3n b3p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK3pn b3n b3p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XK3np b3p b3n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XK3nn b3p b3n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* output drivers, about 60 fF each
-XM4pp clk  b3p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4pn clk  b3p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4np clkb b3n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4nn clkb b3n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* slicer clock drivers, one per slicer, 58 fF of clock input and 10 fF of route each
+Xge   b3p pd clk_e vdd vss clkbuf_gated
+Xgx   b3p pd clk_x vdd vss clkbuf_gated
+Xgo   b3n pd clk_o vdd vss clkbuf_gated
+
+* dummy driver on the odd phase
+* It gives b3n the same three drivers and loads as b3p, so the even and odd
+* edges leave the converter one UI apart.
+Xgy   b3n pd clk_y vdd vss clkbuf_gated
+
+* deserialiser drivers, never gated, 3 fF of inverter input and 10 fF of route each
+Xdd   b3p clk_d  vdd vss clkbuf_driver
+Xddb  b3n clkb_d vdd vss clkbuf_driver
+
+* dummy load, the clock input of one slicer with its drains on the rails
+XMyt  vss clk_y vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8  pd=31.74 ps=42.32
+XMyr  vdd clk_y vdd vdd sky130_fd_pr__pfet_01v8     w=3  l=0.15 m=4  ad=0.87 as=0.87 pd=6.58  ps=6.58
+Cwy   clk_y vss 13f   $ the slicer's own 3 fF and the 10 fF route of a real clock
 
 * wire estimate
 Cwpap pap vss 3f
 Cwpan pan vss 3f
 Cwap  ap  vss 2f
 Cwan  an  vss 2f
-Cwb3p b3p vss 5f
-Cwb3n b3n vss 5f
+Cwb3p b3p vss 8f
+Cwb3n b3n vss 8f
 .ends clkbuf

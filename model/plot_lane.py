@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from benches import lane      # noqa: E402
 from model import measure     # noqa: E402
 
-NAMES = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.clk)", "v(xlane.clkb)"]
+NAMES = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.clk_e)", "v(xlane.clk_o)"]
 
 
 def main():
@@ -34,7 +34,7 @@ def main():
     data = lane.strictly_increasing(measure.read_wrdata(pathlib.Path(args.run) / "lane.txt", NAMES))
     t = data["time"]
     v = (data["v(xlane.slp)"] - data["v(xlane.sln)"]) * 1e3
-    edges = lane.rising_edges(t, data["v(xlane.clk)"], args.vdd / 2)
+    edges = lane.rising_edges(t, data["v(xlane.clk_e)"], args.vdd / 2)
     edges = edges[edges > lane.SETTLE_BITS * lane.UI]
 
     # fold on the even slicer's clock, one clock period centred on its edge
@@ -44,7 +44,7 @@ def main():
         axis.plot((t[window] - start) / lane.UI, v[window], color="tab:blue", linewidth=0.3, alpha=0.4)
     axis.axvline(0, color="black", linewidth=0.8)
     axis.axvline(1, color="black", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("time from the rising edge of clk (UI)")
+    axis.set_xlabel("time from the rising edge of clk_e (UI)")
     axis.set_ylabel("slicer input (mV differential)")
     axis.set_xlim(-1, 1)
     axis.grid(alpha=0.3)

@@ -44,8 +44,8 @@ def lane_waveforms(bits, word_offset=4, error_shift=0, flip=None, current=-10e-3
         "v(xlane.sln)": 1.3 - slicer / 2,
         "v(xlane.vthp)": np.full_like(t, 1.3 + 0.075),
         "v(xlane.vthn)": np.full_like(t, 1.3 - 0.075),
-        "v(xlane.clk)": square(t, 2 * UI, START + 0.5 * UI),
-        "v(xlane.clkb)": square(t, 2 * UI, START + 1.5 * UI),
+        "v(xlane.clk_e)": square(t, 2 * UI, START + 0.5 * UI),
+        "v(xlane.clk_o)": square(t, 2 * UI, START + 1.5 * UI),
         "i(v_vdd)": np.full_like(t, current),
     }
     received = np.array(bits, int)

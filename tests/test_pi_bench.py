@@ -162,7 +162,7 @@ def test_measure_rejects_missing_vector_and_short_run():
     waves["time"] = time
     with pytest.raises(RuntimeError, match="stopped"):
         bench.measure(waves, half=0)
-    del waves["v(clkb)"]
+    del waves["v(clk_o)"]
     with pytest.raises(RuntimeError, match="missing"):
         bench.measure(waves, half=0)
 
@@ -171,9 +171,35 @@ def test_failing_simulation_raises(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n.param vdd=1.8\n")
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text("* empty\n")
-    with pytest.raises(RuntimeError):
+    netlist.write_text("* stubs without devices\n" + load_netlist())
+    with pytest.raises(RuntimeError, match="ngspice"):
         bench.run_pi_table(header, netlist, tmp_path / "run", half=0)
+
+
+DESER_CLOCK = ("XCT1 clk   ckt1 vdd vss deser_inv wn=0.84 wp=1.26   $ first\n"
+               "XCT2 ckt1  ckt  vdd vss deser_inv wn=3.36 wp=5.04\n")
+
+
+def load_netlist(without=""):
+    blocks = "".join(f".subckt {name} a b\n.ends\n" for name in ("slicer_data", "slicer_err", "deser_inv")
+                     if name != without)
+    inverters = [line for line in DESER_CLOCK.splitlines() if not (without and line.startswith(without))]
+    return blocks + "\n".join(inverters) + "\n"
+
+
+def test_clock_load_wires_each_clock_to_its_block():
+    lines = bench.clock_load(load_netlist())
+    assert any(" clk_e " in line and line.endswith("slicer_data") for line in lines)
+    assert any(" clk_o " in line and line.endswith("slicer_data") for line in lines)
+    assert any(" clk_x " in line and line.endswith("slicer_err") for line in lines)
+    assert "xdes_ckt1 clk_d ckt1 vdd_load 0 deser_inv wn=0.84 wp=1.26" in lines
+    assert "xdes_ckc2 ckc1 ckc vdd_load 0 deser_inv wn=3.36 wp=5.04" in lines
+
+
+@pytest.mark.parametrize("missing", ["slicer_data", "slicer_err", "deser_inv", "XCT2"])
+def test_missing_load_blocks_raise(missing):
+    with pytest.raises(RuntimeError, match=missing):
+        bench.clock_load(load_netlist(without=missing))
 
 
 def test_command_needs_its_environment(monkeypatch):
@@ -189,3 +215,169 @@ def test_schedule_keeps_line_edges_out_of_windows():
             start, end = bench.measure_window(code, period)
             assert start > bench.slot_start(code, period) + bench.LINE_EDGE_S
             assert end <= bench.slot_start(code + 1, period)
+
+
+# slicer clock spacing
+
+def test_spacing_and_skew_of_known_phases():
+    period = 1e-9
+    even = ideal_table(0.2)
+    odd = even + 0.5 + 4e-12 / period
+    error = even - 3e-12 / period
+    spacing, skew = bench.slicer_spacing(even, odd % 1.0, error % 1.0, period)
+    assert spacing == pytest.approx(np.full(CODES, 4e-12), abs=1e-16)
+    assert skew == pytest.approx(np.full(CODES, -3e-12), abs=1e-16)
+
+
+def test_swapped_even_and_odd_flip_the_spacing_sign():
+    period = 1e-9
+    even = ideal_table(0.7)
+    odd = (even + 0.5 + 4e-12 / period) % 1.0
+    spacing, _ = bench.slicer_spacing(odd, even, even, period)
+    assert spacing == pytest.approx(np.full(CODES, -4e-12), abs=1e-16)
+
+
+def test_spacing_is_one_ui_not_one_period():
+    period = 2e-9
+    even = ideal_table(0.1)
+    spacing, _ = bench.slicer_spacing(even, even, even, period)
+    assert np.abs(spacing) == pytest.approx(np.full(CODES, 1e-9), abs=1e-16)
+
+
+def test_largest_magnitude_in_both_orders():
+    assert bench.largest_magnitude([3e-12, -6e-12]) == pytest.approx(6e-12)
+    assert bench.largest_magnitude([-6e-12, 3e-12]) == pytest.approx(6e-12)
+    assert bench.largest_magnitude([7e-12, -2e-12]) == pytest.approx(7e-12)
+    assert bench.largest_magnitude([-2e-12, 7e-12]) == pytest.approx(7e-12)
+    for bad in ([], [np.nan, 1.0]):
+        with pytest.raises(ValueError):
+            bench.largest_magnitude(bad)
+
+
+@pytest.mark.parametrize("odd, error", [(np.zeros(63), np.zeros(CODES)), (np.zeros(CODES), np.zeros(CODES + 1)),
+                                        (np.full(CODES, np.nan), np.zeros(CODES)), (np.zeros((8, 8)), np.zeros(CODES))])
+def test_garbled_phase_tables_raise(odd, error):
+    with pytest.raises(ValueError):
+        bench.slicer_spacing(np.zeros(CODES), odd, error, 1e-9)
+
+
+# idle check
+
+def pwl_clock(time, rises, high, edge=20e-12, vdd=1.8):
+    points = []
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + high - edge / 2, vdd),
+                   (rise + high + edge / 2, 0.0)]
+    if not points:
+        return np.zeros_like(time)
+    at, value = zip(*points)
+    return np.interp(time, at, value, left=0.0, right=0.0)
+
+
+def test_high_phases_counts_rises_and_a_clock_already_high():
+    time = np.linspace(0, 10e-9, 10001)
+    clock = pwl_clock(time, np.arange(10) * 1e-9 + 0.2e-9, 0.5e-9)
+    assert bench.high_phases(time, clock, 0.9, 2e-9, 6e-9) == 4
+    assert bench.high_phases(time, clock, 0.9, 2.5e-9, 6e-9) == 4
+    assert bench.high_phases(time, clock, 0.9, 2.3e-9, 2.6e-9) == 1
+    assert bench.high_phases(time, np.zeros_like(time), 0.9, 2e-9, 6e-9) == 0
+    assert bench.high_phases(time, np.full_like(time, 1.8), 0.9, 2e-9, 6e-9) == 1
+    with pytest.raises(RuntimeError):
+        bench.high_phases(time, clock, 0.9, 8e-9, 12e-9)
+
+
+# whole measurement on hand-placed edges
+
+PERIOD = 1e-9
+STEP = 2e-12
+
+
+def bench_waves(odd_offset=4e-12, error_offset=-3e-12, idle=None):
+    """Vectors of an ideal run: clk_e at a phase of 0.3 + code/64 periods, pd raised after the sweep."""
+    idle = idle or {}
+    stop = bench.stop_time(PERIOD) + 2 * PERIOD
+    time = np.arange(0.0, stop, STEP)
+    cycles = np.arange(int(stop / PERIOD))
+    starts = np.array([bench.slot_start(code, PERIOD) for code in range(CODES)])
+
+    def code_at(instant):
+        return np.clip(np.searchsorted(starts, instant, side="right") - 1, 0, CODES - 1)
+
+    # each rise carries the code of the slot that it falls in
+    stopped = bench.pd_start(PERIOD) + 0.5 * PERIOD
+    rises = {}
+    for name, offset in (("clk_e", 0.0), ("clk_o", 0.5 + odd_offset / PERIOD), ("clk_x", error_offset / PERIOD)):
+        guess = cycles * PERIOD + (0.3 + code_at(cycles * PERIOD) / CODES + offset) * PERIOD
+        rises[name] = cycles * PERIOD + (0.3 + code_at(guess) / CODES + offset) * PERIOD
+    waves = {"time": time}
+    for name, edges in rises.items():
+        kept = edges if idle.get(name) == "run" else edges[edges < stopped]
+        waves[f"v({name})"] = pwl_clock(time, kept, PERIOD / 2)
+        if idle.get(name) == "high":
+            waves[f"v({name})"][time > stopped] = 1.8
+    for name, delay in (("clk_d", 0.3), ("clkb_d", 0.8)):
+        edges = cycles * PERIOD + delay * PERIOD
+        if idle.get(name) == "stop":
+            edges = edges[edges < stopped]
+        waves[f"v({name})"] = pwl_clock(time, edges, PERIOD / 2)
+    waves["v(clkip)"] = pwl_clock(time, cycles * PERIOD, PERIOD / 2)
+    waves["v(clkin)"] = 1.8 - waves["v(clkip)"]
+    waves["v(pd)"] = np.where(time > bench.pd_start(PERIOD) + 50e-12, 1.8, 0.0)
+    waves["v(vdd)"] = np.full_like(time, 1.8)
+    waves["i(vpi)"] = np.full_like(time, -1.2e-3)
+    waves["i(vcb)"] = np.full_like(time, -1e-3)
+    return waves
+
+
+def test_measure_known_run():
+    table = bench.measure(bench_waves(), half=0)
+    figures = table["figures"]
+    assert figures["inl_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["min_step_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.01)
+    assert figures["spacing_error_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["error_skew_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["pi_current_ma"] == pytest.approx(1.2)
+    assert figures["clkbuf_power_mw"] == pytest.approx(1.8)
+    assert figures["pd_slicer_clock_high"] == 0
+    assert figures["pd_deser_clock_edges"] == bench.PD_PERIODS
+    assert table["spacing"] == pytest.approx(np.full(CODES, 4e-12), abs=5e-14)
+    assert table["error_skew"] == pytest.approx(np.full(CODES, -3e-12), abs=5e-14)
+    assert table["clk_e"][5] == pytest.approx(0.3 + 5 / CODES, abs=1e-4)
+    assert table["clk_o"][5] == pytest.approx(0.8 + 5 / CODES + 0.004, abs=1e-4)
+    assert table["clk_x"][40] == pytest.approx((0.3 + 40 / CODES - 0.003) % 1.0, abs=1e-4)
+    assert table["clk_phase"] == table["clk_e"]
+    assert set(bench.FIGURES) <= set(figures)
+
+
+def test_measure_separates_odd_and_error_clocks():
+    figures = bench.measure(bench_waves(odd_offset=-9e-12, error_offset=2e-12), half=0)["figures"]
+    assert figures["spacing_error_ps"] == pytest.approx(9.0, abs=0.05)
+    assert figures["error_skew_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("idle, slicer_high, deser_edges", [
+    ({"clk_x": "run"}, bench.PD_PERIODS + 1, bench.PD_PERIODS),   # window opens in a high phase
+    ({"clk_o": "high"}, 1, bench.PD_PERIODS),
+    ({"clkb_d": "stop"}, 0, 0),
+])
+def test_idle_faults_are_counted(idle, slicer_high, deser_edges):
+    figures = bench.measure(bench_waves(idle=idle), half=0)["figures"]
+    assert figures["pd_slicer_clock_high"] == slicer_high
+    assert figures["pd_deser_clock_edges"] == deser_edges
+
+
+def test_idle_check_needs_pd_raised():
+    waves = bench_waves()
+    waves["v(pd)"] = np.zeros_like(waves["time"])
+    with pytest.raises(RuntimeError, match="pd"):
+        bench.measure(waves, half=0)
+
+
+def test_schedule_keeps_idle_window_after_the_sweep():
+    for half in (0, 1):
+        period = bench.clock_period(half)
+        start, end = bench.pd_window(period)
+        assert bench.measure_window(CODES - 1, period)[1] <= bench.pd_start(period) < start
+        assert end - start == pytest.approx(bench.PD_PERIODS * period)
+        assert bench.stop_time(period) > end

@@ -17,7 +17,7 @@ MODES = {
     "half":       (1,     True),
     "half_off":   (1,     False),
 }
-FIGURES = ("inl_lsb", "min_step_lsb", "dnl_lsb", "duty_pct", "skew_ps", "pi_current_ma", "clkbuf_power_mw")
+CELLS = ("pi", "clkbuf", "rx_bias", "slicer_data", "slicer_err", "deser")
 
 
 def run_mode(mode, header, netlist, workdir):
@@ -42,14 +42,14 @@ def main():
     workdir = (ROOT / args.out / args.corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = workdir / "netlist.spice"
-    netlist.write_text("".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("pi", "clkbuf", "rx_bias")))
+    netlist.write_text("".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in CELLS))
     header = ROOT / "build" / "char" / f"header_{args.corner}.spice"
 
-    print("mode      " + " ".join(f"{name:>15s}" for name in FIGURES))
+    print("mode      " + " ".join(f"{name:>20s}" for name in bench.FIGURES))
     for mode in args.modes:
         table = run_mode(mode, header, netlist, workdir)
         bench.write_csv(table, workdir / f"pi_phase_{mode}.csv")
-        print(f"{mode:9s} " + " ".join(f"{table['figures'][name]:15.4g}" for name in FIGURES))
+        print(f"{mode:9s} " + " ".join(f"{table['figures'][name]:20.4g}" for name in bench.FIGURES))
 
 
 if __name__ == "__main__":
