@@ -160,7 +160,7 @@ def write_deck(env, netlist, workdir, codes, bits):
     period = 2 * UI
     stop = len(bits) * UI + 4 * period
     probes = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)",
-              "v(xlane.clk)", "v(xlane.clkb)", "v(clk_div)"]
+              "v(xlane.clk_e)", "v(xlane.clk_o)", "v(clk_div)"]
     probes += [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
     probes += ["i(v_vdd)"]
     clock_lines = quadrature_clocks(period)
@@ -260,9 +260,9 @@ def measure_lane(data, bits, vdd):
 
     compared, bit_errors, lag = measure.compare_bits(bits, received, max_lag=len(bits))
 
-    # slicer instants: clk for even bits, clkb for odd bits
-    even = rising_edges(t, data["v(xlane.clk)"], half_vdd)
-    odd = rising_edges(t, data["v(xlane.clkb)"], half_vdd)
+    # slicer instants: clk_e for even bits, clk_o for odd bits
+    even = rising_edges(t, data["v(xlane.clk_e)"], half_vdd)
+    odd = rising_edges(t, data["v(xlane.clk_o)"], half_vdd)
     even = even[(even > SETTLE_BITS * UI) & (even < t[-1] - UI)]
     odd = odd[(odd > even[0]) & (odd < t[-1] - UI)]
     count = min(even.size, odd.size)
@@ -337,8 +337,8 @@ def main():
     deck, applied = write_deck(env, netlist, workdir, codes, bits)
     run_ngspice(deck, workdir, LANE_TIMEOUT)
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    names = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)", "v(xlane.clk)",
-             "v(xlane.clkb)", "v(clk_div)", "i(v_vdd)"] + [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
+    names = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)", "v(xlane.clk_e)",
+             "v(xlane.clk_o)", "v(clk_div)", "i(v_vdd)"] + [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
     data = strictly_increasing(measure.read_wrdata(workdir / "lane.txt", names))
     figures = measure_lane(data, bits, env["vdd"])
 
