@@ -1,0 +1,262 @@
+# ------------------------------------------------------------------
+# test_model_bench.py  measurements of the model bench's block runs
+# ------------------------------------------------------------------
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import model as model_bench
+from benches.blocks import decks
+
+VDD = 1.8
+
+NETLIST = """\
+.subckt toy a b
++ c vdd vss w=1
+r1 a b 1k
+.ends toy
+"""
+
+
+# ------------------------------------------------------------------
+# netlist helpers
+# ------------------------------------------------------------------
+
+def test_ports_follow_continuation_lines():
+    assert decks.subckt_ports(NETLIST, "toy") == ["a", "b", "c", "vdd", "vss"]
+    line = decks.instance(NETLIST, "toy", "one", {"a": "n1", "b": "n2", "c": "n3", "vdd": "vdd", "vss": "0"})
+    assert line == "xone n1 n2 n3 vdd 0 toy"
+
+
+def test_unmapped_port_and_unknown_cell_raise():
+    with pytest.raises(decks.BlockError):
+        decks.instance(NETLIST, "toy", "one", {"a": "n1", "b": "n2", "vdd": "vdd", "vss": "0"})
+    with pytest.raises(decks.BlockError):
+        decks.subckt_ports(NETLIST, "other")
+
+
+def test_template_key_left_over_raises():
+    with pytest.raises(decks.BlockError):
+        decks.fill("noise.sp", {"HEADER": "h"})
+
+
+# ------------------------------------------------------------------
+# offsets
+# ------------------------------------------------------------------
+
+def offset_log(first, second):
+    rows = [f"offset_0_{k} = {value * 1e-3:.6e}" for k, value in enumerate(first)]
+    rows += [f"offset_1_{k} = {value * 1e-3:.6e}" for k, value in enumerate(second)]
+    return "\n".join(["Circuit: test"] + rows)
+
+
+def test_offsets_are_the_mean_of_both_searches():
+    # a hysteresis of 3 mV, the same in every instance, cancels in the mean
+    first = np.arange(10) - 4.5
+    found = decks.read_offsets(offset_log(first, first - 3.0), count=10)
+    assert found == pytest.approx(first - 1.5)
+
+
+def test_offset_searches_that_disagree_or_hit_the_edge_raise():
+    first = np.arange(10) - 4.5
+    redrawn = np.array([2.0, -1.0, 0.5, 3.0, -2.5, 1.0, 0.0, -3.0, 2.5, -0.5])
+    with pytest.raises(decks.BlockError):
+        decks.read_offsets(offset_log(first, first + redrawn), count=10)
+    edge = first.copy()
+    edge[3] = decks.OFFSET_REACH_MV - 0.01
+    with pytest.raises(decks.BlockError):
+        decks.read_offsets(offset_log(edge, edge), count=10)
+    with pytest.raises(decks.BlockError):
+        decks.read_offsets(offset_log(first, first)[:-40], count=10)
+
+
+def test_offset_sigma_counts_the_mean_of_either_sign():
+    spread = np.array([-3.0, -2.0, -1.0, 0.0, 0.5, 1.0, 2.0, 2.5, -0.5, 0.5])
+    sigma = float(np.std(spread, ddof=1))
+    for sign in (1, -1):
+        shifted = sign * (spread - spread.mean() + 1.5)
+        assert decks.offset_sigma_mv(shifted) == pytest.approx(sigma + 0.5)
+
+
+def test_offset_sigma_rejects_repeats_and_short_sets():
+    with pytest.raises(decks.BlockError):
+        decks.offset_sigma_mv(np.full(10, 1.25))
+    with pytest.raises(decks.BlockError):
+        decks.offset_sigma_mv(np.arange(5.0))
+    with pytest.raises(decks.BlockError):
+        decks.offset_sigma_mv(np.array([1.0] * 9 + [np.nan]))
+
+
+# ------------------------------------------------------------------
+# noise
+# ------------------------------------------------------------------
+
+def test_noise_is_read_for_each_pair():
+    text = "noise_pair = 0 0\nonoise_total = 1.5e-03\nnoise_pair = 31 7\nonoise_total = 2.0e-03\n"
+    assert decks.read_noise(text, [(0, 0), (31, 7)]) == {(0, 0): pytest.approx(1.5), (31, 7): pytest.approx(2.0)}
+
+
+def test_missing_or_garbled_noise_raises():
+    with pytest.raises(decks.BlockError):
+        decks.read_noise("noise_pair = 0 0\nonoise_total = 1.5e-03\n", [(0, 0), (31, 7)])
+    with pytest.raises(decks.BlockError):
+        decks.read_noise("noise_pair = 0 0\nonoise_total = 0\n", [(0, 0)])
+    with pytest.raises((decks.BlockError, ValueError)):
+        decks.read_noise("noise_pair = 0 0\nonoise_total = nan\n", [(0, 0)])
+
+
+# ------------------------------------------------------------------
+# ladder settling
+# ------------------------------------------------------------------
+
+def test_settling_crosses_half_an_lsb_between_edges():
+    edges = (3.0 + np.arange(15)) * 1e-9
+    # error falls by 1 mV a ns from 8 mV at 3 ns, so it reaches 2 mV at 9 ns, 7 ns after the step
+    threshold = 0.300 + np.maximum(0.0, 8e-3 - (edges - 3e-9) * 1e6)
+    assert decks.settling_ns(edges, threshold, 2e-9, 0.300, 2e-3) == pytest.approx(7.0)
+    assert decks.settling_ns(edges, np.full(edges.size, 0.300), 2e-9, 0.300, 2e-3) == 0.0
+
+
+def test_settling_that_never_ends_or_garbled_raises():
+    edges = (3.0 + np.arange(15)) * 1e-9
+    with pytest.raises(decks.BlockError):
+        decks.settling_ns(edges, np.full(edges.size, 0.31), 2e-9, 0.300, 2e-3)
+    with pytest.raises(decks.BlockError):
+        decks.settling_ns(edges, np.zeros(4), 2e-9, 0.300, 2e-3)
+    with pytest.raises(decks.BlockError):
+        decks.settling_ns(edges, np.zeros(edges.size), 2e-9, 0.300, 0.0)
+
+
+def ladder_waves(up_tau_ns, down_tau_ns):
+    first, second = (step * 1e-9 for step in decks.LADDER_STEPS_NS)
+    time = np.arange(0, second + decks.LADDER_HOLD_NS * 1e-9, 5e-12)
+    clock = VDD * ((time * 1e9 % 1.0) < 0.5)
+    full = 0.300
+    threshold = np.zeros_like(time)
+    up = (time >= first) & (time < second)
+    down = time >= second
+    threshold[up] = full * (1 - np.exp(-(time[up] - first) / (up_tau_ns * 1e-9)))
+    threshold[down] = full * np.exp(-(time[down] - second) / (down_tau_ns * 1e-9))
+    return {"time": time, "v(vthp)": 0.6 + threshold / 2, "v(vthn)": 0.6 - threshold / 2, "v(clk)": clock}
+
+
+def test_ladder_settling_takes_the_slower_step_in_both_orders():
+    half_lsb = 0.300 / 63 / 2
+    expected = 1.0 * math.log(0.300 / half_lsb)     # slower tau of 1 ns
+    for taus in ((1.0, 0.3), (0.3, 1.0)):
+        settle, half = decks.ladder_settling(ladder_waves(*taus), VDD)
+        assert half == pytest.approx(half_lsb * 1e3, rel=1e-3)
+        assert settle == pytest.approx(expected, abs=1.0)
+        assert settle > 4.0
+
+
+# ------------------------------------------------------------------
+# wake
+# ------------------------------------------------------------------
+
+def ctle_waves(tau_ns, release_ns=20.0, stop_ns=320.0):
+    time = np.arange(0, stop_ns * 1e-9, 20e-12)
+    on = np.clip((time - release_ns * 1e-9) / (tau_ns * 1e-9), 0, None)
+    growth = 1 - np.exp(-on)
+    square = np.where((time * 1e9 % 2.0) < 1.0, 1.0, -1.0)
+    common = 1.8 - 0.5 * growth
+    diff = 0.1 * growth * square
+    return time, common + diff / 2, common - diff / 2
+
+
+def test_ctle_wake_follows_the_slower_of_swing_and_common_mode():
+    # the swing reaches 95 % after 3 tau; the common mode, 0.5 V away, is within 10 mV after ln(50) tau
+    time, outp, outn = ctle_waves(10.0)
+    wake = decks.ctle_wake_us(time, outp, outn, 20e-9)
+    assert wake == pytest.approx(10e-3 * math.log(50), abs=2.5e-3)
+
+
+def test_ctle_wake_garbled_or_unsettled_raises():
+    time, outp, outn = ctle_waves(10.0)
+    with pytest.raises(ValueError):
+        decks.ctle_wake_us(time, outp[:-5], outn, 20e-9)
+    time, outp, outn = ctle_waves(200.0)
+    with pytest.raises(decks.BlockError):
+        decks.ctle_wake_us(time, outp, outn, 20e-9)
+
+
+def slicer_wave(turn_ns, release_ns=28.0):
+    time = np.arange(0, 34e-9, 10e-12)
+    return time, np.where(time >= turn_ns * 1e-9, VDD, 0.0)
+
+
+def test_slicer_wake_from_release_to_the_right_decision():
+    time, q = slicer_wave(28.8)
+    assert decks.slicer_wake_us(time, q, 28e-9, 24e-9, VDD) == pytest.approx(0.8e-3, abs=2e-5)
+
+
+def test_slicer_wake_without_a_wrong_hold_or_a_right_decision_raises():
+    time, q = slicer_wave(10.0)
+    with pytest.raises(decks.BlockError):
+        decks.slicer_wake_us(time, q, 28e-9, 24e-9, VDD)
+    time, q = slicer_wave(99.0)
+    with pytest.raises(decks.BlockError):
+        decks.slicer_wake_us(time, q, 28e-9, 24e-9, VDD)
+
+
+# ------------------------------------------------------------------
+# bench helpers
+# ------------------------------------------------------------------
+
+def stand_in_table(offset_periods=0.0):
+    codes = np.arange(64) / 64
+    return {"clk_e": np.mod(codes + offset_periods, 1.0), "clk_o": np.mod(codes + 0.5, 1.0),
+            "clk_x": np.mod(codes + 0.01, 1.0)}
+
+
+def test_sampling_phases_add_each_slicer_aperture():
+    ui = 500e-12
+    plain = model_bench.sampling_phases(stand_in_table(), {"data": 0.0, "error": 0.0})
+    shifted = model_bench.sampling_phases(stand_in_table(), {"data": 25e-12, "error": 50e-12})
+    assert np.allclose(np.mod(shifted["even"] - plain["even"], 2.0), 25e-12 / ui)
+    assert np.allclose(np.mod(shifted["odd"] - plain["odd"], 2.0), 25e-12 / ui)
+    assert np.allclose(np.mod(shifted["error"] - plain["error"], 2.0), 50e-12 / ui)
+    assert np.allclose(np.mod(plain["odd"] - plain["even"], 2.0), 1.0)
+
+
+def test_sampling_phases_need_every_slicer_clock():
+    table = stand_in_table()
+    del table["clk_o"]
+    with pytest.raises(KeyError):
+        model_bench.sampling_phases(table, {"data": 0.0, "error": 0.0})
+    table = stand_in_table()
+    table["clk_x"] = table["clk_x"][:10]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.sampling_phases(table, {"data": 0.0, "error": 0.0})
+
+
+def stand_in_run(errors_after_exit=0, exit_valid=250):
+    events = {"exit": 1000, "exit_valid": 1000 + exit_valid, "after_exit": 1300, "after_exit_end": 1400,
+              "track": 10, "track_end": 20, "prbs_errors_track": errors_after_exit}
+    return SimpleNamespace(events=events, trained=True,
+                           prbs_errors_seen=lambda start, end: errors_after_exit)
+
+
+def test_idle_restart_counts_cycles_to_error_free_words():
+    assert model_bench.idle_restart_us(stand_in_run(), 500e-12) == pytest.approx(1.0)
+    assert model_bench.idle_restart_us(stand_in_run(exit_valid=-1001), 500e-12) is None
+    assert model_bench.idle_restart_us(stand_in_run(errors_after_exit=3), 500e-12) is None
+
+
+def test_tracking_with_errors_is_not_clean():
+    assert model_bench.tracked_cleanly(stand_in_run())
+    assert not model_bench.tracked_cleanly(stand_in_run(errors_after_exit=1))
+    failed = stand_in_run()
+    failed.trained = False
+    assert not model_bench.tracked_cleanly(failed)
+
+
+def test_failed_block_jobs_are_all_reported():
+    def broken():
+        raise decks.BlockError("no deck")
+
+    with pytest.raises(model_bench.ModelError, match="first.*second"):
+        model_bench.run_jobs({"first": broken, "fine": lambda: 1, "second": broken}, 2)
+    assert model_bench.run_jobs({"fine": lambda: 1}, 1) == {"fine": 1}

@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------
+# test_rtl_loop_filter.py  loop filter response and recurrence width
+# ------------------------------------------------------------------
+import json
+import random
+import shutil
+import subprocess
+
+import cocotb
+import pytest
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+
+from test_rtl_runner import RTL, simulate
+
+FREQUENCY_BITS  = 7             # Ki = 2^-7 code, the frequency's unit
+FREQUENCY_LIMIT = 32            # 1/4 code a cycle
+RANDOM_CYCLES   = 3000
+RECURRENCE_BITS = 10
+YOSYS_TIMEOUT_S = 120
+
+
+# ------------------------------------------------------------------
+# bit-true reference
+# ------------------------------------------------------------------
+
+class Reference:
+    """Kp follows half a cycle late, because the proportional step is summed a cycle ahead,
+    the frequency follows the votes a cycle late, and its upper bits take the carry or
+    borrow of its low four bits a cycle late. Clearing the frequency holds the phase
+    for that cycle."""
+
+    LOW = FREQUENCY_BITS - 1
+
+    def __init__(self):
+        self.high = self.low = self.carry_low = self.carry = self.step = 0
+        self.frequency_low = self.frequency_high = self.frequency_carry = 0
+        self.kp = 1
+        self.vote = 0
+
+    @property
+    def frequency(self):
+        return self.frequency_high * 16 + self.frequency_low
+
+    def clock(self, run, early, late, half, clear):
+        vote = (1 if early else 0) - (1 if late else 0)
+        if clear:
+            self.carry_low = self.carry = self.step = self.vote = 0
+            self.frequency_low = self.frequency_high = self.frequency_carry = 0
+            self.kp = 2 if half else 1
+            return
+        if not run:
+            return
+        frequency = self.frequency
+        low_a = (self.low & 15) + (frequency & 15)
+        low_b = (self.low >> 4) + ((frequency & ((1 << self.LOW) - 1)) >> 4) + self.carry_low
+        step = self.carry - (1 if frequency < 0 else 0)
+        self.high = (self.high + self.step + self.kp * vote) % 128
+        self.low = (low_a & 15) | ((low_b << 4) & ((1 << self.LOW) - 1))
+        self.carry_low, self.carry = low_a >> 4, low_b >> (self.LOW - 4)
+        self.step = step
+        self.kp = 2 if half else 1
+
+        top = (frequency >> (FREQUENCY_BITS - 2)) & 3
+        self.frequency_high += self.frequency_carry
+        self.frequency_carry = 0
+        if self.vote > 0 and top != 1:
+            self.frequency_carry = 1 if self.frequency_low == 15 else 0
+            self.frequency_low = (self.frequency_low + 1) & 15
+        elif self.vote < 0 and top != 2:
+            self.frequency_carry = -1 if self.frequency_low == 0 else 0
+            self.frequency_low = (self.frequency_low - 1) & 15
+        self.vote = vote
+
+    @property
+    def code(self):
+        return self.high >> 1
+
+
+# ------------------------------------------------------------------
+# cocotb
+# ------------------------------------------------------------------
+
+async def start(dut):
+    dut.rst_n.value = 0
+    for name in ("run", "early", "late", "half", "clear_frequency"):
+        getattr(dut, name).value = 0
+    Clock(dut.clk, 4, unit="ns", impl="gpi").start()
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def cycle(dut, run=1, early=0, late=0, half=0, clear=0):
+    dut.run.value = run
+    dut.early.value = early
+    dut.late.value = late
+    dut.half.value = half
+    dut.clear_frequency.value = clear
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    code = int(dut.code.value)
+    await FallingEdge(dut.clk)
+    return code
+
+
+@cocotb.test()
+async def loop_proportional_step(dut):
+    await start(dut)
+    # one early vote moves the code at the next edge, by 1/2 code at full rate
+    assert await cycle(dut, early=1) == 0
+    assert await cycle(dut, early=1) == 1
+    for _ in range(8):
+        code = await cycle(dut, early=1)
+    assert code == 5
+    await cycle(dut, clear=1, half=1)
+
+    # 1 code a vote at half speed, and late votes wrap below 0. The integral path adds
+    # less than 1/4 code over these 10 votes.
+    start_code = await cycle(dut, half=1)
+    for _ in range(10):
+        code = await cycle(dut, late=1, half=1)
+    assert (start_code - code) % 64 in (10, 11)
+    await cycle(dut, clear=1)
+
+    # run low holds the phase whatever the votes say
+    held = await cycle(dut)
+    for _ in range(20):
+        assert await cycle(dut, run=0, early=1) == held
+
+
+@cocotb.test()
+async def loop_frequency_ramp(dut):
+    await start(dut)
+    # Enough early votes to reach the frequency limit, then none. The upper bits take
+    # the last carry a cycle late, so the limit can be passed by one step.
+    for _ in range(FREQUENCY_LIMIT + 8):
+        await cycle(dut, early=1)
+    frequency = dut.frequency.value.to_signed()
+    assert FREQUENCY_LIMIT <= frequency <= FREQUENCY_LIMIT + 1
+    for _ in range(4):
+        await cycle(dut)
+    first = await cycle(dut)
+    for _ in range(63):
+        await cycle(dut)
+    # about 1/4 code a cycle is 16 codes in 64 cycles
+    advance = (await cycle(dut) - first) % 64
+    assert abs(advance - 64 * frequency / 2 ** FREQUENCY_BITS) < 1
+    await cycle(dut, clear=1)
+    assert dut.frequency.value.to_signed() == 0
+
+
+@cocotb.test()
+async def loop_matches_reference(dut):
+    await start(dut)
+    reference = Reference()
+    generator = random.Random(5)
+    bias = 0.6
+    for index in range(RANDOM_CYCLES):
+        if index % 500 == 0:
+            bias = generator.choice((0.3, 0.5, 0.7))
+        vote = generator.random()
+        inputs = dict(run=int(generator.random() > 0.05),
+                      early=int(vote < bias * 0.7),
+                      late=int(bias * 0.7 <= vote < 0.7),
+                      half=int(index // 1000 == 1),
+                      clear=int(generator.random() < 0.002))
+        got = await cycle(dut, **inputs)
+        reference.clock(inputs["run"], inputs["early"], inputs["late"], inputs["half"], inputs["clear"])
+        assert got == reference.code, f"cycle {index}"
+        assert dut.frequency.value.to_signed() == reference.frequency, f"cycle {index}"
+
+
+def test_loop_filter():
+    simulate("rx_loop_filter", "test_rtl_loop_filter", 3)
+
+
+# ------------------------------------------------------------------
+# recurrence width from the synthesised netlist
+# ------------------------------------------------------------------
+
+def recurrence_widths(source, top, workdir):
+    """Map each register that feeds itself within one cycle to the number of its own bits
+    in the combinational fan-in of its widest bit."""
+    if shutil.which("yosys") is None:
+        raise RuntimeError("yosys is not on PATH")
+    netlist = workdir / f"{top}.json"
+    script = f"read_slang {source} --top {top}; synth -top {top} -flatten; write_json {netlist}"
+    run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                         timeout=YOSYS_TIMEOUT_S)
+    if run.returncode != 0 or not netlist.is_file():
+        raise RuntimeError(f"yosys failed on {source}:\n{run.stdout}\n{run.stderr}")
+    module = json.loads(netlist.read_text())["modules"][top]
+
+    # a register is named by its own net rather than by an output that aliases it
+    names = {}
+    ports = set(module["ports"])
+    for name, net in sorted(module["netnames"].items(), key=lambda item: item[0] in ports):
+        if not net.get("hide_name"):
+            for bit in net["bits"]:
+                if isinstance(bit, int):
+                    names.setdefault(bit, name)
+
+    drivers = {}
+    flops = {}
+    for cell in module["cells"].values():
+        directions = cell["port_directions"]
+        if "DFF" in cell["type"]:
+            inputs = [bit for port in ("D", "E") for bit in cell["connections"].get(port, [])]
+            flops[cell["connections"]["Q"][0]] = inputs
+            continue
+        inputs = [bit for port, bits in cell["connections"].items()
+                  if directions[port] == "input" for bit in bits]
+        for port, bits in cell["connections"].items():
+            if directions[port] == "output":
+                for bit in bits:
+                    drivers[bit] = inputs
+    if not flops:
+        raise RuntimeError(f"no registers in {top}")
+
+    def fan_in(bits):
+        found, stack, visited = set(), list(bits), set()
+        while stack:
+            bit = stack.pop()
+            if not isinstance(bit, int) or bit in visited:
+                continue
+            visited.add(bit)
+            if bit in flops:
+                found.add(bit)
+            else:
+                stack.extend(drivers.get(bit, ()))
+        return found
+
+    widths = {}
+    for q, inputs in flops.items():
+        register = names.get(q)
+        own = {bit for bit in fan_in(inputs) if names.get(bit) == register}
+        if q in own:
+            widths[register] = max(widths.get(register, 0), len(own))
+    return widths
+
+
+def test_recurrence_width_known_answer(tmp_path):
+    source = tmp_path / "accumulate.sv"
+    source.write_text(
+        "module accumulate (input logic clk, input logic [17:0] step, output logic [17:0] wide,\n"
+        "                   output logic [9:0] narrow);\n"
+        "  always_ff @(posedge clk) begin\n"
+        "    wide <= wide + step;\n"
+        "    narrow <= narrow + step[9:0];\n"
+        "  end\n"
+        "endmodule\n")
+    widths = recurrence_widths(source, "accumulate", tmp_path)
+    assert widths == {"wide": 18, "narrow": 10}
+
+
+def test_loop_filter_recurrence(tmp_path):
+    widths = recurrence_widths(RTL / "rx_loop_filter.sv", "rx_loop_filter", tmp_path)
+    assert {"phase_high", "frequency"} <= set(widths)
+    assert max(widths.values()) <= RECURRENCE_BITS, widths
+
+
+def test_missing_source_raises(tmp_path):
+    with pytest.raises(RuntimeError):
+        recurrence_widths(tmp_path / "absent.sv", "absent", tmp_path)
