@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------
 """Command bench `lane`.
 
-Measures the blocks at the corner, finds the codes on the model, then runs the
-corner's whole transistor deck with PRBS7 at 2 GBd and preset B and compares the
-deserialised bits with those sent.
+Measures the blocks at the corner and trains the logic on the model, as the model
+bench does, then runs the corner's whole transistor deck with PRBS7 at 2 GBd,
+preset B and the codes the logic found, compares the deserialised bits with those
+sent, and compares the transistor eye with the model's at the same codes.
 """
 import argparse
 import json
@@ -21,7 +22,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, search, transmitter  # noqa: E402
+from model import measure, transmitter           # noqa: E402
 from model import channel as channel_model     # noqa: E402
 from model.pi_code import code_to_lines          # noqa: E402
 from benches import pi as pi_bench               # noqa: E402
@@ -34,15 +35,15 @@ BAUD          = 2e9
 UI            = 1 / BAUD
 PRESET        = "B"
 BITS_SENT     = 360          # PRBS7 bits; the first SETTLE_BITS are not compared
+PRBS7_PERIOD  = 127
 SETTLE_BITS   = 60
 STEP_PS       = 5
 MAX_STEP_PS   = 20
 TX_START_S    = 1e-9
 LANE_TIMEOUT  = 3600         # seconds of CPU for the lane transient
-DAC_FULL_MV   = 300.0
 DAC_CODES     = 63
-VOTE_MARGIN_MV = 5.0
-CODE_PAIRS    = [(gdc, gdc2) for gdc in range(0, 32, 2) for gdc2 in range(8)]         # eout is checked where the input is this far from the threshold
+VOTE_MARGIN_MV = 5.0          # eout is checked where the input is this far from the threshold
+CHARACTERISE_WORKERS = 3
 
 SEL_PORTS  = [f"sel{k}" for k in range(15, -1, -1)]
 DOUT_PORTS = [f"dout{k}" for k in range(7, -1, -1)]
@@ -83,32 +84,27 @@ def bus(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def dac_code(dlev_mv):
-    """DAC code and range bit for a threshold, with range set only when needed."""
-    if dlev_mv <= 0:
-        raise LaneError(f"dLev of {dlev_mv:.1f} mV cannot be set")
-    full = DAC_FULL_MV
-    use_range = dlev_mv > full
-    if use_range:
-        full *= 2
-    return min(DAC_CODES, int(round(dlev_mv / full * DAC_CODES))), int(use_range)
-
-
 def find_codes(env, workdir):
-    """Block simulations at the corner, then the first-cut search on the model."""
-    from benches.ctle import run_ctle_ac
+    """Block simulations at the corner, then the logic trained on the model with preset B."""
+    from benches import model as model_bench
 
     started = time.time()
-    (workdir / "ctle").mkdir(exist_ok=True)
-    (workdir / "pi").mkdir(exist_ok=True)
-    responses = run_ctle_ac(env["header"], env["netlist"], workdir / "ctle", CODE_PAIRS, half=False)
-    table = pi_bench.run_pi_table(env["header"], env["netlist"], workdir / "pi", half=0)
-    phases = model_phase_table(table["clk_phase"])
-    pulse_t, pulse_v = channel_model.pulse_response(baud=BAUD, preset=PRESET)
-    result = search.search(pulse_t, pulse_v, responses, phases, baud=BAUD)
-    print(f"codes found on the model in {time.time() - started:.0f} s: {result}", file=sys.stderr)
-    return {"gdc": result.gdc, "gdc2": result.gdc2, "dlev_mv": result.dlev_mv, "pi": result.pi_code,
-            "model_eye_height_mv": result.eye_height_mv}
+    parameters, _ = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
+    codes = model_bench.train_codes(parameters, workdir, PRESET)
+    print(f"codes found by the logic on the model in {time.time() - started:.0f} s: {codes}", file=sys.stderr)
+    return parameters, codes
+
+
+def given_codes(env, workdir, text):
+    """Codes from the command line; the blocks are still characterised for the comparison."""
+    from benches import model as model_bench
+
+    try:
+        gdc, gdc2, dac, use_range, pi = (int(item) for item in text.split(","))
+    except ValueError:
+        raise LaneError(f"--codes wants gdc,gdc2,dac,range,pi as integers, got {text!r}") from None
+    parameters, _ = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
+    return parameters, {"gdc": gdc, "gdc2": gdc2, "dac": dac, "dac_range": use_range, "pi": pi}
 
 
 # ------------------------------------------------------------------
@@ -117,7 +113,9 @@ def find_codes(env, workdir):
 
 def sources(codes, vdd):
     gdc, gdc2 = codes["gdc"], codes["gdc2"]
-    dac, use_range = dac_code(codes["dlev_mv"])
+    dac, use_range = codes["dac"], codes["dac_range"]
+    if not (0 <= dac <= DAC_CODES and use_range in (0, 1)):
+        raise LaneError(f"DAC code {dac} or range {use_range} out of range")
     sel, si, sq = code_to_lines(codes["pi"])
     levels = {}
     levels.update(zip(["gdc4", "gdc3", "gdc2", "gdc1", "gdc0"], bus(gdc, 5)))
@@ -245,11 +243,12 @@ def rising_edges(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def measure_lane(data, bits, vdd):
+def measure_lane(data, bits, vdd, effective_threshold_v):
+    """Lane figures; error bits are checked against the error slicer's effective threshold."""
     t = data["time"]
     half_vdd = vdd / 2
     slicer_input = data["v(xlane.slp)"] - data["v(xlane.sln)"]
-    threshold = data["v(xlane.vthp)"] - data["v(xlane.vthn)"]
+    ladder = data["v(xlane.vthp)"] - data["v(xlane.vthn)"]
 
     # deserialised words at the rising edge of clk_div
     word_edges = rising_edges(t, data["v(clk_div)"], half_vdd)
@@ -286,10 +285,15 @@ def measure_lane(data, bits, vdd):
     order_ok = stream_lag % 2 == 0
     even_positions = np.arange(0, received.size, 2) + stream_lag
     valid = (even_positions >= 0) & (even_positions < instants.size)
-    margin = (measure.sample(t, slicer_input - threshold, instants[even_positions[valid]]))
+    checked_instants = instants[even_positions[valid]]
+    margin = measure.sample(t, slicer_input, checked_instants) - effective_threshold_v
     expected_error = (margin > 0).astype(int)
     clear = np.abs(margin) > VOTE_MARGIN_MV * 1e-3
     eout_mismatches = int(np.count_nonzero(expected_error[clear] != errors_bits[valid][clear]))
+    ladder_margin = measure.sample(t, slicer_input - ladder, checked_instants)
+    ladder_clear = np.abs(ladder_margin) > VOTE_MARGIN_MV * 1e-3
+    ladder_mismatches = int(np.count_nonzero((ladder_margin > 0)[ladder_clear]
+                                             != errors_bits[valid][ladder_clear].astype(bool)))
     early, late = measure.mm_votes(received[:2 * errors_bits.size], errors_bits)
 
     energy = measure.energy_per_bit(t, data["i(v_vdd)"], vdd, SETTLE_BITS * UI, t[-1], BAUD)
@@ -299,13 +303,33 @@ def measure_lane(data, bits, vdd):
         "eye_height_mv": result.height_mv,
         "eye_width_ui": result.width_ui,
         "eye_width_30mv_ui": result.width_at_threshold_ui,
+        "sample_late_ui": result.even_late_ui,
         "energy_pj_per_bit": energy,
         "votes_early": early,
         "votes_late": late,
         "eout_checked": int(np.count_nonzero(clear)),
         "eout_mismatches": eout_mismatches,
+        "eout_mismatches_ladder": ladder_mismatches,
         "error_order_ok": int(order_ok),
         "lag_bits": lag,
+    }
+
+
+def model_comparison(parameters, codes, figures):
+    """The model's deterministic eye at the same codes and pattern against the transistors."""
+    from model import frontend
+
+    model = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(PRBS7_PERIOD), preset=PRESET)
+    height, width = figures["eye_height_mv"], figures["eye_width_ui"]
+    if not (height > 0 and width > 0):
+        raise LaneError(f"the transistor eye is closed ({height:.1f} mV, {width:.3f} UI), so no margin compares")
+    errors = (abs(model.height_mv - height) / height, abs(model.width_ui - width) / width)
+    return {
+        "model_eye_height_mv": model.height_mv,
+        "model_eye_width_ui": model.width_ui,
+        "model_sample_late_ui": model.even_late_ui,
+        "sample_phase_error_ui": model.even_late_ui - figures["sample_late_ui"],
+        "margin_error_pct": 100 * max(errors),
     }
 
 
@@ -316,7 +340,7 @@ def measure_lane(data, bits, vdd):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--codes", default="", help="gdc,gdc2,dlev_mv,pi instead of the search")
+    parser.add_argument("--codes", default="", help="gdc,gdc2,dac,range,pi instead of training")
     args = parser.parse_args()
 
     env = environment()
@@ -328,21 +352,25 @@ def main():
         netlist = substitute_stand_ins(netlist, stand_ins, workdir)
 
     if args.codes:
-        gdc, gdc2, dlev, pi = args.codes.split(",")
-        codes = {"gdc": int(gdc), "gdc2": int(gdc2), "dlev_mv": float(dlev), "pi": int(pi)}
+        parameters, codes = given_codes(env, workdir, args.codes)
     else:
-        codes = find_codes(env, workdir)
+        parameters, codes = find_codes(env, workdir)
+    effective_threshold = parameters.threshold_mv[codes["dac_range"]][codes["dac"]] * 1e-3
 
     bits = transmitter.prbs7(BITS_SENT)
     deck, applied = write_deck(env, netlist, workdir, codes, bits)
+    print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 15 CPU-min; "
+          f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
     run_ngspice(deck, workdir, LANE_TIMEOUT)
     cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     names = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)", "v(xlane.clk_e)",
              "v(xlane.clk_o)", "v(clk_div)", "i(v_vdd)"] + [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
     data = strictly_increasing(measure.read_wrdata(workdir / "lane.txt", names))
-    figures = measure_lane(data, bits, env["vdd"])
+    figures = measure_lane(data, bits, env["vdd"], effective_threshold)
+    figures["effective_threshold_mv"] = effective_threshold * 1e3
+    figures.update(model_comparison(parameters, codes, figures))
 
-    (workdir / "codes.json").write_text(json.dumps({**codes, **applied}, indent=1))
+    (workdir / "codes.json").write_text(json.dumps({**codes, **applied}, indent=1, default=float))
     print(f"gdc_code = {codes['gdc']}")
     print(f"gdc2_code = {codes['gdc2']}")
     print(f"dac_code = {applied['dac']}")

@@ -28,6 +28,7 @@ class DeterministicEye:
     width_at_threshold_ui: float
     even: SlicerTiming
     odd: SlicerTiming
+    even_late_ui: float = 0.0
 
 
 # ------------------------------------------------------------------
@@ -151,4 +152,5 @@ def deterministic_eye(parameters, codes, bits, phase_ui=None, preset="B", thresh
     instants = (positions + delays) * ui_s
     expected = bits[positions % bits.size]
     eye = measure.eye(time, wave, ui_s, instants, expected, threshold_mv)
-    return DeterministicEye(eye.height_mv, eye.width_ui, eye.width_at_threshold_ui, even, odd)
+    return DeterministicEye(eye.height_mv, eye.width_ui, eye.width_at_threshold_ui, even, odd,
+                            eye.even_late_ui)

@@ -14,6 +14,7 @@ class Eye(NamedTuple):
     height_mv: float
     width_ui: float
     width_at_threshold_ui: float
+    even_late_ui: float = 0.0     # even sample after the centre of its open span at zero
 
 
 # ------------------------------------------------------------------
@@ -263,17 +264,37 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
-def _open_span(is_open):
-    centre = EYE_STEPS_PER_UI // 2
+def _open_bounds(is_open, centre=EYE_STEPS_PER_UI // 2):
+    """First and last open step of the span around the sample, or None when it is closed."""
     if not is_open[centre]:
-        return 0.0
+        return None
     low = centre
     while low > 0 and is_open[low - 1]:
         low -= 1
     high = centre
     while high < is_open.size - 1 and is_open[high + 1]:
         high += 1
-    return (high - low + 1) / EYE_STEPS_PER_UI
+    return low, high
+
+
+def _open_span(is_open):
+    bounds = _open_bounds(is_open)
+    return 0.0 if bounds is None else (bounds[1] - bounds[0] + 1) / EYE_STEPS_PER_UI
+
+
+def _late_ui(t, v, ui_s, times, expected):
+    """How far the samples lie after the middle of their open span at zero, in UI.
+
+    The span is searched over +-1 UI, so that an eye wider than the height window is not
+    clipped on one side.
+    """
+    offsets = np.arange(-EYE_STEPS_PER_UI, EYE_STEPS_PER_UI + 1) / EYE_STEPS_PER_UI
+    values = sample(t, v, times[None, :] + offsets[:, None] * ui_s)
+    is_open = (values[:, expected == 1].min(axis=1) > 0) & (values[:, expected == 0].max(axis=1) < 0)
+    bounds = _open_bounds(is_open, EYE_STEPS_PER_UI)
+    if bounds is None:
+        return math.nan
+    return (EYE_STEPS_PER_UI - (bounds[0] + bounds[1]) / 2) / EYE_STEPS_PER_UI
 
 
 def eye(t, v, ui_s, sample_times, bits, threshold_mv=30.0):
@@ -282,7 +303,8 @@ def eye(t, v, ui_s, sample_times, bits, threshold_mv=30.0):
     v is the differential voltage, sample_times the slicer clock edges with the even
     slicer first, bits the expected decisions. Height is taken at the sample instants.
     Widths are the open span around them in 1/64 UI steps over -0.5 to +0.5 UI, at zero
-    and at +-threshold_mv.
+    and at +-threshold_mv. even_late_ui is how far the even samples lie after the middle of
+    their open span at zero (NaN when that eye is closed at the sample).
     """
     t, v = _waveform(t, v)
     times = _vector(sample_times, "sample times", 4)
@@ -299,7 +321,7 @@ def eye(t, v, ui_s, sample_times, bits, threshold_mv=30.0):
     threshold = threshold_mv * 1e-3
     centre = EYE_STEPS_PER_UI // 2
 
-    heights, widths, widths_threshold = [], [], []
+    heights, widths, widths_threshold, late = [], [], [], []
     for parity, slicer in ((0, "even"), (1, "odd")):
         group = values[:, parity::2]
         expected = bits[parity::2]
@@ -308,9 +330,12 @@ def eye(t, v, ui_s, sample_times, bits, threshold_mv=30.0):
         lowest_one = group[:, expected == 1].min(axis=1)
         highest_zero = group[:, expected == 0].max(axis=1)
         heights.append((lowest_one[centre] - highest_zero[centre]) * 1e3)
-        widths.append(_open_span((lowest_one > 0) & (highest_zero < 0)))
+        is_open = (lowest_one > 0) & (highest_zero < 0)
+        widths.append(_open_span(is_open))
         widths_threshold.append(_open_span((lowest_one > threshold) & (highest_zero < -threshold)))
-    return Eye(min(heights), min(widths), min(widths_threshold))
+        if parity == 0:
+            late.append(_late_ui(t, v, ui_s, times[parity::2], expected))
+    return Eye(min(heights), min(widths), min(widths_threshold), late[0])
 
 
 def energy_per_bit(t, supply_current, vdd, t_start, t_stop, baud):

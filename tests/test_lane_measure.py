@@ -5,10 +5,12 @@ import numpy as np
 import pytest
 
 from benches import lane
-from model import transmitter
+from model import frontend, transmitter
+from model.parameters import nominal
 
 UI = lane.UI
 VDD = 1.8
+THRESHOLD_V = 0.150          # the error slicer's effective threshold in these waveforms
 START = 1e-9
 STEP = 2e-12
 
@@ -75,7 +77,7 @@ def bits():
 
 
 def test_clean_lane_has_no_error(bits):
-    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD)
+    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD, THRESHOLD_V)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] >= 254
     assert figures["eout_mismatches"] == 0
@@ -86,38 +88,38 @@ def test_clean_lane_has_no_error(bits):
 
 
 def test_word_starting_on_an_odd_bit_is_flagged(bits):
-    figures = lane.measure_lane(lane_waveforms(bits, word_offset=3), bits, VDD)
+    figures = lane.measure_lane(lane_waveforms(bits, word_offset=3), bits, VDD, THRESHOLD_V)
     assert figures["error_order_ok"] == 0
 
 
 def test_one_flipped_bit_is_one_error(bits):
-    figures = lane.measure_lane(lane_waveforms(bits, flip=200), bits, VDD)
+    figures = lane.measure_lane(lane_waveforms(bits, flip=200), bits, VDD, THRESHOLD_V)
     assert figures["bit_errors"] == 1
 
 
 def test_error_bits_one_slot_late_are_caught(bits):
-    figures = lane.measure_lane(lane_waveforms(bits, error_shift=2), bits, VDD)
+    figures = lane.measure_lane(lane_waveforms(bits, error_shift=2), bits, VDD, THRESHOLD_V)
     assert figures["eout_mismatches"] > 20
 
 
 def test_energy_known_answer(bits):
     # 10 mA from 1.8 V is 18 mW, 9 pJ at 2 Gb/s; twice the current reads twice
-    single = lane.measure_lane(lane_waveforms(bits), bits, VDD)["energy_pj_per_bit"]
-    double = lane.measure_lane(lane_waveforms(bits, current=-20e-3), bits, VDD)["energy_pj_per_bit"]
+    single = lane.measure_lane(lane_waveforms(bits), bits, VDD, THRESHOLD_V)["energy_pj_per_bit"]
+    double = lane.measure_lane(lane_waveforms(bits, current=-20e-3), bits, VDD, THRESHOLD_V)["energy_pj_per_bit"]
     assert single == pytest.approx(9.0, rel=1e-3)
     assert double == pytest.approx(18.0, rel=1e-3)
 
 
 def test_supply_current_of_wrong_sign_fails(bits):
     with pytest.raises(ValueError):
-        lane.measure_lane(lane_waveforms(bits, current=+10e-3), bits, VDD)
+        lane.measure_lane(lane_waveforms(bits, current=+10e-3), bits, VDD, THRESHOLD_V)
 
 
 def test_missing_clock_fails(bits):
     data = lane_waveforms(bits)
     data["v(clk_div)"] = np.zeros_like(data["time"])
     with pytest.raises(lane.LaneError):
-        lane.measure_lane(data, bits, VDD)
+        lane.measure_lane(data, bits, VDD, THRESHOLD_V)
 
 
 def test_rising_edges_interpolate_and_ignore_falling():
@@ -133,9 +135,41 @@ def test_duplicate_time_points_are_dropped():
     assert list(clean["v(a)"]) == [0.0, 2.0, 3.0]
 
 
-def test_dac_code_sets_range_only_above_full_scale():
-    assert lane.dac_code(150.0) == (32, 0)
-    assert lane.dac_code(300.0) == (63, 0)
-    assert lane.dac_code(450.0) == (47, 1)
+def test_error_bits_follow_the_effective_threshold_not_the_ladder(bits):
+    # the ladder reads 150 mV, but an effective threshold of 250 mV puts every +200 mV sample below it
+    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD, 0.250)
+    assert figures["eout_mismatches"] > 40
+    assert figures["eout_mismatches_ladder"] == 0
+
+
+# ------------------------------------------------------------------
+# model against transistors
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def model_eye():
+    parameters = nominal()
+    best = None
+    for pi in range(0, 64, 4):
+        codes = {"gdc": 12, "gdc2": 2, "pi": pi}
+        eye = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(127), preset="B")
+        if best is None or eye.height_mv > best[2].height_mv:
+            best = (parameters, codes, eye)
+    return best
+
+
+@pytest.mark.parametrize("height_scale, width_scale, expected_pct", [(1.25, 1.0, 20.0), (1.0, 0.8, 25.0)])
+def test_margin_error_takes_the_worse_of_height_and_width(model_eye, height_scale, width_scale, expected_pct):
+    parameters, codes, eye = model_eye
+    figures = {"eye_height_mv": eye.height_mv * height_scale, "eye_width_ui": eye.width_ui * width_scale,
+               "sample_late_ui": eye.even_late_ui - 0.05}
+    result = lane.model_comparison(parameters, codes, figures)
+    assert result["margin_error_pct"] == pytest.approx(expected_pct, rel=1e-6)
+    assert result["sample_phase_error_ui"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_margin_error_refuses_a_closed_transistor_eye(model_eye):
+    parameters, codes, eye = model_eye
     with pytest.raises(lane.LaneError):
-        lane.dac_code(-5.0)
+        lane.model_comparison(parameters, codes, {"eye_height_mv": -5.0, "eye_width_ui": 0.0,
+                                                  "sample_late_ui": 0.0})

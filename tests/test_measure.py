@@ -195,7 +195,7 @@ def linear_eye(bits, even_mv, odd_mv, offset_mv=10, margin_ui=2):
 def test_eye_known_answer():
     bits = prbs7(254)
     t, v, centres = linear_eye(bits, 100, 100)
-    height, width, width_threshold = measure.eye(t, v, UI, centres, bits)
+    height, width, width_threshold, _ = measure.eye(t, v, UI, centres, bits)
     assert height == pytest.approx(200, abs=1e-6)
     # zeros limit both widths: -90 + 200 |x| mV against 0 and -30 mV
     assert width == pytest.approx(57 / 64)
@@ -206,7 +206,7 @@ def test_eye_known_answer():
 def test_eye_reports_worse_slicer(even_mv, odd_mv):
     bits = prbs7(254)
     t, v, centres = linear_eye(bits, even_mv, odd_mv)
-    height, width, width_threshold = measure.eye(t, v, UI, centres, bits)
+    height, width, width_threshold, _ = measure.eye(t, v, UI, centres, bits)
     assert height == pytest.approx(128, abs=1e-6)
     # the smaller slicer's zeros, -54 + 164 |x| mV
     assert width == pytest.approx(43 / 64)
@@ -216,15 +216,29 @@ def test_eye_reports_worse_slicer(even_mv, odd_mv):
 def test_eye_sampled_on_the_edges_is_closed():
     bits = prbs7(254)
     t, v, centres = linear_eye(bits, 100, 100)
-    height, width, width_threshold = measure.eye(t, v, UI, centres + UI / 2, bits)
+    height, width, width_threshold, _ = measure.eye(t, v, UI, centres + UI / 2, bits)
     assert height == pytest.approx(0, abs=1e-6)
     assert width == 0 and width_threshold == 0
+
+
+@pytest.mark.parametrize("shift_ui", [0.125, -0.125, 0.0])
+def test_eye_late_sample_known_answer(shift_ui):
+    bits = prbs7(254)
+    t, v, centres = linear_eye(bits, 100, 100, offset_mv=0, margin_ui=3)
+    result = measure.eye(t, v, UI, centres + shift_ui * UI, bits)
+    assert result.even_late_ui == pytest.approx(shift_ui, abs=1 / 128)
+
+
+def test_eye_late_sample_closed_is_nan():
+    bits = prbs7(254)
+    t, v, centres = linear_eye(bits, 100, 100)
+    assert np.isnan(measure.eye(t, v, UI, centres, 1 - bits).even_late_ui)
 
 
 def test_eye_wrong_bits_give_negative_height():
     bits = prbs7(254)
     t, v, centres = linear_eye(bits, 100, 100)
-    height, width, _ = measure.eye(t, v, UI, centres, 1 - bits)
+    height, width, _, _ = measure.eye(t, v, UI, centres, 1 - bits)
     assert height == pytest.approx(-200, abs=1e-6)
     assert width == 0
 
