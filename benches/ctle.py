@@ -26,7 +26,7 @@ DC_LIMIT_HZ        = 1e6        # the lowest point stands for DC only below this
 FULL_RATE_HZ       = 1e9
 HALF_RATE_HZ       = 5e8
 SLICERS            = 3
-SLICER_INPUT_F     = 15e-15     # per side, when slicer_data is not in the netlist
+SLICER_INPUT_F     = 15e-15     # per side, when the slicers are not in the netlist
 SLICER_WIRE_F      = 10e-15     # per side, route to the three slicers
 IREF_A             = 100e-6
 IREF_SOURCE_OHM    = 1e6
@@ -130,11 +130,18 @@ def write_deck(header, netlist, workdir, pairs, modes, vdd):
                if not has_subckt(netlist_text, name)]
     if missing:
         raise CtleError(f"netlist lacks {', '.join(missing)}")
-    slicers = has_subckt(netlist_text, "slicer_data")
+    slicers = all(has_subckt(netlist_text, name) for name in ("slicer_data", "slicer_err", "dac_ladder"))
 
+    # The error slicer couples its threshold nets to the inputs, so it loads them more than a
+    # data slicer does; it sits on the inputs here as in the lane, its ladder at code 0.
     if slicers:
-        load = "\n".join(f"xslicer{k} slp sln clk q{k} qb{k} vdd 0 slicer_data" for k in range(SLICERS))
-        load = "* slicers in reset, clk held low\n" + load
+        load = "\n".join([
+            "* slicers in reset, clk held low",
+            "xeven slp sln clk qe qbe vdd 0 slicer_data",
+            "xodd  slp sln clk qo qbo vdd 0 slicer_data",
+            "xerr  slp sln vthp vthn clk qx vdd 0 slicer_err",
+            "xdac  0 0 0 0 0 0 0 nbias_dac vthp vthn vdd 0 dac_ladder",
+        ])
     else:
         load = (f"c_slicer_p slp 0 {SLICERS * SLICER_INPUT_F:g}\n"
                 f"c_slicer_n sln 0 {SLICERS * SLICER_INPUT_F:g}")

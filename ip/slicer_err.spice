@@ -4,16 +4,17 @@
 .subckt slicer_err inp inn vthp vthn clk q vdd vss
 
 * ------------------------------------------------------------------ tail and input pairs
-* The threshold pair equals the data pair and shares its tail, so the decision is
-* inp + vthn against inn + vthp. The gain of each pair follows its own common mode at the
-* sampling instant, so the threshold is exact only where the two common modes agree.
-* Both pairs are half the data slicer's width to halve the kickback into the ladder and
-* the shelf output, at the cost of a larger offset.
+* The threshold pair shares the data pair's tail, so the decision is inp + vthn against
+* inn + vthp. The gain of each pair follows its own common mode at the sampling instant,
+* which the coupling capacitors below keep equal. The data pair is half the data slicer's
+* width to halve its kickback. The threshold pair is narrower again because the three
+* slicers' kick compresses the differential at inp and inn by more than at vthp and vthn,
+* and 15 um puts the threshold gain near 1 at every corner.
 XMT    tail clk  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6 ad=4.35  as=5.8   pd=31.74 ps=42.32
 XM1    sp   inp  tail vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
 XM2    sn   inn  tail vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
-XM1T   sp   vthn tail vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
-XM2T   sn   vthp tail vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
+XM1T   sp   vthn tail vss  sky130_fd_pr__nfet_01v8     w=15   l=0.18 nf=2 ad=2.175 as=4.35  pd=15.58 ps=31.16
+XM2T   sn   vthp tail vss  sky130_fd_pr__nfet_01v8     w=15   l=0.18 nf=2 ad=2.175 as=4.35  pd=15.58 ps=31.16
 
 * ------------------------------------------------------------------ regenerative latch
 * the latch nmos reaches the input at 0.26 of its own mismatch, so it is wider than speed needs
@@ -42,6 +43,16 @@ XMRP1  qb   rn   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.18      ad=0.8
 XMRP2  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42
 XMRN1  qb   q    sqb  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMRN2  sqb  rn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15      ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------ common-mode coupling
+* Each threshold input is tied to both data inputs by equal capacitors, so the common-mode kick
+* that all three slicers put on inp and inn reaches vthp and vthn at the sampling instant too.
+* The differential signal cancels at each threshold input. The four capacitors of about 25 fF
+* add about 50 fF to each slicer input net.
+XCC1   inp  vthp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCC2   inn  vthp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCC3   inp  vthn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCC4   inn  vthn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * ------------------------------------------------------------------ wire estimates
 CWSP   sp   vss  1f

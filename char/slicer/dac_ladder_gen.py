@@ -6,18 +6,40 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # ------------------------------------------------------------------ sizes
-SEGMENT_L = 0.85           # res_high_po_5p73, about 120 ohm a segment
-DIVIDER_L = (68.0, 20.0)   # res_high_po_0p35 from vdd to the centre tap and on to vss
+SEGMENT_L = 0.85           # res_high_po_5p73, about 95 ohm a segment
+SPAN_SEGMENTS = 50         # ladder segments in the span resistor, 126/50 of vdd/14 at the taps, 310 mV out at tt
+REFERENCE_L = 20.0         # res_high_po_0p35 strip of the reference divider
+REFERENCE_STRIPS = 14      # strips from vdd to vss
+COMMON_TAP = 10            # strips below the common-mode reference, 0.714 vdd
+SPAN_TAP = 13              # strips below the span reference, vdd/14 under vdd
+ISOLATION_L = 0.6          # res_high_po_0p69, about 300 ohm from each held output to vthp or vthn
+SENSE_L = 100.0            # res_high_po_0p35, about 95 kohm from each held output to the sense node
+AMPLIFIER_TAIL_W = 1.6     # nfet_01v8 l=1, 20 uA from the 50 uA unit
+AMPLIFIER_PAIR = (4, 1)    # nfet_01v8 w, l
+AMPLIFIER_LOAD = (2, 1)    # pfet_01v8_lvt w, l
+AMPLIFIER_CAP = 15         # cap_mim_m3_1 side, dominant pole of the common-mode loop
+CENTRE_FOLLOWER = (4, 0.5) # nfet_01v8 w, l driving the centre tap
+CENTRE_BIAS_W = 0.8        # nfet_01v8 l=1, 10 uA standing current of the centre follower
+SPAN_BIAS_W = 0.8          # nfet_01v8 l=1, 10 uA from the 50 uA unit
+SPAN_PAIR = (4, 1)         # nfet_01v8 w, l
+SPAN_LOAD = (2, 1)         # pfet_01v8_lvt w, l
+SPAN_CAP = 8               # cap_mim_m3_1 side, dominant pole of the span loop
+SPAN_DEVICE = (40, 0.5)    # pfet_01v8_lvt w, l passing the span current
 SWITCH_W = (0.42, 0.6, 1, 1.5, 2, 3)   # nfet_01v8_lvt pass devices, leaf level first
-FOLLOWER = (20, 0.5)       # pfet_01v8_lvt w, l
-FOLLOWER_BIAS_W = 24       # pfet_01v8_lvt l=1, 3 x the 25 uA reference
+FOLLOWER = (8, 0.5)        # pfet_01v8_lvt w, l, small gate for the switch tree to charge
+FOLLOWER_BIAS_W = 14       # pfet_01v8_lvt l=1, 3.5 x the follower reference
+FOLLOWER_REFERENCE_W = 1   # nfet_01v8 l=1, 12.5 uA from the 50 uA unit into a w=4 diode
 MIRROR_W = 8               # pfet_01v8_lvt l=1 for the 25 uA reference and the ladder source
+SINK_W = 2                 # nfet_01v8 l=1 for the 25 uA reference
+LADDER_SINK_W = 2.2        # nfet_01v8 l=1, 10 % over the source, so the centre follower only sources
 RANGE_SOURCE_W = 8         # pfet_01v8_lvt l=1 added in range 1
 RANGE_SINK_W = 2.6         # nfet_01v8 l=1 added in range 1, above 2 because the sink runs near triode there
-DECOUPLING = 15            # cap_mim_m3_1 side on the decoupled taps
+DECOUPLING = 8             # cap_mim_m3_1 side on the decoupled taps
 DECOUPLED = ["u0"]
 GATE_CAP = 0               # cap_mim_m3_1 side on each follower gate, none
-OUTPUT_CAP = 8             # cap_mim_m3_1 side on vthp and vthn
+OUTPUT_CAP = 4.5           # cap_mim_m3_1 side on each held follower output
+DIFFERENTIAL_CAP = 6       # cap_mim_m3_1 side from vthp to vthn
+THRESHOLD_CAP = 2.5        # cap_mim_m3_1 side from vthp and from vthn to vss
 
 BITS = ["code5", "code4", "code3", "code2", "code1", "code0"]
 
@@ -52,24 +74,55 @@ def netlist():
         lines.append(mos(f"XB{bit}N", f"{bit}t", f"{bit}b", "vss", "vss", "nfet_01v8", 1, 0.15))
         lines.append(mos(f"XB{bit}P", f"{bit}t", f"{bit}b", "vdd", "vdd", "pfet_01v8", 2, 0.15))
 
-    lines.append(ruled("reference and ladder current"))
-    lines.append("* 25 uA a side in range 0 and 50 uA in range 1, half-width copies of the 50 uA unit")
-    lines.append(mos("XMR0", "pref", "nbias", "vss", "vss", "nfet_01v8", 2, 1))
+    lines.append(ruled("reference divider"))
+    taps = {REFERENCE_STRIPS - COMMON_TAP: "vref", REFERENCE_STRIPS - SPAN_TAP: "vx"}
+    nodes = ["vdd"] + [taps.get(k, f"r{k}") for k in range(1, REFERENCE_STRIPS)] + ["vss"]
+    for k in range(REFERENCE_STRIPS):
+        lines.append(f"XRR{k + 1:<7d} {nodes[k]:<7s} {nodes[k + 1]:<7s} vss "
+                     f"sky130_fd_pr__res_high_po_0p35 l={REFERENCE_L}")
+
+    lines.append(ruled("span current"))
+    lines.append(f"* The ladder current is vdd/14 across {SPAN_SEGMENTS} ladder segments, so the full scale is a ratio of")
+    lines.append("* like resistors and follows neither the resistor corner nor the external reference.")
+    span = ["vdd"] + [f"x{k}" for k in range(1, SPAN_SEGMENTS)] + ["x"]
+    for k in range(SPAN_SEGMENTS):
+        lines.append(f"XRX{k:<7d} {span[k]:<7s} {span[k + 1]:<7s} vss "
+                     f"sky130_fd_pr__res_high_po_5p73 l={SEGMENT_L}")
+    lines.append(mos("XMQT", "qt", "nbias", "vss", "vss", "nfet_01v8", SPAN_BIAS_W, 1))
+    lines.append(mos("XMQA", "qa", "vx", "qt", "vss", "nfet_01v8", *SPAN_PAIR))
+    lines.append(mos("XMQB", "qo", "x", "qt", "vss", "nfet_01v8", *SPAN_PAIR))
+    lines.append(mos("XMQL", "qa", "qa", "vdd", "vdd", "pfet_01v8_lvt", *SPAN_LOAD))
+    lines.append(mos("XMQO", "qo", "qa", "vdd", "vdd", "pfet_01v8_lvt", *SPAN_LOAD))
+    lines.append(f"XCQ        qo      vdd     sky130_fd_pr__cap_mim_m3_1 w={SPAN_CAP} l={SPAN_CAP}")
+    lines.append(mos("XMX", "nref", "qo", "x", "vdd", "pfet_01v8_lvt", *SPAN_DEVICE))
+
+    lines.append(ruled("ladder source and sink"))
+    lines.append("* the span current in range 0 and twice it in range 1, about 25 and 50 uA at tt")
+    lines.append(mos("XMND", "nref", "nref", "vss", "vss", "nfet_01v8", SINK_W, 1))
+    lines.append(mos("XMPN", "pref", "nref", "vss", "vss", "nfet_01v8", SINK_W, 1))
     lines.append(mos("XMPD", "pref", "pref", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, 1))
     lines.append(mos("XMPS0", "u63", "pref", "vdd", "vdd", "pfet_01v8_lvt", MIRROR_W, 1))
     lines.append(mos("XMPS1", "ps1", "pref", "vdd", "vdd", "pfet_01v8_lvt", RANGE_SOURCE_W, 1))
     lines.append(mos("XMPSS", "u63", "rangeb", "ps1", "vdd", "pfet_01v8", 2, 0.15))
-    lines.append(mos("XMS0", "d63", "nbias", "vss", "vss", "nfet_01v8", 2, 1))
-    lines.append(mos("XMS1", "ns1", "nbias", "vss", "vss", "nfet_01v8", RANGE_SINK_W, 1))
+    lines.append(mos("XMS0", "d63", "nref", "vss", "vss", "nfet_01v8", LADDER_SINK_W, 1))
+    lines.append(mos("XMS1", "ns1", "nref", "vss", "vss", "nfet_01v8", RANGE_SINK_W, 1))
     lines.append(mos("XMSS", "d63", "range", "ns1", "vss", "nfet_01v8", 2, 0.15))
 
-    lines.append(ruled("centre tap divider"))
-    lines.append("* The centre tap sits near a quarter of vdd, which puts vthp and vthn about 150 mV below")
-    lines.append("* the shelf output common mode. The error slicer's data pair is kicked down by about as")
-    lines.append("* much at the sampling instant, so both of its pairs then see one common mode and the")
-    lines.append("* threshold gain stays near 1.")
-    lines.append(f"XRD1       vdd     u0      vss sky130_fd_pr__res_high_po_0p35 l={DIVIDER_L[0]}")
-    lines.append(f"XRD2       u0      vss     vss sky130_fd_pr__res_high_po_0p35 l={DIVIDER_L[1]}")
+    lines.append(ruled("output common-mode loop"))
+    lines.append("* The amplifier drives the centre tap so that the mean of the two follower outputs sits at")
+    lines.append("* 0.714 vdd, where the kicked common mode of vthp and vthn meets that of the ctle_shelf")
+    lines.append("* outputs. The follower level shift drops out at every corner, and the amplifier also")
+    lines.append("* absorbs the mismatch of the ladder source and sink.")
+    lines.append(f"XRSp       fp      cms     vss sky130_fd_pr__res_high_po_0p35 l={SENSE_L}")
+    lines.append(f"XRSn       fn      cms     vss sky130_fd_pr__res_high_po_0p35 l={SENSE_L}")
+    lines.append(mos("XMAT", "at", "nbias", "vss", "vss", "nfet_01v8", AMPLIFIER_TAIL_W, 1))
+    lines.append(mos("XMAR", "ad", "vref", "at", "vss", "nfet_01v8", *AMPLIFIER_PAIR))
+    lines.append(mos("XMAS", "ao", "cms", "at", "vss", "nfet_01v8", *AMPLIFIER_PAIR))
+    lines.append(mos("XMAD", "ad", "ad", "vdd", "vdd", "pfet_01v8_lvt", *AMPLIFIER_LOAD))
+    lines.append(mos("XMAO", "ao", "ad", "vdd", "vdd", "pfet_01v8_lvt", *AMPLIFIER_LOAD))
+    lines.append(f"XCA        ao      vss     sky130_fd_pr__cap_mim_m3_1 w={AMPLIFIER_CAP} l={AMPLIFIER_CAP}")
+    lines.append(mos("XMAF", "vdd", "ao", "u0", "vss", "nfet_01v8", *CENTRE_FOLLOWER))
+    lines.append(mos("XMAB", "u0", "nbias", "vss", "vss", "nfet_01v8", CENTRE_BIAS_W, 1))
 
     lines.append(ruled("ladder"))
     lines.append("* 63 segments above the centre tap (u1..u63) and 63 below it (d1..d63)")
@@ -96,14 +149,29 @@ def netlist():
             nodes = merged
 
     lines.append(ruled("output followers"))
+    lines.append("* The follower current comes from nbias, not from the span current, which falls at high")
+    lines.append("* resistance, so that the sense resistors' share of it stays small at every corner.")
+    lines.append(mos("XMFR", "fref", "nbias", "vss", "vss", "nfet_01v8", FOLLOWER_REFERENCE_W, 1))
+    lines.append(mos("XMFD", "fref", "fref", "vdd", "vdd", "pfet_01v8_lvt", 4, 1))
     lines.append("* Each pmos follower sits in its own n-well tied to its source, so its level shift")
-    lines.append("* has no body effect.")
+    lines.append("* has no body effect. Its output is held by a capacitor and reaches vthp or vthn through")
+    lines.append("* about 300 ohm, so the slicer's kick moves vthp and vthn with the data inputs instead of")
+    lines.append("* meeting a follower that pulls up only with its bias current.")
     for side in ["p", "n"]:
         if GATE_CAP:
             lines.append(f"XCG{side:<7s} t{side:<6s} vss     sky130_fd_pr__cap_mim_m3_1 w={GATE_CAP} l={GATE_CAP}")
-        lines.append(mos(f"XMB{side}", f"vth{side}", "pref", "vdd", "vdd", "pfet_01v8_lvt", FOLLOWER_BIAS_W, 1))
-        lines.append(mos(f"XMF{side}", "vss", f"t{side}", f"vth{side}", f"vth{side}", "pfet_01v8_lvt", *FOLLOWER))
-        lines.append(f"XCO{side:<7s} vth{side:<4s} vss     sky130_fd_pr__cap_mim_m3_1 w={OUTPUT_CAP} l={OUTPUT_CAP}")
+        lines.append(mos(f"XMB{side}", f"f{side}", "fref", "vdd", "vdd", "pfet_01v8_lvt", FOLLOWER_BIAS_W, 1))
+        lines.append(mos(f"XMF{side}", "vss", f"t{side}", f"f{side}", f"f{side}", "pfet_01v8_lvt", *FOLLOWER))
+        lines.append(f"XCO{side:<7s} f{side:<6s} vss     sky130_fd_pr__cap_mim_m3_1 w={OUTPUT_CAP} l={OUTPUT_CAP}")
+        lines.append(f"XRI{side:<7s} f{side:<6s} vth{side:<4s} vss sky130_fd_pr__res_high_po_0p69 l={ISOLATION_L}")
+
+    lines.append("* vthp and vthn are held against each other far more than against vss, so their common")
+    lines.append("* mode moves with the data inputs while their difference stays put.")
+    lines.append(f"XCD        vthp    vthn    sky130_fd_pr__cap_mim_m3_1 w={DIFFERENTIAL_CAP} l={DIFFERENTIAL_CAP}")
+    lines.append("* The capacitors to vss take the share of the threshold pair's own charge that would")
+    lines.append("* otherwise kick vthp and vthn further than the three slicers kick the data inputs.")
+    for side in ["p", "n"]:
+        lines.append(f"XCT{side:<7s} vth{side:<4s} vss     sky130_fd_pr__cap_mim_m3_1 w={THRESHOLD_CAP} l={THRESHOLD_CAP}")
 
     lines.append(ruled("wire estimates"))
     lines.append("CWP        vthp    vss     5f")

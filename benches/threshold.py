@@ -1,0 +1,470 @@
+# ------------------------------------------------------------------
+# threshold.py  effective error-slicer threshold of every DAC code
+# ------------------------------------------------------------------
+import math
+import os
+import pathlib
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.environment import bench_environment  # noqa: E402
+
+# ==================================================================
+# Settings
+# ==================================================================
+# name                value
+CODES               = 64
+FULL_SCALE_V        = (0.3, 0.6)     # vthp - vthn at code 63, range 0 and range 1
+MEASURED_CODES      = (0, 21, 42, 63)
+PERIOD_S            = 1e-9           # slicer clock at 2 GBd
+CLOCK_EDGE_S        = 240e-12        # 0-100 %, about 145 ps 20-80 % as clkbuf gives at the slicer pins
+CLOCK_OHMS          = 100.0
+CODE_OHMS           = 200.0
+CODE_EDGE_S         = 50e-12
+PEAK_OHMS           = 500.0          # ctle_peak output, per side
+PEAK_COMMON_MODE    = 0.75           # of vdd
+IREF_A              = 100e-6
+SLICER_WIRE_F       = 10e-15
+THRESHOLD_WIRE_F    = 5e-15
+DECISION_LOAD_F     = 5e-15
+WARMUP_PERIODS      = 4
+SETTLE_PERIODS      = 8
+RAMP_PERIODS        = 12
+WINDOW_RELATIVE     = 0.35           # ramp half-width, of the nominal threshold
+WINDOW_FLOOR_V      = 0.03           # ramp half-width added at every code
+STEP_DELAY          = 0.5            # rising clock edges sit this far into each period
+STEP_EDGE_S         = 100e-12
+INTEGRATION_S       = 30e-12         # before regeneration, where the pairs integrate
+REGENERATION        = 0.1            # of vdd between rp and rn, where regeneration is taken to start
+RESET_CHECK_S       = 50e-12         # before the clock edge, where rp and rn must be reset
+READ_DELAY          = 0.45           # the SR latch output is read this far into the period
+JOBS                = 2
+NGSPICE_TIMEOUT_S   = 900
+
+SAVED = ("v(slp)", "v(sln)", "v(vthp)", "v(vthn)", "v(clk_x)", "v(ee)", "i(vdac)", "v(vdd)",
+         "v(xerr.rp)", "v(xerr.rn)")
+
+
+class ThresholdError(RuntimeError):
+    pass
+
+
+def nominal(code, range_bit):
+    return FULL_SCALE_V[range_bit] * code / (CODES - 1)
+
+
+def segments():
+    """Every measured (range, code) pair, in the order the runs step through them."""
+    return [(range_bit, code) for range_bit in (0, 1) for code in MEASURED_CODES]
+
+
+def ramp_levels(centre, half_width):
+    """Input levels of one ramp, denser near the expected threshold."""
+    u = np.linspace(-1.0, 1.0, RAMP_PERIODS)
+    return centre + half_width * (0.6 * u * np.abs(u) + 0.4 * u)
+
+
+# ==================================================================
+# Deck
+# ==================================================================
+def schedule(chunk):
+    """Start time, code, range and ramp levels of each segment in one run."""
+    plan = []
+    start = WARMUP_PERIODS * PERIOD_S
+    for range_bit, code in chunk:
+        target = nominal(code, range_bit)
+        levels = ramp_levels(target, WINDOW_RELATIVE * target + WINDOW_FLOOR_V)
+        plan.append({"range": range_bit, "code": code, "start": start, "levels": levels,
+                     "first_edge": start + (SETTLE_PERIODS + STEP_DELAY) * PERIOD_S})
+        start += (SETTLE_PERIODS + RAMP_PERIODS) * PERIOD_S
+    return plan, start + PERIOD_S
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+
+
+def differential_pwl(plan):
+    """Differential input at the shelf input: the first level during settling, then one level a period.
+
+    The shelf's gain is near 1 at code 0, so the ramp lands about where it is aimed at the
+    slicer input, and the flip is read against the measured slicer input anyway.
+    """
+    points = [(0.0, plan[0]["levels"][0])]
+    for segment in plan:
+        levels = [segment["levels"][0]] * SETTLE_PERIODS + list(segment["levels"])
+        for index, level in enumerate(levels):
+            time = segment["start"] + index * PERIOD_S
+            points += [(time, points[-1][1]), (time + STEP_EDGE_S, level)]
+    return increasing(points)
+
+
+def increasing(points):
+    """Points with every time later than the one before."""
+    kept = [points[0]]
+    for time, value in points[1:]:
+        if time > kept[-1][0]:
+            kept.append((time, value))
+    return kept
+
+
+def code_pwl(plan, line):
+    """Voltage points of one code line (bit 0 to 5, or 'range')."""
+    def level(segment):
+        if line == "range":
+            return segment["range"]
+        return (segment["code"] >> line) & 1
+    points = [(0.0, level(plan[0]))]
+    for segment in plan[1:]:
+        time = segment["start"]
+        points += [(time, points[-1][1]), (time + CODE_EDGE_S, level(segment))]
+    return [(time, "{vdd}" if value else "0") for time, value in increasing(points)]
+
+
+def deck(header, netlist, plan, stop, raw_name):
+    clock_start = PERIOD_S * STEP_DELAY - CLOCK_EDGE_S / 2
+    high, low = "{vdd}", "0"
+    clock = f"pulse({low} {high} {clock_start:.4e} {CLOCK_EDGE_S:.3e} {CLOCK_EDGE_S:.3e} " \
+            f"{PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})"
+    clock_b = f"pulse({high} {low} {clock_start:.4e} {CLOCK_EDGE_S:.3e} {CLOCK_EDGE_S:.3e} " \
+              f"{PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})"
+    differential = differential_pwl(plan)
+    half_p = [(time, f"{{{PEAK_COMMON_MODE}*vdd+{value / 2:.6e}}}") for time, value in differential]
+    half_n = [(time, f"{{{PEAK_COMMON_MODE}*vdd-{value / 2:.6e}}}") for time, value in differential]
+
+    text = ["* error slicer threshold, shared slicer inputs",
+            f".include {header}",
+            f".include {netlist}",
+            "",
+            "* supplies and bias",
+            "vdd   vdd  0 {vdd}",
+            "vdac  vdda 0 {vdd}",
+            f"iref  vdd  iref {IREF_A}",
+            "xbias iref 0 nbias_ctle nbias_clk nbias_dac vcm vdd 0 rx_bias",
+            "",
+            "* peak-stage output driving the shelf",
+            f"vmp   smp  0 {pwl(half_p)}",
+            f"vmn   smn  0 {pwl(half_n)}",
+            f"rmp   smp  midp {PEAK_OHMS}",
+            f"rmn   smn  midn {PEAK_OHMS}",
+            "xshelf midp midn slp sln 0 0 0 0 0 nbias_ctle vdd 0 ctle_shelf",
+            f"cwp   slp  0 {SLICER_WIRE_F:.3e}",
+            f"cwn   sln  0 {SLICER_WIRE_F:.3e}",
+            "",
+            "* slicer clocks, error slicer on the even phase",
+            f"vce   sce  0 {clock}",
+            f"vco   sco  0 {clock_b}",
+            f"vcx   scx  0 {clock}",
+            f"rce   sce  clk_e {CLOCK_OHMS}",
+            f"rco   sco  clk_o {CLOCK_OHMS}",
+            f"rcx   scx  clk_x {CLOCK_OHMS}",
+            "",
+            "* slicers on one pair of input nets",
+            "xeven slp sln clk_e de deb vdd 0 slicer_data",
+            "xodd  slp sln clk_o do dob vdd 0 slicer_data",
+            "xerr  slp sln vthp vthn clk_x ee vdd 0 slicer_err",
+            f"cde   de   0 {DECISION_LOAD_F:.3e}",
+            f"cdo   do   0 {DECISION_LOAD_F:.3e}",
+            f"cee   ee   0 {DECISION_LOAD_F:.3e}",
+            "",
+            "* threshold DAC"]
+    for bit in range(6):
+        text.append(f"vc{bit}   sc{bit} 0 {pwl(code_pwl(plan, bit))}")
+        text.append(f"rc{bit}   sc{bit} code{bit} {CODE_OHMS}")
+    text += [f"vrg   srg  0 {pwl(code_pwl(plan, 'range'))}",
+             f"rrg   srg  range {CODE_OHMS}",
+             "xdac  code5 code4 code3 code2 code1 code0 range nbias_dac vthp vthn vdda 0 dac_ladder",
+             f"cwtp  vthp 0 {THRESHOLD_WIRE_F:.3e}",
+             f"cwtn  vthn 0 {THRESHOLD_WIRE_F:.3e}",
+             "",
+             ".control",
+             "set num_threads=1",
+             "set filetype=binary",
+             "save " + " ".join(SAVED),
+             f"tran 5p {stop:.6e} 0 25p",
+             f"write {raw_name} " + " ".join(SAVED),
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(text)
+
+
+# ==================================================================
+# Simulator output
+# ==================================================================
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of real data, by lower-case name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ThresholdError(f"no ngspice output at {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ThresholdError(f"{path} is not a binary raw file")
+    fields, names, in_variables = {}, [], False
+    for line in blob[:marker].decode("ascii", errors="replace").splitlines():
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].isdigit():
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise ThresholdError(f"{path} has a garbled header") from error
+    if "complex" in fields.get("flags", "") or len(names) != count or points < 2:
+        raise ThresholdError(f"{path} has a garbled header")
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != count * points:
+        raise ThresholdError(f"{path} holds {data.size} values, {count * points} expected")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise ThresholdError(f"{path} holds non-finite values or a time axis out of order")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def run_ngspice(text, workdir, name):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
+                                text=True, timeout=NGSPICE_TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise ThresholdError("ngspice is not on the path") from error
+    except subprocess.TimeoutExpired as error:
+        raise ThresholdError(f"ngspice timed out on {name}.sp") from error
+    output = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(output)
+    failed = [line for line in output.splitlines()
+              if line.lower().startswith("error") or "aborted" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise ThresholdError(f"ngspice failed on {name}.sp: " + "; ".join(failed[:5]))
+
+
+# ==================================================================
+# Measurement
+# ==================================================================
+def crossings(time, value, level):
+    """Rising crossings of value through level, linearly interpolated."""
+    value = np.asarray(value, dtype=float) - level
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    fraction = value[index] / (value[index] - value[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def flip_threshold(inputs, decisions):
+    """Input at which the decisions of a rising ramp turn from 0 to 1.
+
+    Stray flips near the threshold are tolerated by sorting the decisions in place:
+    the boundary lies after as many samples as there are zeros. Returns the midpoint
+    of the two samples around it and a flag of -1 (every decision 1, threshold below
+    the ramp), +1 (every decision 0, threshold above it) or 0.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions)
+    if inputs.ndim != 1 or inputs.shape != decisions.shape or inputs.size < 2:
+        raise ThresholdError("a flip record needs equal-length input and decision vectors")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.diff(inputs) > 0):
+        raise ThresholdError("ramp inputs must be finite and rising")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ThresholdError("decisions must be 0 or 1")
+    zeros = int(np.sum(decisions == 0))
+    if zeros == 0:
+        return float(inputs[0]), -1
+    if zeros == inputs.size:
+        return float(inputs[-1]), 1
+    return float((inputs[zeros - 1] + inputs[zeros]) / 2), 0
+
+
+def check_table(codes, thresholds, range_bit):
+    """Gain of every measured code against nominal, offset removed, and monotonicity."""
+    codes = np.asarray(codes)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.ndim != 1 or codes.shape != thresholds.shape or codes.size < 2 or codes[0] != 0:
+        raise ThresholdError("a threshold table needs code 0 and at least one more code")
+    if not np.all(np.diff(codes) > 0) or not np.all(np.isfinite(thresholds)):
+        raise ThresholdError("table codes must rise and thresholds be finite")
+    gains = (thresholds[1:] - thresholds[0]) / np.array([nominal(code, range_bit) for code in codes[1:]])
+    return {"gain_min": float(gains.min()), "gain_max": float(gains.max()),
+            "monotonic": bool(np.all(np.diff(thresholds) > 0))}
+
+
+def full_table(codes, thresholds):
+    """Threshold of all 64 codes, linear between the measured ones."""
+    return np.interp(np.arange(CODES), codes, thresholds)
+
+
+def regeneration_start(time, split, edge, level):
+    """First time around the clock edge's mid-crossing at which split reaches level.
+
+    The search starts RESET_CHECK_S ahead of the mid-crossing, where the slicer must
+    already be reset, so a slicer still holding its last decision there raises.
+    """
+    start = np.searchsorted(time, edge - RESET_CHECK_S)
+    stop = np.searchsorted(time, edge + PERIOD_S / 2)
+    if start >= stop or split[start] >= level:
+        raise ThresholdError(f"the error slicer is not reset before the edge at {edge:.4e} s")
+    above = np.nonzero(split[start:stop] >= level)[0]
+    if above.size == 0:
+        raise ThresholdError(f"the error slicer did not regenerate after the edge at {edge:.4e} s")
+    index = start + int(above[0])
+    fraction = (level - split[index - 1]) / (split[index] - split[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def measure_run(waves, plan):
+    """Threshold, common-mode difference, ripple and DAC power of each segment of one run.
+
+    The threshold is read against the slicer input at the clock's mid-crossing, before the
+    kick, which is the sample that the model and the lane compare with. The decision window
+    is the INTEGRATION_S before the error slicer's rp and rn part by REGENERATION of vdd,
+    at the median delay from the clock edge over the segment, because a decision near the
+    threshold regenerates late although its inputs were weighed early.
+    The common-mode difference is the largest gap between the mean of slp and sln and the
+    mean of vthp and vthn over that window in every ramp cycle. The ripple is the spread of
+    vthp - vthn at the clock's mid-crossing over the ramp cycles, which holds what earlier
+    decisions and settling leave behind. The excursion inside each decision is part of the
+    measured threshold instead, because the instant of regeneration moves with the input.
+    """
+    for name in SAVED:
+        if name not in waves:
+            raise ThresholdError(f"vector {name} missing from the simulator output")
+    time = waves["time"]
+    vdd = float(np.median(waves["v(vdd)"]))
+    edges = crossings(time, waves["v(clk_x)"], vdd / 2)
+    if edges.size == 0:
+        raise ThresholdError("the error slicer clock never rose")
+    differential = waves["v(slp)"] - waves["v(sln)"]
+    threshold = waves["v(vthp)"] - waves["v(vthn)"]
+    data_mode = (waves["v(slp)"] + waves["v(sln)"]) / 2
+    threshold_mode = (waves["v(vthp)"] + waves["v(vthn)"]) / 2
+    split = np.abs(waves["v(xerr.rp)"] - waves["v(xerr.rn)"])
+
+    results = []
+    for segment in plan:
+        first = segment["first_edge"]
+        chosen = edges[(edges > first - PERIOD_S / 4)][:RAMP_PERIODS]
+        if chosen.size < RAMP_PERIODS or time[-1] < chosen[-1] + PERIOD_S * READ_DELAY:
+            raise ThresholdError(f"run ends before code {segment['code']} range {segment['range']}")
+        inputs = np.interp(chosen, time, differential)
+        decisions = (np.interp(chosen + READ_DELAY * PERIOD_S, time, waves["v(ee)"]) > vdd / 2).astype(int)
+        value, flag = flip_threshold(inputs, decisions)
+
+        worst_mode, samples = 0.0, []
+        delays = [regeneration_start(time, split, edge, REGENERATION * vdd) - edge for edge in chosen]
+        for edge in chosen:
+            window = edge + np.median(delays) - np.linspace(INTEGRATION_S, 0.0, 7)
+            gap = np.interp(window, time, data_mode) - np.interp(window, time, threshold_mode)
+            worst_mode = max(worst_mode, float(np.max(np.abs(gap))))
+            samples.append(float(np.interp(edge, time, threshold)))
+        start, stop = chosen[0] - PERIOD_S / 2, chosen[-1] + PERIOD_S / 2
+        inside = (time >= start) & (time <= stop)
+        current = -np.trapezoid(waves["i(vdac)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        results.append({"range": segment["range"], "code": segment["code"], "threshold": value,
+                        "flag": flag, "cm_difference": worst_mode,
+                        "ripple": float(np.ptp(samples)), "dac_power": float(current * vdd),
+                        "vth_mean": float(np.mean(samples))})
+    return results
+
+
+def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS):
+    """Effective threshold (mV at the slicer input) of all codes in both ranges, as a 2 x 64 array.
+
+    Returns the table with the measured codes, the per-segment records and the worst
+    common-mode difference and ripple. vdd is the corner supply, used to check the run.
+    """
+    workdir = pathlib.Path(workdir).resolve()
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ThresholdError(f"missing input file {path}")
+    pending = segments()
+    chunks = [pending[index::jobs] for index in range(jobs)]
+
+    def one(index):
+        plan, stop = schedule(chunks[index])
+        name = f"threshold_{index}"
+        raw = workdir / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        run_ngspice(deck(header, netlist, plan, stop, raw.name), workdir, name)
+        waves = read_raw(raw)
+        if abs(float(np.median(waves["v(vdd)"])) - vdd) > 0.01:
+            raise ThresholdError(f"run supply differs from the corner's {vdd} V")
+        return measure_run(waves, plan)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        records = [record for chunk in pool.map(one, range(len(chunks))) for record in chunk]
+    return summarize(records)
+
+
+def summarize(records):
+    """Table, gain, monotonicity, common-mode difference, ripple and power of all segments.
+
+    A ramp without a flip leaves its threshold at the ramp's end, at least 35 % off nominal,
+    so the gain fails there too, and the table is marked non-monotonic.
+    """
+    table = np.zeros((2, CODES))
+    checks = []
+    for range_bit in (0, 1):
+        rows = sorted((r for r in records if r["range"] == range_bit), key=lambda r: r["code"])
+        codes = [r["code"] for r in rows]
+        values = [r["threshold"] for r in rows]
+        check = check_table(codes, values, range_bit)
+        table[range_bit] = 1e3 * full_table(codes, values)
+        if any(r["flag"] for r in rows):
+            check["monotonic"] = False
+        checks.append(check)
+    lsb = [FULL_SCALE_V[r["range"]] / (CODES - 1) for r in records]
+    return {"table_mv": table, "measured_codes": sorted({r["code"] for r in records}), "records": records,
+            "gain_min": min(c["gain_min"] for c in checks), "gain_max": max(c["gain_max"] for c in checks),
+            "monotonic": all(c["monotonic"] for c in checks),
+            "cm_difference_mv": 1e3 * max(r["cm_difference"] for r in records),
+            "ripple_lsb": max(r["ripple"] / step for r, step in zip(records, lsb)),
+            "dac_power_mw": 1e3 * max(r["dac_power"] for r in records)}
+
+
+# ==================================================================
+# Command bench
+# ==================================================================
+def main():
+    try:
+        settings = bench_environment(ThresholdError)
+        result = run_thresholds(settings["header"], settings["netlist"], settings["dir"], settings["vdd"],
+                                jobs=int(os.environ.get("THRESHOLD_JOBS", JOBS)))
+    except (ThresholdError, ValueError) as error:
+        print(f"threshold bench failed: {error}", file=sys.stderr)
+        return 1
+    with open(settings["dir"] / "thresholds.csv", "w") as handle:
+        handle.write("code,range0_mv,range1_mv\n")
+        for code in range(CODES):
+            handle.write(f"{code},{result['table_mv'][0][code]:.2f},{result['table_mv'][1][code]:.2f}\n")
+    for record in result["records"]:
+        print(f"# range {record['range']} code {record['code']:2d}: threshold {1e3 * record['threshold']:7.1f} mV, "
+              f"cm {1e3 * record['cm_difference']:5.1f} mV, ripple {1e3 * record['ripple']:4.1f} mV")
+    figures = {"threshold_gain_min": result["gain_min"], "threshold_gain_max": result["gain_max"],
+               "threshold_monotonic": 1 if result["monotonic"] else 0,
+               "cm_difference_mv": result["cm_difference_mv"], "ripple_lsb": result["ripple_lsb"],
+               "dac_power_mw": result["dac_power_mw"]}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"figure {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
