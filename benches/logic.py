@@ -243,6 +243,7 @@ def check_jitter(case, result, label):
     error = result.phase_error_ui[result.window("track", "track_end"), 0]
     peak = checks.peak_to_peak(error)
     case.figures[f"loop_error_pp_{label}_ui"] = round(peak, 4)
+    case.figures[f"loop_error_mean_{label}_ui"] = round(float(np.mean(error)), 4)
     case.require(peak <= LOOP_BUDGET_UI, f"loop error {peak:.3f} UIpp over {LOOP_BUDGET_UI}")
     histogram, edges = np.histogram(error, bins=np.arange(-0.5, 0.5 + 1 / 64, 1 / 64))
     rows = [f"{low:.5f},{count}" for low, count in zip(edges[:-1], histogram)]

@@ -8,6 +8,7 @@ module rx_dlev #(
     input  logic       rst_n,
     input  logic       load,
     input  logic       half,
+    input  logic       fine,
     input  logic       enable,
     input  logic [3:0] decided,
     input  logic [3:0] error,
@@ -22,6 +23,9 @@ module rx_dlev #(
     logic       more, fewer;
     logic       up;
     logic       down;
+    logic signed [3:0] tally;
+    logic       rise;
+    logic       fall;
 
     // On even bits decided 1, e = 1 counts up and e = 0 down. The sign of the sum is
     // taken over two pair sums, as in the phase detector.
@@ -45,30 +49,45 @@ module rx_dlev #(
     assign fewer = (a_minus2 && !b_plus2) || (a_minus1 && (b_zero || b_minus1 || b_minus2))
                 || (a_zero && (b_minus1 || b_minus2)) || (a_plus1 && b_minus2);
 
+    // While tracking, the level moves one code only after a net 8 decisions the same way.
+    // A level that steps on every word shifts the phase detector's zero with it, and
+    // the loop then hunts over several codes.
+    assign rise = up && (!fine || tally == 4'sd7);
+    assign fall = down && (!fine || tally == -4'sd7);
+
     // The decision is registered and applied a cycle later. At the top of range 0 the
     // code moves to range 1 at about the same level.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             up    <= 1'b0;
             down  <= 1'b0;
+            tally <= '0;
             code  <= START;
             range <= 1'b0;
         end else if (load) begin
             up    <= 1'b0;
             down  <= 1'b0;
+            tally <= '0;
             code  <= START;
             range <= half;
         end else begin
             up   <= enable && more;
             down <= enable && fewer;
-            if (up) begin
+            if (!fine || rise || fall)
+                tally <= '0;
+            else if (up)
+                tally <= tally + 1'b1;
+            else if (down)
+                tally <= tally - 1'b1;
+
+            if (rise) begin
                 if (code != 6'd63)
                     code <= code + 1'b1;
                 else if (!range) begin
                     code  <= 6'd32;
                     range <= 1'b1;
                 end
-            end else if (down && code != 6'd0) begin
+            end else if (fall && code != 6'd0) begin
                 code <= code - 1'b1;
             end
         end

@@ -70,7 +70,7 @@ module rx_logic #(
 
     // ------------------------------------------------------------------ nets
     logic        train_start, idle, prbs_clear;
-    logic        tracking, clear_frequency, dlev_load, lock_restart;
+    logic        tracking, fine, fine_gear, clear_frequency, dlev_load, lock_restart;
     logic        scan_start, detect_start, prbs_restart, prbs_enable, valid;
     logic [3:0]  state;
     logic        trained, failed;
@@ -163,6 +163,7 @@ module rx_logic #(
         .gdc             (gdc),
         .gdc2            (gdc2),
         .tracking        (tracking),
+        .fine            (fine),
         .clear_frequency (clear_frequency),
         .dlev_load       (dlev_load),
         .lock_restart    (lock_restart),
@@ -238,6 +239,10 @@ module rx_logic #(
         .late  (late)
     );
 
+    // The tracking gear is kept at full rate. At half speed the model's lane lost PRBS
+    // words with it, so the acquiring gains stay on there.
+    assign fine_gear = fine && !half;
+
     assign vote_early = early && tracking && dlev_word;
     assign vote_late  = late && tracking && dlev_word;
 
@@ -250,6 +255,7 @@ module rx_logic #(
         .early           (vote_early),
         .late            (vote_late),
         .half            (half),
+        .fine            (fine_gear),
         .clear_frequency (clear_frequency),
         .code            (code),
         .fraction        (fraction),
@@ -294,6 +300,7 @@ module rx_logic #(
         .rst_n   (rst_sync_n),
         .load    (dlev_load),
         .half    (half),
+        .fine    (fine_gear),
         .enable  (tracking && dlev_word),
         .decided (even_bits),
         .error   (error),

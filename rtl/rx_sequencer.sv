@@ -37,6 +37,7 @@ module rx_sequencer #(
 
     // datapath controls
     output logic        tracking,
+    output logic        fine,
     output logic        clear_frequency,
     output logic        dlev_load,
     output logic        lock_restart,
@@ -140,6 +141,7 @@ module rx_sequencer #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             tracking    <= 1'b0;
+            fine        <= 1'b0;
             prbs_enable <= 1'b0;
             valid       <= 1'b0;
             counting    <= 1'b0;
@@ -156,6 +158,7 @@ module rx_sequencer #(
                 default:
                     counting <= 1'b0;
             endcase
+            fine        <= (current == SCAN) || (current == PRBS) || (current == TRAINED);
             prbs_enable <= (current == PRBS) || (current == TRAINED);
             valid       <= (current == TRAINED);
         end

@@ -12,7 +12,7 @@ START = 32
 
 async def start(dut):
     dut.rst_n.value = 0
-    for name in ("load", "half", "enable", "decided", "error"):
+    for name in ("load", "half", "fine", "enable", "decided", "error"):
         getattr(dut, name).value = 0
     Clock(dut.clk, 4, unit="ns", impl="gpi").start()
     await FallingEdge(dut.clk)
@@ -24,8 +24,9 @@ def even(data):
     return sum(((data >> (2 * k)) & 1) << k for k in range(4))
 
 
-async def word(dut, data, error, enable=1, load=0, half=0):
+async def word(dut, data, error, enable=1, load=0, half=0, fine=0):
     """One word, then one idle cycle, because the level moves a cycle after its word."""
+    dut.fine.value = fine
     dut.decided.value = even(data)
     dut.error.value = error
     dut.enable.value = enable
@@ -79,5 +80,32 @@ async def dlev_half_speed_starts_in_range_1(dut):
     assert await word(dut, 0, 0, enable=0, load=1, half=0) == (START, 0)
 
 
+@cocotb.test()
+async def dlev_tracking_moves_after_a_net_8_words(dut):
+    await start(dut)
+    above, below = (0x55, 0xF), (0x55, 0x0)
+    for _ in range(7):
+        assert await word(dut, *above, fine=1) == (START, 0)
+    assert await word(dut, *above, fine=1) == (START + 1, 0)
+
+    # opposite words cancel, in either order
+    for _ in range(3):
+        await word(dut, *below, fine=1)
+    for _ in range(10):
+        assert await word(dut, *above, fine=1) == (START + 1, 0)
+    assert await word(dut, *above, fine=1) == (START + 2, 0)
+    for _ in range(7):
+        await word(dut, *above, fine=1)
+    for _ in range(14):
+        assert await word(dut, *below, fine=1) == (START + 2, 0)
+    assert await word(dut, *below, fine=1) == (START + 1, 0)
+
+    # leaving the tracking gear drops the count, and every word moves the level again
+    for _ in range(5):
+        await word(dut, *above, fine=1)
+    assert await word(dut, *above) == (START + 2, 0)
+    assert await word(dut, *below) == (START + 1, 0)
+
+
 def test_dlev():
-    simulate("rx_dlev", "test_rtl_dlev", 3)
+    simulate("rx_dlev", "test_rtl_dlev", 4)

@@ -2,6 +2,7 @@
 # test_rtl_loop_filter.py  loop filter response and recurrence width
 # ------------------------------------------------------------------
 import json
+import pathlib
 import random
 import shutil
 import subprocess
@@ -13,64 +14,81 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from test_rtl_runner import RTL, simulate
 
-FREQUENCY_BITS  = 7             # Ki = 2^-7 code, the frequency's unit
+FREQUENCY_BITS  = 7             # frequency unit 2^-7 code
 FREQUENCY_LIMIT = 32            # 1/4 code a cycle
 RANDOM_CYCLES   = 3000
 RECURRENCE_BITS = 10
 YOSYS_TIMEOUT_S = 120
+SOURCES         = [RTL / "rx_loop_filter.sv"]
 
 
 # ------------------------------------------------------------------
 # bit-true reference
 # ------------------------------------------------------------------
 
+def gains(half, fine):
+    """Half-code steps of an early and a late vote, and their frequency steps."""
+    kp = (2, 2) if half else (1, 1)
+    return kp, ((1, 2) if fine and not half else (1, 1))
+
+
 class Reference:
-    """Kp follows half a cycle late, because the proportional step is summed a cycle ahead,
-    the frequency follows the votes a cycle late, and its upper bits take the carry or
-    borrow of its low four bits a cycle late. Clearing the frequency holds the phase
-    for that cycle."""
+    """The proportional steps are summed a cycle ahead, so a change of rate reaches them a
+    cycle late. In the tracking gear at full rate an early vote toggles a quarter-code
+    bit kept apart and steps a half code only when the bit was set. The frequency
+    follows the votes a cycle late, and its upper bits take the carry or borrow of its
+    low four bits a cycle late. Clearing the frequency holds the phase for that cycle."""
 
     LOW = FREQUENCY_BITS - 1
 
     def __init__(self):
-        self.high = self.low = self.carry_low = self.carry = self.step = 0
+        self.high = self.low = self.carry_low = self.carry = self.step = self.quarter = 0
+        self.step_early, self.step_late = 1, -1
         self.frequency_low = self.frequency_high = self.frequency_carry = 0
-        self.kp = 1
-        self.vote = 0
+        self.early_vote = self.late_vote = 0
 
     @property
     def frequency(self):
         return self.frequency_high * 16 + self.frequency_low
 
-    def clock(self, run, early, late, half, clear):
-        vote = (1 if early else 0) - (1 if late else 0)
+    def clock(self, run, early, late, half, clear, fine=0):
+        (kp_early, kp_late), (ki_early, ki_late) = gains(half, fine)
+        quartered = fine and not half
         if clear:
-            self.carry_low = self.carry = self.step = self.vote = 0
+            self.carry_low = self.carry = self.step = 0
+            self.step_early, self.step_late = kp_early, -kp_late
+            self.early_vote = self.late_vote = 0
             self.frequency_low = self.frequency_high = self.frequency_carry = 0
-            self.kp = 2 if half else 1
             return
         if not run:
             return
         frequency = self.frequency
+        top = (frequency >> (FREQUENCY_BITS - 2)) & 3
         low_a = (self.low & 15) + (frequency & 15)
         low_b = (self.low >> 4) + ((frequency & ((1 << self.LOW) - 1)) >> 4) + self.carry_low
-        step = self.carry - (1 if frequency < 0 else 0)
-        self.high = (self.high + self.step + self.kp * vote) % 128
+        base = self.carry - (1 if frequency < 0 else 0)
+        if early and quartered and not self.quarter:
+            step = self.step
+        else:
+            step = self.step_early if early else self.step_late if late else self.step
+        if early and quartered:
+            self.quarter ^= 1
+        self.high = (self.high + step) % 128
         self.low = (low_a & 15) | ((low_b << 4) & ((1 << self.LOW) - 1))
         self.carry_low, self.carry = low_a >> 4, low_b >> (self.LOW - 4)
-        self.step = step
-        self.kp = 2 if half else 1
+        self.step, self.step_early, self.step_late = base, base + kp_early, base - kp_late
 
-        top = (frequency >> (FREQUENCY_BITS - 2)) & 3
         self.frequency_high += self.frequency_carry
         self.frequency_carry = 0
-        if self.vote > 0 and top != 1:
-            self.frequency_carry = 1 if self.frequency_low == 15 else 0
-            self.frequency_low = (self.frequency_low + 1) & 15
-        elif self.vote < 0 and top != 2:
-            self.frequency_carry = -1 if self.frequency_low == 0 else 0
-            self.frequency_low = (self.frequency_low - 1) & 15
-        self.vote = vote
+        if self.early_vote and top != 1:
+            count = self.frequency_low + ki_early
+            self.frequency_carry = count >> 4
+            self.frequency_low = count & 15
+        elif self.late_vote and top != 2:
+            count = self.frequency_low - ki_late
+            self.frequency_carry = -1 if count < 0 else 0
+            self.frequency_low = count & 15
+        self.early_vote, self.late_vote = early, late
 
     @property
     def code(self):
@@ -83,7 +101,7 @@ class Reference:
 
 async def start(dut):
     dut.rst_n.value = 0
-    for name in ("run", "early", "late", "half", "clear_frequency"):
+    for name in ("run", "early", "late", "half", "fine", "clear_frequency"):
         getattr(dut, name).value = 0
     Clock(dut.clk, 4, unit="ns", impl="gpi").start()
     await FallingEdge(dut.clk)
@@ -91,17 +109,23 @@ async def start(dut):
     dut.rst_n.value = 1
 
 
-async def cycle(dut, run=1, early=0, late=0, half=0, clear=0):
+async def cycle(dut, run=1, early=0, late=0, half=0, clear=0, fine=0):
     dut.run.value = run
     dut.early.value = early
     dut.late.value = late
     dut.half.value = half
+    dut.fine.value = fine
     dut.clear_frequency.value = clear
     await RisingEdge(dut.clk)
     await ReadOnly()
     code = int(dut.code.value)
     await FallingEdge(dut.clk)
     return code
+
+
+def quarters(dut):
+    """Phase in quarter codes, with the tracking gear's quarter-code bit."""
+    return (int(dut.code.value) << 2) + ((int(dut.fraction.value) >> 7) << 1) + int(dut.quarter.value)
 
 
 @cocotb.test()
@@ -127,6 +151,42 @@ async def loop_proportional_step(dut):
     held = await cycle(dut)
     for _ in range(20):
         assert await cycle(dut, run=0, early=1) == held
+
+
+@cocotb.test()
+async def loop_fine_gear_weights_late_votes_double(dut):
+    await start(dut)
+    await cycle(dut, clear=1, fine=1)
+    await cycle(dut, fine=1)
+
+    # 1/4 code for an early vote and 1/2 code for a late one
+    before = quarters(dut)
+    await cycle(dut, early=1, fine=1)
+    assert (quarters(dut) - before) % 256 == 1
+    await cycle(dut, fine=1)
+    before = quarters(dut)
+    await cycle(dut, late=1, fine=1)
+    assert (quarters(dut) - before) % 256 == 256 - 2
+
+    # two early votes to each late one hold phase and frequency, in either order
+    await cycle(dut, clear=1, fine=1)
+    await cycle(dut, fine=1)
+    before = quarters(dut)
+    for pattern in ((1, 1, -1), (-1, 1, 1)) * 20:
+        for vote in pattern:
+            await cycle(dut, early=int(vote > 0), late=int(vote < 0), fine=1)
+    for _ in range(8):
+        await cycle(dut, fine=1)
+    assert quarters(dut) == before
+    assert dut.frequency.value.to_signed() == 0
+
+    # the same votes in the acquiring gear drift later
+    for pattern in ((1, 1, -1),) * 20:
+        for vote in pattern:
+            await cycle(dut, early=int(vote > 0), late=int(vote < 0))
+    for _ in range(3):
+        await cycle(dut)
+    assert dut.frequency.value.to_signed() == 20
 
 
 @cocotb.test()
@@ -164,32 +224,35 @@ async def loop_matches_reference(dut):
                       early=int(vote < bias * 0.7),
                       late=int(bias * 0.7 <= vote < 0.7),
                       half=int(index // 1000 == 1),
+                      fine=int(index // 250 % 2 == 1),
                       clear=int(generator.random() < 0.002))
         got = await cycle(dut, **inputs)
-        reference.clock(inputs["run"], inputs["early"], inputs["late"], inputs["half"], inputs["clear"])
+        reference.clock(**inputs)
         assert got == reference.code, f"cycle {index}"
         assert dut.frequency.value.to_signed() == reference.frequency, f"cycle {index}"
 
 
 def test_loop_filter():
-    simulate("rx_loop_filter", "test_rtl_loop_filter", 3)
+    simulate("rx_loop_filter", "test_rtl_loop_filter", 4, sources=SOURCES)
 
 
 # ------------------------------------------------------------------
 # recurrence width from the synthesised netlist
 # ------------------------------------------------------------------
 
-def recurrence_widths(source, top, workdir):
+def recurrence_widths(sources, top, workdir):
     """Map each register that feeds itself within one cycle to the number of its own bits
     in the combinational fan-in of its widest bit."""
     if shutil.which("yosys") is None:
         raise RuntimeError("yosys is not on PATH")
     netlist = workdir / f"{top}.json"
-    script = f"read_slang {source} --top {top}; synth -top {top} -flatten; write_json {netlist}"
+    sources = [sources] if isinstance(sources, (str, pathlib.Path)) else list(sources)
+    files = " ".join(str(path) for path in sources)
+    script = f"read_slang {files} --top {top}; synth -top {top} -flatten; write_json {netlist}"
     run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
                          timeout=YOSYS_TIMEOUT_S)
     if run.returncode != 0 or not netlist.is_file():
-        raise RuntimeError(f"yosys failed on {source}:\n{run.stdout}\n{run.stderr}")
+        raise RuntimeError(f"yosys failed on {files}:\n{run.stdout}\n{run.stderr}")
     module = json.loads(netlist.read_text())["modules"][top]
 
     # a register is named by its own net rather than by an output that aliases it
@@ -255,7 +318,7 @@ def test_recurrence_width_known_answer(tmp_path):
 
 
 def test_loop_filter_recurrence(tmp_path):
-    widths = recurrence_widths(RTL / "rx_loop_filter.sv", "rx_loop_filter", tmp_path)
+    widths = recurrence_widths(SOURCES, "rx_loop_filter", tmp_path)
     assert {"phase_high", "frequency"} <= set(widths)
     assert max(widths.values()) <= RECURRENCE_BITS, widths
 

@@ -13,3 +13,33 @@ A. In the last of them the held sample of preset B lies 0.12 UI late of the cent
 eye. No fix is made in the model. The lock point must move earlier or the loop's error must
 shrink below about 0.3 UIpp, and the bench's BER row shows when either is done. The runs were
 ``benches/model.py`` by hand with the tt header and the cells of that time, two workers.
+
+The loop's tracking gear now weights a late vote twice as much as an early one, so it settles
+where two early votes come for each late one, and its loop error is smaller (see the note on the
+loop error with both tones). Training and the BER estimate were rerun on the parameters saved by
+the tt run of the model bench, with the bench's own training and statistical-eye functions, and
+without its block simulations. The estimates are listed below as log10 BER of the even and odd
+slicer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preset, tones
+     - Before
+     - After
+   * - A, both
+     - -5.3, -5.5
+     - -22.3, -27.8
+   * - A, 500 kHz
+     - -9.8, -8.9
+     - -24.0, -22.1
+   * - A, 10 MHz
+     - -13.3, -14.1
+     - -26.5, -31.1
+   * - B, every tone set
+     - -34 or lower
+     - -300, the floor of the estimate
+
+With both tones and preset A, the loop error fell from 0.40 to 0.33 UIpp and the mean phase
+error moved from +0.040 to -0.019 UI, so most of the margin comes from the smaller loop error.
+The full model bench, with its block simulations, was not run.
