@@ -28,6 +28,8 @@ HALF_RATE_HZ       = 5e8
 SLICERS            = 3
 SLICER_INPUT_F     = 15e-15     # per side, when the slicers are not in the netlist
 SLICER_WIRE_F      = 10e-15     # per side, route to the three slicers
+THRESHOLD_CM_FRACTION = 0.714  # of vdd, the ladder's common-mode loop target
+LADDER_OUTPUT_OHM  = 300        # ladder follower output to vthp and vthn
 IREF_A             = 100e-6
 IREF_SOURCE_OHM    = 1e6
 PAD_SOURCE_OHM     = 50
@@ -130,17 +132,21 @@ def write_deck(header, netlist, workdir, pairs, modes, vdd):
                if not has_subckt(netlist_text, name)]
     if missing:
         raise CtleError(f"netlist lacks {', '.join(missing)}")
-    slicers = all(has_subckt(netlist_text, name) for name in ("slicer_data", "slicer_err", "dac_ladder"))
+    slicers = all(has_subckt(netlist_text, name) for name in ("slicer_data", "slicer_err"))
 
-    # The error slicer couples its threshold nets to the inputs, so it loads them more than a
-    # data slicer does; it sits on the inputs here as in the lane, its ladder at code 0.
+    # The error slicer couples its threshold nets to both inputs, so it loads them more than a
+    # data slicer does. Its threshold nets carry no differential signal, so the ladder is
+    # stood in for by its output resistance to a source at its common mode; the whole ladder
+    # made the sweep over every code pair take 530 s at tt, against 46 s without it.
     if slicers:
         load = "\n".join([
             "* slicers in reset, clk held low",
             "xeven slp sln clk qe qbe vdd 0 slicer_data",
             "xodd  slp sln clk qo qbo vdd 0 slicer_data",
             "xerr  slp sln vthp vthn clk qx vdd 0 slicer_err",
-            "xdac  0 0 0 0 0 0 0 nbias_dac vthp vthn vdd 0 dac_ladder",
+            f"v_vth vth 0 {THRESHOLD_CM_FRACTION * vdd:.4g}",
+            f"r_vthp vth vthp {LADDER_OUTPUT_OHM:g}",
+            f"r_vthn vth vthn {LADDER_OUTPUT_OHM:g}",
         ])
     else:
         load = (f"c_slicer_p slp 0 {SLICERS * SLICER_INPUT_F:g}\n"

@@ -184,13 +184,13 @@ def test_deck_codes_and_load(tmp_path):
     assert not slicers
 
     netlist.write_text(CELLS + ".subckt slicer_data inp inn clk q qb vdd vss\n.ends slicer_data\n"
-                       ".subckt slicer_err inp inn vthp vthn clk q vdd vss\n.ends slicer_err\n"
-                       ".subckt dac_ladder c5 c4 c3 c2 c1 c0 r nbias vthp vthn vdd vss\n.ends dac_ladder\n")
+                       ".subckt slicer_err inp inn vthp vthn clk q vdd vss\n.ends slicer_err\n")
     deck, slicers = ctle.write_deck("header.spice", netlist, tmp_path, [(0, 0)], (0,), 1.8)
     text = deck.read_text()
     assert slicers
     assert text.count(" slicer_data\n") == 2
-    assert text.count(" slicer_err\n") == 1 and text.count(" dac_ladder\n") == 1
+    assert text.count(" slicer_err\n") == 1
+    assert "r_vthp vth vthp 300" in text
 
 
 def test_deck_refuses_a_missing_block(tmp_path):
