@@ -100,6 +100,7 @@ def reset_unknown_outputs(workdir, rtl=RTL):
 
 
 def main():
+    (ROOT / "build").mkdir(exist_ok=True)
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="reset_", dir=ROOT / "build")
     count, names = reset_unknown_outputs(workdir)
     for name in names:
