@@ -7,7 +7,7 @@ PY          := $(VENV)/bin/python
 CONFIG      := signoff/asabaudlink.toml
 CORNER      ?= tt
 
-.PHONY: all setup lane test pytest signoff pending char plots clean
+.PHONY: all setup lane test pytest signoff pending char crossed plots clean
 
 all: test
 
@@ -43,6 +43,10 @@ pending:
 # ------------------------------------------------------------------ design-time tables and plots
 char: setup
 	for corner in tt slow fast; do $(PY) char/gmid.py --corner $$corner; done
+
+# ------------------------------------------------------------------ crossed corners, outside CI
+crossed: setup
+	$(PY) char/crossed/run.py $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CORNERS),--corners $(CORNERS))
 
 plots: setup
 	$(PY) model/plot_channel.py
