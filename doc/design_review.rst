@@ -26,24 +26,25 @@ later work does not exist yet, and the finding stays open in ``signoff/pending``
      - serious
      - Latency of at most 2 cycles of clk_div, fractional phase register with Kp of 1/2 code,
        Kp and Ki from a bit-true loop run, loop error budgeted at 0.37 UIpp.
-     - Logic bench phase-error histogram with both tones and the model bench BER row (later
-       work). The first-cut model loop (``model/cdr.py``) already uses Kp of 1/2 code and a
-       latency of 2 words.
+     - Logic bench cases ``jitter_full_rate`` and ``jitter_half_rate`` (peak-to-peak phase
+       error under both tones against 0.37 UI), and the ``ber`` row of the model bench.
    * - R2
      - At 150 mVppd and 0.45 UI a lens eye is only 0.27 to 0.33 UI wide at +-30 mV, less than the
        0.53 UI horizontal closure.
      - serious
      - Eye targets of 250 mVppd, 0.65 UI at zero and 0.53 UI at +-30 mV at every corner, BER on
        the statistical eye at the phase the logic holds.
-     - The lane bench prints ``eye_width_30mv_ui`` at every corner it runs. The BER row of the
-       model bench is later work.
+     - The lane bench prints ``eye_width_30mv_ui`` at every corner, and the model bench's
+       ``ber`` row estimates BER on the statistical eye at the phase the logic holds.
    * - R3
      - During an eye scan the shared error slicer gives votes with no phase information, so the
        phase walks 8 to 34 codes, or drifts 0.46 to 4.9 UI at 300 ppm when frozen.
      - serious
-     - The error slicer is shared in time, dLev and votes on even cycles of clk_div and the scan
-       threshold on odd cycles, with a binary threshold search.
-     - Logic bench case that trains at +300 ppm (later work).
+     - The error slicer is shared in time in slots of 35 cycles, votes masked in scan and detect
+       slots while the phase register keeps adding the frequency register, with a 6-step binary
+       threshold search.
+     - Logic bench case ``ppm_300`` (training at +300 ppm) and the slot unit test
+       ``tests/test_rtl_slots.py``.
    * - R4
      - pd removed the bias of the clock path, so clk_div stopped in idle and the logic could not
        leave it. A pd register with a synchronous reset comes up unknown.
@@ -51,33 +52,33 @@ later work does not exist yet, and the finding stays open in ``signoff/pending``
      - rx_bias feeds the interpolator, clkbuf and deserialiser from ``nbias_clk``, which pd never
        removes. pd gates only ``nbias_ctle`` and the slicer branches of clkbuf. Reset is
        asynchronous and sets pd.
-     - Built into rx_bias, whose nbias_clk feeds the interpolator and clkbuf whatever pd is.
-       clkbuf does not yet stop the slicer clocks in idle, because its one pair of outputs serves
-       the slicers and the deserialiser alike (listed as ``clkbuf-idle``). The transistor
-       idle-exit bench and the Icarus reset case with clk_div stopped are later work.
+     - The reset test in Icarus with clk_div held low and held high (``reset_unknown`` row of
+       the logic bench), and the pi bench's rows ``clock_idle_stop`` and ``clock_idle_deser``
+       (slicer clocks held low, deserialiser clocks running while pd is asserted). The
+       transistor idle-exit run of the whole lane is later work.
    * - R5
      - At half speed the main cursor at the slicer is about 380 mV, above the 300 mV full scale of
        the DAC, so dLev sticks at 63.
      - serious
      - dac_ladder has a range bit that doubles full scale, set at half speed and when dLev
        saturates.
-     - Built into dac_ladder. The lane bench sets the range bit when the model's dLev exceeds
-       300 mV. The half-speed logic case and the range printed by the model bench are later
-       work.
+     - Logic bench case ``half_speed`` (range bit set from the start at half speed), and the
+       model bench's ``dac_range_half`` from the half-speed AC response at the trained codes.
    * - R6
      - An 18-bit phase and frequency add misses 4 ns at the slow Liberty corner by 1.9 to 6.1 ns.
      - serious
      - The one-cycle recurrence is kept to 10 bits or fewer by updating the frequency register a
        cycle earlier.
-     - Timing run of the loop filter alone at ss, then the flow_setup row (later work).
+     - Timing run of the loop filter alone (``rtl/time_loop_filter.tcl``, figures in
+       ``rtl/README.rst``), then the flow_setup row, which is later work.
    * - R7
      - With 0 V in, offset and noise toggle the data in about 88 % of lanes, and the PRBS7
        checker counts no errors on an all-zero stream.
      - moderate
      - Signal detect with the error slicer at a fixed threshold of about 35 mV, PRBS check only at
        a ones density of 40 to 60 %, polarity reported.
-     - Logic bench cases for no transitions with offsets of both signs and for data stuck at zero
-       (later work).
+     - Logic bench cases ``no_transitions_positive``, ``no_transitions_negative`` and
+       ``data_stuck_zero``, and the PRBS7 checker's unit test.
    * - R8
      - At an offset sigma of 5 mV the statistic over 20 samples exceeds 15 mV in 60 % of draws.
      - moderate
@@ -94,7 +95,7 @@ later work does not exist yet, and the finding stays open in ``signoff/pending``
      - Scanning 256 code pairs with a 64-step threshold scan takes 1.05 M cycles.
      - moderate
      - Coarse-to-fine gDC search and a 6-step binary threshold search, under 150,000 cycles.
-     - The logic bench prints its training cycles (later work).
+     - Logic bench case ``training_cycles``, which prints the cycles of each training.
    * - R11
      - With fault reruns CI takes 46 to 61 min on 2 cores.
      - moderate
@@ -119,29 +120,88 @@ current design.
    * - S1
      - The shared error slicer samples a scan threshold before the ladder has settled, so a scan
        reads every eye as closed.
-     - Not built yet. The sequencer must hold each threshold for several cycles and discard words
-       whose samples were taken before the ladder settled, allowing for deserialiser latency. The
-       sample model must carry the measured settling time and latency.
-     - Listed in ``signoff/pending`` under the logic.
+     - Fixed. A slot holds one threshold for 35 cycles and its first 3 words are discarded. The
+       sample model carries the ladder's settling and the deserialiser's latency, both measured
+       by the model bench at the corner.
+     - Logic bench case ``scan_settling`` with the ladder at its 8 ns budget, and the model
+       bench's ``ladder_settle_ns`` and ``deser_latency_ns``.
    * - S2
      - Nothing defines which dout bit each eout bit belongs to, so a one-word skew or an inverted
        error path would go unseen by the lane bench.
-     - Fixed in the definition and checked on transistors. dout[0] is the earliest bit of the
-       word, eout[k] is the error bit of dout[2k] in the same word, and 1 means above the
-       threshold. The check finds about a quarter of the error bits at odds with the sampled
-       input against vthp - vthn, which stays open under ``eout-threshold-agreement``.
-     - The lane bench checks every error bit against the sampled slicer input and threshold
-       (``eout_mismatches``, ``error_order_ok``) and prints the early and late votes.
+     - Fixed in the definition. dout[0] is the earliest bit of the word, eout[k] is the error bit
+       of dout[2k] in the same word, and 1 means above the threshold.
+     - The lane bench checks every error bit against the sampled slicer input and the error
+       slicer's effective threshold (``eout_mismatches``, ``error_order_ok``).
    * - S3
-     - The loop centres only the even samples, so duty-cycle error of clkb places every odd sample
-       off centre unseen by the model.
-     - Still open and listed. The interpolator bench now loads clk and clkb with the two data
-       slicers and the error slicer, and prints ``skew_ps``. clkb rises 32 to 40 ps (0.07 UI)
-       early at every corner, because clk carries two slicers. A BER estimate for each data
-       slicer at its own phase, with this skew in the closure budget, is later work.
-     - ``skew_ps`` of the pi bench; the model bench BER row (later work).
+     - The loop centres only the even samples, so duty-cycle error of the odd clock places every
+       odd sample off centre unseen by the model.
+     - Fixed. Each slicer clock has its own driver, with a dummy on the odd phase, and the model
+       estimates BER for each data slicer at its own phase.
+     - The pi bench's ``clock_spacing`` row and the model bench's ``log10_ber_even`` and
+       ``log10_ber_odd``.
    * - S4
      - The edge of word_clk on which the host captures the word is not defined.
-     - Not built yet. word and word_valid must change on the falling edge of word_clk and be
-       captured on the rising edge, with the outputs constrained against word_clk in the flow.
-     - Listed in ``signoff/pending`` under the logic.
+     - Fixed in the logic. word and word_valid change on the falling edge of word_clk. The flow
+       must still constrain them against word_clk.
+     - ``tests/test_rtl_gearbox.py``; the flow's constraint is later work.
+
+3. Findings on the first lane
+=============================
+
+The first transistor lane and the change of plan that it caused were read again against the
+specification, together with the lane's own waveforms. The table below keeps each finding with
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - Slots of 16 cycles alias with PRBS7, so each scan step sees 57 of the 127 positions.
+     - Slots of 35 cycles, of which 32 words are kept.
+     - Logic bench case ``scan_positions`` (every position seen by every scan step).
+   * - L2
+     - Two discarded words leave about 5 ns for the ladder against its 8 ns budget.
+     - Three words discarded in every slot.
+     - Logic bench case ``scan_settling``, and the ladder's settling measured by the model
+       bench at every corner.
+   * - L3
+     - The error slicer's threshold collapses away from tt, because its threshold pair sits
+       150 to 225 mV below the kicked common mode of the data pair.
+     - The threshold nets are coupled to both slicer inputs, so both pairs see the same kicked
+       common mode, and the ladder's common mode is held by a loop with held outputs.
+     - The threshold bench's rows (``threshold_gain_low``, ``threshold_gain_high``,
+       ``threshold_monotonic``, ``threshold_common_mode``, ``threshold_ripple``) at every corner,
+       and the lane's ``eout_mismatches`` against the effective threshold.
+   * - L4
+     - The model's eye is 15 to 36 % larger than the transistors', and its phase is off.
+     - Kickback was found to be the main cause and the termination's spread the second, with no
+       CTLE compression. The model's eye comes from the front end fitted in a transient with
+       the slicers clocked, and the slicers' aperture is added to the clock phases.
+     - The ``model_agreement`` row and the lane's ``sample_phase_error_ui`` at every corner.
+   * - L5
+     - The split clock drivers load the converter 3:2.
+     - A dummy driver and load on the odd phase.
+     - The pi bench's ``clock_spacing`` and ``clock_error_skew`` rows.
+   * - L6
+     - The horizontal budget left out the odd slicer's spacing and the lock offset.
+     - Closure of 0.61 UI, and BER for each data slicer at its own phase.
+     - The model bench's ``log10_ber_even`` and ``log10_ber_odd``.
+   * - L7
+     - Kp of 1/2 code slews too little at half speed, and scan slots mask votes.
+     - Kp of 1 code at half speed, a tracking gear at full rate, gains set from runs with the
+       slots in place.
+     - Logic bench cases ``jitter_full_rate`` and ``jitter_half_rate``.
+   * - L8
+     - Signal detect passes on a stopped error slicer that holds its last decision.
+     - Training starts after pd is released and t_wake has passed, and detect needs e = 1 on 25
+       to 75 % of samples and transitions.
+     - Logic bench case ``error_stuck_one``.
+   * - L9
+     - The lane costs 2.3 CPU-s a bit, not 1.
+     - Budget from the measured cost, never fewer bits or corners.
+     - ``.ci/run`` prints its wall time and core count.
