@@ -36,7 +36,8 @@ EXIT_LIMIT_US       = 2.0         # idle exit to word_valid, t_wake and relock
 LOOP_BUDGET_UI      = 0.37        # peak-to-peak loop error with both tones
 EYE_TOLERANCE       = 3           # DAC codes between the eye register and the model
 LADDER_BUDGET_NS    = 8.0         # slow-corner settling budget, twice the 3 to 4 ns measured
-HALF_STEPS_PER_VOTE = 0.75        # Kp of 1 code gives about 1, 1/2 code about 0.5
+HALF_SLEW_UI_S      = 1.6e6       # 1 UIpp at 500 kHz
+HALF_CLOCK_HZ       = lane_parameters.FULL_RATE_BAUD / 2 / 8
 TONES               = ((1.0, 500e3), (0.1, 10e6))
 CAUSE_LIMITED       = ("no_eye", "no_lock")
 
@@ -204,10 +205,18 @@ def check_half(case, result, full):
     if not check_lock(case, result):
         return
     case.require(result.dlev_range == 1, "DAC range bit not set at half speed")
+
+    # The tracking gear steps 3/4 code a vote at half speed, so the proportional path is
+    # checked by the slew that 1 UIpp at 500 kHz needs rather than by a step of 1 code.
     window = result.window("track", "track_end")
     steps = checks.code_steps_per_vote(result.trace["pi"][window], result.samples[window])
-    case.require(steps >= HALF_STEPS_PER_VOTE, f"{steps:.2f} code steps per vote, Kp below 1 code")
+    rate = checks.vote_rate(result.samples[window])
+    slew = checks.slew_ui_per_s(steps, rate, HALF_CLOCK_HZ)
+    case.require(slew >= HALF_SLEW_UI_S, f"proportional slew {slew:.3g} UI/s from {steps:.2f} code steps "
+                                         f"per vote at {rate:.2f} votes a cycle, below {HALF_SLEW_UI_S:.3g}")
     case.figures["half_steps_per_vote"] = round(steps, 3)
+    case.figures["half_votes_per_cycle"] = round(rate, 3)
+    case.figures["half_slew_ui_s"] = float(f"{slew:.4g}")
     if isinstance(full, train.TrainResult) and full.trained:
         window = full.window("track", "track_end")
         case.figures["full_steps_per_vote"] = round(

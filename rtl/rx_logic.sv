@@ -239,9 +239,9 @@ module rx_logic #(
         .late  (late)
     );
 
-    // The tracking gear is kept at full rate. At half speed the model's lane lost PRBS
-    // words with it, so the acquiring gains stay on there.
-    assign fine_gear = fine && !half;
+    // At half speed the tracking gear starts with the PRBS check. Used from the threshold
+    // search on, it led the model lane to a pair that then failed the check.
+    assign fine_gear = half ? prbs_enable : fine;
 
     assign vote_early = early && tracking && dlev_word;
     assign vote_late  = late && tracking && dlev_word;

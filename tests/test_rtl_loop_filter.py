@@ -27,17 +27,27 @@ SOURCES         = [RTL / "rx_loop_filter.sv"]
 # ------------------------------------------------------------------
 
 def gains(half, fine):
-    """Half-code steps of an early and a late vote, and their frequency steps."""
-    kp = (2, 2) if half else (1, 1)
-    return kp, ((1, 2) if fine and not half else (1, 1))
+    """Frequency steps of an early and a late vote."""
+    if fine:
+        return (3, 6) if half else (1, 2)
+    return 1, 1
+
+
+def formed(half, fine, quarter):
+    """Half-code steps of an early and a late vote, formed a cycle ahead."""
+    if half and fine:
+        return (2, 1) if quarter else (1, 2)
+    return (2, 2) if half else (1, 1)
 
 
 class Reference:
-    """The proportional steps are summed a cycle ahead, so a change of rate reaches them a
-    cycle late. In the tracking gear at full rate an early vote toggles a quarter-code
-    bit kept apart and steps a half code only when the bit was set. The frequency
-    follows the votes a cycle late, and its upper bits take the carry or borrow of its
-    low four bits a cycle late. Clearing the frequency holds the phase for that cycle."""
+    """The proportional steps are formed a cycle ahead, so a change of rate or, at half
+    speed, of gear reaches them a cycle late. The quarter-code part of the phase is a bit
+    kept apart. At full rate an early vote of the tracking gear toggles it and steps only
+    when it was set. At half speed every vote of the tracking gear toggles it, and the
+    steps are formed for its new value. The frequency follows the votes a cycle late, and
+    its upper bits take the carry or borrow of its low four bits a cycle late. Clearing
+    the frequency holds the phase for that cycle."""
 
     LOW = FREQUENCY_BITS - 1
 
@@ -52,39 +62,45 @@ class Reference:
         return self.frequency_high * 16 + self.frequency_low
 
     def clock(self, run, early, late, half, clear, fine=0):
-        (kp_early, kp_late), (ki_early, ki_late) = gains(half, fine)
-        quartered = fine and not half
+        ki_early, ki_late = gains(half, fine)
         if clear:
+            rise, drop = formed(half, fine, self.quarter)
             self.carry_low = self.carry = self.step = 0
-            self.step_early, self.step_late = kp_early, -kp_late
+            self.step_early, self.step_late = rise, -drop
             self.early_vote = self.late_vote = 0
             self.frequency_low = self.frequency_high = self.frequency_carry = 0
             return
         if not run:
             return
         frequency = self.frequency
-        top = (frequency >> (FREQUENCY_BITS - 2)) & 3
+        if half:
+            top = (frequency >> (FREQUENCY_BITS - 3)) & 7
+            at_top, at_bottom = top == 3, top == 4
+        else:
+            top = (frequency >> (FREQUENCY_BITS - 2)) & 3
+            at_top, at_bottom = top == 1, top == 2
         low_a = (self.low & 15) + (frequency & 15)
         low_b = (self.low >> 4) + ((frequency & ((1 << self.LOW) - 1)) >> 4) + self.carry_low
         base = self.carry - (1 if frequency < 0 else 0)
-        if early and quartered and not self.quarter:
+        if early and fine and not half and not self.quarter:
             step = self.step
         else:
             step = self.step_early if early else self.step_late if late else self.step
-        if early and quartered:
+        if fine and (early or (late and half)):
             self.quarter ^= 1
+        rise, drop = formed(half, fine, self.quarter)
         self.high = (self.high + step) % 128
         self.low = (low_a & 15) | ((low_b << 4) & ((1 << self.LOW) - 1))
         self.carry_low, self.carry = low_a >> 4, low_b >> (self.LOW - 4)
-        self.step, self.step_early, self.step_late = base, base + kp_early, base - kp_late
+        self.step, self.step_early, self.step_late = base, base + rise, base - drop
 
         self.frequency_high += self.frequency_carry
         self.frequency_carry = 0
-        if self.early_vote and top != 1:
+        if self.early_vote and not at_top:
             count = self.frequency_low + ki_early
             self.frequency_carry = count >> 4
             self.frequency_low = count & 15
-        elif self.late_vote and top != 2:
+        elif self.late_vote and not at_bottom:
             count = self.frequency_low - ki_late
             self.frequency_carry = -1 if count < 0 else 0
             self.frequency_low = count & 15
@@ -190,6 +206,28 @@ async def loop_fine_gear_weights_late_votes_double(dut):
 
 
 @cocotb.test()
+async def loop_half_speed_tracking_step(dut):
+    await start(dut)
+    await cycle(dut, clear=1, half=1, fine=1)
+    await cycle(dut, half=1, fine=1)
+
+    # 3/4 code a vote either way, taken as 1/2 and 1 code in turn
+    before = quarters(dut)
+    for vote, total in ((1, 3), (1, 6), (-1, 3), (-1, 0), (-1, -3)):
+        await cycle(dut, early=int(vote > 0), late=int(vote < 0), half=1, fine=1)
+        assert (quarters(dut) - before) % 256 == total % 256
+
+    # the frequency stops at 3/8 code a cycle, above the 1/4 code of full rate
+    for _ in range(40):
+        await cycle(dut, early=1, half=1, fine=1)
+    assert 48 <= dut.frequency.value.to_signed() <= 63
+    await cycle(dut, clear=1, half=1, fine=1)
+    for _ in range(40):
+        await cycle(dut, late=1, half=1, fine=1)
+    assert -64 <= dut.frequency.value.to_signed() <= -49
+
+
+@cocotb.test()
 async def loop_frequency_ramp(dut):
     await start(dut)
     # Enough early votes to reach the frequency limit, then none. The upper bits take
@@ -233,7 +271,7 @@ async def loop_matches_reference(dut):
 
 
 def test_loop_filter():
-    simulate("rx_loop_filter", "test_rtl_loop_filter", 4, sources=SOURCES)
+    simulate("rx_loop_filter", "test_rtl_loop_filter", 5, sources=SOURCES)
 
 
 # ------------------------------------------------------------------

@@ -11,6 +11,7 @@ SCAN_STEPS     = 6
 PRBS7_PERIOD   = 127
 WORD_BITS      = 8
 CODES          = 64
+CODE_UI        = 2 / CODES    # the 64 codes span one clock period of 2 UI
 
 
 # ------------------------------------------------------------------
@@ -152,6 +153,22 @@ def code_steps_per_vote(codes, words):
     if count == 0:
         raise ValueError("no votes in the window")
     return float(np.abs(steps).sum() / count)
+
+
+def vote_rate(words):
+    """Share of words whose Mueller-Muller vote is not zero."""
+    words = np.asarray(words)
+    if words.size == 0:
+        raise ValueError("no words")
+    return float(np.count_nonzero(votes(words)) / words.size)
+
+
+def slew_ui_per_s(steps_per_vote, votes_per_cycle, clock_hz):
+    """Phase slew of the proportional path with every vote taken the same way."""
+    figures = np.array([steps_per_vote, votes_per_cycle, clock_hz], dtype=float)
+    if not np.all(np.isfinite(figures)) or np.any(figures <= 0):
+        raise ValueError(f"slew needs positive figures, got {figures.tolist()}")
+    return float(steps_per_vote * CODE_UI * votes_per_cycle * clock_hz)
 
 
 def peak_to_peak(values):
