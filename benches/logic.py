@@ -296,6 +296,9 @@ def evaluate(results):
         if isinstance(result, Exception) or result is None:
             case.problems.append(f"run {run} did not finish: {result}")
         else:
+            unknown = result.events.get("unknown_output", -1)
+            if unknown >= 0:
+                case.problems.append(f"run {run}: an output of the logic was unknown at cycle {unknown}")
             try:
                 check(case, result)
             except (ValueError, KeyError, IndexError, TypeError) as error:

@@ -72,7 +72,7 @@ class LaneBench:
     async def cycle(self):
         """One clk_div cycle: read what the logic set at the rising edge, answer with the model's word."""
         await FallingEdge(self.dut.clk_div)
-        taps = int(self.dut.taps.value)
+        taps = self.resolved_taps()
         codes = sample.Codes(
             gdc=field(taps, "gdc"), gdc2=field(taps, "gdc2"), dac=field(taps, "dac"),
             dac_range=field(taps, "dac_range"),
@@ -100,6 +100,18 @@ class LaneBench:
         if word_clk and not self.word_clk:
             self.words.append((len(trace["pi"]) - 1, field(taps, "word"), field(taps, "word_valid")))
         self.word_clk = word_clk
+
+    def resolved_taps(self):
+        """The logic's outputs as an integer; an unknown bit is noted and read as 0.
+
+        An X or Z on an output is a failure of the logic, so every case of the run fails
+        on it, but the run goes on to its end rather than stopping the simulator.
+        """
+        value = self.dut.taps.value
+        if value.is_resolvable:
+            return int(value)
+        self.events.setdefault("unknown_output", self.now)
+        return int(str(value).translate(str.maketrans("xXzZuUwW-", "000000000")), 2)
 
     @property
     def now(self):
