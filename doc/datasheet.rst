@@ -11,10 +11,12 @@ The equaliser is a two-stage parametric chip-to-module CTLE. The peaking stage s
 zero at Fbaud/2.862 and poles near Fbaud/1.8839 and Fbaud, and the shelf sets gDC2 below
 Fbaud/40 (reference "Proposed 112G C2M CTLE Coefficients" in Improved C2M/VSR CTLE and COM
 analysis of Tracy and Lim channels). Clocking is half rate from a 64-code phase interpolator. Two
-StrongARM data slicers sample on the rising edges of clk and clkb, and one error slicer samples
-on clk against a threshold from a resistor-ladder DAC. That one error slicer, at the data phase,
-is what a baud-rate Mueller-Muller CDR needs, so the lane has no edge samplers. A 2:8
-deserialiser hands 8 data bits and 4 error bits to the logic at 250 MHz.
+StrongARM data slicers sample on the rising edges of clk_e and clk_o, one UI apart, and one
+error slicer samples on clk_x, at the even phase, against a threshold from a resistor-ladder
+DAC. Each slicer clock has its own driver. That one error slicer, at the data phase, is what a
+baud-rate Mueller-Muller CDR needs, so the lane has no edge samplers. A 2:8 deserialiser hands 8
+data bits and 4 error bits at 250 MHz to the logic ``rx_logic``, which trains the lane, closes
+the timing loop and delivers 16-bit words at 125 MHz.
 
 2. Pins
 =======
@@ -109,21 +111,26 @@ or power at the typical corner from the block's own testbench.
      - 0.55 to 0.60 pJ a decision
      - sigma <= 3.5 mV
    * - slicer_err
-     - StrongARM with a threshold pair on the same tail
+     - StrongARM with an 18 um data pair and a 15 um threshold pair on the same tail, about
+       25 fF from each threshold net to each input, so that both pairs see the same kicked
+       common mode; 222 / 163 / 124 ps clk-to-q at 5 mV at slow / tt / fast
      - 0.55 to 0.60 pJ a decision
      - 5 mV in 250 ps
    * - dac_ladder
-     - 127-segment res_high_po string, two binary NMOS trees, PMOS followers, range bit
-     - 0.39 to 0.42 mW
-     - 0.4 mW, 2 ns settling (not met)
+     - res_high_po string with a vdd/14 span reference, binary NMOS trees, PMOS followers with
+       held outputs, a common-mode loop at 0.714 vdd, range bit; full scale 294 / 310 / 327 mV at
+       slow / tt / fast, 0.27 LSB left 8 ns after a full-scale step at slow
+     - 0.39 mW (0.46 mW at fast in range 1)
+     - 0.4 mW, 1/2 LSB in 8 ns
    * - pi
      - quadrature buffers with slew control, 16 cells of 50 uA with their own I and Q pairs
      - 1.09 mA
      - 2 mA
    * - clkbuf
      - differential preamplifier, AC-coupled CML-to-CMOS converter, two inverter chains with
-       keepers
-     - 1.2 mW (50 fF loads), 1.5 mW with the slicers and deserialiser
+       keepers, one pd-gated NOR driver for each slicer clock, a dummy driver and load on the
+       odd phase, ungated deserialiser drivers
+     - 2.61 mW with the slicers and deserialiser
      - 3 mW
    * - deser
      - 28 transmission-gate flip-flops, Johnson divide-by-4 on clkb, words launched on the
@@ -131,7 +138,94 @@ or power at the typical corner from the block's own testbench.
      - 0.72 mW
      - 1.5 mW
 
-4. Performance
+4. Logic
+========
+
+``rx_logic`` is synthesisable SystemVerilog in the clk_div domain (``rtl/``, one module a file).
+It captures each word on the rising edge of clk_div, votes Mueller-Muller on the even bits
+decided 1, and moves the interpolator code through a second-order loop with a fractional phase
+register, 2 cycles from a word to a new code. The error slicer serves dLev and the votes, and in
+slots of 35 cycles, of which the first 3 words are discarded, the signal detect and the binary
+threshold search of the eye monitor. A sequencer releases pd, waits t_wake, detects the signal,
+searches the CTLE codes coarse to fine with an eye search at each pair, relocks at the best pair
+and runs the PRBS7 check, each step with a time-out. The gearbox delivers word[15:0] and
+word_valid on the falling edge of word_clk (125 MHz). Reset is asserted asynchronously and
+released after two clk_div edges, and it sets every output without a clock.
+
+The host registers are listed below. The sequencer states, the loop gains and the parameters are
+described with the logic in ``rtl/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+   * - 0x0
+     - CONTROL (rw)
+     - [0] train (a 0 to 1 write starts training), [1] half, [2] idle, [3] prbs_clear
+   * - 0x1
+     - STATUS
+     - [3:0] state, [4] trained, [5] failed, [8:6] cause (1 no_signal, 2 no_lock, 3 no_eye,
+       4 prbs), [9] PRBS inverted, [10] word_valid, [11] DAC range
+   * - 0x2
+     - CTLE
+     - [4:0] gDC code, [7:5] gDC2 code
+   * - 0x3
+     - DLEV
+     - [5:0] dLev code, [6] range
+   * - 0x4
+     - PHASE
+     - [5:0] interpolator code, [15:8] phase fraction
+   * - 0x5
+     - EYE
+     - [5:0] inner eye height of the last search in DAC codes, [6] range
+   * - 0x6
+     - PRBS_ERRORS
+     - saturating PRBS7 error count
+   * - 0x7, 0x8
+     - TRAIN_CYCLES
+     - clk_div cycles of the last training, low and high halves
+   * - 0x9
+     - FREQ
+     - frequency register, signed
+
+The logic bench runs the RTL in Icarus through cocotb around the word-level sample model with
+nominal parameters (the reference CTLE, an ideal interpolator and ladder, budget offsets and
+noise). The table below gives its cases as the run ``build/venv/bin/python benches/logic.py`` on
+this machine reported them (model, RTL).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - lock with preset A, preset B
+     - trained in 19,136 cycles each
+   * - no transitions, offsets positive and negative
+     - failed with no_signal after 293 cycles
+   * - calibration that cannot succeed (no eye at any pair)
+     - failed with no_eye
+   * - data stuck at zero, error bit stuck at 1
+     - failed, never trained
+   * - scan with the ladder at its 8 ns budget
+     - no kept word sampled before the threshold settled, over 22 searches
+   * - PRBS7 positions seen by each scan step
+     - 127 of 127
+   * - training at +300 ppm
+     - trained, frequency register -14
+   * - half speed
+     - trained, range bit set, slew 1.79e6 UI/s
+   * - idle exit
+     - word_valid again 387 cycles (1.55 us) after leaving idle, no PRBS error after it
+   * - loop error, both jitter tones, full rate
+     - 0.322 UIpp (budget 0.37)
+   * - loop error, both jitter tones, half speed
+     - 0.379 UIpp, not met (budget 0.37)
+   * - reset with clk_div stopped low and high
+     - 0 unknown outputs
+
+5. Performance
 ==============
 
 The figures below name the run that made them. "Schematic" means transistors from the SPICE
@@ -223,7 +317,7 @@ pending list.
 
 .. image:: eye_lane_tt.png
 
-5. Test conditions
+6. Test conditions
 ==================
 
 The channel is the project's own scikit-rf RLGC model of a host trace (1.15 m stripline, Dk 4.0,
@@ -237,7 +331,59 @@ through 50 ohm with 50 ps 20-80 % edges.
 
 .. image:: channel_loss.png
 
-6. Open items
+7. Crossed corners
+==================
+
+Every block's shortest bench was run once outside CI at the crossings that the supply and
+temperature ranges allow (``make crossed``). ss_cold is ss at 1.71 V and -40 C with R and C
+high, ff_hot is ff at 1.71 V and 125 C with R and C low, and ss_rc_low and ff_rc_high put the
+passives against the transistors at the slow and fast corners' supply and temperature. The table
+below gives the figures of the schematic, in the order ss_cold, ff_hot, ss_rc_low, ff_rc_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Values
+     - Limit or budget
+   * - rx_term differential resistance
+     - 109 / 88.6 / 88.2 / 110 ohm
+     - 100 ohm +-20 %
+   * - CTLE boost at 1 GHz, strongest codes
+     - 21.2 / 19.0 / 18.6 / 21.6 dB
+     - 10 dB
+   * - half-speed boost against full rate, worst pair
+     - 0.93 / 0.38 / 0.65 / 0.59 dB
+     - 1.5 dB
+   * - CTLE gain at 1 GHz, strongest codes
+     - 9.68 / 5.64 / 7.28 / 7.66 dB
+     - 6 dB (budget), missed at ff_hot
+   * - data slicer offset, mean +- 3 sigma of 20 samples
+     - -5.5 to 6.1 / -5.8 to 6.4 / -5.7 to 6.3 / -5.7 to 6.3 mV
+     - +-15 mV
+   * - error slicer clk-to-q at 5 mV, rise / fall
+     - 187/218, 131/161, 181/222, 103/123 ps
+     - 250 ps
+   * - ladder error 8 ns after a 0 to 63 step
+     - -0.03 / 0.31 / 0.51 / 0.04 LSB
+     - 1/2 LSB (budget), missed at ss_rc_low
+   * - interpolator INL
+     - 1.47 / 0.81 / 1.27 / 0.53 LSB
+     - 4 LSB
+   * - interpolator smallest step
+     - 0.164 / 0.584 / 0.361 / 0.594 LSB
+     - 0.05 LSB
+   * - even-to-odd clock spacing against 1 UI
+     - 7.58 / 2.33 / 3.63 / 1.73 ps
+     - 5 ps (budget), missed at ss_cold
+   * - deserialiser bit errors, full and half rate
+     - 0 of 144 at every corner
+     - 0
+
+No block stopped working and every row of the specification held. The three budget misses stand
+in the pending list. The transistor lane was not run at the crossed corners.
+
+8. Open items
 =============
 
 Every row of the specification that is not yet met or built is listed in ``signoff/pending``.
