@@ -10,12 +10,14 @@ sent, and compares the transistor eye with the model's at the same codes.
 """
 import argparse
 import json
+import math
 import pathlib
 import re
 import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,6 +27,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure, transmitter           # noqa: E402
 from model import channel as channel_model     # noqa: E402
 from model.pi_code import code_to_lines          # noqa: E402
+from benches import model as model_bench         # noqa: E402
 from benches import pi as pi_bench               # noqa: E402
 from benches.environment import bench_environment  # noqa: E402
 
@@ -85,26 +88,26 @@ def bus(value, width):
 
 
 def find_codes(env, workdir):
-    """Block simulations at the corner, then the logic trained on the model with preset B."""
-    from benches import model as model_bench
+    """Block simulations at the corner, then the logic trained on the model with preset B.
 
+    Returns the parameters, the codes and the block figures, which hold the apertures and
+    the clock rise that the pulse fit needs.
+    """
     started = time.time()
-    parameters, _ = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
+    parameters, blocks = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
     codes = model_bench.train_codes(parameters, workdir, PRESET)
     print(f"codes found by the logic on the model in {time.time() - started:.0f} s: {codes}", file=sys.stderr)
-    return parameters, codes
+    return parameters, codes, blocks
 
 
 def given_codes(env, workdir, text):
     """Codes from the command line; the blocks are still characterised for the comparison."""
-    from benches import model as model_bench
-
     try:
         gdc, gdc2, dac, use_range, pi = (int(item) for item in text.split(","))
     except ValueError:
         raise LaneError(f"--codes wants gdc,gdc2,dac,range,pi as integers, got {text!r}") from None
-    parameters, _ = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
-    return parameters, {"gdc": gdc, "gdc2": gdc2, "dac": dac, "dac_range": use_range, "pi": pi}
+    parameters, blocks = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
+    return parameters, {"gdc": gdc, "gdc2": gdc2, "dac": dac, "dac_range": use_range, "pi": pi}, blocks
 
 
 # ------------------------------------------------------------------
@@ -315,21 +318,31 @@ def measure_lane(data, bits, vdd, effective_threshold_v):
     }
 
 
-def model_comparison(parameters, codes, figures):
-    """The model's deterministic eye at the same codes and pattern against the transistors."""
+def model_comparison(parameters, codes, figures, fitted_eye):
+    """The model's deterministic eye at the same codes and pattern against the transistors.
+
+    fitted_eye is the eye of the front end fitted at these codes, read at the clock edges
+    as the lane's eye is, and it alone sets the margin and phase errors. The AC model's
+    eye is returned for information.
+    """
     from model import frontend
 
-    model = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(PRBS7_PERIOD), preset=PRESET)
     height, width = figures["eye_height_mv"], figures["eye_width_ui"]
     if not (height > 0 and width > 0):
         raise LaneError(f"the transistor eye is closed ({height:.1f} mV, {width:.3f} UI), so no margin compares")
+    model = fitted_eye
+    if not (math.isfinite(model.height_mv) and math.isfinite(model.width_ui)):
+        raise LaneError("the fitted model's eye is not finite")
     errors = (abs(model.height_mv - height) / height, abs(model.width_ui - width) / width)
+    ac_model = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(PRBS7_PERIOD), preset=PRESET)
     return {
         "model_eye_height_mv": model.height_mv,
         "model_eye_width_ui": model.width_ui,
         "model_sample_late_ui": model.even_late_ui,
         "sample_phase_error_ui": model.even_late_ui - figures["sample_late_ui"],
         "margin_error_pct": 100 * max(errors),
+        "model_ac_eye_height_mv": ac_model.height_mv,
+        "model_ac_eye_width_ui": ac_model.width_ui,
     }
 
 
@@ -352,23 +365,31 @@ def main():
         netlist = substitute_stand_ins(netlist, stand_ins, workdir)
 
     if args.codes:
-        parameters, codes = given_codes(env, workdir, args.codes)
+        parameters, codes, blocks = given_codes(env, workdir, args.codes)
     else:
-        parameters, codes = find_codes(env, workdir)
+        parameters, codes, blocks = find_codes(env, workdir)
     effective_threshold = parameters.threshold_mv[codes["dac_range"]][codes["dac"]] * 1e-3
 
     bits = transmitter.prbs7(BITS_SENT)
     deck, applied = write_deck(env, netlist, workdir, codes, bits)
-    print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 15 CPU-min; "
-          f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
-    run_ngspice(deck, workdir, LANE_TIMEOUT)
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # The front-end fit runs beside the lane transient and is shorter, so it adds no wall time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(model_bench.fit_front_end, env, workdir / "pulse_fit", parameters, blocks,
+                              codes, PRESET, netlist)
+        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 15 CPU-min; "
+              f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
+        run_ngspice(deck, workdir, LANE_TIMEOUT)
+        fitted = fitting.result()
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitted.fit.cpu_s
     names = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)", "v(xlane.clk_e)",
              "v(xlane.clk_o)", "v(clk_div)", "i(v_vdd)"] + [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
     data = strictly_increasing(measure.read_wrdata(workdir / "lane.txt", names))
     figures = measure_lane(data, bits, env["vdd"], effective_threshold)
     figures["effective_threshold_mv"] = effective_threshold * 1e3
-    figures.update(model_comparison(parameters, codes, figures))
+    figures.update(model_comparison(parameters, codes, figures, fitted.eye))
+    figures["fit_residual_rms_mv"] = fitted.fit.residual_rms_mv
+    figures["fit_cpu_s"] = fitted.fit.cpu_s
 
     (workdir / "codes.json").write_text(json.dumps({**codes, **applied}, indent=1, default=float))
     print(f"gdc_code = {codes['gdc']}")

@@ -8,6 +8,7 @@ import pathlib
 import pickle
 import resource
 import sys
+import threading
 import time
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -40,6 +41,7 @@ NOISE_PAIRS      = [(gdc, gdc2) for gdc in (0, 8, 16, 24, 31) for gdc2 in (0, 7)
 CYCLE_UI         = 8                       # one clk_div cycle carries a word of 8 bits
 EYE_PLOT_FILE    = "stateye_inputs.npz"
 PARAMETERS_FILE  = "parameters.pkl"
+CLOCK_RISE_PS    = (20.0, 400.0)           # plausible 20-80 % times of clk at the slicer pins
 
 
 class ModelError(RuntimeError):
@@ -68,9 +70,24 @@ def _pi_table(env, workdir):
     return table
 
 
-def _aperture(env, workdir, slicer):
-    from benches.aperture import run_aperture
-    return run_aperture(env["header"], env["netlist"], workdir / f"aperture_{slicer}", env["vdd"], slicer)
+def _aperture(env, workdir, slicer, clock_rise_s=None):
+    from benches.aperture import CLOCK_RISE_S, run_aperture
+    rise = CLOCK_RISE_S if clock_rise_s is None else clock_rise_s
+    return run_aperture(env["header"], env["netlist"], workdir / f"aperture_{slicer}", env["vdd"], slicer,
+                        clock_rise_s=rise)
+
+
+def measured_clock_rise_s(table):
+    """20-80 % time of clk at the slicer pins from the interpolator table, or None when not given."""
+    if table is None:
+        return None
+    value = table.get("figures", {}).get("clock_rise_ps")
+    if value is None:
+        return None
+    low, high = CLOCK_RISE_PS
+    if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and low <= value <= high):
+        raise ModelError(f"interpolator clock rise of {value!r} ps is not a plausible 20-80 % time")
+    return float(value) * 1e-12
 
 
 def _thresholds(env, workdir, jobs):
@@ -160,27 +177,42 @@ def characterise(env, workdir, workers=WORKERS):
     """Block simulations at the corner; returns the full-rate LaneParameters and the block figures."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+
+    # The apertures wait for the interpolator run, whose clock edge they reuse. The pool
+    # starts jobs in order, so pi is always running or done before an aperture starts.
+    pi_done, pi_found = threading.Event(), {}
+
+    def pi_job():
+        try:
+            pi_found["table"] = _pi_table(env, workdir)
+            return pi_found["table"]
+        finally:
+            pi_done.set()
+
+    def aperture_job(slicer):
+        pi_done.wait()
+        return _aperture(env, workdir, slicer, measured_clock_rise_s(pi_found.get("table")))
+
     # longest first, so that the pool finishes together
     jobs = {
-        "threshold":    lambda: _thresholds(env, workdir, jobs=2 if workers > 2 else 1),
-        "pi":           lambda: _pi_table(env, workdir),
-        "aperture":     lambda: _aperture(env, workdir, "data"),
-        "deser":        lambda: _deser(env, workdir),
-        "ctle":         lambda: _ctle_full(env, workdir),
-        "ladder":       lambda: _ladder(env, workdir),
-        "ctle_wake":    lambda: _ctle_wake(env, workdir),
-        "slicer_wake":  lambda: _slicer_wake(env, workdir),
-        "offset_data":  lambda: _offsets(env, workdir, "slicer_data"),
-        "offset_error": lambda: _offsets(env, workdir, "slicer_err"),
-        "noise":        lambda: _noise(env, workdir),
+        "ctle":           lambda: _ctle_full(env, workdir),
+        "pi":             pi_job,
+        "threshold":      lambda: _thresholds(env, workdir, jobs=2 if workers > 2 else 1),
+        "ladder":         lambda: _ladder(env, workdir),
+        "aperture":       lambda: aperture_job("data"),
+        "aperture_error": lambda: aperture_job("error"),
+        "deser":          lambda: _deser(env, workdir),
+        "ctle_wake":      lambda: _ctle_wake(env, workdir),
+        "slicer_wake":    lambda: _slicer_wake(env, workdir),
+        "offset_data":    lambda: _offsets(env, workdir, "slicer_data"),
+        "offset_error":   lambda: _offsets(env, workdir, "slicer_err"),
+        "noise":          lambda: _noise(env, workdir),
     }
     started = time.time()
     found = run_jobs(jobs, workers)
     log(f"block simulations took {time.time() - started:.0f} s")
 
-    # The error slicer's aperture measured within 0.1 ps of the data slicer's at tt (-6.81 and
-    # -6.90 ps), so its own run of about 100 CPU-s is left out and the data slicer's is used.
-    aperture = {"data": found["aperture"], "error": found["aperture"]}
+    aperture = {"data": found["aperture"], "error": found["aperture_error"]}
     (settle_0, half_lsb_0), (settle_1, half_lsb_1) = found["ladder"]
     parameters = LaneParameters(
         source=f"block simulations at {env['corner']}",
@@ -206,9 +238,13 @@ def characterise(env, workdir, workers=WORKERS):
         "ctle_wake_us": found["ctle_wake"],
         "slicer_wake_us": max(found["slicer_wake"].values()),
         "aperture_ps": aperture["data"] * 1e12,
+        "aperture_error_ps": aperture["error"] * 1e12,
         "threshold_gain_min": found["threshold"]["gain_min"],
         "threshold_gain_max": found["threshold"]["gain_max"],
     }
+    rise = measured_clock_rise_s(found["pi"])
+    if rise is not None:
+        figures["clock_rise_ps"] = rise * 1e12
     with open(workdir / PARAMETERS_FILE, "wb") as handle:
         pickle.dump(parameters, handle)
     return parameters, figures
@@ -263,21 +299,62 @@ def idle_restart_us(result, ui_s):
 
 
 # ------------------------------------------------------------------
+# front end fitted to a clocked transient
+# ------------------------------------------------------------------
+
+def sample_phases(parameters, code, centre_ui=None):
+    """Even and odd data samples at an interpolator code, UI after a launch.
+
+    With centre_ui given, both move by less than half a UI so that the even sample falls
+    on that eye centre.
+    """
+    even, odd = (float(parameters.phases_ui[name][int(code)]) for name in ("even", "odd"))
+    if centre_ui is None:
+        return even, odd
+    shift = (centre_ui - even + 0.5) % 1.0 - 0.5
+    return even + shift, odd + shift
+
+
+def clock_phases(parameters, figures, code, centre_ui=None):
+    """Rising edges of clk_e and clk_o for those samples, modulo 2 UI."""
+    even, odd = sample_phases(parameters, code, centre_ui)
+    aperture = figures["aperture_ps"] * 1e-12 / parameters.ui_s
+    return float(np.mod(even - aperture, 2.0)), float(np.mod(odd - aperture, 2.0))
+
+
+def fit_front_end(env, workdir, parameters, figures, codes, preset, netlist=None, centre_ui=None):
+    """Clocked front end at trained codes through the channel, fitted to one pulse per UI parity."""
+    from benches.pulse_fit import fit_at_codes
+    even, odd = clock_phases(parameters, figures, codes["pi"], centre_ui)
+    rise = figures.get("clock_rise_ps")
+    return fit_at_codes(env["header"], netlist or env["netlist"], workdir, env["vdd"], codes, even, odd,
+                        None if rise is None else rise * 1e-12, preset)
+
+
+# ------------------------------------------------------------------
 # statistical eye and BER
 # ------------------------------------------------------------------
 
-def slicer_eyes(parameters, result, preset):
-    """Statistical eye of the even and odd data slicer around the eye centre, with the run's tracking."""
+def slicer_eyes(parameters, result, fit):
+    """Statistical eye of the even and odd data slicer around the eye centre, with the run's tracking.
+
+    Each slicer sees the fitted pulse of the UI parity it samples in, and the fit's
+    data-independent offset at its phase comes back as a decision threshold in mV.
+    """
     codes = held_codes(result)
-    t, v = frontend.slicer_pulse(parameters, (codes["gdc"], codes["gdc2"]), preset)
     window = result.window("track", "track_end")
-    eyes = {}
+    eyes, pulses, thresholds = {}, {}, {}
+    centred = sample_phases(parameters, codes["pi"], codes["centre_ui"])
     for column, name in enumerate(("even", "odd")):
+        phase = centred[column]
+        t, v = fit.pulse(phase)
         errors = np.asarray(result.phase_error_ui[window, column], dtype=float)
         eyes[name] = stateye.StatisticalEye(t, v, parameters.ui_s, codes["centre_ui"],
                                             parameters.noise_rms_mv, parameters.offset_sigma_mv,
                                             tracking_ui=errors)
-    return eyes, (t, v), codes
+        pulses[name] = (t, v)
+        thresholds[name] = -fit.offset(phase) * 1e3
+    return eyes, pulses, thresholds, codes
 
 
 def half_rate_main_mv(env, workdir, parameters, pair, preset):
@@ -333,6 +410,32 @@ def bench(env, workers=WORKERS):
             for name in ("gdc", "gdc2", "dac", "dac_range", "pi"):
                 figures[f"{name}_{preset.lower()}"] = codes[name]
 
+    # fitted front end, beside the half-rate AC run
+    # Each preset is fitted once, at the codes of its first trained run. The clocks are placed
+    # at that run's eye centre, because the code held at the end of a run with jitter tones
+    # can lie a third of a UI away from it.
+    jobs = {}
+    for preset in PRESETS:
+        trained = [runs[(preset, name)] for name in TONES if runs[(preset, name)].trained]
+        if trained:
+            codes = held_codes(trained[0])
+            jobs[preset] = (lambda p=preset, c=codes:
+                            fit_front_end(env, workdir / f"pulse_fit_{p}", parameters, figures, c, p,
+                                          centre_ui=c["centre_ui"]))
+    if "gdc_b" in figures:
+        jobs["half_rate"] = lambda: half_rate_main_mv(env, workdir, parameters,
+                                                      (figures["gdc_b"], figures["gdc2_b"]), "B")
+    started = time.time()
+    after_training = run_jobs(jobs, workers)
+    log(f"pulse fits took {time.time() - started:.0f} s")
+    fits = {preset: after_training[preset] for preset in PRESETS if preset in after_training}
+    for preset, fitted in fits.items():
+        figures[f"fit_residual_rms_mv_{preset.lower()}"] = fitted.fit.residual_rms_mv
+        figures[f"fit_cpu_s_{preset.lower()}"] = fitted.fit.cpu_s
+    if "B" in fits:
+        figures["det_eye_height_mv"] = fits["B"].eye.height_mv
+        figures["det_eye_width_ui"] = fits["B"].eye.width_ui
+
     # BER of each data slicer at its own phase
     worst = {"even": -math.inf, "odd": -math.inf}
     plot_inputs = None
@@ -344,16 +447,17 @@ def bench(env, workers=WORKERS):
                 log(f"preset {preset}, tones {tone_name}: training failed ({result.cause})")
                 worst = {name: 0.0 for name in worst}
                 continue
-            eyes, pulse, codes = slicer_eyes(parameters, result, preset)
+            eyes, pulses, thresholds, codes = slicer_eyes(parameters, result, fits[preset].fit)
             for name, eye in eyes.items():
-                value = eye.log10_ber()
+                value = eye.log10_ber(0.0, thresholds[name])
                 log(f"preset {preset}, tones {tone_name}, {name} slicer: log10 BER {value:.2f}")
                 worst[name] = max(worst[name], value)
             if (preset, tone_name) == ("B", "both"):
-                chosen = max(eyes, key=lambda name: eyes[name].log10_ber())
+                chosen = max(eyes, key=lambda name: eyes[name].log10_ber(0.0, thresholds[name]))
                 figures["stat_eye_height_mv"] = eyes[chosen].height_mv()
                 figures["stat_eye_width_ui"] = eyes[chosen].width_ui()
                 figures["stat_eye_centre_ui"] = eyes[chosen].centre_ui()
+                pulse = pulses[chosen]
                 plot_inputs = {"t": pulse[0], "v": pulse[1], "ui_s": ui_s, "delay_ui": codes["centre_ui"],
                                "noise_rms_mv": parameters.noise_rms_mv,
                                "offset_sigma_mv": parameters.offset_sigma_mv,
@@ -379,8 +483,8 @@ def bench(env, workers=WORKERS):
                 figures[f"{name}_b_plain"] = value
 
     # DAC range at half speed
-    if "gdc_b" in figures:
-        main_mv = half_rate_main_mv(env, workdir, parameters, (figures["gdc_b"], figures["gdc2_b"]), "B")
+    if "half_rate" in after_training:
+        main_mv = after_training["half_rate"]
         figures["half_main_cursor_mv"] = main_mv
         figures["dac_range_half"] = int(main_mv > parameters.threshold_mv[0][-1])
 

@@ -12,10 +12,12 @@ response leaves out.
 import argparse
 import json
 import math
+import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 from typing import NamedTuple
 
 import numpy as np
@@ -41,7 +43,7 @@ SPAN_UI           = 40          # cursors fitted, from launch; the channel alone
 SAMPLES_PER_UI    = 32
 TX_START_S        = 1e-9
 STEP_PS           = 2
-MAX_STEP_PS       = 5
+MAX_STEP_PS       = 10          # 5 ps took 615 CPU-s at tt against 395 and moved the eye by 0.4 mV
 CLOCK_OHMS        = 100.0
 CLOCK_LAG_S       = 15e-12      # source to slicer pins through CLOCK_OHMS and three slicers
 NGSPICE_TIMEOUT_S = 1800
@@ -59,10 +61,24 @@ class PulseFit(NamedTuple):
     offset_v: np.ndarray     # V independent of the data, one row a parity
     residual_rms_mv: float
     residual_max_mv: float
+    cpu_s: float = 0.0
 
     def pulse(self, phase_ui):
         """The pulse that samples at this phase (UI after the launch of bit 0) see."""
         return self.t, self.v[int(math.floor(phase_ui)) % 2]
+
+    def offset(self, phase_ui):
+        """Data-independent part of the slicer input at this phase, in V."""
+        row = np.asarray(self.offset_v[int(math.floor(phase_ui)) % 2], dtype=float)
+        position = (phase_ui % 1.0) * row.size
+        return float(np.interp(position, np.arange(row.size + 1), np.append(row, row[0])))
+
+
+class FittedFrontEnd(NamedTuple):
+    fit: PulseFit
+    eye: measure.Eye         # deterministic eye at the slicer clock pins
+    even_phase_ui: float     # rising edges of clk and clkb, UI after a launch
+    odd_phase_ui: float
 
 
 # ------------------------------------------------------------------
@@ -222,10 +238,10 @@ def clock_instants(phase_ui, count):
 
 
 def write_deck(header, netlist, workdir, codes, vdd, bits, even_phase_ui, odd_phase_ui,
-               clocked=True, scale=1.0, clock_rise_s=aperture.CLOCK_RISE_S):
+               clocked=True, scale=1.0, clock_rise_s=aperture.CLOCK_RISE_S, preset=PRESET):
     workdir = pathlib.Path(workdir)
     tx_path, channel_path = workdir / "tx.spice", workdir / "channel.spice"
-    transmitter.write_tx_spice(tx_path, bits, PRESET, baud=BAUD, start_ns=TX_START_S * 1e9)
+    transmitter.write_tx_spice(tx_path, bits, preset, baud=BAUD, start_ns=TX_START_S * 1e9)
     scale_transmitter(tx_path, scale)
     channel_model.write_spice(channel_path)
     stop = TX_START_S + (len(bits) + 1) * UI
@@ -241,7 +257,7 @@ def write_deck(header, netlist, workdir, codes, vdd, bits, even_phase_ui, odd_ph
     levels = code_levels(codes)
     code_lines = "\n".join(f"v_{name} {name} 0 {vdd * level:g}" for name, level in levels.items())
     state = "running" if clocked else "held low"
-    text = f"""* front end and slicers, PRBS7 at 2 GBd, preset {PRESET}, scale {scale:g}, clocks {state}
+    text = f"""* front end and slicers, PRBS7 at 2 GBd, preset {preset}, scale {scale:g}, clocks {state}
 .include {header}
 .include {netlist}
 .include {channel_path}
@@ -309,20 +325,32 @@ quit 0
 
 
 def run_ngspice(deck, timeout=NGSPICE_TIMEOUT_S):
+    """Run a deck in batch mode; returns the log and the CPU seconds of that ngspice alone."""
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise PulseFitError(f"ngspice timed out after {timeout} s on {deck}") from None
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                       stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise PulseFitError("ngspice not found") from None
+
+        # wait4 on this child only, so that its CPU time is known while other benches run beside it
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise PulseFitError(f"ngspice timed out after {timeout} s on {deck}")
+            time.sleep(0.5)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or "Timestep too small" in text:
+    if process.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or "Timestep too small" in text:
         raise PulseFitError(f"ngspice failed on {deck}, see {log}")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------
@@ -338,7 +366,7 @@ def fit_window():
 
 
 def run_pulse_fit(header, netlist, workdir, vdd, codes, even_phase_ui, odd_phase_ui,
-                  clocked=True, scale=1.0, clock_rise_s=aperture.CLOCK_RISE_S):
+                  clocked=True, scale=1.0, clock_rise_s=aperture.CLOCK_RISE_S, preset=PRESET):
     """Fitted pulse at the slicer inputs for the trained codes and slicer phases.
 
     codes holds gdc, gdc2, dac and dac_range as the lane bench applies them. The phases
@@ -353,8 +381,8 @@ def run_pulse_fit(header, netlist, workdir, vdd, codes, even_phase_ui, odd_phase
         raise PulseFitError("scale must be positive")
     bits = prbs_bits()
     deck = write_deck(header, netlist, workdir, codes, vdd, bits, even_phase_ui, odd_phase_ui,
-                      clocked, scale, clock_rise_s)
-    run_ngspice(deck)
+                      clocked, scale, clock_rise_s, preset)
+    _, cpu_s = run_ngspice(deck)
     data = measure.read_wrdata(workdir / "front_end.txt", PROBES)
     t = data["time"]
     keep = np.concatenate([np.diff(t) > 0, [True]])
@@ -363,7 +391,7 @@ def run_pulse_fit(header, netlist, workdir, vdd, codes, even_phase_ui, odd_phase
     fit = fit_pulse(t, v, bits, TX_START_S, fit_window())
     fit = fit._replace(v=fit.v / scale, offset_v=fit.offset_v / scale,
                        residual_rms_mv=fit.residual_rms_mv / scale,
-                       residual_max_mv=fit.residual_max_mv / scale)
+                       residual_max_mv=fit.residual_max_mv / scale, cpu_s=cpu_s)
     other = {name: data[name][keep] for name in ("v(clk)", "v(clkb)")}
     other["pad"] = (data["v(padp)"] - data["v(padn)"])[keep]
     return fit, {"time": t, "v": v, "bits": bits, **other}
@@ -400,6 +428,32 @@ def slicer_instants(t, clock, clockb, vdd, start, stop):
     return interleave(rises(clock), rises(clockb), start, stop)
 
 
+def fitted_eye(fit, wave, vdd, even_phase_ui, odd_phase_ui, clocked=True):
+    """Deterministic eye of the fit over the fitted bits, at the clock pins' own rising edges.
+
+    These are the instants at which the lane bench reads the transistor eye. With the
+    clocks held low the bench phases stand in for them.
+    """
+    window = fit_window()
+    start = TX_START_S + (window[0] + 20) * UI
+    stop = TX_START_S + window[-1] * UI
+    if clocked:
+        instants = slicer_instants(wave["time"], wave["v(clk)"], wave["v(clkb)"], vdd, start, stop)
+    else:
+        instants = phase_instants(even_phase_ui, odd_phase_ui, start, stop)
+    return deterministic_eye(fit, wave["bits"], TX_START_S, instants)
+
+
+def fit_at_codes(header, netlist, workdir, vdd, codes, even_phase_ui, odd_phase_ui,
+                 clock_rise_s=None, preset=PRESET):
+    """Clocked front end at trained codes and clock phases, fitted, with its deterministic eye."""
+    rise = aperture.CLOCK_RISE_S if clock_rise_s is None else clock_rise_s
+    fit, wave = run_pulse_fit(header, netlist, workdir, vdd, codes, even_phase_ui, odd_phase_ui,
+                              True, 1.0, rise, preset)
+    eye = fitted_eye(fit, wave, vdd, even_phase_ui, odd_phase_ui)
+    return FittedFrontEnd(fit, eye, float(even_phase_ui), float(odd_phase_ui))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--codes", required=True, help="JSON with gdc, gdc2, dac, dac_range")
@@ -418,20 +472,19 @@ def main():
     np.savez(env["dir"] / "pulse_fit.npz", t=fit.t, v=fit.v, offset_v=fit.offset_v)
 
     window = fit_window()
-    start = TX_START_S + (window[0] + 20) * UI
-    stop = TX_START_S + window[-1] * UI
-    if args.stopped:
-        instants = phase_instants(even_phase, odd_phase, start, stop)
-    else:
+    if not args.stopped:
+        start = TX_START_S + (window[0] + 20) * UI
+        stop = TX_START_S + window[-1] * UI
         instants = slicer_instants(wave["time"], wave["v(clk)"], wave["v(clkb)"], env["vdd"], start, stop)
         pin_phase = np.mean(np.mod((instants[0::2] - TX_START_S) / UI - even_phase + 1.0, 2.0) - 1.0)
         print(f"clock_phase_error_ui = {pin_phase:.4f}")
-    eye = deterministic_eye(fit, wave["bits"], TX_START_S, instants)
+    eye = fitted_eye(fit, wave, env["vdd"], even_phase, odd_phase, not args.stopped)
     pulse_t, pulse_v = fit.pulse(even_phase)
     cursors = np.interp((np.arange(SPAN_UI) + even_phase % 1.0) * UI, pulse_t, pulse_v)
     print(f"main_cursor_mv = {cursors.max() * 1e3:.2f}")
     print(f"residual_rms_mv = {fit.residual_rms_mv:.3f}")
     print(f"residual_max_mv = {fit.residual_max_mv:.3f}")
+    print(f"cpu_s = {fit.cpu_s:.0f}")
     print(f"fit_eye_height_mv = {eye.height_mv:.2f}")
     print(f"fit_eye_width_ui = {eye.width_ui:.4f}")
     pad = fit_pulse(wave["time"], wave["pad"], wave["bits"], TX_START_S, window)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import model as model_bench
+from benches import pulse_fit
 from benches.blocks import decks
 
 VDD = 1.8
@@ -260,3 +261,94 @@ def test_failed_block_jobs_are_all_reported():
     with pytest.raises(model_bench.ModelError, match="first.*second"):
         model_bench.run_jobs({"first": broken, "fine": lambda: 1, "second": broken}, 2)
     assert model_bench.run_jobs({"fine": lambda: 1}, 1) == {"fine": 1}
+
+
+# ------------------------------------------------------------------
+# fitted front end
+# ------------------------------------------------------------------
+
+def test_clock_rise_is_taken_from_the_interpolator_when_given():
+    assert model_bench.measured_clock_rise_s(None) is None
+    assert model_bench.measured_clock_rise_s({"figures": {"duty_pct": 49.0}}) is None
+    assert model_bench.measured_clock_rise_s({"figures": {"clock_rise_ps": 146.0}}) == pytest.approx(146e-12)
+    for garbled in (float("nan"), 1.5, "fast"):
+        with pytest.raises(model_bench.ModelError):
+            model_bench.measured_clock_rise_s({"figures": {"clock_rise_ps": garbled}})
+
+
+def test_clock_phases_remove_the_data_aperture():
+    ui = 500e-12
+    phases = {"even": np.full(64, 1.5), "odd": np.full(64, 0.5)}
+    phases["even"][7], phases["odd"][7] = 0.02, 1.04
+    parameters = SimpleNamespace(ui_s=ui, phases_ui=phases)
+    even, odd = model_bench.clock_phases(parameters, {"aperture_ps": -15.0}, 3)
+    assert (even, odd) == pytest.approx((1.53, 0.53))
+    # a late aperture pulls the edge back across the start of the 2 UI period
+    even, odd = model_bench.clock_phases(parameters, {"aperture_ps": 25.0}, 7)
+    assert (even, odd) == pytest.approx((1.97, 0.99))
+
+
+def test_clock_phases_follow_the_eye_centre_when_given():
+    # the held code samples at 1.84 UI and the centre lies 0.26 UI earlier, at 16.58 UI after a launch
+    ui = 500e-12
+    phases = {"even": np.full(64, 1.84), "odd": np.full(64, 0.84)}
+    parameters = SimpleNamespace(ui_s=ui, phases_ui=phases)
+    even, odd = model_bench.clock_phases(parameters, {"aperture_ps": -10.0}, 16, centre_ui=16.58)
+    assert (even, odd) == pytest.approx((1.60, 0.60))
+    even, odd = model_bench.clock_phases(parameters, {"aperture_ps": 0.0}, 16, centre_ui=17.10)
+    assert (even, odd) == pytest.approx((2.10 % 2.0, 1.10))
+
+
+def stand_in_fit():
+    """Pulses 100 mV high in even UIs and 80 mV in odd ones, peaking 16 UI after launch."""
+    t = np.arange(40 * 32) * 500e-12 / 32
+    peak = np.exp(-0.5 * ((t / 500e-12 - 16.5) / 0.6) ** 2)
+    offsets = np.zeros((2, 32))
+    offsets[1] = -0.004
+    return pulse_fit.PulseFit(t, np.stack([0.1 * peak, 0.08 * peak]), offsets, 0.5, 2.0)
+
+
+def trained_run(pi_code, errors_ui=0.0):
+    run = stand_in_run()
+    run.gdc, run.gdc2, run.dlev, run.dlev_range, run.pi_code = 9, 2, 45, 0, pi_code
+    run.events["centre_ui"] = 16.5
+    run.phase_error_ui = np.full((30, 3), errors_ui)
+    run.window = lambda start, end: slice(10, 20)
+    return run
+
+
+def test_each_slicer_sees_the_pulse_of_its_own_parity():
+    # code 3 puts the even slicer in an odd UI and the odd slicer in an even one; code 5 swaps them
+    phases = {"even": np.full(64, 0.5), "odd": np.full(64, 1.5)}
+    phases["even"][3], phases["odd"][3] = 1.5, 0.5
+    parameters = SimpleNamespace(ui_s=500e-12, phases_ui=phases, noise_rms_mv=1.0, offset_sigma_mv=0.0)
+    eyes, pulses, thresholds, codes = model_bench.slicer_eyes(parameters, trained_run(3), stand_in_fit())
+    assert pulses["even"][1].max() == pytest.approx(0.08, rel=1e-3)
+    assert pulses["odd"][1].max() == pytest.approx(0.1, rel=1e-3)
+    assert thresholds["even"] == pytest.approx(4.0)
+    assert thresholds["odd"] == pytest.approx(0.0)
+    assert eyes["even"].height_mv(phase_ui=0.0) < eyes["odd"].height_mv(phase_ui=0.0)
+    assert codes["pi"] == 3
+    eyes, pulses, thresholds, _ = model_bench.slicer_eyes(parameters, trained_run(5), stand_in_fit())
+    assert pulses["even"][1].max() == pytest.approx(0.1, rel=1e-3)
+    assert thresholds["odd"] == pytest.approx(4.0)
+
+
+def test_untrained_run_has_no_eye():
+    run = trained_run(3)
+    run.trained, run.cause, run.folder = False, "no lock", "train_B"
+    parameters = SimpleNamespace(ui_s=500e-12, phases_ui={"even": np.zeros(64), "odd": np.ones(64)},
+                                 noise_rms_mv=1.0, offset_sigma_mv=0.0)
+    with pytest.raises(model_bench.ModelError, match="no lock"):
+        model_bench.slicer_eyes(parameters, run, stand_in_fit())
+
+
+def test_slicer_rows_follow_the_eye_centre_not_the_held_code():
+    # the code held under jitter samples at 1.9 UI, but the eye centre at 16.3 UI puts the even sample in an even UI
+    phases = {"even": np.full(64, 1.9), "odd": np.full(64, 0.9)}
+    parameters = SimpleNamespace(ui_s=500e-12, phases_ui=phases, noise_rms_mv=1.0, offset_sigma_mv=0.0)
+    run = trained_run(9)
+    run.events["centre_ui"] = 16.3
+    _, pulses, _, _ = model_bench.slicer_eyes(parameters, run, stand_in_fit())
+    assert pulses["even"][1].max() == pytest.approx(0.1, rel=1e-3)
+    assert pulses["odd"][1].max() == pytest.approx(0.08, rel=1e-3)

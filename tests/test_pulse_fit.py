@@ -148,3 +148,77 @@ def test_code_levels():
         pulse_fit.code_levels({"gdc": 6, "gdc2": 5, "dlev_mv": 180.0})
     with pytest.raises(PulseFitError, match="out of range"):
         pulse_fit.code_levels({"gdc": 32, "gdc2": 5, "dac": 40, "dac_range": 0})
+
+
+def test_offset_is_read_at_the_phase_of_its_parity():
+    offsets = np.zeros((2, 32))
+    offsets[1, 16] = -0.03
+    offsets[1, 17] = -0.01
+    fit = pulse_fit.PulseFit(np.arange(64) * UI / 32, np.zeros((2, 64)), offsets, 0.0, 0.0)
+    assert fit.offset(1.5) == pytest.approx(-0.03)
+    assert fit.offset(3.5 + 0.5 / 32) == pytest.approx(-0.02)
+    assert fit.offset(0.5) == pytest.approx(0.0)
+    assert fit.offset(1.0 - 1e-9) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fitted_eye_with_stopped_clocks_reads_the_bench_phases(bits):
+    pulse_t = np.arange(0, 40 * UI, UI / 256)
+    fit = pulse_fit.from_pulse(pulse_t, known_pulse(pulse_t))
+    wave = {"bits": bits}
+    window = pulse_fit.fit_window()
+    start = pulse_fit.TX_START_S + (window[0] + 20) * UI
+    stop = pulse_fit.TX_START_S + window[-1] * UI
+    instants = pulse_fit.phase_instants(0.4, 1.4, start, stop)
+    expected = pulse_fit.deterministic_eye(fit, bits, pulse_fit.TX_START_S, instants)
+    eye = pulse_fit.fitted_eye(fit, wave, 1.8, 0.4, 1.4, clocked=False)
+    assert eye == expected
+    assert eye.height_mv > 50 and eye.width_ui > 0.3
+
+
+def test_fitted_eye_reads_the_clock_pins(bits):
+    pulse_t = np.arange(0, 40 * UI, UI / 256)
+    fit = pulse_fit.from_pulse(pulse_t, known_pulse(pulse_t))
+    t = np.arange(0, pulse_fit.TX_START_S + bits.size * UI, 2e-12)
+    phase = np.mod((t - pulse_fit.TX_START_S) / UI, 2.0)
+    wave = {"bits": bits, "time": t,
+            "v(clk)": np.where((phase > 0.4) & (phase < 1.4), 1.8, 0.0),
+            "v(clkb)": np.where((phase > 1.4) | (phase < 0.4), 1.8, 0.0)}
+    pins = pulse_fit.fitted_eye(fit, wave, 1.8, 0.0, 1.0, clocked=True)
+    bench = pulse_fit.fitted_eye(fit, wave, 1.8, 0.4, 1.4, clocked=False)
+    assert pins.height_mv == pytest.approx(bench.height_mv, abs=2.0)
+    assert pins.width_ui == pytest.approx(bench.width_ui, abs=1 / 32)
+
+
+def test_ngspice_run_reports_its_own_cpu_and_fails_loudly(tmp_path):
+    good = tmp_path / "good.sp"
+    good.write_text("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\ntran 1n 1u\nquit 0\n.endc\n.end\n")
+    log, cpu_s = pulse_fit.run_ngspice(good)
+    assert log.exists() and 0 <= cpu_s < 60
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* broken\nv1 a 0 1\nx1 a b nosuch\n.control\ntran 1n 1u\nquit 0\n.endc\n.end\n")
+    with pytest.raises(PulseFitError, match="failed"):
+        pulse_fit.run_ngspice(bad)
+    exit_code = tmp_path / "exit.sp"
+    exit_code.write_text("* exit code\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit 3\n.endc\n.end\n")
+    with pytest.raises(PulseFitError, match="failed"):
+        pulse_fit.run_ngspice(exit_code)
+
+
+def test_missing_ngspice_raises(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* empty\n.end\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PulseFitError, match="not found"):
+        pulse_fit.run_ngspice(deck)
+
+
+def test_deck_carries_the_preset(tmp_path):
+    bits = transmitter.prbs7(40)
+    codes = {"gdc": 6, "gdc2": 5, "dac": 40, "dac_range": 0}
+    deck = pulse_fit.write_deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, codes, 1.8, bits,
+                                0.5, 1.5, preset="A")
+    assert "preset A" in deck.read_text().splitlines()[0]
+    reference = tmp_path / "reference.spice"
+    transmitter.write_tx_spice(reference, bits, "A", baud=pulse_fit.BAUD, start_ns=pulse_fit.TX_START_S * 1e9)
+    body = (tmp_path / "tx.spice").read_text().splitlines()[3:]
+    assert body and body == reference.read_text().splitlines()[3:]
