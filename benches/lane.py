@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 from model import measure, transmitter           # noqa: E402
 from model import channel as channel_model     # noqa: E402
 from model.pi_code import code_to_lines          # noqa: E402
-from benches import model as model_bench         # noqa: E402
+from benches import model_bench                   # noqa: E402
 from benches import pi as pi_bench               # noqa: E402
 from benches.environment import bench_environment  # noqa: E402
 

@@ -13,8 +13,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT))
 from model import parameters as lane_parameters  # noqa: E402
 from model import sample  # noqa: E402
 

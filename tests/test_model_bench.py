@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import model as model_bench
+from benches import model_bench
 from benches import pulse_fit
 from benches.blocks import decks
 

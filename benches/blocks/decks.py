@@ -11,8 +11,7 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT))
 
 from model import measure                            # noqa: E402
 from model.pi_code import CELLS, code_to_lines       # noqa: E402

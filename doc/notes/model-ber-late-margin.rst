@@ -12,7 +12,7 @@ Later runs, with the ladder and thresholds changing between them, gave -4.0 to -
 A. In the last of them the held sample of preset B lies 0.12 UI late of the centre of its 1e-12
 eye. No fix is made in the model. The lock point must move earlier or the loop's error must
 shrink below about 0.3 UIpp, and the bench's BER row shows when either is done. The runs were
-``benches/model.py`` by hand with the tt header and the cells of that time, two workers.
+the model bench by hand with the tt header and the cells of that time, two workers.
 
 The loop's tracking gear now weights a late vote twice as much as an early one, so it settles
 where two early votes come for each late one, and its loop error is smaller (see the note on the

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# model.py  lane model from block simulations, trained logic, BER
+# model_bench.py  lane model from block simulations, trained logic, BER
 # ------------------------------------------------------------------
 import argparse
 import json
@@ -16,8 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT))
 
 from benches.blocks import decks                        # noqa: E402
 from benches.environment import bench_environment        # noqa: E402
