@@ -229,7 +229,8 @@ this machine reported them (model, RTL).
 ==============
 
 The figures below name the run that made them. "Schematic" means transistors from the SPICE
-subcircuits with junction areas and estimated wire loads. Nothing is from an extracted layout yet.
+subcircuits with junction areas and estimated wire loads. Nothing is from an extracted layout
+yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -243,63 +244,147 @@ subcircuits with junction areas and estimated wire loads. Nothing is from an ext
    * - PRBS7 bit errors at 2 GBd, preset B
      - 0 of 312
      - 0 of 312
-     - 0 of 304
+     - 0 of 312
      - 0
-     - schematic, lane bench of ``signoff run``
+     - schematic, lane bench
    * - Eye height at the slicer inputs
-     - 330 mV
-     - 367 mV
-     - 227 mV
+     - 305 mV
+     - 342 mV
+     - 246 mV
      - 80 mV at slow
      - schematic, lane bench
    * - Eye width at the slicer inputs
+     - 0.84 UI
      - 0.83 UI
-     - 0.86 UI
-     - 0.83 UI
+     - 0.80 UI
      - 0.35 UI at slow
      - schematic, lane bench
    * - Eye width at +-30 mV
-     - 0.77 UI
-     - 0.77 UI
-     - 0.75 UI
-     - (plan 0.53 UI)
+     - 0.73 UI
+     - 0.72 UI
+     - 0.69 UI
+     - (plan 0.61 UI)
      - schematic, lane bench
    * - Energy per bit
-     - 7.6 pJ
-     - 7.0 pJ
-     - 8.1 pJ
+     - 8.0 pJ
+     - 7.5 pJ
+     - 8.7 pJ
      - 20 pJ at tt
      - schematic, lane bench
+   * - Codes from the logic (gDC, gDC2, DAC, interpolator)
+     - 9, 0, 45, 5
+     - 9, 0, 51, 62
+     - 12, 0, 38, 43
+     - 
+     - model and RTL, lane bench
+   * - Mueller-Muller votes early / late at those codes
+     - 19 / 20
+     - 26 / 13
+     - 21 / 20
+     - 
+     - schematic, lane bench
+   * - Error bits against the effective threshold
+     - 5 of 137 disagree
+     - 21 of 140 disagree
+     - 0 of 150 disagree
+     - 
+     - schematic, lane bench
+   * - Model's eye against the lane's, worse of height and width
+     - 7.2 %
+     - 6.6 %
+     - 13.0 %
+     - 20 %
+     - model and schematic, lane bench
+   * - Model's sample against the lane's, from the eye centre
+     - 0 UI
+     - -0.008 UI
+     - -0.008 UI
+     - (plan 1/16 UI)
+     - model and schematic, lane bench
+   * - Estimated BER, log10, worst case
+     - -238
+     - -238
+     - -113
+     - -12
+     - model, model bench
+   * - Statistical eye of preset B with both tones at 1e-12
+     - 133 mV, 0.30 UI
+     - 146 mV, 0.32 UI
+     - 131 mV, 0.35 UI
+     - 
+     - model, model bench
+   * - Error-free data after leaving idle
+     - 1.55 us
+     - 1.55 us
+     - 1.55 us
+     - 2 us
+     - model, model bench
+   * - Frequency offset tracked
+     - 1000 ppm
+     - 1000 ppm
+     - 1000 ppm
+     - 300 ppm (stretch)
+     - model and RTL, model bench
    * - CTLE boost at 1 GHz, strongest codes
-     - 20.8 dB
-     - 19.4 dB
-     - 20.2 dB
+     - not run
+     - 18.5 dB
+     - not run
      - 10 dB at slow
      - schematic, ctle bench
    * - Half-speed boost against full rate, worst pair
-     - 0.62 dB
-     - 1.04 dB
-     - 0.41 dB
+     - not run
+     - 0.55 dB
+     - not run
      - 1.5 dB at slow
      - schematic, ctle bench
-   * - CTLE gain at 1 GHz, every pair
-     - 7.5 to 8.1 dB
-     - 8.0 to 8.6 dB
-     - 6.6 to 7.4 dB
-     - (plan 6 dB or more)
-     - schematic, ctle bench
    * - Interpolator INL
-     - 0.75 LSB
-     - 0.82 LSB
-     - 0.74 LSB
+     - 0.69 LSB
+     - 0.89 LSB
+     - 0.73 LSB
      - 4 LSB after extraction
      - schematic, pi bench
    * - Interpolator smallest step
-     - 0.55 LSB
-     - 0.53 LSB
-     - 0.57 LSB
+     - 0.58 LSB
+     - 0.49 LSB
+     - 0.56 LSB
      - 0.05 LSB after extraction
      - schematic, pi bench
+   * - Even-to-odd clock spacing against 1 UI
+     - 2.2 ps
+     - 2.6 ps
+     - 2.0 ps
+     - 5 ps
+     - schematic, pi bench
+   * - Error clock against even clock
+     - 0.09 ps
+     - 0.04 ps
+     - 0.16 ps
+     - 5 ps
+     - schematic, pi bench
+   * - clkbuf power
+     - 2.61 mW
+     - 2.39 mW
+     - 2.94 mW
+     - (plan 3 mW)
+     - schematic, pi bench
+   * - Effective threshold gain, measured codes
+     - 0.93 to 0.99
+     - 0.86 to 0.92
+     - 0.93 to 1.00
+     - 0.8 to 1.2
+     - schematic, threshold bench
+   * - Threshold pair against data pair common mode
+     - 19.3 mV
+     - 12.4 mV
+     - 22.5 mV
+     - 30 mV
+     - schematic, threshold bench
+   * - Ripple on vthp - vthn
+     - 0.59 LSB
+     - 0.30 LSB
+     - 0.91 LSB
+     - 1 LSB
+     - schematic, threshold bench
    * - Data slicer offset, mean +- 3 sigma of 20 samples
      - 6.2 mV
      - not run
@@ -307,15 +392,35 @@ subcircuits with junction areas and estimated wire loads. Nothing is from an ext
      - 15 mV
      - schematic, slicer bench with fixed-seed mismatch
 
-The figures come from one ``signoff run`` in ``.ci/run`` on a clean clone. The lane figures
-come from 360 PRBS7 bits of which the first 60 and the deserialiser latency are not compared, so
-a run proves no low error rate. The interpolator bench loads clk and clkb with the slicers, and
-clkb rises 32 to 40 ps early against clk at every corner, because clk carries two slicers. At the
-model's interpolator code the lane gives 10 early and 29 late Mueller-Muller votes at tt, and 28
-of 149 error bits disagree with the sampled input against the threshold. Both stand in the
-pending list.
+The lane figures come from 360 PRBS7 bits of which the first 60 and the deserialiser latency are
+not compared, so a run proves no low error rate. The lane runs at the codes that the logic found
+when it trained on the model at the same corner with preset B and no jitter. At those codes the Mueller-Muller votes of the transistors balance
+at tt and fast, and lean early at slow. The error bits are checked against the error slicer's
+effective threshold from the threshold bench, interpolated between its measured codes. They
+agree at fast, while 5 of 137 clear samples disagree at tt and 21 of 140 at slow (11 against the
+ladder's own vthp - vthn), which stands in the pending list. The model's eye at the same codes,
+bits and sampling phase, from the fitted front end, is within 7.2, 6.6 and 13.0 % of the
+transistors' at tt, slow and fast, and its sample lies within 0.008 UI of where the transistors
+sample. The eye at tt below shows the kickback notch at the clock edge on every trace.
 
 .. image:: eye_lane_tt.png
+
+The model estimates BER on the statistical eye of each data slicer at its own phase, with 0.01 UI
+RMS random jitter, 0.02 UI dual-Dirac jitter, the loop's tracking error from the logic's own run
+under the sinusoidal tones, the slicers' offsets at 3 sigma of a 10-sample fixed-seed Monte Carlo
+at the corner (sigma 4.1 to 4.2 mV) and the noise of ``.noise`` (1.0 to 1.2 mV RMS). The eye of
+the trained codes comes from a front-end transient with the slicers clocked, fitted to a linear
+pulse response with one set of cursors for each UI parity. The estimate is an estimate, and far
+below 1e-12 it says only that the Gaussian tails of the assumed jitter and noise do not reach the
+sample. The plot below shows the statistical eye of preset B at tt with both tones.
+
+.. image:: stateye_tt.png
+
+The logic's training of preset B on the model at tt is shown below: the coarse and fine gDC
+search, the gDC2 search, the threshold searches between dLev slots, the relock at the best pair
+and the tracking after word_valid (dotted line), then idle and its exit.
+
+.. image:: training_tt.png
 
 6. Test conditions
 ==================
@@ -387,5 +492,7 @@ in the pending list. The transistor lane was not run at the crossed corners.
 =============
 
 Every row of the specification that is not yet met or built is listed in ``signoff/pending``.
-These include the logic, the model bench with its statistical eye and BER estimate, the layout
-of the interpolator and clock buffer, the corners of the lane and the planted faults.
+These include the loop error at half speed under both jitter tones, the logic's OpenROAD flow,
+the layout of the interpolator and clock buffer, the transistor idle-exit run, the slicers'
+kickback against its budget, the error bits at odds with the effective threshold at tt and slow,
+and the budget misses of the crossed corners.

@@ -7,16 +7,17 @@ and low-frequency shelf) for a receiver with no DFE. Timing comes from a baud-ra
 CDR: one error slicer, clocked at the data phase with a threshold from a resistor-ladder DAC,
 serves timing, data-level adaptation and the eye monitor, so the half-rate lane has three
 StrongARM slicers and no edge samplers. A current-steering phase interpolator with 64 codes a
-clock period takes quadrature clocks, and a 2:8 transistor deserialiser feeds the logic.
+clock period takes quadrature clocks, a 2:8 transistor deserialiser feeds the logic, and the
+logic trains the lane, closes the timing loop and delivers the words.
 
 ```
 module Tx (bench)    50 ohm, 800 mVppd, FFE preset A or B, 180 fF pad, AC-coupled
 channel (model)      scikit-rf RLGC: host trace, long barrel via, connector, 14 dB at 1 GHz
-rx_pad → rx_term → ctle_peak → ctle_shelf ─┬─ slicer_data (clk)  ─┐
-                                           ├─ slicer_data (clkb) ─┼─ deser ─ dout[7:0], eout[3:0], clk_div
-                        dac_ladder ─ vth ──┴─ slicer_err  (clk)  ─┘
-clki±, clkq± (bench) → pi → clkbuf → clk, clkb          iref (bench) → rx_bias → tails, vcm
-logic (RTL, not built yet)   gearbox 8:16, Mueller-Muller CDR, sequencer, PRBS7 checker
+rx_pad → rx_term → ctle_peak → ctle_shelf ─┬─ slicer_data (clk_e) ─┐
+                                           ├─ slicer_data (clk_o) ─┼─ deser ─ dout[7:0], eout[3:0], clk_div
+                        dac_ladder ─ vth ──┴─ slicer_err  (clk_x) ─┘
+clki±, clkq± (bench) → pi → clkbuf → clk_e, clk_o, clk_x, clk_d, clkb_d    iref (bench) → rx_bias
+rx_logic (RTL)       gearbox 8:16, Mueller-Muller loop, dLev, eye monitor, sequencer, PRBS7 checker
 ```
 
 ## 1. Results
@@ -24,32 +25,54 @@ logic (RTL, not built yet)   gearbox 8:16, Mueller-Muller CDR, sequencer, PRBS7 
 The table below gives each figure with the run that made it and where it comes from. Every block
 of the lane ran as transistors from its schematic (SPICE subcircuit with junction areas and wire
 estimates); nothing is extracted from a layout yet. A transistor run proves no low error rate: it
-gives its count of bits.
+gives its count of bits. A rate from the model is an estimate, which assumes 0.01 UI RMS random
+jitter, 0.02 UI dual-Dirac jitter, the loop's tracking error under the jitter tones, slicer
+offsets at 3 sigma of their fixed-seed Monte Carlo at the corner and the noise of `.noise`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 2 GBd, preset B | 0 of 312 at tt, 0 of 312 at slow, 0 of 304 at fast | 0 | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, height | 330 mV at tt, 367 mV at slow, 227 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, width | 0.83 UI at tt, 0.86 UI at slow, 0.83 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
-| Eye width at +-30 mV | 0.77 UI at tt, 0.77 UI at slow, 0.75 UI at fast | (plan: 0.53 UI) | `signoff run`, bench `lane` | transistors, schematic |
-| Energy per bit, analog and deserialiser | 7.6 pJ/bit at tt (7.0 at slow, 8.1 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic |
-| CTLE boost at 1 GHz over DC, strongest codes | 19.4 dB at slow | 10 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
-| Half-speed boost against full-rate boost | 1.04 dB worst pair at slow | 1.5 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
-| Interpolator INL | 0.74 to 0.82 LSB | 4 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
-| Interpolator smallest step | 0.53 to 0.57 LSB | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
-| Data slicer offset, mean +- 3 sigma of 20 samples | 6.2 mV (sigma 2.0 mV) at tt | +-15 mV | `signoff run`, bench `slicer` | transistors, schematic, fixed-seed mismatch |
+| PRBS7 bit errors, 2 GBd, preset B, codes from the logic | 0 of 312 at tt, slow and fast | 0 | `signoff run`, bench `lane` | transistors, schematic |
+| Eye at the slicer inputs, height | 305 mV at tt, 342 mV at slow, 246 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
+| Eye at the slicer inputs, width | 0.84 UI at tt, 0.83 UI at slow, 0.80 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
+| Energy per bit, analog and deserialiser | 8.0 pJ/bit at tt (7.5 at slow, 8.7 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic |
+| Model against transistors, worse of eye height and width | 7.2 % at tt, 6.6 % at slow, 13.0 % at fast | 20 % | `signoff run`, bench `lane` | model against schematic |
+| Estimated BER, log10, worst of presets, tone sets and data slicers | -238 at tt, -238 at slow, -113 at fast | -12 | `signoff run`, bench `model` | model, estimate |
+| Error-free data after leaving idle | 1.55 us at every corner | 2 us | `signoff run`, bench `model` | model, wake times from transistor benches |
+| Frequency offset tracked | 1000 ppm at every corner (largest of the sweep) | 300 ppm (stretch) | `signoff run`, bench `model` | model, RTL |
+| Logic bench cases failed | 1 of 16 (loop error at half speed under both tones, 0.379 UIpp against 0.37) | 0 | `signoff run`, bench `logic` | RTL around the model |
+| Unknown outputs after reset with clk_div stopped | 0 | 0 | `signoff run`, bench `logic` | RTL in Icarus |
+| CTLE boost at 1 GHz over DC, strongest codes | 18.5 dB at slow | 10 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
+| Half-speed boost against full-rate boost | 0.55 dB worst pair at slow | 1.5 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
+| Interpolator INL | 0.69 to 0.89 LSB | 4 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
+| Interpolator smallest step | 0.49 to 0.58 LSB | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
+| Even-to-odd slicer clock spacing against 1 UI | 2.2 ps at tt, 2.6 ps at slow, 2.0 ps at fast | 5 ps (project row) | `signoff run`, bench `pi` | transistors, schematic |
+| Error slicer's effective threshold gain | 0.93 to 0.99 at tt, 0.86 to 0.92 at slow, 0.93 to 1.00 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic |
+| Data slicer offset, mean +- 3 sigma of 20 samples | 6.2 mV at tt | +-15 mV | `signoff run`, bench `slicer` | transistors, schematic, fixed-seed mismatch |
 
 The lane runs 360 PRBS7 bits through the module transmitter, the channel and the pads with every
-block as transistors, and compares the deserialised words bit by bit after 60 bits of settling.
-Its codes come from a first-cut search on the model (CTLE AC responses and the interpolator's
-phase table simulated at the same corner, and a behavioural Mueller-Muller loop on the pulse
-response). The BER, idle-restart and frequency-offset rows, the model's agreement with the
-transistors, the logic and its flow are not built yet.
+block as transistors, at the codes that the logic found when it trained on the model at the same
+corner, and compares the deserialised words bit by bit after 60 bits of settling. The model bench
+takes its parameters from block simulations at the corner, trains the logic in Icarus around the
+word-level sample model with presets A and B, and estimates BER for each data slicer at its own
+phase with the loop's tracking error under 1 UIpp at 500 kHz and 0.1 UIpp at 10 MHz, together and
+each alone. Its eye at the trained codes comes from a transient of the front end with the slicers
+clocked, fitted to a linear pulse response, because the slicers' kickback and the termination's
+spread over corners are missing from a small-signal response.
 
-The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone (1812 s on 8 cores). The lane's
-Mueller-Muller votes at the model's code (10 early and 29 late at tt) and the error bits that
-disagree with the sampled input (28 of 149 at tt) show that the model's phase table and the error
-slicer's threshold do not yet match the transistors. Both stand in `signoff/pending`.
+The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone
+on 8 cores. Its check of the specification's rows took 3091 s, the three lanes being the longest
+benches (about 14 min each of block simulations and training, then 2,700 to 2,800 CPU-s of
+transient each, against 830 CPU-s for the first lane), with the model bench at about 28 min a
+corner beside them. CI therefore runs longer than the 30 minutes it aims at. In that run the
+planted faults of the model bench and the logic bench could not run, because `benches/model.py`
+shadowed the `model` package when the project root stood on the Python path, so the bench was
+renamed to `benches/model_bench.py`; the whole of CI was not run again after that change.
+
+At the codes the logic found, the transistors' Mueller-Muller votes balance at tt (19 early,
+20 late) and fast (21, 20) and lean early at slow (26, 13). The error bits agree with the error
+slicer's effective threshold at fast, while 5 of 137 clear samples disagree at tt and 21 of 140
+at slow. The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
+error is 0.379 UIpp against the budget of 0.37 UIpp.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
@@ -60,29 +83,31 @@ Two commands do all set-up on a fresh machine that has the tools of section 3.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment and runs the whole transistor lane at the typical corner (`signoff sim signoff/asabaudlink.toml lane --corner tt`) |
-| `make test` | builds the Python environment, runs the unit tests, runs `signoff run signoff/asabaudlink.toml` at every corner and prints `signoff/pending` |
+| `make lane` | builds the Python environment and runs the lane at the typical corner (`signoff sim signoff/asabaudlink.toml lane --corner tt`): block simulations and training of the logic on the model, then the transistor transient with the codes the logic found |
+| `make test` | builds the Python environment, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`make lane CORNER=slow` runs the lane at another corner. `.ci/run` installs the system packages
-and then runs `make test`.
+`make lane CORNER=slow` runs the lane at another corner. Before it starts, it prints how long it
+takes and where ngspice's log grows. `make crossed` runs every block's shortest bench at the
+crossed corners outside CI. `.ci/run` installs the system packages and then runs `make test`.
 
 ## 3. Tools
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at
 the typical, slow and fast corners and compares the locked limits. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`. It also needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), and
-Python 3 with the packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest),
-which `make` installs into `build/venv`.
+`signoff/pending`. It also needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Icarus
+Verilog 13, Yosys with `read_slang`, and Python 3 with the packages of `requirements.txt`
+(numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), which `make` installs into `build/venv`.
 
 ## 4. Contents
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only wires them |
-| `benches/` | the sign-off benches (`lane.py`, `ctle.py`, `pi.py`, `slicer.sp`) and the behavioural stand-ins used while the lane was brought up |
-| `model/` | channel, transmitter, reference CTLE, first-cut Mueller-Muller loop and code search, measurements |
-| `char/` | gm/ID and delay sweeps used for sizing, and design-time decks of each block |
+| `rtl/` | the logic `rx_logic`, one SystemVerilog module a file, with its description |
+| `benches/` | the sign-off benches (`lane`, `model`, `logic`, `ctle`, `pi`, `threshold`, `slicer`), their block decks, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
+| `model/` | channel, transmitter, reference CTLE, lane parameters, word-level sample model, front end, statistical eye, measurements and plots |
+| `char/` | gm/ID and delay sweeps used for sizing, design-time decks of each block, and the crossed-corner runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, bring-up record and design notes |
-| `tests/` | unit tests of the model and the measurements |
+| `tests/` | unit tests, and the deliberate test bugs in `tests/faults/` |
