@@ -193,9 +193,11 @@ the test or run that covers it.
      - The model bench's ``log10_ber_even`` and ``log10_ber_odd``.
    * - L7
      - Kp of 1/2 code slews too little at half speed, and scan slots mask votes.
-     - Kp of 1 code at half speed, a tracking gear at full rate, gains set from runs with the
-       slots in place.
-     - Logic bench cases ``jitter_full_rate`` and ``jitter_half_rate``.
+     - A tracking gear at both rates (1/4 and 1/2 code at full rate, 3/4 code at half speed,
+       whose measured slew of 1.79e6 UI/s exceeds the 1.6e6 UI/s needed), gains set from runs
+       with the slots in place. The half-speed loop error is 0.379 UIpp against 0.37 UIpp and
+       stays open.
+     - Logic bench cases ``jitter_full_rate``, ``jitter_half_rate`` and ``half_speed``.
    * - L8
      - Signal detect passes on a stopped error slicer that holds its last decision.
      - Training starts after pd is released and t_wake has passed, and detect needs e = 1 on 25
