@@ -65,8 +65,12 @@ benches (about 14 min each of block simulations and training, then 2,700 to 2,80
 transient each, against 830 CPU-s for the first lane), with the model bench at about 28 min a
 corner beside them. CI therefore runs longer than the 30 minutes it aims at. In that run the
 planted faults of the model bench and the logic bench could not run, because `benches/model.py`
-shadowed the `model` package when the project root stood on the Python path, so the bench was
-renamed to `benches/model_bench.py`; the whole of CI was not run again after that change.
+shadowed the `model` package when the project root stood on the Python path. The bench was
+renamed to `benches/model_bench.py`, and the whole of CI was not run again after that change. A
+later `signoff run --only faults` on a clean clone saw the interpolator fault (smallest step
+-1.378 LSB at tt) and the gearbox fault (34 unknown outputs) fail their rows. The fault that moves
+a row of the model still stopped in its aperture deck under the faults check, so it stands in the
+pending list.
 
 At the codes the logic found, the transistors' Mueller-Muller votes balance at tt (19 early,
 20 late) and fast (21, 20) and lean early at slow (26, 13). The error bits agree with the error
