@@ -23,7 +23,7 @@ from benches.environment import bench_environment  # noqa: E402
 # settings
 # ------------------------------------------------------------------
 PERIOD_S          = 1e-9        # clk at full rate
-CLOCK_RISE_S      = 140e-12     # 20-80 % of clk at the slicer pins, clkbuf at tt
+CLOCK_RISE_S      = 97e-12      # 20-80 % of clk at the slicer pins, clkbuf at tt (pi bench)
 RAMP_PER_RISE     = 1 / 0.6     # 0-100 % of a linear ramp over its 20-80 % time
 CLOCK_OHMS        = 100.0
 SHELF_OHMS        = 560.0       # ctle_shelf load resistor, the source of the slicer inputs
@@ -71,6 +71,10 @@ def ramp_pwl(crossing, rising, vdd, sign):
     points = [(0.0, common + start * half), (crossing - DATA_RAMP_S / 2, common + start * half),
               (crossing + DATA_RAMP_S / 2, common + end * half)]
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+# the deck's statements that measure the clock edge, left out of an unclocked deck
+CLOCK_MEASURE = re.compile(r"^(meas tran clock_|let clock_|echo \"result clock_)")
 
 
 def write_deck(header, netlist, path, vdd, crossing, rising, clocked=True, clock_rise_s=CLOCK_RISE_S):
@@ -146,7 +150,9 @@ quit 0
 .end
 """
     if not clocked:
-        text = "\n".join(line for line in text.splitlines() if "clock_" not in line) + "\n"
+        # with the clocks stopped there is no edge to measure: drop the measurements of it,
+        # matched by their own statements so that no include path can match them
+        text = "\n".join(line for line in text.splitlines() if not CLOCK_MEASURE.match(line)) + "\n"
     pathlib.Path(path).write_text(text)
     return path
 

@@ -69,29 +69,29 @@ def _pi_table(env, workdir):
     return table
 
 
-def _aperture(env, workdir, slicer, clock_rise_s=None):
-    from benches.aperture import CLOCK_RISE_S, run_aperture
-    rise = CLOCK_RISE_S if clock_rise_s is None else clock_rise_s
+def _aperture(env, workdir, slicer, clock_rise_s):
+    from benches.aperture import run_aperture
     return run_aperture(env["header"], env["netlist"], workdir / f"aperture_{slicer}", env["vdd"], slicer,
-                        clock_rise_s=rise)
+                        clock_rise_s=clock_rise_s)
 
 
 def measured_clock_rise_s(table):
-    """20-80 % time of clk at the slicer pins from the interpolator table, or None when not given."""
+    """20-80 % time of clk at the slicer pins from the interpolator table; raises when it is missing."""
     if table is None:
-        return None
+        raise ModelError("no interpolator table, so no clock rise time for the slicer decks")
     value = table.get("figures", {}).get("clock_rise_ps")
     if value is None:
-        return None
+        raise ModelError("the interpolator table holds no clock_rise_ps")
     low, high = CLOCK_RISE_PS
     if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and low <= value <= high):
         raise ModelError(f"interpolator clock rise of {value!r} ps is not a plausible 20-80 % time")
     return float(value) * 1e-12
 
 
-def _thresholds(env, workdir, jobs):
+def _thresholds(env, workdir, jobs, clock_rise_s):
     from benches.threshold import run_thresholds
-    return run_thresholds(env["header"], env["netlist"], workdir / "threshold", env["vdd"], jobs=jobs)
+    return run_thresholds(env["header"], env["netlist"], workdir / "threshold", env["vdd"], jobs=jobs,
+                          clock_rise_s=clock_rise_s)
 
 
 def _offsets(env, workdir, cell):
@@ -177,8 +177,8 @@ def characterise(env, workdir, workers=WORKERS):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
-    # The apertures wait for the interpolator run, whose clock edge they reuse. The pool
-    # starts jobs in order, so pi is always running or done before an aperture starts.
+    # The apertures and the thresholds wait for the interpolator run, whose clock edge they
+    # reuse. The pool starts jobs in order, so pi is always running or done before they start.
     pi_done, pi_found = threading.Event(), {}
 
     def pi_job():
@@ -188,19 +188,26 @@ def characterise(env, workdir, workers=WORKERS):
         finally:
             pi_done.set()
 
-    def aperture_job(slicer):
+    def clock_rise_s():
         pi_done.wait()
-        return _aperture(env, workdir, slicer, measured_clock_rise_s(pi_found.get("table")))
+        return measured_clock_rise_s(pi_found.get("table"))
 
-    # longest first, so that the pool finishes together
+    def aperture_job(slicer):
+        return _aperture(env, workdir, slicer, clock_rise_s())
+
+    def threshold_job():
+        return _thresholds(env, workdir, 2 if workers > 2 else 1, clock_rise_s())
+
+    # The interpolator first, as the longest and the one the slicer decks wait for; the
+    # runs that need no clock edge fill the other workers meanwhile.
     jobs = {
-        "ctle":           lambda: _ctle_full(env, workdir),
         "pi":             pi_job,
-        "threshold":      lambda: _thresholds(env, workdir, jobs=2 if workers > 2 else 1),
+        "ctle":           lambda: _ctle_full(env, workdir),
         "ladder":         lambda: _ladder(env, workdir),
+        "deser":          lambda: _deser(env, workdir),
+        "threshold":      threshold_job,
         "aperture":       lambda: aperture_job("data"),
         "aperture_error": lambda: aperture_job("error"),
-        "deser":          lambda: _deser(env, workdir),
         "ctle_wake":      lambda: _ctle_wake(env, workdir),
         "slicer_wake":    lambda: _slicer_wake(env, workdir),
         "offset_data":    lambda: _offsets(env, workdir, "slicer_data"),
@@ -241,9 +248,7 @@ def characterise(env, workdir, workers=WORKERS):
         "threshold_gain_min": found["threshold"]["gain_min"],
         "threshold_gain_max": found["threshold"]["gain_max"],
     }
-    rise = measured_clock_rise_s(found["pi"])
-    if rise is not None:
-        figures["clock_rise_ps"] = rise * 1e12
+    figures["clock_rise_ps"] = measured_clock_rise_s(found["pi"]) * 1e12
     with open(workdir / PARAMETERS_FILE, "wb") as handle:
         pickle.dump(parameters, handle)
     return parameters, figures
@@ -325,9 +330,10 @@ def fit_front_end(env, workdir, parameters, figures, codes, preset, netlist=None
     """Clocked front end at trained codes through the channel, fitted to one pulse per UI parity."""
     from benches.pulse_fit import fit_at_codes
     even, odd = clock_phases(parameters, figures, codes["pi"], centre_ui)
-    rise = figures.get("clock_rise_ps")
+    if "clock_rise_ps" not in figures:
+        raise ModelError("the block figures hold no clock_rise_ps for the front-end deck")
     return fit_at_codes(env["header"], netlist or env["netlist"], workdir, env["vdd"], codes, even, odd,
-                        None if rise is None else rise * 1e-12, preset)
+                        figures["clock_rise_ps"] * 1e-12, preset)
 
 
 # ------------------------------------------------------------------

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.pi_code import CELLS, CODES, code_to_lines  # noqa: E402
+from model.measure import read_raw as read_ngspice_raw  # noqa: E402
 
 # ==================================================================
 # Stimulus and schedule
@@ -40,7 +41,8 @@ PD_PERIODS        = 6
 NGSPICE_TIMEOUT_S = 900
 
 FIGURES = ("inl_lsb", "min_step_lsb", "dnl_lsb", "duty_pct", "spacing_error_ps", "error_skew_ps",
-           "pi_current_ma", "clkbuf_power_mw", "pd_slicer_clock_high", "pd_deser_clock_edges")
+           "clock_rise_ps", "pi_current_ma", "clkbuf_power_mw", "pd_slicer_clock_high",
+           "pd_deser_clock_edges")
 SLICER_CLOCKS = ("clk_e", "clk_o", "clk_x")
 DESER_CLOCKS  = ("clk_d", "clkb_d")
 SAVED = tuple(f"v({name})" for name in SLICER_CLOCKS + DESER_CLOCKS) + (
@@ -198,41 +200,7 @@ def deck(header, netlist, half, raw_path):
 # ==================================================================
 def read_raw(path):
     """Vectors of an ngspice binary raw file of real data, by lower-case name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RuntimeError(f"no ngspice output at {path}")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise RuntimeError(f"{path} is not a binary raw file")
-    header = blob[:marker].decode("ascii", errors="replace").splitlines()
-    fields = {}
-    names = []
-    in_variables = False
-    for line in header:
-        if in_variables:
-            parts = line.split()
-            if len(parts) >= 2 and parts[0].isdigit():
-                names.append(parts[1].lower())
-            continue
-        key, _, value = line.partition(":")
-        fields[key.strip().lower()] = value.strip()
-        if key.strip().lower() == "variables":
-            in_variables = True
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-    except (KeyError, ValueError) as error:
-        raise RuntimeError(f"{path} has a garbled header") from error
-    if "complex" in fields.get("flags", "") or len(names) != count or points < 2:
-        raise RuntimeError(f"{path} has a garbled header")
-    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
-    if data.size != count * points:
-        raise RuntimeError(f"{path} holds {data.size} values, {count * points} expected")
-    data = data.reshape(points, count)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise RuntimeError(f"{path} holds non-finite values or a time axis out of order")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return read_ngspice_raw(path, RuntimeError)
 
 
 def crossings(time, value, level, rising):
@@ -354,6 +322,19 @@ def largest_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
+def rise_times(time, value, vdd, start, end):
+    """20-80 % times of the rising edges whose 20 % crossing lies in [start, end)."""
+    low = crossings(time, value, 0.2 * vdd, True)
+    high = crossings(time, value, 0.8 * vdd, True)
+    low = low[(low >= start) & (low < end)]
+    times = []
+    for instant in low:
+        later = high[high > instant]
+        if later.size:
+            times.append(later[0] - instant)
+    return times
+
+
 def high_phases(time, value, level, start, end):
     """High phases of a clock that begin in [start, end), one more if it is already high at start."""
     rises = crossings(time, value, level, True)
@@ -391,7 +372,7 @@ def measure(waves, half):
     reference = crossings(time, waves["v(clkip)"] - waves["v(clkin)"], 0.0, True)
 
     phases = {name: [] for name in SLICER_CLOCKS}
-    duties = []
+    duties, rise = [], []
     for name in SLICER_CLOCKS:
         rises = crossings(time, waves[f"v({name})"], vdd / 2, True)
         falls = crossings(time, waves[f"v({name})"], vdd / 2, False)
@@ -399,6 +380,10 @@ def measure(waves, half):
             start, end = measure_window(code, period)
             phases[name].append(edge_phase(rises, reference, start, end, period))
             duties += duty_cycle(rises, falls, start, end, period)
+            rise += rise_times(time, waves[f"v({name})"], vdd, start, end)
+    if len(rise) < CODES * len(SLICER_CLOCKS):
+        raise RuntimeError(f"{len(rise)} rising slicer clock edges seen, "
+                           f"at least {CODES * len(SLICER_CLOCKS)} expected")
     spacing, skew = slicer_spacing(phases["clk_e"], phases["clk_o"], phases["clk_x"], period)
 
     # supply over the code sweep only, pd low
@@ -411,6 +396,8 @@ def measure(waves, half):
     figures["duty_pct"] = 100 * worst(duties, 0.5)
     figures["spacing_error_ps"] = 1e12 * largest_magnitude(spacing)
     figures["error_skew_ps"] = 1e12 * largest_magnitude(skew)
+    # 20-80 % time at the slicer pins, which the aperture, threshold and front-end decks copy
+    figures["clock_rise_ps"] = 1e12 * float(np.median(rise))
     figures["pi_current_ma"] = 1e3 * supply["i(vpi)"]
     figures["clkbuf_power_mw"] = 1e3 * supply["i(vcb)"] * vdd
     figures.update(idle_figures(waves, vdd, period))

@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
+from model.measure import read_raw as read_ngspice_raw  # noqa: E402
 
 # ==================================================================
 # Settings
@@ -23,7 +24,8 @@ CODES               = 64
 FULL_SCALE_V        = (0.3, 0.6)     # vthp - vthn at code 63, range 0 and range 1
 MEASURED_CODES      = (0, 21, 42, 63)
 PERIOD_S            = 1e-9           # slicer clock at 2 GBd
-CLOCK_EDGE_S        = 240e-12        # 0-100 %, about 145 ps 20-80 % as clkbuf gives at the slicer pins
+CLOCK_RISE_S        = 97e-12         # 20-80 % at the slicer pins, as the pi bench measures clkbuf at tt
+RAMP_PER_RISE       = 1 / 0.6        # 0-100 % of a linear ramp over its 20-80 % time
 CLOCK_OHMS          = 100.0
 CODE_OHMS           = 200.0
 CODE_EDGE_S         = 50e-12
@@ -127,13 +129,21 @@ def code_pwl(plan, line):
     return [(time, "{vdd}" if value else "0") for time, value in increasing(points)]
 
 
-def deck(header, netlist, plan, stop, raw_name):
-    clock_start = PERIOD_S * STEP_DELAY - CLOCK_EDGE_S / 2
+def deck(header, netlist, plan, stop, raw_name, clock_rise_s=CLOCK_RISE_S):
+    """The run's deck; clock_rise_s is the 20-80 % time of the slicer clocks at their pins.
+
+    The kickback at the clock edge moves the inputs by a few mV a ps, so the threshold read
+    at the clock's mid-crossing holds only for a clock edge like the lane's.
+    """
+    edge = clock_rise_s * RAMP_PER_RISE
+    if not 0 < edge < PERIOD_S / 4:
+        raise ThresholdError(f"a clock rise of {clock_rise_s * 1e12:.1f} ps does not fit the period")
+    clock_start = PERIOD_S * STEP_DELAY - edge / 2
     high, low = "{vdd}", "0"
-    clock = f"pulse({low} {high} {clock_start:.4e} {CLOCK_EDGE_S:.3e} {CLOCK_EDGE_S:.3e} " \
-            f"{PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})"
-    clock_b = f"pulse({high} {low} {clock_start:.4e} {CLOCK_EDGE_S:.3e} {CLOCK_EDGE_S:.3e} " \
-              f"{PERIOD_S / 2 - CLOCK_EDGE_S:.4e} {PERIOD_S:.4e})"
+    clock = f"pulse({low} {high} {clock_start:.4e} {edge:.3e} {edge:.3e} " \
+            f"{PERIOD_S / 2 - edge:.4e} {PERIOD_S:.4e})"
+    clock_b = f"pulse({high} {low} {clock_start:.4e} {edge:.3e} {edge:.3e} " \
+              f"{PERIOD_S / 2 - edge:.4e} {PERIOD_S:.4e})"
     differential = differential_pwl(plan)
     half_p = [(time, f"{{{PEAK_COMMON_MODE}*vdd+{value / 2:.6e}}}") for time, value in differential]
     half_n = [(time, f"{{{PEAK_COMMON_MODE}*vdd-{value / 2:.6e}}}") for time, value in differential]
@@ -200,38 +210,7 @@ def deck(header, netlist, plan, stop, raw_name):
 # ==================================================================
 def read_raw(path):
     """Vectors of an ngspice binary raw file of real data, by lower-case name."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ThresholdError(f"no ngspice output at {path}")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise ThresholdError(f"{path} is not a binary raw file")
-    fields, names, in_variables = {}, [], False
-    for line in blob[:marker].decode("ascii", errors="replace").splitlines():
-        if in_variables:
-            parts = line.split()
-            if len(parts) >= 2 and parts[0].isdigit():
-                names.append(parts[1].lower())
-            continue
-        key, _, value = line.partition(":")
-        fields[key.strip().lower()] = value.strip()
-        if key.strip().lower() == "variables":
-            in_variables = True
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-    except (KeyError, ValueError) as error:
-        raise ThresholdError(f"{path} has a garbled header") from error
-    if "complex" in fields.get("flags", "") or len(names) != count or points < 2:
-        raise ThresholdError(f"{path} has a garbled header")
-    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
-    if data.size != count * points:
-        raise ThresholdError(f"{path} holds {data.size} values, {count * points} expected")
-    data = data.reshape(points, count)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ThresholdError(f"{path} holds non-finite values or a time axis out of order")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return read_ngspice_raw(path, ThresholdError)
 
 
 def run_ngspice(text, workdir, name):
@@ -379,11 +358,12 @@ def measure_run(waves, plan):
     return results
 
 
-def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS):
+def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS, clock_rise_s=CLOCK_RISE_S):
     """Effective threshold (mV at the slicer input) of all codes in both ranges, as a 2 x 64 array.
 
     Returns the table with the measured codes, the per-segment records and the worst
-    common-mode difference and ripple. vdd is the corner supply, used to check the run.
+    common-mode difference and ripple. vdd is the corner supply, used to check the run, and
+    clock_rise_s the 20-80 % time of the slicer clocks at their pins.
     """
     workdir = pathlib.Path(workdir).resolve()
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
@@ -399,7 +379,7 @@ def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS):
         raw = workdir / f"{name}.raw"
         if raw.exists():
             raw.unlink()
-        run_ngspice(deck(header, netlist, plan, stop, raw.name), workdir, name)
+        run_ngspice(deck(header, netlist, plan, stop, raw.name, clock_rise_s), workdir, name)
         waves = read_raw(raw)
         if abs(float(np.median(waves["v(vdd)"])) - vdd) > 0.01:
             raise ThresholdError(f"run supply differs from the corner's {vdd} V")

@@ -164,6 +164,47 @@ def read_wrdata(path, names):
 
 
 # ------------------------------------------------------------------
+# ngspice binary output
+# ------------------------------------------------------------------
+
+def read_raw(path, error=ValueError):
+    """Vectors of an ngspice binary raw file of real data, by lower-case name; error is raised
+    on a missing, garbled or truncated file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise error(f"no ngspice output at {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise error(f"{path} is not a binary raw file")
+    fields, names, in_variables = {}, [], False
+    for line in blob[:marker].decode("ascii", errors="replace").splitlines():
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].isdigit():
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as problem:
+        raise error(f"{path} has a garbled header") from problem
+    if "complex" in fields.get("flags", "") or len(names) != count or points < 2:
+        raise error(f"{path} has a garbled header")
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != count * points:
+        raise error(f"{path} holds {data.size} values, {count * points} expected")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise error(f"{path} holds non-finite values or a time axis out of order")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------
 # bits
 # ------------------------------------------------------------------
 

@@ -117,3 +117,16 @@ def test_ramp_crosses_at_the_given_time():
     assert (times[1] + times[2]) / 2 == pytest.approx(5e-9)
     falling = aperture.ramp_pwl(5e-9, False, vdd, 1)
     assert float(re.findall(r"[-+\d.e]+", falling)[1]) > common
+
+
+def test_unclocked_deck_keeps_includes_whose_path_names_a_clock(tmp_path):
+    # a run folder such as faults/odd_clock_on_even_phase once lost its include lines
+    folder = tmp_path / "odd_clock_on_even_phase"
+    folder.mkdir()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    deck = aperture.write_deck(header, netlist, folder / "lag.sp", 1.8, 0.0, True, clocked=False)
+    text = deck.read_text()
+    assert f".include {header}" in text and f".include {netlist}" in text
+    assert "clock_rise" not in text and "v_clk  clk_source  0 0" in text
+    clocked = aperture.write_deck(header, netlist, folder / "edge.sp", 1.8, 0.0, True).read_text()
+    assert clocked.count("result clock_") == 2 and "meas tran clock_80" in clocked

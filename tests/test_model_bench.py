@@ -267,10 +267,13 @@ def test_failed_block_jobs_are_all_reported():
 # fitted front end
 # ------------------------------------------------------------------
 
-def test_clock_rise_is_taken_from_the_interpolator_when_given():
-    assert model_bench.measured_clock_rise_s(None) is None
-    assert model_bench.measured_clock_rise_s({"figures": {"duty_pct": 49.0}}) is None
+def test_clock_rise_is_taken_from_the_interpolator():
     assert model_bench.measured_clock_rise_s({"figures": {"clock_rise_ps": 146.0}}) == pytest.approx(146e-12)
+    assert model_bench.measured_clock_rise_s({"figures": {"clock_rise_ps": 97.0}}) == pytest.approx(97e-12)
+    # without a measured edge the slicer decks must not fall back to a guess
+    for missing in (None, {"figures": {"duty_pct": 49.0}}):
+        with pytest.raises(model_bench.ModelError):
+            model_bench.measured_clock_rise_s(missing)
     for garbled in (float("nan"), 1.5, "fast"):
         with pytest.raises(model_bench.ModelError):
             model_bench.measured_clock_rise_s({"figures": {"clock_rise_ps": garbled}})

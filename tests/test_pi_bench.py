@@ -274,6 +274,25 @@ def pwl_clock(time, rises, high, edge=20e-12, vdd=1.8):
     return np.interp(time, at, value, left=0.0, right=0.0)
 
 
+def test_rise_times_of_known_ramps():
+    time = np.linspace(0, 10e-9, 100001)
+    clock = pwl_clock(time, np.arange(10) * 1e-9 + 0.2e-9, 0.5e-9, edge=150e-12)
+    times = bench.rise_times(time, clock, 1.8, 2e-9, 6e-9)
+    assert len(times) == 4
+    assert times == pytest.approx([90e-12] * 4, abs=0.2e-12)     # 60 % of the 0-100 % ramp
+    slower = pwl_clock(time, np.arange(10) * 1e-9 + 0.2e-9, 0.5e-9, edge=300e-12)
+    assert bench.rise_times(time, slower, 1.8, 2e-9, 6e-9) == pytest.approx([180e-12] * 4, abs=0.2e-12)
+    # a clock that never rises gives none
+    assert bench.rise_times(time, np.zeros_like(time), 1.8, 2e-9, 6e-9) == []
+
+
+def test_measure_needs_rising_slicer_clocks():
+    waves = bench_waves()
+    waves["v(clk_x)"] = np.zeros_like(waves["time"])
+    with pytest.raises((RuntimeError, ValueError)):
+        bench.measure(waves, half=0)
+
+
 def test_high_phases_counts_rises_and_a_clock_already_high():
     time = np.linspace(0, 10e-9, 10001)
     clock = pwl_clock(time, np.arange(10) * 1e-9 + 0.2e-9, 0.5e-9)
@@ -337,6 +356,7 @@ def test_measure_known_run():
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.01)
     assert figures["spacing_error_ps"] == pytest.approx(4.0, abs=0.05)
     assert figures["error_skew_ps"] == pytest.approx(3.0, abs=0.05)
+    assert figures["clock_rise_ps"] == pytest.approx(12.0, abs=0.1)   # 20 ps 0-100 % ramps
     assert figures["pi_current_ma"] == pytest.approx(1.2)
     assert figures["clkbuf_power_mw"] == pytest.approx(1.8)
     assert figures["pd_slicer_clock_high"] == 0

@@ -253,3 +253,17 @@ def test_summary_marks_a_ramp_without_flip():
     records = ideal_records()
     records[2]["flag"] = 1
     assert not bench.summarize(records)["monotonic"]
+
+
+def test_deck_clock_edge_follows_the_measured_rise(tmp_path):
+    plan, stop = bench.schedule([(0, 21)])
+    for rise in (97e-12, 140e-12):
+        text = bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", plan, stop, "t.raw", rise)
+        clock = next(line for line in text.splitlines() if line.startswith("vcx"))
+        fields = clock.split("(")[1].split()
+        assert float(fields[3]) == pytest.approx(rise / 0.6, rel=1e-3)   # rise time of the pulse
+        assert float(fields[4]) == pytest.approx(rise / 0.6, rel=1e-3)
+        # the mid-crossing stays half a period in, where the ramp steps are farthest away
+        assert float(fields[2]) + float(fields[3]) / 2 == pytest.approx(0.5e-9, rel=1e-3)
+    with pytest.raises(bench.ThresholdError):
+        bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", plan, stop, "t.raw", 0.5e-9)
