@@ -38,6 +38,10 @@ TOLERANCE_S       = 0.25e-12
 NGSPICE_TIMEOUT_S = 300
 
 SLICERS = ("data", "error")
+# The error slicer weighs its inputs later when it compares them with a threshold than at zero,
+# and more so at slow (see the note on the error slicer's instant at its threshold), so its
+# ramp crosses a threshold near the dLev that the lane trains to (range 0, codes 40 to 51).
+ERROR_LEVEL_V = 0.22
 
 
 class ApertureError(RuntimeError):
@@ -63,10 +67,10 @@ def clock_pwl(first_edge, inverted, vdd, edges, rise_s=CLOCK_RISE_S):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def ramp_pwl(crossing, rising, vdd, sign):
-    """One leg of the differential ramp that crosses zero at the given time."""
+def ramp_pwl(crossing, rising, vdd, sign, level_v=0.0):
+    """One leg of the differential ramp whose difference crosses level_v at the given time."""
     start, end = (-1, 1) if rising else (1, -1)
-    common = COMMON_MODE * vdd
+    common = COMMON_MODE * vdd + sign * level_v / 2
     half = sign * DATA_SWING_V / 4
     points = [(0.0, common + start * half), (crossing - DATA_RAMP_S / 2, common + start * half),
               (crossing + DATA_RAMP_S / 2, common + end * half)]
@@ -77,11 +81,13 @@ def ramp_pwl(crossing, rising, vdd, sign):
 CLOCK_MEASURE = re.compile(r"^(meas tran clock_|let clock_|echo \"result clock_)")
 
 
-def write_deck(header, netlist, path, vdd, crossing, rising, clocked=True, clock_rise_s=CLOCK_RISE_S):
+def write_deck(header, netlist, path, vdd, crossing, rising, clocked=True, clock_rise_s=CLOCK_RISE_S,
+               level_v=0.0):
     """Three slicers on one input pair as in the lane, clk for data and error, clkb for odd.
 
     With clocked false the clocks stay low, so the slicers sit in reset and only load the
-    inputs. That run gives the delay from the source ramp to the pins.
+    inputs. That run gives the delay from the source ramp to the pins. The input difference
+    crosses level_v, which is also the error slicer's threshold vthp - vthn.
     """
     edges = DECISION_EDGE + 2
     first_edge = PERIOD_S
@@ -104,17 +110,18 @@ r_clk  clk_source  clk  {CLOCK_OHMS:g}
 r_clkb clkb_source clkb {CLOCK_OHMS:g}
 
 * data ramp behind the shelf load
-v_inp inp_source 0 {ramp_pwl(judged + crossing, rising, vdd, 1)}
-v_inn inn_source 0 {ramp_pwl(judged + crossing, rising, vdd, -1)}
+v_inp inp_source 0 {ramp_pwl(judged + crossing, rising, vdd, 1, level_v)}
+v_inn inn_source 0 {ramp_pwl(judged + crossing, rising, vdd, -1, level_v)}
 r_inp inp_source slp {SHELF_OHMS:g}
 r_inn inn_source sln {SHELF_OHMS:g}
 c_slp slp 0 {WIRE_F:g}
 c_sln sln 0 {WIRE_F:g}
 
-* zero threshold at the signal common mode
-v_vth vth_source 0 {common:.6g}
-r_vthp vth_source vthp 1k
-r_vthn vth_source vthn 1k
+* error slicer threshold level_v, centred on the signal common mode
+v_vthp vthp_source 0 {common + level_v / 2:.6g}
+v_vthn vthn_source 0 {common - level_v / 2:.6g}
+r_vthp vthp_source vthp 1k
+r_vthn vthn_source vthn 1k
 
 * slicers
 xeven slp sln clk  q_data qb_data vdd 0 slicer_data
@@ -135,8 +142,8 @@ meas tran clock_80 when v(clk)={0.8 * vdd:.6g} rise={DECISION_EDGE + 1 if clocke
 let clock_rise_time = clock_80 - clock_20
 let input_difference = v(slp) - v(sln)
 let source_difference = v(inp_source) - v(inn_source)
-meas tran input_crossing when input_difference=0 cross=1
-meas tran source_crossing when source_difference=0 cross=1
+meas tran input_crossing when input_difference={level_v:.6g} cross=1
+meas tran source_crossing when source_difference={level_v:.6g} cross=1
 meas tran q_data_level find v(q_data) at={judged + READ_AFTER_S:.6e}
 meas tran q_error_level find v(q_error) at={judged + READ_AFTER_S:.6e}
 echo "result source_crossing = $&source_crossing"
@@ -257,9 +264,10 @@ def flip_instant(records):
 # bench
 # ------------------------------------------------------------------
 
-def input_lag(header, netlist, workdir, vdd):
-    """Delay from the source ramp's zero crossing to that at the slicer pins, slicers in reset."""
-    deck = write_deck(header, netlist, workdir / "aperture_lag.sp", vdd, 0.0, True, clocked=False)
+def input_lag(header, netlist, workdir, vdd, level_v=0.0):
+    """Delay from the source ramp's crossing of level_v to that at the slicer pins, slicers in reset."""
+    deck = write_deck(header, netlist, workdir / "aperture_lag.sp", vdd, 0.0, True, clocked=False,
+                      level_v=level_v)
     values = run_ngspice(deck, ("source_crossing", "input_crossing"))
     return values["input_crossing"] - values["source_crossing"]
 
@@ -271,14 +279,16 @@ def run_aperture(header, netlist, workdir, vdd, slicer="data", record=None,
     The crossing time is taken at the slicer pins as the inputs would show it without the
     slicers' kickback, which is what the model's waveform is. record, if given, is a dict
     that receives the flip offsets of the rising and falling ramps. clock_rise_s is the
-    20-80 % time of clk at the slicer pins, as the interpolator bench measures it.
+    20-80 % time of clk at the slicer pins, as the interpolator bench measures it. The data
+    slicers are judged at a zero crossing, the error slicer at ERROR_LEVEL_V.
     """
     if slicer not in SLICERS:
         raise ApertureError(f"unknown slicer {slicer!r}, expected one of {', '.join(SLICERS)}")
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-    lag = input_lag(header, netlist, workdir, vdd)
+    level_v = ERROR_LEVEL_V if slicer == "error" else 0.0
+    lag = input_lag(header, netlist, workdir, vdd, level_v)
     judged = PERIOD_S + DECISION_EDGE * PERIOD_S
     names = ("source_crossing", "clock_rise", "clock_rise_time", f"q_{slicer}")
 
@@ -290,7 +300,7 @@ def run_aperture(header, netlist, workdir, vdd, slicer="data", record=None,
             # the source crossing is placed so that the undisturbed pin crossing lands at offset
             tag = f"{slicer}_{'rise' if rising else 'fall'}_{len(history):02d}"
             deck = write_deck(header, netlist, workdir / f"aperture_{tag}.sp", vdd,
-                              offset - lag, rising, clock_rise_s=clock_rise_s)
+                              offset - lag, rising, clock_rise_s=clock_rise_s, level_v=level_v)
             values = run_ngspice(deck, names)
             edge_error = values["clock_rise"] - judged
             if abs(edge_error) > 50e-12:

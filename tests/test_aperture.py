@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import re
 
+import numpy as np
 import pytest
 
 from benches import aperture
@@ -130,3 +131,25 @@ def test_unclocked_deck_keeps_includes_whose_path_names_a_clock(tmp_path):
     assert "clock_rise" not in text and "v_clk  clk_source  0 0" in text
     clocked = aperture.write_deck(header, netlist, folder / "edge.sp", 1.8, 0.0, True).read_text()
     assert clocked.count("result clock_") == 2 and "meas tran clock_80" in clocked
+
+
+def test_ramp_and_threshold_cross_the_given_level(tmp_path):
+    vdd, level, when = 1.8, 0.22, 5e-9
+
+    def leg(sign, rising):
+        values = [float(token) for token in re.findall(r"[-+\d.e]+", aperture.ramp_pwl(when, rising, vdd, sign, level))]
+        return np.array(values[0::2]), np.array(values[1::2])
+
+    for rising in (True, False):
+        (tp, vp), (tn, vn) = leg(1, rising), leg(-1, rising)
+        difference = np.interp([when - 1e-10, when, when + 1e-10], tp, vp) - np.interp([when - 1e-10, when, when + 1e-10], tn, vn)
+        assert difference[1] == pytest.approx(level, abs=1e-6)
+        assert (difference[2] > difference[0]) == rising
+    text = aperture.write_deck(tmp_path / "h", tmp_path / "n", tmp_path / "e.sp", vdd, 0.0, True, level_v=level).read_text()
+    common = aperture.COMMON_MODE * vdd
+    vthp = float(re.search(r"^v_vthp vthp_source 0 (\S+)", text, re.M).group(1))
+    vthn = float(re.search(r"^v_vthn vthn_source 0 (\S+)", text, re.M).group(1))
+    assert (vthp - vthn, (vthp + vthn) / 2) == pytest.approx((level, common), abs=1e-5)
+    assert "when input_difference=0.22 cross=1" in text and "when source_difference=0.22 cross=1" in text
+    zero = aperture.write_deck(tmp_path / "h", tmp_path / "n", tmp_path / "z.sp", vdd, 0.0, True).read_text()
+    assert "when input_difference=0 cross=1" in zero
