@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -15,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.pi_code import CELLS, CODES, code_to_lines  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
+from benches.spice import run_batch  # noqa: E402
 
 # ==================================================================
 # Stimulus and schedule
@@ -219,19 +219,7 @@ def crossings(time, value, level, rising):
 
 
 def run_ngspice(text, workdir, name):
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"ngspice timed out on {name}.sp") from error
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed on {name}.sp: " + "; ".join(failed[:5]))
+    return run_batch(text, workdir, name, RuntimeError, NGSPICE_TIMEOUT_S)
 
 
 # ==================================================================

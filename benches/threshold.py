@@ -4,7 +4,6 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
+from benches.spice import run_batch  # noqa: E402
 
 # ==================================================================
 # Settings
@@ -214,22 +214,7 @@ def read_raw(path):
 
 
 def run_ngspice(text, workdir, name):
-    workdir = pathlib.Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise ThresholdError("ngspice is not on the path") from error
-    except subprocess.TimeoutExpired as error:
-        raise ThresholdError(f"ngspice timed out on {name}.sp") from error
-    output = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(output)
-    failed = [line for line in output.splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise ThresholdError(f"ngspice failed on {name}.sp: " + "; ".join(failed[:5]))
+    return run_batch(text, workdir, name, ThresholdError, NGSPICE_TIMEOUT_S)
 
 
 # ==================================================================

@@ -1,0 +1,63 @@
+Error bits that follow the input after the clock edge
+=====================================================
+
+The lane checks each error bit against the sign of the slicer input, sampled at the clock's
+mid-crossing, less the error slicer's effective threshold from the threshold bench, wherever the
+two differ by more than 5 mV. Clear samples still disagreed after the threshold and aperture decks
+were given the lane's clock edge (see the note on the slicer decks' clock edge). The waveforms of
+three schematic lanes of 360 PRBS7 bits were read again for every checked error bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes (gdc, gdc2, dac, pi)
+     - Effective threshold
+     - Error bits high
+     - Highest input with the bit low
+     - Clear bits at odds
+   * - tt, decks at 140 ps 20-80 %
+     - 9, 0, 45, 5
+     - 201.8 mV (211.2 mV at 97 ps)
+     - 0 of 149
+     - 218.9 mV
+     - 5 of 137 (1 of 143 at 211.2 mV)
+   * - tt, decks at 97 ps
+     - 12, 0, 44, 4
+     - 204.4 mV
+     - 0 of 150
+     - 219.5 mV
+     - 5 of 138
+   * - slow, decks at 140 ps
+     - 9, 0, 51, 62
+     - 223.4 mV (228.2 mV at 97 ps)
+     - 15 of 150
+     - 272.6 mV
+     - 21 of 140 (13 of 137 at 228.2 mV)
+
+At tt the codes that the logic found on the model put the threshold above every sample that the
+transistors gave, so the error bit was low throughout and only the top of the distribution is
+checked. The samples above 200 mV are all isolated ones, followed by a zero: the equalised signal
+peaks at a transition, and with the sample late in the eye it is falling at 2.3 to 2.5 mV a ps
+through the decision, on top of the kickback.
+
+At slow the bits split by the bit that follows the sample. Followed by a one, the highest input
+with the bit low was 239 mV and the lowest with it high 243 mV, which brackets the ladder's own
+243 mV. Followed by a zero, the split lay between 263 and 268 mV. No single sampling instant
+separates all the bits: the best, 20 ps after the mid-crossing, leaves 4 at odds. The error slicer
+therefore weighs its inputs over a window that reaches past the clock edge, and a falling input
+reads 20 to 25 mV lower than its value at the edge. The threshold bench holds its input still
+through each decision, so it cannot show this.
+
+Two changes were tried against it. Giving the threshold and aperture decks the lane's clock edge
+moved the threshold at the lane's codes by 5 to 10 mV and cut the disagreements on the same
+waveforms at tt from 5 to 1, but a fresh tt lane at its new codes again found 5. Measuring the
+error slicer's aperture at a 0.22 V threshold instead of at zero moved it from +4.9 to +8.1 ps at
+slow and to -6.0 ps at tt; comparing the lane at that instant instead of at the mid-crossing gave
+10 of 143 at tt and 11 of 145 at slow, worse, because the threshold bench reads its threshold at
+the mid-crossing, so the lane compares there. The aperture at the threshold is kept for the
+model's error phase.
+
+Not done yet: a threshold measured with an input that moves through the decision as the lane's
+does, or an error slicer whose decision window is short enough at slow that the slope does not
+matter. Either changes the figure that the lane checks against, and neither was run.
