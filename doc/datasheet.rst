@@ -248,19 +248,19 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - 0
      - schematic, lane bench
    * - Eye height at the slicer inputs
-     - 305 mV
-     - 342 mV
-     - 246 mV
+     - 294 mV
+     - 326 mV
+     - 237 mV
      - 80 mV at slow
      - schematic, lane bench
    * - Eye width at the slicer inputs
      - 0.84 UI
      - 0.83 UI
-     - 0.80 UI
+     - 0.83 UI
      - 0.35 UI at slow
      - schematic, lane bench
    * - Eye width at +-30 mV
-     - 0.73 UI
+     - 0.72 UI
      - 0.72 UI
      - 0.69 UI
      - (plan 0.61 UI)
@@ -272,45 +272,45 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - 20 pJ at tt
      - schematic, lane bench
    * - Codes from the logic (gDC, gDC2, DAC, interpolator)
-     - 9, 0, 45, 5
-     - 9, 0, 51, 62
-     - 12, 0, 38, 43
+     - 9, 0, 44, 4
+     - 9, 1, 50, 61
+     - 12, 0, 37, 42
      - 
      - model and RTL, lane bench
    * - Mueller-Muller votes early / late at those codes
      - 19 / 20
-     - 26 / 13
+     - 33 / 6
      - 21 / 20
      - 
      - schematic, lane bench
    * - Error bits against the effective threshold
-     - 5 of 137 disagree
-     - 21 of 140 disagree
+     - 14 of 146 disagree
+     - 17 of 140 disagree
      - 0 of 150 disagree
      - 
      - schematic, lane bench
    * - Model's eye against the lane's, worse of height and width
-     - 7.2 %
-     - 6.6 %
-     - 13.0 %
+     - 4.8 %
+     - 6.2 %
+     - 1.9 %
      - 20 %
      - model and schematic, lane bench
    * - Model's sample against the lane's, from the eye centre
-     - 0 UI
-     - -0.008 UI
+     - -0.016 UI
+     - -0.016 UI
      - -0.008 UI
      - (plan 1/16 UI)
      - model and schematic, lane bench
    * - Estimated BER, log10, worst case
-     - -238
-     - -238
-     - -113
+     - -163
+     - -100
+     - -68
      - -12
      - model, model bench
    * - Statistical eye of preset B with both tones at 1e-12
-     - 133 mV, 0.30 UI
-     - 146 mV, 0.32 UI
-     - 131 mV, 0.35 UI
+     - 141 mV, 0.33 UI
+     - 165 mV, 0.37 UI
+     - 138 mV, 0.38 UI
      - 
      - model, model bench
    * - Error-free data after leaving idle
@@ -361,6 +361,12 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - 0.16 ps
      - 5 ps
      - schematic, pi bench
+   * - Slicer clock 20-80 % rise at the pins, median of the code sweep
+     - 97 ps
+     - 111 ps
+     - 81 ps
+     - 
+     - schematic, pi bench
    * - clkbuf power
      - 2.61 mW
      - 2.39 mW
@@ -368,21 +374,21 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - (plan 3 mW)
      - schematic, pi bench
    * - Effective threshold gain, measured codes
-     - 0.93 to 0.99
-     - 0.86 to 0.92
-     - 0.93 to 1.00
+     - 0.96 to 0.97
+     - 0.88 to 0.94
+     - 0.99 to 1.05
      - 0.8 to 1.2
      - schematic, threshold bench
    * - Threshold pair against data pair common mode
-     - 19.3 mV
-     - 12.4 mV
-     - 22.5 mV
+     - 19.2 mV
+     - 13.7 mV
+     - 21.7 mV
      - 30 mV
      - schematic, threshold bench
    * - Ripple on vthp - vthn
-     - 0.59 LSB
-     - 0.30 LSB
-     - 0.91 LSB
+     - 0.36 LSB
+     - 0.34 LSB
+     - 0.61 LSB
      - 1 LSB
      - schematic, threshold bench
    * - Data slicer offset, mean +- 3 sigma of 20 samples
@@ -394,21 +400,25 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
 
 The lane figures come from 360 PRBS7 bits of which the first 60 and the deserialiser latency are
 not compared, so a run proves no low error rate. The lane runs at the codes that the logic found
-when it trained on the model at the same corner with preset B and no jitter. At those codes the Mueller-Muller votes of the transistors balance
-at tt and fast, and lean early at slow. The error bits are checked against the error slicer's
-effective threshold from the threshold bench, interpolated between its measured codes. They
-agree at fast, while 5 of 137 clear samples disagree at tt and 21 of 140 at slow (11 against the
-ladder's own vthp - vthn), which stands in the pending list. The model's eye at the same codes,
-bits and sampling phase, from the fitted front end, is within 7.2, 6.6 and 13.0 % of the
-transistors' at tt, slow and fast, and its sample lies within 0.008 UI of where the transistors
-sample. The eye at tt below shows the kickback notch at the clock edge on every trace.
+when it trained on the model at the same corner with preset B and no jitter. At those codes the
+Mueller-Muller votes of the transistors balance at tt and fast, and lean early at slow. The error
+bits are checked against the error slicer's effective threshold from the threshold bench,
+interpolated between its measured codes, with the slicer clocks' edge as the pi bench measures it.
+They agree at fast, while 14 of 146 clear samples disagree at tt and 17 of 140 at slow (3 and 6
+against the ladder's own vthp - vthn), which stands in the pending list. At tt every error bit
+was low: the samples at odds are isolated ones whose input falls through the decision, and the
+error slicer weighs its input after the clock edge, which the threshold bench, holding its input
+still, does not show. The model's eye at the same codes, bits and sampling phase, from the fitted
+front end, is within 4.8, 6.2 and 1.9 % of the transistors' at tt, slow and fast, and its sample
+lies within 0.016 UI of where the transistors sample. The eye at tt below shows the kickback
+notch at the clock edge on every trace.
 
 .. image:: eye_lane_tt.png
 
 The model estimates BER on the statistical eye of each data slicer at its own phase, with 0.01 UI
 RMS random jitter, 0.02 UI dual-Dirac jitter, the loop's tracking error from the logic's own run
 under the sinusoidal tones, the slicers' offsets at 3 sigma of a 10-sample fixed-seed Monte Carlo
-at the corner (sigma 4.1 to 4.2 mV) and the noise of ``.noise`` (1.0 to 1.2 mV RMS). The eye of
+at the corner (sigma 4.1 to 4.3 mV) and the noise of ``.noise`` (0.85 to 1.2 mV RMS). The eye of
 the trained codes comes from a front-end transient with the slicers clocked, fitted to a linear
 pulse response with one set of cursors for each UI parity. The estimate is an estimate, and far
 below 1e-12 it says only that the Gaussian tails of the assumed jitter and noise do not reach the
@@ -433,6 +443,11 @@ leg, 800 mVppd into a matched 100 ohm load at low frequency, 100 ps 20-80 % edge
 100 nF AC coupling on the module side, and FFE presets A [0.04, -0.2, 0.72, -0.04] and
 B [0.02, -0.14, 0.76, -0.08] on the taps c(-2), c(-1), c(0), c(+1). The quadrature clocks come
 through 50 ohm with 50 ps 20-80 % edges.
+The block decks of the model bench that clock slicers on their own (effective thresholds, apertures,
+the front-end fit) drive the slicer clocks through 100 ohm with a linear edge whose 20-80 % time
+at the pins is the one the pi bench measures at the corner. The data slicers' aperture is taken at
+a zero crossing and the error slicer's at a 0.22 V threshold, near the dLev the lane trains to.
+The threshold bench on its own uses the tt edge, 97 ps.
 
 .. image:: channel_loss.png
 

@@ -176,7 +176,11 @@ the test or run that covers it.
        common mode, and the ladder's common mode is held by a loop with held outputs.
      - The threshold bench's rows (``threshold_gain_low``, ``threshold_gain_high``,
        ``threshold_monotonic``, ``threshold_common_mode``, ``threshold_ripple``) at every corner,
-       and the lane's ``eout_mismatches`` against the effective threshold.
+       with the slicer clocks' edge as the pi bench measures it, and the lane's
+       ``eout_mismatches`` against the effective threshold. The lane still finds clear error
+       bits at odds at tt and slow, where the error slicer weighs a falling input after the
+       clock edge (the note on the error bits that follow the input after the clock edge); this
+       stands in the pending list.
    * - L4
      - The model's eye is 15 to 36 % larger than the transistors', and its phase is off.
      - Kickback was found to be the main cause and the termination's spread the second, with no

@@ -5,7 +5,7 @@ The lane checks each error bit against the sign of the slicer input, sampled at 
 mid-crossing, less the error slicer's effective threshold from the threshold bench, wherever the
 two differ by more than 5 mV. Clear samples still disagreed after the threshold and aperture decks
 were given the lane's clock edge (see the note on the slicer decks' clock edge). The waveforms of
-three schematic lanes of 360 PRBS7 bits were read again for every checked error bit.
+the schematic lanes below, 360 PRBS7 bits each, were read again for every checked error bit.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +34,18 @@ three schematic lanes of 360 PRBS7 bits were read again for every checked error 
      - 15 of 150
      - 272.6 mV
      - 21 of 140 (13 of 137 at 228.2 mV)
+   * - tt, clean-clone CI, decks at the measured edge
+     - 9, 0, 44, 4
+     - 204.4 mV
+     - 0 of 150
+     - 230.6 mV
+     - 14 of 146
+   * - slow, clean-clone CI, decks at the measured edge
+     - 9, 1, 50, 61
+     - 220.6 mV
+     - 22 of 150
+     - 258.6 mV
+     - 17 of 140
 
 At tt the codes that the logic found on the model put the threshold above every sample that the
 transistors gave, so the error bit was low throughout and only the top of the distribution is
@@ -43,7 +55,9 @@ through the decision, on top of the kickback.
 
 At slow the bits split by the bit that follows the sample. Followed by a one, the highest input
 with the bit low was 239 mV and the lowest with it high 243 mV, which brackets the ladder's own
-243 mV. Followed by a zero, the split lay between 263 and 268 mV. No single sampling instant
+243 mV. Followed by a zero, the split lay between 263 and 268 mV. The clean-clone CI lane at slow
+split the same way: 229 and 239 mV followed by a one, 259 and 254 mV (overlapping) followed by a
+zero. No single sampling instant
 separates all the bits: the best, 20 ps after the mid-crossing, leaves 4 at odds. The error slicer
 therefore weighs its inputs over a window that reaches past the clock edge, and a falling input
 reads 20 to 25 mV lower than its value at the edge. The threshold bench holds its input still
@@ -51,7 +65,8 @@ through each decision, so it cannot show this.
 
 Two changes were tried against it. Giving the threshold and aperture decks the lane's clock edge
 moved the threshold at the lane's codes by 5 to 10 mV and cut the disagreements on the same
-waveforms at tt from 5 to 1, but a fresh tt lane at its new codes again found 5. Measuring the
+waveforms at tt from 5 to 1, but a fresh tt lane at its new codes again found 5, and the CI lane
+at tt 14. Measuring the
 error slicer's aperture at a 0.22 V threshold instead of at zero moved it from +4.9 to +8.1 ps at
 slow and to -6.0 ps at tt; comparing the lane at that instant instead of at the mid-crossing gave
 10 of 143 at tt and 11 of 145 at slow, worse, because the threshold bench reads its threshold at

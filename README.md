@@ -32,11 +32,11 @@ offsets at 3 sigma of their fixed-seed Monte Carlo at the corner and the noise o
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | PRBS7 bit errors, 2 GBd, preset B, codes from the logic | 0 of 312 at tt, slow and fast | 0 | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, height | 305 mV at tt, 342 mV at slow, 246 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, width | 0.84 UI at tt, 0.83 UI at slow, 0.80 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
+| Eye at the slicer inputs, height | 294 mV at tt, 326 mV at slow, 237 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
+| Eye at the slicer inputs, width | 0.84 UI at tt, 0.83 UI at slow, 0.83 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
 | Energy per bit, analog and deserialiser | 8.0 pJ/bit at tt (7.5 at slow, 8.7 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic |
-| Model against transistors, worse of eye height and width | 7.2 % at tt, 6.6 % at slow, 13.0 % at fast | 20 % | `signoff run`, bench `lane` | model against schematic |
-| Estimated BER, log10, worst of presets, tone sets and data slicers | -238 at tt, -238 at slow, -113 at fast | -12 | `signoff run`, bench `model` | model, estimate |
+| Model against transistors, worse of eye height and width | 4.8 % at tt, 6.2 % at slow, 1.9 % at fast | 20 % | `signoff run`, bench `lane` | model against schematic |
+| Estimated BER, log10, worst of presets, tone sets and data slicers | -163 at tt, -100 at slow, -68 at fast | -12 | `signoff run`, bench `model` | model, estimate |
 | Error-free data after leaving idle | 1.55 us at every corner | 2 us | `signoff run`, bench `model` | model, wake times from transistor benches |
 | Frequency offset tracked | 1000 ppm at every corner (largest of the sweep) | 300 ppm (stretch) | `signoff run`, bench `model` | model, RTL |
 | Logic bench cases failed | 1 of 16 (loop error at half speed under both tones, 0.379 UIpp against 0.37) | 0 | `signoff run`, bench `logic` | RTL around the model |
@@ -46,7 +46,7 @@ offsets at 3 sigma of their fixed-seed Monte Carlo at the corner and the noise o
 | Interpolator INL | 0.69 to 0.89 LSB | 4 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
 | Interpolator smallest step | 0.49 to 0.58 LSB | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
 | Even-to-odd slicer clock spacing against 1 UI | 2.2 ps at tt, 2.6 ps at slow, 2.0 ps at fast | 5 ps (project row) | `signoff run`, bench `pi` | transistors, schematic |
-| Error slicer's effective threshold gain | 0.93 to 0.99 at tt, 0.86 to 0.92 at slow, 0.93 to 1.00 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic |
+| Error slicer's effective threshold gain | 0.96 to 0.97 at tt, 0.88 to 0.94 at slow, 0.99 to 1.05 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic |
 | Data slicer offset, mean +- 3 sigma of 20 samples | 6.2 mV at tt | +-15 mV | `signoff run`, bench `slicer` | transistors, schematic, fixed-seed mismatch |
 
 The lane runs 360 PRBS7 bits through the module transmitter, the channel and the pads with every
@@ -57,25 +57,28 @@ word-level sample model with presets A and B, and estimates BER for each data sl
 phase with the loop's tracking error under 1 UIpp at 500 kHz and 0.1 UIpp at 10 MHz, together and
 each alone. Its eye at the trained codes comes from a transient of the front end with the slicers
 clocked, fitted to a linear pulse response, because the slicers' kickback and the termination's
-spread over corners are missing from a small-signal response.
+spread over corners are missing from a small-signal response. Its slicer decks (thresholds,
+apertures and the front-end fit) are clocked with the edge that the pi bench measures at the
+slicer pins (97 ps 20-80 % at tt, 111 ps at slow, 81 ps at fast).
 
 The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone
-on 8 cores. Its check of the specification's rows took 3091 s, the three lanes being the longest
-benches (about 14 min each of block simulations and training, then 2,700 to 2,800 CPU-s of
-transient each, against 830 CPU-s for the first lane), with the model bench at about 28 min a
-corner beside them. CI therefore runs longer than the 30 minutes it aims at. In that run the
-planted faults of the model bench and the logic bench could not run, because `benches/model.py`
-shadowed the `model` package when the project root stood on the Python path. The bench was
-renamed to `benches/model_bench.py`, and the whole of CI was not run again after that change. A
-later `signoff run --only faults` on a clean clone saw the interpolator fault (smallest step
--1.378 LSB at tt) and the gearbox fault (34 unknown outputs) fail their rows. The fault that moves
-a row of the model still stopped in its aperture deck under the faults check, so it stands in the
-pending list.
+on 8 cores, which took 3538 s in all. Its check of the specification's rows took 2684 s, the
+three lanes being the longest benches (block simulations and training, then 2,290 to 2,460
+CPU-s of transient each, against 830 CPU-s for the first lane), with the model bench at about
+25 min a corner beside them. The faults check then took 725 s and saw all three planted faults
+fail their rows: the crossed interpolator cell (`pi_monotonic`), the gearbox without reset
+(`reset_unknown`) and the odd slicer clock driven from the even converter phase, which moved the
+model's `idle_restart` to 18 us at every corner. CI therefore runs about twice as long as the 30
+minutes it aims at.
 
 At the codes the logic found, the transistors' Mueller-Muller votes balance at tt (19 early,
-20 late) and fast (21, 20) and lean early at slow (26, 13). The error bits agree with the error
-slicer's effective threshold at fast, while 5 of 137 clear samples disagree at tt and 21 of 140
-at slow. The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
+20 late) and fast (21, 20) and lean early at slow (33, 6). The error bits agree with the error
+slicer's effective threshold at fast (0 of 150 clear samples at odds), while 14 of 146 disagree
+at tt and 17 of 140 at slow (3 and 6 against the ladder's own vthp - vthn). At tt every error bit
+was low, and the samples at odds are isolated ones whose input falls through the decision: the
+error slicer weighs its input after the clock edge, which the threshold bench, holding its input
+still, does not show (see the note on the error bits that follow the input after the clock
+edge). The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
 error is 0.379 UIpp against the budget of 0.37 UIpp.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
