@@ -9,4 +9,4 @@ then came first, and ``benches/model.py`` was found in place of the ``model`` pa
 model bench itself and by the cocotb process of the logic bench. The bench was renamed
 ``benches/model_bench.py`` and every script now puts the root first on the path. With the root on
 ``PYTHONPATH`` in a copy, the logic bench then read 34 unknown outputs with the gearbox fault and
-none without it. The whole of CI was not run again after the change.
+none without it. The next clean-clone CI saw both faults fail their rows under the faults check.

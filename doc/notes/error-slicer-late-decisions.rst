@@ -73,6 +73,17 @@ slow and to -6.0 ps at tt; comparing the lane at that instant instead of at the 
 the mid-crossing, so the lane compares there. The aperture at the threshold is kept for the
 model's error phase.
 
-Not done yet: a threshold measured with an input that moves through the decision as the lane's
-does, or an error slicer whose decision window is short enough at slow that the slope does not
-matter. Either changes the figure that the lane checks against, and neither was run.
+The cause was then checked once with the threshold deck of the threshold bench at tt, code 44 in
+range 0, the lane's 97 ps clock edge and the CI lane's netlist, in a one-off script that is not
+part of the project: each input level was ramped through the clock edge, 60 ps either side, at
+2.4 mV a ps at the peak stage's output, and the threshold was read at the mid-crossing as the
+bench reads it. Held still, the input gave 212.7 mV; falling, 237.5 mV; rising, 186.8 mV. The
+falling figure lies above the 230.6 mV that the CI lane's highest low error bit puts as the
+bound, so the slope through the decision accounts for the bits at odds at tt. Correcting each
+lane sample by the slope it had 20 to 40 ps before the edge, 10.6 ps times that slope, did not
+help (12 of 145 at tt, 19 of 142 at slow): the top samples turn at the peak, so the slope
+before the kick is not the slope through the decision, and the kick hides the latter.
+
+Not done yet: a lane check that knows each sample's slope through the decision (for instance
+from the front-end fit, which has no kick), or an error slicer whose decision window is short
+enough that the slope does not matter. Either changes what the lane checks against.
