@@ -38,9 +38,10 @@ TOLERANCE_S       = 0.25e-12
 NGSPICE_TIMEOUT_S = 300
 
 SLICERS = ("data", "error")
-# The error slicer weighs its inputs later when it compares them with a threshold than at zero,
-# and more so at slow (see the note on the error slicer's instant at its threshold), so its
-# ramp crosses a threshold near the dLev that the lane trains to (range 0, codes 40 to 51).
+# The error slicer weighs its inputs later when it compares them with a threshold than at zero
+# (+8.1 against +4.9 ps at slow; see the note on the error bits that follow the input after the
+# clock edge), so its ramp crosses a threshold near the dLev that the lane trains to (range 0,
+# codes 40 to 51).
 ERROR_LEVEL_V = 0.22
 
 

@@ -377,7 +377,7 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(model_bench.fit_front_end, env, workdir / "pulse_fit", parameters, blocks,
                               codes, PRESET, netlist)
-        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 15 CPU-min; "
+        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 40 CPU-min; "
               f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
         run_ngspice(deck, workdir, LANE_TIMEOUT)
         fitted = fitting.result()

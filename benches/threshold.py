@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from benches.environment import bench_environment  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
 from benches.spice import run_batch  # noqa: E402
+from benches.aperture import CLOCK_RISE_S, RAMP_PER_RISE  # noqa: E402  (slicer clock edge at tt)
 
 # ==================================================================
 # Settings
@@ -24,8 +25,6 @@ CODES               = 64
 FULL_SCALE_V        = (0.3, 0.6)     # vthp - vthn at code 63, range 0 and range 1
 MEASURED_CODES      = (0, 21, 42, 63)
 PERIOD_S            = 1e-9           # slicer clock at 2 GBd
-CLOCK_RISE_S        = 97e-12         # 20-80 % at the slicer pins, as the pi bench measures clkbuf at tt
-RAMP_PER_RISE       = 1 / 0.6        # 0-100 % of a linear ramp over its 20-80 % time
 CLOCK_OHMS          = 100.0
 CODE_OHMS           = 200.0
 CODE_EDGE_S         = 50e-12
