@@ -13,8 +13,6 @@ import json
 import math
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +28,8 @@ from model.pi_code import code_to_lines          # noqa: E402
 from benches import model_bench                   # noqa: E402
 from benches import pi as pi_bench               # noqa: E402
 from benches.environment import bench_environment  # noqa: E402
+from benches.spice import run_timed  # noqa: E402
+from benches import threshold as threshold_bench  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -212,18 +212,10 @@ quit 0
     return path, applied
 
 
-def run_ngspice(deck, workdir, timeout):
-    log = workdir / (deck.stem + ".log")
-    with log.open("w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise LaneError(f"ngspice timed out after {timeout} s on {deck}") from None
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", text, re.M) or "Timestep too small" in text:
-        raise LaneError(f"ngspice failed on {deck}, see {log}")
-    return log
+def run_ngspice(deck, timeout):
+    """The lane transient; returns the CPU seconds of its ngspice alone."""
+    _, cpu_s = run_timed(deck, LaneError, timeout)
+    return cpu_s
 
 
 # ------------------------------------------------------------------
@@ -246,8 +238,14 @@ def rising_edges(t, v, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def measure_lane(data, bits, vdd, effective_threshold_v):
-    """Lane figures; error bits are checked against the error slicer's effective threshold."""
+def measure_lane(data, bits, vdd, effective_threshold_v, decision):
+    """Lane figures; error bits are checked against the error slicer's effective threshold.
+
+    decision holds the error slicer's decision instant after its clock's mid-crossing
+    (delay_s) and its threshold there (threshold_v), measured at the lane's code: each
+    error bit is compared with the slicer input at that instant. The comparison at the
+    mid-crossing with the threshold table (effective_threshold_v) is kept for information.
+    """
     t = data["time"]
     half_vdd = vdd / 2
     slicer_input = data["v(xlane.slp)"] - data["v(xlane.sln)"]
@@ -289,10 +287,11 @@ def measure_lane(data, bits, vdd, effective_threshold_v):
     even_positions = np.arange(0, received.size, 2) + stream_lag
     valid = (even_positions >= 0) & (even_positions < instants.size)
     checked_instants = instants[even_positions[valid]]
-    margin = measure.sample(t, slicer_input, checked_instants) - effective_threshold_v
-    expected_error = (margin > 0).astype(int)
-    clear = np.abs(margin) > VOTE_MARGIN_MV * 1e-3
-    eout_mismatches = int(np.count_nonzero(expected_error[clear] != errors_bits[valid][clear]))
+    eout_mismatches, clear = disagreements(
+        measure.sample(t, slicer_input, checked_instants + decision["delay_s"]) - decision["threshold_v"],
+        errors_bits[valid])
+    at_edge, _ = disagreements(measure.sample(t, slicer_input, checked_instants) - effective_threshold_v,
+                               errors_bits[valid])
     ladder_margin = measure.sample(t, slicer_input - ladder, checked_instants)
     ladder_clear = np.abs(ladder_margin) > VOTE_MARGIN_MV * 1e-3
     ladder_mismatches = int(np.count_nonzero((ladder_margin > 0)[ladder_clear]
@@ -312,10 +311,20 @@ def measure_lane(data, bits, vdd, effective_threshold_v):
         "votes_late": late,
         "eout_checked": int(np.count_nonzero(clear)),
         "eout_mismatches": eout_mismatches,
+        "eout_mismatches_at_edge": at_edge,
         "eout_mismatches_ladder": ladder_mismatches,
         "error_order_ok": int(order_ok),
         "lag_bits": lag,
     }
+
+
+def disagreements(margin_v, error_bits):
+    """Error bits at odds with the sign of margin_v, counted where the margin is clear of the threshold."""
+    margin_v, error_bits = np.asarray(margin_v, dtype=float), np.asarray(error_bits)
+    if margin_v.shape != error_bits.shape or not np.all(np.isfinite(margin_v)):
+        raise LaneError("error bits and margins differ in length or a margin is not finite")
+    clear = np.abs(margin_v) > VOTE_MARGIN_MV * 1e-3
+    return int(np.count_nonzero((margin_v > 0)[clear] != error_bits[clear].astype(bool))), clear
 
 
 def model_comparison(parameters, codes, figures, fitted_eye):
@@ -373,20 +382,28 @@ def main():
     bits = transmitter.prbs7(BITS_SENT)
     deck, applied = write_deck(env, netlist, workdir, codes, bits)
 
-    # The front-end fit runs beside the lane transient and is shorter, so it adds no wall time.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # The front-end fit and the error slicer's decision instant at the lane's code run beside
+    # the lane transient and are shorter, so they add no wall time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
         fitting = pool.submit(model_bench.fit_front_end, env, workdir / "pulse_fit", parameters, blocks,
                               codes, PRESET, netlist)
+        deciding = pool.submit(threshold_bench.run_decision_instant, env["header"], netlist,
+                               workdir / "decision", env["vdd"], codes["dac"], codes["dac_range"],
+                               effective_threshold, blocks["clock_rise_ps"] * 1e-12)
         print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 40 CPU-min; "
               f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
-        run_ngspice(deck, workdir, LANE_TIMEOUT)
+        cpu_seconds = run_ngspice(deck, LANE_TIMEOUT)
         fitted = fitting.result()
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - fitted.fit.cpu_s
+        decision = deciding.result()
     names = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)", "v(xlane.clk_e)",
              "v(xlane.clk_o)", "v(clk_div)", "i(v_vdd)"] + [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
     data = strictly_increasing(measure.read_wrdata(workdir / "lane.txt", names))
-    figures = measure_lane(data, bits, env["vdd"], effective_threshold)
+    figures = measure_lane(data, bits, env["vdd"], effective_threshold, decision)
     figures["effective_threshold_mv"] = effective_threshold * 1e3
+    figures["eout_delay_ps"] = decision["delay_s"] * 1e12
+    figures["eout_threshold_mv"] = decision["threshold_v"] * 1e3
+    figures["eout_gap_mv"] = decision["gap_v"] * 1e3
+    figures["eout_decision_strays"] = decision["strays"]
     figures.update(model_comparison(parameters, codes, figures, fitted.eye))
     figures["fit_residual_rms_mv"] = fitted.fit.residual_rms_mv
     figures["fit_cpu_s"] = fitted.fit.cpu_s
@@ -408,6 +425,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ValueError, OSError) as error:
+    except (LaneError, threshold_bench.ThresholdError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.pi_code import CELLS, CODES, code_to_lines  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
-from benches.spice import run_batch  # noqa: E402
+from benches.spice import run_batch, transient_control  # noqa: E402
 
 # ==================================================================
 # Stimulus and schedule
@@ -183,15 +183,7 @@ def deck(header, netlist, half, raw_path):
              "xcb outp outn pd nbias_clk " + " ".join(SLICER_CLOCKS + DESER_CLOCKS) + " vdd_cb 0 clkbuf",
              *clock_load(pathlib.Path(netlist).read_text()),
              "",
-             ".control",
-             "set num_threads=1",
-             "set filetype=binary",
-             "save " + " ".join(SAVED),
-             f"tran 10p {tstop:.6e} 0 20p",
-             f"write {raw_path} " + " ".join(SAVED),
-             ".endc",
-             ".end",
-             ""]
+             *transient_control(SAVED, "10p", tstop, "20p", raw_path)]
     return "\n".join(text)
 
 

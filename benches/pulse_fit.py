@@ -12,12 +12,9 @@ response leaves out.
 import argparse
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 from typing import NamedTuple
 
 import numpy as np
@@ -29,6 +26,7 @@ from model import measure, transmitter        # noqa: E402
 from model import channel as channel_model    # noqa: E402
 from benches import aperture                  # noqa: E402
 from benches.environment import bench_environment  # noqa: E402
+from benches.spice import run_timed  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -326,31 +324,7 @@ quit 0
 
 def run_ngspice(deck, timeout=NGSPICE_TIMEOUT_S):
     """Run a deck in batch mode; returns the log and the CPU seconds of that ngspice alone."""
-    deck = pathlib.Path(deck)
-    log = deck.with_suffix(".log")
-    with log.open("w") as handle:
-        try:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                       stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise PulseFitError("ngspice not found") from None
-
-        # wait4 on this child only, so that its CPU time is known while other benches run beside it
-        deadline = time.monotonic() + timeout
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise PulseFitError(f"ngspice timed out after {timeout} s on {deck}")
-            time.sleep(0.5)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or "Timestep too small" in text:
-        raise PulseFitError(f"ngspice failed on {deck}, see {log}")
-    return log, usage.ru_utime + usage.ru_stime
+    return run_timed(deck, PulseFitError, timeout)
 
 
 # ------------------------------------------------------------------

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
-from benches.spice import run_batch  # noqa: E402
+from benches.spice import run_batch, transient_control  # noqa: E402
 from benches.aperture import CLOCK_RISE_S, RAMP_PER_RISE  # noqa: E402  (slicer clock edge at tt)
 
 # ==================================================================
@@ -48,6 +48,16 @@ READ_DELAY          = 0.45           # the SR latch output is read this far into
 JOBS                = 2
 NGSPICE_TIMEOUT_S   = 900
 
+# decision instant of the error slicer (lane check): one code, the input held and moving
+DECISION_SLOPE_V_S  = 2.4e9          # 2.4 mV/ps at the shelf input, as the lane's data falls through a decision
+DECISION_SPAN_S     = 120e-12        # the moving input ramps over this span, centred on the clock's mid-crossing
+DECISION_LEVELS     = 48             # ramp periods of each run
+DECISION_HALF_V     = 0.06           # ramp half-width around the table's threshold, held input
+DECISION_LEAD_S     = -30e-12        # decision lag less the shelf's delay: a moving ramp is centred where it flips
+DECISION_WIDEN_S    = 40e-12         # a moving ramp's half-width grows by its slope times this
+DECISION_READS_S    = np.arange(-50, 81) * 1e-12   # read instants tried, after the mid-crossing
+DECISION_STRAYS     = 0.1            # of the decisions, at most at odds with the best split
+
 SAVED = ("v(slp)", "v(sln)", "v(vthp)", "v(vthn)", "v(clk_x)", "v(ee)", "i(vdac)", "v(vdd)",
          "v(xerr.rp)", "v(xerr.rn)")
 
@@ -74,16 +84,22 @@ def ramp_levels(centre, half_width):
 # ==================================================================
 # Deck
 # ==================================================================
-def schedule(chunk):
-    """Start time, code, range and ramp levels of each segment in one run."""
+def schedule(chunk, levels=None, slope_v_s=0.0):
+    """Start time, code, range, ramp levels and input slope of each segment in one run.
+
+    Without levels each segment ramps around its nominal threshold. slope_v_s is the slope
+    of the shelf input through each clock edge (0 holds the input through the decision).
+    """
     plan = []
     start = WARMUP_PERIODS * PERIOD_S
     for range_bit, code in chunk:
         target = nominal(code, range_bit)
-        levels = ramp_levels(target, WINDOW_RELATIVE * target + WINDOW_FLOOR_V)
-        plan.append({"range": range_bit, "code": code, "start": start, "levels": levels,
+        own = ramp_levels(target, WINDOW_RELATIVE * target + WINDOW_FLOOR_V) if levels is None \
+            else np.asarray(levels, dtype=float)
+        plan.append({"range": range_bit, "code": code, "start": start, "levels": own,
+                     "slope": float(slope_v_s),
                      "first_edge": start + (SETTLE_PERIODS + STEP_DELAY) * PERIOD_S})
-        start += (SETTLE_PERIODS + RAMP_PERIODS) * PERIOD_S
+        start += (SETTLE_PERIODS + own.size) * PERIOD_S
     return plan, start + PERIOD_S
 
 
@@ -95,14 +111,21 @@ def differential_pwl(plan):
     """Differential input at the shelf input: the first level during settling, then one level a period.
 
     The shelf's gain is near 1 at code 0, so the ramp lands about where it is aimed at the
-    slicer input, and the flip is read against the measured slicer input anyway.
+    slicer input, and the flip is read against the measured slicer input anyway. A segment
+    with a slope moves its input linearly over DECISION_SPAN_S centred on each clock
+    mid-crossing, through the level, and holds it elsewhere.
     """
     points = [(0.0, plan[0]["levels"][0])]
+    half = DECISION_SPAN_S / 2
     for segment in plan:
+        swing = segment.get("slope", 0.0) * half
         levels = [segment["levels"][0]] * SETTLE_PERIODS + list(segment["levels"])
         for index, level in enumerate(levels):
             time = segment["start"] + index * PERIOD_S
-            points += [(time, points[-1][1]), (time + STEP_EDGE_S, level)]
+            points += [(time, points[-1][1]), (time + STEP_EDGE_S, level - swing)]
+            if swing:
+                edge = time + STEP_DELAY * PERIOD_S
+                points += [(edge - half, level - swing), (edge + half, level + swing)]
     return increasing(points)
 
 
@@ -192,15 +215,7 @@ def deck(header, netlist, plan, stop, raw_name, clock_rise_s=CLOCK_RISE_S):
              f"cwtp  vthp 0 {THRESHOLD_WIRE_F:.3e}",
              f"cwtn  vthn 0 {THRESHOLD_WIRE_F:.3e}",
              "",
-             ".control",
-             "set num_threads=1",
-             "set filetype=binary",
-             "save " + " ".join(SAVED),
-             f"tran 5p {stop:.6e} 0 25p",
-             f"write {raw_name} " + " ".join(SAVED),
-             ".endc",
-             ".end",
-             ""]
+             *transient_control(SAVED, "5p", stop, "25p", raw_name)]
     return "\n".join(text)
 
 
@@ -287,11 +302,24 @@ def regeneration_start(time, split, edge, level):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
+def segment_decisions(waves, segment, edges, vdd):
+    """Clock mid-crossings of one segment's ramp periods and the error slicer's decision at each."""
+    time = waves["time"]
+    count = len(segment["levels"])
+    chosen = edges[(edges > segment["first_edge"] - PERIOD_S / 4)][:count]
+    if chosen.size < count or time[-1] < chosen[-1] + PERIOD_S * READ_DELAY:
+        raise ThresholdError(f"run ends before code {segment['code']} range {segment['range']}")
+    decisions = (np.interp(chosen + READ_DELAY * PERIOD_S, time, waves["v(ee)"]) > vdd / 2).astype(int)
+    return chosen, decisions
+
+
 def measure_run(waves, plan):
     """Threshold, common-mode difference, ripple and DAC power of each segment of one run.
 
     The threshold is read against the slicer input at the clock's mid-crossing, before the
-    kick, which is the sample that the model and the lane compare with. The decision window
+    kick, which is the sample that the model compares with. It holds for an input held
+    still through the decision; the lane checks its error bits at the decision instant
+    of run_decision_instant instead. The decision window
     is the INTEGRATION_S before the error slicer's rp and rn part by REGENERATION of vdd,
     at the median delay from the clock edge over the segment, because a decision near the
     threshold regenerates late although its inputs were weighed early.
@@ -317,12 +345,8 @@ def measure_run(waves, plan):
 
     results = []
     for segment in plan:
-        first = segment["first_edge"]
-        chosen = edges[(edges > first - PERIOD_S / 4)][:RAMP_PERIODS]
-        if chosen.size < RAMP_PERIODS or time[-1] < chosen[-1] + PERIOD_S * READ_DELAY:
-            raise ThresholdError(f"run ends before code {segment['code']} range {segment['range']}")
+        chosen, decisions = segment_decisions(waves, segment, edges, vdd)
         inputs = np.interp(chosen, time, differential)
-        decisions = (np.interp(chosen + READ_DELAY * PERIOD_S, time, waves["v(ee)"]) > vdd / 2).astype(int)
         value, flag = flip_threshold(inputs, decisions)
 
         worst_mode, samples = 0.0, []
@@ -372,6 +396,111 @@ def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS, clock_rise_s=CLOCK_
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         records = [record for chunk in pool.map(one, range(len(chunks))) for record in chunk]
     return summarize(records)
+
+
+# ==================================================================
+# Decision instant
+# ==================================================================
+def best_split(inputs, decisions):
+    """Threshold that the fewest decisions contradict, as (count at odds, threshold, gap).
+
+    Among splits with equally few decisions at odds, the one with the widest gap between the
+    inputs either side of it is taken; the threshold lies in the middle of that gap.
+    """
+    order = np.argsort(inputs, kind="stable")
+    inputs, decisions = inputs[order], decisions[order]
+    ones_below = np.concatenate([[0], np.cumsum(decisions == 1)])
+    zeros_above = np.concatenate([np.cumsum((decisions == 0)[::-1])[::-1], [0]])
+    odds = (ones_below + zeros_above)[1:-1]
+    gaps = np.diff(inputs)
+    best = np.lexsort((-gaps, odds))[0]
+    return int(odds[best]), float((inputs[best] + inputs[best + 1]) / 2), float(gaps[best])
+
+
+def separating_instant(records, reads_s=DECISION_READS_S):
+    """Read instant after the clock's mid-crossing at which one threshold separates the decisions.
+
+    Each record is (time, differential input, mid-crossings, decisions) of one run whose
+    input was held or moving through the decisions. At each read instant the inputs of all
+    records are read that long after their mid-crossings and split by the threshold that the
+    fewest decisions contradict (best_split). The instant with the fewest decisions at odds,
+    and among those the widest gap, is taken. Returns the instant, the threshold and the gap
+    (s, V, V) and the count of decisions at odds. A record without decisions of both kinds,
+    more than DECISION_STRAYS of the decisions at odds, or a best instant at the first or last
+    read (as with inputs that were all held) raises.
+    """
+    reads_s = np.asarray(reads_s, dtype=float)
+    if len(records) < 2 or reads_s.ndim != 1 or reads_s.size < 3:
+        raise ThresholdError("a decision instant needs two runs or more and the instants to read")
+    for time, differential, edges, decisions in records:
+        time, differential = np.asarray(time, dtype=float), np.asarray(differential, dtype=float)
+        edges, decisions = np.asarray(edges, dtype=float), np.asarray(decisions)
+        if time.ndim != 1 or time.shape != differential.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+            raise ThresholdError("a decision run needs a rising time vector and an input of its length")
+        if edges.ndim != 1 or edges.shape != decisions.shape or edges.size < 2:
+            raise ThresholdError("a decision run needs one decision at each clock edge")
+        if not np.all(np.isfinite(differential)) or not np.all(np.isfinite(edges)):
+            raise ThresholdError("a decision run holds a value that is not finite")
+        if not np.all((decisions == 0) | (decisions == 1)) or decisions.min() == decisions.max():
+            raise ThresholdError("a decision run must hold decisions of both kinds")
+        if edges.min() + reads_s.min() < time[0] or edges.max() + reads_s.max() > time[-1]:
+            raise ThresholdError("a read instant falls outside a decision run")
+    decided = np.concatenate([np.asarray(r[3]) for r in records])
+    best = None
+    for read in reads_s:
+        inputs = np.concatenate([np.interp(np.asarray(r[2], dtype=float) + read, r[0], r[1]) for r in records])
+        odds, threshold, gap = best_split(inputs, decided)
+        if best is None or (odds, -gap) < (best[3], -best[2]):
+            best = (float(read), threshold, gap, odds)
+    if best[3] > DECISION_STRAYS * decided.size:
+        raise ThresholdError(f"no read instant separates the decisions ({best[3]} of {decided.size} at odds)")
+    if best[0] in (reads_s[0], reads_s[-1]):
+        raise ThresholdError(f"the best split lies at the end of the read instants ({best[0] * 1e12:+.0f} ps), "
+                             "so the runs do not fix the instant")
+    return best
+
+
+def run_decision_instant(header, netlist, workdir, vdd, code, range_bit, centre_v, clock_rise_s=CLOCK_RISE_S):
+    """Instant after the clock's mid-crossing at which the error slicer weighs its input, at one code.
+
+    The error slicer decides over a window that reaches past the clock edge, so a threshold
+    read at the mid-crossing holds only for an input held still. Three runs at the code
+    ramp the input around centre_v (the table's threshold at the slicer input): held through
+    each decision, and rising and falling at DECISION_SLOPE_V_S through the clock edge.
+    The instant is where one threshold separates the decisions of all three
+    (separating_instant). Returns the instant in s, the threshold there in V and the gap.
+    """
+    workdir = pathlib.Path(workdir).resolve()
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ThresholdError(f"missing input file {path}")
+
+    def one(slope):
+        centre = centre_v - slope * DECISION_LEAD_S
+        half = DECISION_HALF_V + abs(slope) * DECISION_WIDEN_S
+        plan, stop = schedule([(range_bit, code)], np.linspace(centre - half, centre + half, DECISION_LEVELS),
+                              slope)
+        name = "decision_" + ("held" if slope == 0 else "rising" if slope > 0 else "falling")
+        raw = workdir / f"{name}.raw"
+        if raw.exists():
+            raw.unlink()
+        run_ngspice(deck(header, netlist, plan, stop, raw.name, clock_rise_s), workdir, name)
+        waves = read_raw(raw)
+        for vector in ("v(slp)", "v(sln)", "v(clk_x)", "v(ee)", "v(vdd)"):
+            if vector not in waves:
+                raise ThresholdError(f"vector {vector} missing from the simulator output")
+        run_vdd = float(np.median(waves["v(vdd)"]))
+        if abs(run_vdd - vdd) > 0.01:
+            raise ThresholdError(f"run supply differs from the corner's {vdd} V")
+        edges = crossings(waves["time"], waves["v(clk_x)"], run_vdd / 2)
+        chosen, decisions = segment_decisions(waves, plan[0], edges, run_vdd)
+        return waves["time"], waves["v(slp)"] - waves["v(sln)"], chosen, decisions
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        records = list(pool.map(one, (0.0, DECISION_SLOPE_V_S, -DECISION_SLOPE_V_S)))
+    read, threshold, gap, strays = separating_instant(records)
+    return {"delay_s": read, "threshold_v": threshold, "gap_v": gap, "strays": strays}
 
 
 def summarize(records):

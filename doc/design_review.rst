@@ -131,8 +131,10 @@ current design.
        error path would go unseen by the lane bench.
      - Fixed in the definition. dout[0] is the earliest bit of the word, eout[k] is the error bit
        of dout[2k] in the same word, and 1 means above the threshold.
-     - The lane bench checks every error bit against the sampled slicer input and the error
-       slicer's effective threshold (``eout_mismatches``, ``error_order_ok``).
+     - The lane bench checks every error bit against the slicer input at the error slicer's
+       decision instant and its threshold there, measured at the lane's code
+       (``eout_mismatches``, row ``error_bit_agreement``), and the order of the bits
+       (``error_order_ok``).
    * - S3
      - The loop centres only the even samples, so duty-cycle error of the odd clock places every
        odd sample off centre unseen by the model.
@@ -178,10 +180,10 @@ the test or run that covers it.
      - The threshold bench's rows (``threshold_gain_low``, ``threshold_gain_high``,
        ``threshold_monotonic``, ``threshold_common_mode``, ``threshold_ripple``) at every corner,
        with the slicer clocks' edge as the pi bench measures it, and the lane's
-       ``eout_mismatches`` against the effective threshold. The lane still finds clear error
-       bits at odds at tt and slow, where the error slicer weighs a falling input after the
-       clock edge (the note on the error bits that follow the input after the clock edge); this
-       stands in the pending list.
+       ``eout_mismatches`` at the error slicer's decision instant (row
+       ``error_bit_agreement``): the error slicer weighs its input after the clock edge, so the
+       lane measures that instant and the threshold there at its own code (the note on the
+       error bits that follow the input after the clock edge).
    * - L4
      - The model's eye is 15 to 36 % larger than the transistors', and its phase is off.
      - Kickback was found to be the main cause and the termination's spread the second, with no

@@ -11,6 +11,7 @@ from model.parameters import nominal
 UI = lane.UI
 VDD = 1.8
 THRESHOLD_V = 0.150          # the error slicer's effective threshold in these waveforms
+AT_EDGE = {"delay_s": 0.0, "threshold_v": THRESHOLD_V}   # error slicer deciding at its clock edge
 START = 1e-9
 STEP = 2e-12
 
@@ -33,8 +34,12 @@ def nrz(t, bits, amplitude, start=START, edge=50e-12):
     return previous + (value - previous) * blend
 
 
-def lane_waveforms(bits, word_offset=4, error_shift=0, flip=None, current=-10e-3):
-    """Waveforms of an ideal lane: words of 8 bits with dout[0] earliest."""
+def lane_waveforms(bits, word_offset=4, error_shift=0, flip=None, current=-10e-3, error_delay=None):
+    """Waveforms of an ideal lane: words of 8 bits with dout[0] earliest.
+
+    With error_delay, each error bit is the slicer input that long after its even clock
+    edge against THRESHOLD_V, as from a slicer that decides late.
+    """
     period = 8 * UI
     first_edge = START + (word_offset + 8) * UI + 1e-9
     words = (len(bits) - word_offset) // 8
@@ -67,7 +72,11 @@ def lane_waveforms(bits, word_offset=4, error_shift=0, flip=None, current=-10e-3
         for k in range(4):
             # error bit of dout[2k], 1 above the threshold of 150 mV
             source = base + 2 * k + error_shift
-            data[f"v(eout{k})"][window] = VDD * received[min(source, len(bits) - 1)]
+            if error_delay is None:
+                data[f"v(eout{k})"][window] = VDD * received[min(source, len(bits) - 1)]
+            else:
+                instant = START + (source + 0.5) * UI + error_delay
+                data[f"v(eout{k})"][window] = VDD * float(np.interp(instant, t, slicer) > THRESHOLD_V)
     return data
 
 
@@ -77,7 +86,7 @@ def bits():
 
 
 def test_clean_lane_has_no_error(bits):
-    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD, THRESHOLD_V)
+    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD, THRESHOLD_V, AT_EDGE)
     assert figures["bit_errors"] == 0
     assert figures["bits_compared"] >= 254
     assert figures["eout_mismatches"] == 0
@@ -88,38 +97,64 @@ def test_clean_lane_has_no_error(bits):
 
 
 def test_word_starting_on_an_odd_bit_is_flagged(bits):
-    figures = lane.measure_lane(lane_waveforms(bits, word_offset=3), bits, VDD, THRESHOLD_V)
+    figures = lane.measure_lane(lane_waveforms(bits, word_offset=3), bits, VDD, THRESHOLD_V, AT_EDGE)
     assert figures["error_order_ok"] == 0
 
 
 def test_one_flipped_bit_is_one_error(bits):
-    figures = lane.measure_lane(lane_waveforms(bits, flip=200), bits, VDD, THRESHOLD_V)
+    figures = lane.measure_lane(lane_waveforms(bits, flip=200), bits, VDD, THRESHOLD_V, AT_EDGE)
     assert figures["bit_errors"] == 1
 
 
 def test_error_bits_one_slot_late_are_caught(bits):
-    figures = lane.measure_lane(lane_waveforms(bits, error_shift=2), bits, VDD, THRESHOLD_V)
+    figures = lane.measure_lane(lane_waveforms(bits, error_shift=2), bits, VDD, THRESHOLD_V, AT_EDGE)
     assert figures["eout_mismatches"] > 20
+
+
+def test_late_error_decisions_are_checked_at_their_instant(bits):
+    # decided 275 ps after the edge, halfway through the next bit's transition: a one followed
+    # by a zero reads 0 V there, so read at the edge it is at odds, and read at the instant not
+    late = lane_waveforms(bits, error_delay=275e-12)
+    at_instant = lane.measure_lane(late, bits, VDD, THRESHOLD_V, {"delay_s": 275e-12, "threshold_v": THRESHOLD_V})
+    at_edge = lane.measure_lane(late, bits, VDD, THRESHOLD_V, AT_EDGE)
+    assert at_instant["eout_mismatches"] == 0
+    assert at_instant["eout_checked"] > 100
+    assert at_instant["eout_mismatches_at_edge"] == at_edge["eout_mismatches"] > 20
+
+
+def test_decision_instant_of_the_wrong_sign_is_caught(bits):
+    late = lane_waveforms(bits, error_delay=275e-12)
+    early = lane.measure_lane(late, bits, VDD, THRESHOLD_V, {"delay_s": -275e-12, "threshold_v": THRESHOLD_V})
+    assert early["eout_mismatches"] > 20
+
+
+def test_disagreements_count_only_clear_margins():
+    count, clear = lane.disagreements([0.05, -0.05, 0.001, -0.02], [0, 0, 0, 1])
+    assert count == 2 and list(clear) == [True, True, False, True]
+    with pytest.raises(lane.LaneError):
+        lane.disagreements([0.05, 0.1], [1])
+    with pytest.raises(lane.LaneError):
+        lane.disagreements([np.nan], [1])
 
 
 def test_energy_known_answer(bits):
     # 10 mA from 1.8 V is 18 mW, 9 pJ at 2 Gb/s; twice the current reads twice
-    single = lane.measure_lane(lane_waveforms(bits), bits, VDD, THRESHOLD_V)["energy_pj_per_bit"]
-    double = lane.measure_lane(lane_waveforms(bits, current=-20e-3), bits, VDD, THRESHOLD_V)["energy_pj_per_bit"]
+    single = lane.measure_lane(lane_waveforms(bits), bits, VDD, THRESHOLD_V, AT_EDGE)["energy_pj_per_bit"]
+    double = lane.measure_lane(lane_waveforms(bits, current=-20e-3), bits, VDD, THRESHOLD_V, AT_EDGE)["energy_pj_per_bit"]
     assert single == pytest.approx(9.0, rel=1e-3)
     assert double == pytest.approx(18.0, rel=1e-3)
 
 
 def test_supply_current_of_wrong_sign_fails(bits):
     with pytest.raises(ValueError):
-        lane.measure_lane(lane_waveforms(bits, current=+10e-3), bits, VDD, THRESHOLD_V)
+        lane.measure_lane(lane_waveforms(bits, current=+10e-3), bits, VDD, THRESHOLD_V, AT_EDGE)
 
 
 def test_missing_clock_fails(bits):
     data = lane_waveforms(bits)
     data["v(clk_div)"] = np.zeros_like(data["time"])
     with pytest.raises(lane.LaneError):
-        lane.measure_lane(data, bits, VDD, THRESHOLD_V)
+        lane.measure_lane(data, bits, VDD, THRESHOLD_V, AT_EDGE)
 
 
 def test_rising_edges_interpolate_and_ignore_falling():
@@ -137,7 +172,7 @@ def test_duplicate_time_points_are_dropped():
 
 def test_error_bits_follow_the_effective_threshold_not_the_ladder(bits):
     # the ladder reads 150 mV, but an effective threshold of 250 mV puts every +200 mV sample below it
-    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD, 0.250)
+    figures = lane.measure_lane(lane_waveforms(bits), bits, VDD, 0.250, {"delay_s": 0.0, "threshold_v": 0.250})
     assert figures["eout_mismatches"] > 40
     assert figures["eout_mismatches_ladder"] == 0
 

@@ -208,7 +208,7 @@ def test_missing_ngspice_raises(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("* empty\n.end\n")
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(PulseFitError, match="not found"):
+    with pytest.raises(PulseFitError, match="not on the path"):
         pulse_fit.run_ngspice(deck)
 
 

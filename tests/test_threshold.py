@@ -267,3 +267,95 @@ def test_deck_clock_edge_follows_the_measured_rise(tmp_path):
         assert float(fields[2]) + float(fields[3]) / 2 == pytest.approx(0.5e-9, rel=1e-3)
     with pytest.raises(bench.ThresholdError):
         bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", plan, stop, "t.raw", 0.5e-9)
+
+
+# ------------------------------------------------------------------ decision instant
+
+def decision_record(slope_v_s, delay_s, threshold_v=0.2, levels=np.linspace(0.1, 0.3, 41)):
+    """One run of a slicer that decides on its input delay_s after each clock mid-crossing."""
+    period = bench.PERIOD_S
+    edges = (np.arange(levels.size) + 0.5) * period
+    time = np.arange(0.0, levels.size * period, 1e-12)
+    index = np.minimum((time // period).astype(int), levels.size - 1)
+    differential = levels[index] + slope_v_s * (time - edges[index])
+    decisions = (np.interp(edges + delay_s, time, differential) > threshold_v).astype(int)
+    return time, differential, edges, decisions
+
+
+def test_decision_instant_known_answer():
+    records = [decision_record(slope, 20e-12) for slope in (0.0, 2.4e9, -2.4e9)]
+    delay, threshold, gap, strays = bench.separating_instant(records)
+    assert delay == pytest.approx(20e-12, abs=3e-12)
+    assert threshold == pytest.approx(0.2, abs=3e-3)
+    assert gap > 0 and strays == 0
+
+
+def test_decision_before_the_edge_reads_a_negative_instant():
+    records = [decision_record(slope, -15e-12, 0.25) for slope in (0.0, 2.4e9, -2.4e9)]
+    delay, threshold, _, _ = bench.separating_instant(records)
+    assert delay == pytest.approx(-15e-12, abs=3e-12)
+    assert threshold == pytest.approx(0.25, abs=3e-3)
+
+
+def test_decision_instant_does_not_depend_on_the_order_of_the_runs():
+    records = [decision_record(2.4e9, 30e-12), decision_record(0.0, 30e-12), decision_record(-2.4e9, 30e-12)]
+    assert bench.separating_instant(records) == bench.separating_instant(records[::-1])
+
+
+def test_held_inputs_alone_do_not_fix_the_instant():
+    with pytest.raises(bench.ThresholdError, match="do not fix"):
+        bench.separating_instant([decision_record(0.0, 20e-12), decision_record(0.0, 20e-12)])
+
+
+def test_stray_decisions_near_the_threshold_are_counted_not_fatal():
+    time, differential, edges, decisions = decision_record(0.0, 20e-12)
+    flipped = decisions.copy()
+    first_one = int(np.argmax(decisions))
+    flipped[first_one], flipped[first_one - 1] = 0, 1
+    records = [(time, differential, edges, flipped), decision_record(2.4e9, 20e-12), decision_record(-2.4e9, 20e-12)]
+    delay, threshold, _, strays = bench.separating_instant(records)
+    assert strays >= 1
+    assert delay == pytest.approx(20e-12, abs=5e-12)
+    assert threshold == pytest.approx(0.2, abs=6e-3)
+
+
+def test_best_split_in_both_orders():
+    inputs = np.array([0.1, 0.2, 0.3, 0.4])
+    assert bench.best_split(inputs, np.array([0, 0, 1, 1])) == (0, pytest.approx(0.25), pytest.approx(0.1))
+    assert bench.best_split(inputs[::-1].copy(), np.array([1, 1, 0, 0])) == (0, pytest.approx(0.25), pytest.approx(0.1))
+    assert bench.best_split(inputs, np.array([0, 1, 0, 1]))[0] == 1
+
+
+def test_run_without_a_flip_fails():
+    time, differential, edges, decisions = decision_record(2.4e9, 20e-12)
+    with pytest.raises(bench.ThresholdError, match="both kinds"):
+        bench.separating_instant([decision_record(0.0, 20e-12), (time, differential, edges, np.zeros_like(decisions))])
+
+
+def test_decisions_that_no_threshold_separates_fail():
+    time, differential, edges, decisions = decision_record(0.0, 20e-12)
+    scrambled = (time, differential, edges, decisions[::-1])
+    with pytest.raises(bench.ThresholdError, match="separates"):
+        bench.separating_instant([scrambled, decision_record(2.4e9, 20e-12)])
+
+
+def test_garbled_decision_records_fail():
+    time, differential, edges, decisions = decision_record(0.0, 20e-12)
+    with pytest.raises(bench.ThresholdError):
+        bench.separating_instant([(time, differential, edges, decisions[:-1]), decision_record(2.4e9, 20e-12)])
+    with pytest.raises(bench.ThresholdError):
+        bench.separating_instant([(time, differential[:-1], edges, decisions), decision_record(2.4e9, 20e-12)])
+    with pytest.raises(bench.ThresholdError):
+        bench.separating_instant([decision_record(0.0, 20e-12)])
+
+
+def test_moving_segment_ramps_through_each_mid_crossing():
+    plan, _ = bench.schedule([(0, 42)], np.array([0.1, 0.2]), -2.4e9)
+    points = bench.differential_pwl(plan)
+    second = plan[0]["start"] + (bench.SETTLE_PERIODS + 1) * bench.PERIOD_S
+    edge = second + bench.STEP_DELAY * bench.PERIOD_S
+    times = np.array([time for time, _ in points])
+    values = np.array([value for _, value in points])
+    assert np.interp(edge, times, values) == pytest.approx(0.2)
+    assert np.interp(edge + 10e-12, times, values) == pytest.approx(0.2 - 0.024)
+    assert np.interp(edge - bench.DECISION_SPAN_S, times, values) == pytest.approx(0.2 + 0.144)

@@ -84,6 +84,32 @@ lane sample by the slope it had 20 to 40 ps before the edge, 10.6 ps times that 
 help (12 of 145 at tt, 19 of 142 at slow): the top samples turn at the peak, so the slope
 before the kick is not the slope through the decision, and the kick hides the latter.
 
-Not done yet: a lane check that knows each sample's slope through the decision (for instance
-from the front-end fit, which has no kick), or an error slicer whose decision window is short
-enough that the slope does not matter. Either changes what the lane checks against.
+The fix: a decision instant measured at the lane's code
+-------------------------------------------------------
+
+The threshold deck was run again at the CI lanes' codes with the input held, falling and
+rising at 2.4 mV a ps through each clock edge, and the flip was read on the slicer input at
+instants from 40 ps before to 40 ps after the mid-crossing. The held and moving inputs gave one
+threshold only well after the mid-crossing: at tt (code 44) 194 mV about 20 ps after it, at slow
+(code 50) about 195 mV 30 ps after it, and at fast (code 37) about 183 mV near the mid-crossing.
+The slicer input read there already holds the kick of the clock edge, in the bench as in the lane,
+so the kick needs no model of its own.
+
+The lane bench now measures this instant at its own code, beside the transient
+(``run_decision_instant`` in ``benches/threshold.py``): three runs of 48 levels each, held,
+rising and falling, and the read instant at which one threshold leaves the fewest decisions at
+odds, with the widest gap among those. Each error bit is compared with the slicer input at that
+instant after its clock's mid-crossing, against the threshold there (``eout_mismatches``); the
+comparison at the mid-crossing against the threshold table stays as information
+(``eout_mismatches_at_edge``), and the row ``error_bit_agreement`` holds the first at zero.
+
+Run once outside CI on the CI lanes' netlists and codes above, the measurement gave 15 ps and
+194.6 mV at tt, 31 ps and 196.2 mV at slow, and 6 ps and 176.1 mV at fast, with 3 stray
+decisions of 144 at fast (the held ramp toggles over about 15 mV there). Read against the CI
+lanes' waveforms at those instants, no clear error bit was at odds: 0 of 148 at tt, 0 of 141 at
+slow (22 of them high) and 0 of 150 at fast. At tt and fast every error bit was low, so there the
+check bounds only the top of the samples.
+
+The model is not changed by this: it still places the error slicer's sample by the aperture bench
+(drive-referred, without the kick) and compares it with the threshold table read at the
+mid-crossing.

@@ -72,13 +72,13 @@ model's `idle_restart` to 18 us at every corner. CI therefore runs about twice a
 minutes it aims at.
 
 At the codes the logic found, the transistors' Mueller-Muller votes balance at tt (19 early,
-20 late) and fast (21, 20) and lean early at slow (33, 6). The error bits agree with the error
-slicer's effective threshold at fast (0 of 150 clear samples at odds), while 14 of 146 disagree
-at tt and 17 of 140 at slow (3 and 6 against the ladder's own vthp - vthn). At tt every error bit
-was low, and the samples at odds are isolated ones whose input falls through the decision: the
-error slicer weighs its input after the clock edge, which the threshold bench, holding its input
-still, does not show (see the note on the error bits that follow the input after the clock
-edge). The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
+20 late) and fast (21, 20) and lean early at slow (33, 6). The error slicer decides on its input
+some picoseconds after its clock's mid-crossing, so the lane measures that instant and the
+threshold there at its own DAC code (held, rising and falling inputs in the threshold deck) and
+checks every error bit at it: DECISION_FIGURES (row `error_bit_agreement`). Read at the
+mid-crossing against the threshold table instead, AT_EDGE_FIGURES would be at odds, because a
+falling input reads lower at the decision than at the edge (see the note on the error bits that
+follow the input after the clock edge). The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
 error is 0.379 UIpp against the budget of 0.37 UIpp.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
