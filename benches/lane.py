@@ -390,7 +390,7 @@ def main():
         deciding = pool.submit(threshold_bench.run_decision_instant, env["header"], netlist,
                                workdir / "decision", env["vdd"], codes["dac"], codes["dac_range"],
                                effective_threshold, blocks["clock_rise_ps"] * 1e-12)
-        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 40 CPU-min; "
+        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 27 CPU-min; "
               f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
         cpu_seconds = run_ngspice(deck, LANE_TIMEOUT)
         fitted = fitting.result()

@@ -284,15 +284,15 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - 
      - schematic, lane bench
    * - Error bits at odds at the error slicer's decision instant
-     - DS_TT
-     - DS_SLOW
-     - DS_FAST
+     - 0 of 148
+     - 0 of 137
+     - 0 of 150
      - 0
      - schematic, lane bench
    * - Error slicer's decision instant after its clock's mid-crossing, threshold there
-     - DI_TT
-     - DI_SLOW
-     - DI_FAST
+     - 15 ps, 193.9 mV
+     - 29 ps, 197.5 mV
+     - 1 ps, 177.6 mV
      - 
      - schematic, lane bench (threshold deck at the lane's code)
    * - Model's eye against the lane's, worse of height and width
@@ -412,8 +412,10 @@ slicer weighs its input over a window that reaches past its clock edge, so the l
 its own DAC code and beside its transient, the instant after the clock's mid-crossing at which one
 threshold separates the decisions of a held, a rising and a falling input in the threshold deck,
 and the threshold there. Every error bit is then compared with the slicer input at that instant:
-DS_TEXT. Compared at the mid-crossing with the threshold table instead, AT_EDGE_TEXT
-would be at odds, as falling inputs read lower at the decision than at the edge. The model's eye at the same codes, bits and sampling phase, from the fitted
+no clear bit was at odds at any corner (22 of the 137 checked at slow were high, and every error
+bit was low at tt and fast, where the check bounds only the top of the samples). Compared at the
+mid-crossing with the threshold table instead, 14 of 146 at tt and 17 of 140 at slow would be at
+odds, as falling inputs read lower at the decision than at the edge. The model's eye at the same codes, bits and sampling phase, from the fitted
 front end, is within 4.8, 6.2 and 1.9 % of the transistors' at tt, slow and fast, and its sample
 lies within 0.016 UI of where the transistors sample. The eye at tt below shows the kickback
 notch at the clock edge on every trace.

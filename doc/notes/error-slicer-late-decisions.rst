@@ -110,6 +110,11 @@ lanes' waveforms at those instants, no clear error bit was at odds: 0 of 148 at 
 slow (22 of them high) and 0 of 150 at fast. At tt and fast every error bit was low, so there the
 check bounds only the top of the samples.
 
+In the clean-clone CI run that followed, at the same codes, the lane measured 15 ps and 193.9 mV
+at tt, 29 ps and 197.5 mV at slow, and 1 ps and 177.6 mV at fast (2 stray decisions of 144), and
+found no clear error bit at odds: 0 of 148, 0 of 137 and 0 of 150. At the mid-crossing against
+the table, 14, 17 and 0 would have been.
+
 The model is not changed by this: it still places the error slicer's sample by the aperture bench
 (drive-referred, without the kick) and compares it with the threshold table read at the
 mid-crossing.

@@ -47,6 +47,7 @@ offsets at 3 sigma of their fixed-seed Monte Carlo at the corner and the noise o
 | Interpolator smallest step | 0.49 to 0.58 LSB | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
 | Even-to-odd slicer clock spacing against 1 UI | 2.2 ps at tt, 2.6 ps at slow, 2.0 ps at fast | 5 ps (project row) | `signoff run`, bench `pi` | transistors, schematic |
 | Error slicer's effective threshold gain | 0.96 to 0.97 at tt, 0.88 to 0.94 at slow, 0.99 to 1.05 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic |
+| Error bits at odds with the slicer input at the error slicer's decision instant | 0 of 148 at tt, 0 of 137 at slow, 0 of 150 at fast | 0 (project row) | `signoff run`, bench `lane` | transistors, schematic |
 | Data slicer offset, mean +- 3 sigma of 20 samples | 6.2 mV at tt | +-15 mV | `signoff run`, bench `slicer` | transistors, schematic, fixed-seed mismatch |
 
 The lane runs 360 PRBS7 bits through the module transmitter, the channel and the pads with every
@@ -62,23 +63,27 @@ apertures and the front-end fit) are clocked with the edge that the pi bench mea
 slicer pins (97 ps 20-80 % at tt, 111 ps at slow, 81 ps at fast).
 
 The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone
-on 8 cores, which took 3538 s in all. Its check of the specification's rows took 2684 s, the
-three lanes being the longest benches (block simulations and training, then 2,290 to 2,460
-CPU-s of transient each, against 830 CPU-s for the first lane), with the model bench at about
-25 min a corner beside them. The faults check then took 725 s and saw all three planted faults
-fail their rows: the crossed interpolator cell (`pi_monotonic`), the gearbox without reset
-(`reset_unknown`) and the odd slicer clock driven from the even converter phase, which moved the
-model's `idle_restart` to 18 us at every corner. CI therefore runs about twice as long as the 30
+on 8 cores, which took 3900 s in all. Its check of the specification's rows took 3036 s, the
+three lanes being the longest benches (block simulations and training, 12 to 14 min under CI's
+load, then 1,555 to 1,689 CPU-s of transient each, 4.3 to 4.7 CPU-s a bit, with the front-end fit
+and the error slicer's decision runs beside it), with the model bench at about 25 min a corner
+beside them. The faults check then took 695 s and saw all three planted faults fail their rows:
+the crossed interpolator cell (`pi_monotonic`), the gearbox without reset (`reset_unknown`) and
+the odd slicer clock driven from the even converter phase, which moved the model's
+`idle_restart` to 18 us at every corner. CI therefore runs more than twice as long as the 30
 minutes it aims at.
 
 At the codes the logic found, the transistors' Mueller-Muller votes balance at tt (19 early,
 20 late) and fast (21, 20) and lean early at slow (33, 6). The error slicer decides on its input
-some picoseconds after its clock's mid-crossing, so the lane measures that instant and the
-threshold there at its own DAC code (held, rising and falling inputs in the threshold deck) and
-checks every error bit at it: DECISION_FIGURES (row `error_bit_agreement`). Read at the
-mid-crossing against the threshold table instead, AT_EDGE_FIGURES would be at odds, because a
-falling input reads lower at the decision than at the edge (see the note on the error bits that
-follow the input after the clock edge). The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
+after its clock's mid-crossing, so the lane measures that instant and the threshold there at its
+own DAC code (held, rising and falling inputs in the threshold deck: 15 ps and 194 mV at tt,
+29 ps and 198 mV at slow, 1 ps and 178 mV at fast) and checks every error bit at it: no clear
+error bit was at odds (0 of 148 at tt, 0 of 137 at slow with 22 of the error bits high, 0 of 150
+at fast; row `error_bit_agreement`). At tt and fast every error bit was low, so there the check
+bounds only the top of the samples. Read at the mid-crossing against the threshold table instead,
+14 and 17 would be at odds at tt and slow, because a falling input reads lower at the decision
+than at the edge (see the note on the error bits that follow the input after the clock edge).
+The logic bench fails 1 of its 16 cases: under both jitter tones at half speed the loop
 error is 0.379 UIpp against the budget of 0.37 UIpp.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
