@@ -292,10 +292,8 @@ def measure_lane(data, bits, vdd, effective_threshold_v, decision):
         errors_bits[valid])
     at_edge, _ = disagreements(measure.sample(t, slicer_input, checked_instants) - effective_threshold_v,
                                errors_bits[valid])
-    ladder_margin = measure.sample(t, slicer_input - ladder, checked_instants)
-    ladder_clear = np.abs(ladder_margin) > VOTE_MARGIN_MV * 1e-3
-    ladder_mismatches = int(np.count_nonzero((ladder_margin > 0)[ladder_clear]
-                                             != errors_bits[valid][ladder_clear].astype(bool)))
+    ladder_mismatches, _ = disagreements(measure.sample(t, slicer_input - ladder, checked_instants),
+                                         errors_bits[valid])
     early, late = measure.mm_votes(received[:2 * errors_bits.size], errors_bits)
 
     energy = measure.energy_per_bit(t, data["i(v_vdd)"], vdd, SETTLE_BITS * UI, t[-1], BAUD)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# spice.py  one ngspice batch run of a deck written from text
+# spice.py  ngspice batch runs of a deck, from text or from its file
 # ------------------------------------------------------------------
 import os
 import pathlib
@@ -24,26 +24,14 @@ def transient_control(saved, step, stop_s, max_step, raw_name):
 def run_batch(text, workdir, name, error=RuntimeError, timeout_s=900):
     """Write workdir/name.sp, run it in ngspice's batch mode there and keep its log.
 
-    error is raised when ngspice is missing, times out, exits non-zero or prints an error
-    or an abort.
+    Returns the log's text; error is raised as run_timed raises it.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout_s)
-    except FileNotFoundError as problem:
-        raise error("ngspice is not on the path") from problem
-    except subprocess.TimeoutExpired as problem:
-        raise error(f"ngspice timed out on {name}.sp") from problem
-    output = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(output)
-    failed = [line for line in output.splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise error(f"ngspice failed on {name}.sp: " + "; ".join(failed[:5]))
-    return output
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log, _ = run_timed(deck, error, timeout_s)
+    return log.read_text(errors="replace")
 
 
 def run_timed(deck, error=RuntimeError, timeout_s=3600):
@@ -51,8 +39,8 @@ def run_timed(deck, error=RuntimeError, timeout_s=3600):
 
     Returns the log's path and the CPU seconds of that ngspice alone: the run is waited for
     with wait4, so runs beside it in other threads do not count. error is raised when ngspice
-    is missing, times out, exits non-zero, or its log holds an error line or a time step too
-    small.
+    is missing, times out, exits non-zero, or its log holds an error line, an abort or a time
+    step too small.
     """
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
@@ -73,7 +61,7 @@ def run_timed(deck, error=RuntimeError, timeout_s=3600):
                 raise error(f"ngspice timed out after {timeout_s} s on {deck}")
             time.sleep(0.2)
     text = log.read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", text, re.M | re.I) \
-            or "Timestep too small" in text:
-        raise error(f"ngspice failed on {deck}, see {log}")
+    failed = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I) or "aborted" in line.lower()]
+    if os.waitstatus_to_exitcode(status) != 0 or failed or "Timestep too small" in text:
+        raise error(f"ngspice failed on {deck}, see {log}: " + "; ".join(failed[:5]))
     return log, usage.ru_utime + usage.ru_stime

@@ -231,6 +231,29 @@ def run_ngspice(text, workdir, name):
     return run_batch(text, workdir, name, ThresholdError, NGSPICE_TIMEOUT_S)
 
 
+def input_files(header, netlist):
+    """The kit header and netlist as absolute paths; a missing one raises."""
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ThresholdError(f"missing input file {path}")
+    return header, netlist
+
+
+def simulate(header, netlist, workdir, name, plan, stop, vdd, clock_rise_s):
+    """One run of the plan's deck; its vectors, after checking that it ran at the corner's supply."""
+    raw = workdir / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    run_ngspice(deck(header, netlist, plan, stop, raw.name, clock_rise_s), workdir, name)
+    waves = read_raw(raw)
+    if "v(vdd)" not in waves:
+        raise ThresholdError("vector v(vdd) missing from the simulator output")
+    if abs(float(np.median(waves["v(vdd)"])) - vdd) > 0.01:
+        raise ThresholdError(f"run supply differs from the corner's {vdd} V")
+    return waves
+
+
 # ==================================================================
 # Measurement
 # ==================================================================
@@ -374,23 +397,13 @@ def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS, clock_rise_s=CLOCK_
     clock_rise_s the 20-80 % time of the slicer clocks at their pins.
     """
     workdir = pathlib.Path(workdir).resolve()
-    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ThresholdError(f"missing input file {path}")
+    header, netlist = input_files(header, netlist)
     pending = segments()
     chunks = [pending[index::jobs] for index in range(jobs)]
 
     def one(index):
         plan, stop = schedule(chunks[index])
-        name = f"threshold_{index}"
-        raw = workdir / f"{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        run_ngspice(deck(header, netlist, plan, stop, raw.name, clock_rise_s), workdir, name)
-        waves = read_raw(raw)
-        if abs(float(np.median(waves["v(vdd)"])) - vdd) > 0.01:
-            raise ThresholdError(f"run supply differs from the corner's {vdd} V")
+        waves = simulate(header, netlist, workdir, f"threshold_{index}", plan, stop, vdd, clock_rise_s)
         return measure_run(waves, plan)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -432,9 +445,9 @@ def separating_instant(records, reads_s=DECISION_READS_S):
     reads_s = np.asarray(reads_s, dtype=float)
     if len(records) < 2 or reads_s.ndim != 1 or reads_s.size < 3:
         raise ThresholdError("a decision instant needs two runs or more and the instants to read")
+    records = [(np.asarray(time, dtype=float), np.asarray(differential, dtype=float),
+                np.asarray(edges, dtype=float), np.asarray(decisions)) for time, differential, edges, decisions in records]
     for time, differential, edges, decisions in records:
-        time, differential = np.asarray(time, dtype=float), np.asarray(differential, dtype=float)
-        edges, decisions = np.asarray(edges, dtype=float), np.asarray(decisions)
         if time.ndim != 1 or time.shape != differential.shape or time.size < 2 or not np.all(np.diff(time) > 0):
             raise ThresholdError("a decision run needs a rising time vector and an input of its length")
         if edges.ndim != 1 or edges.shape != decisions.shape or edges.size < 2:
@@ -445,10 +458,11 @@ def separating_instant(records, reads_s=DECISION_READS_S):
             raise ThresholdError("a decision run must hold decisions of both kinds")
         if edges.min() + reads_s.min() < time[0] or edges.max() + reads_s.max() > time[-1]:
             raise ThresholdError("a read instant falls outside a decision run")
-    decided = np.concatenate([np.asarray(r[3]) for r in records])
+    decided = np.concatenate([decisions for _, _, _, decisions in records])
     best = None
     for read in reads_s:
-        inputs = np.concatenate([np.interp(np.asarray(r[2], dtype=float) + read, r[0], r[1]) for r in records])
+        inputs = np.concatenate([np.interp(edges + read, time, differential)
+                                 for time, differential, edges, _ in records])
         odds, threshold, gap = best_split(inputs, decided)
         if best is None or (odds, -gap) < (best[3], -best[2]):
             best = (float(read), threshold, gap, odds)
@@ -468,13 +482,11 @@ def run_decision_instant(header, netlist, workdir, vdd, code, range_bit, centre_
     ramp the input around centre_v (the table's threshold at the slicer input): held through
     each decision, and rising and falling at DECISION_SLOPE_V_S through the clock edge.
     The instant is where one threshold separates the decisions of all three
-    (separating_instant). Returns the instant in s, the threshold there in V and the gap.
+    (separating_instant). Returns the instant in s, the threshold there and the gap in V,
+    and the count of decisions at odds with that threshold.
     """
     workdir = pathlib.Path(workdir).resolve()
-    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ThresholdError(f"missing input file {path}")
+    header, netlist = input_files(header, netlist)
 
     def one(slope):
         centre = centre_v - slope * DECISION_LEAD_S
@@ -482,17 +494,11 @@ def run_decision_instant(header, netlist, workdir, vdd, code, range_bit, centre_
         plan, stop = schedule([(range_bit, code)], np.linspace(centre - half, centre + half, DECISION_LEVELS),
                               slope)
         name = "decision_" + ("held" if slope == 0 else "rising" if slope > 0 else "falling")
-        raw = workdir / f"{name}.raw"
-        if raw.exists():
-            raw.unlink()
-        run_ngspice(deck(header, netlist, plan, stop, raw.name, clock_rise_s), workdir, name)
-        waves = read_raw(raw)
-        for vector in ("v(slp)", "v(sln)", "v(clk_x)", "v(ee)", "v(vdd)"):
+        waves = simulate(header, netlist, workdir, name, plan, stop, vdd, clock_rise_s)
+        for vector in ("v(slp)", "v(sln)", "v(clk_x)", "v(ee)"):
             if vector not in waves:
                 raise ThresholdError(f"vector {vector} missing from the simulator output")
         run_vdd = float(np.median(waves["v(vdd)"]))
-        if abs(run_vdd - vdd) > 0.01:
-            raise ThresholdError(f"run supply differs from the corner's {vdd} V")
         edges = crossings(waves["time"], waves["v(clk_x)"], run_vdd / 2)
         chosen, decisions = segment_decisions(waves, plan[0], edges, run_vdd)
         return waves["time"], waves["v(slp)"] - waves["v(sln)"], chosen, decisions
