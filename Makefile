@@ -22,7 +22,7 @@ $(VENV)/.stamp: requirements.txt
 # ------------------------------------------------------------------ lane at one corner
 lane: setup
 	@echo "lane at $(CORNER): block simulations and training on the model take a few minutes, then the"
-	@echo "transistor transient takes about 27 min on one core (4.3 to 4.7 CPU-s a bit). ngspice's log grows in"
+	@echo "transistor transient takes about 27 min on one core (4.2 to 4.9 CPU-s a bit). ngspice's log grows in"
 	@echo "build/signoff/asabaudlink.sim.lane/spec/lane/$(CORNER)/lane.log"
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 

@@ -101,7 +101,7 @@ later work does not exist yet, and the finding stays open in ``signoff/pending``
      - moderate
      - Faults aimed at block benches, never the lane, block characterisation near 2 CPU-min a
        bench and corner, CI budget 30 min on 8 cores and 70 min on 2.
-     - ``.ci/run`` prints its wall time and core count. The last clean-clone run took 3900 s on
+     - ``.ci/run`` prints its wall time and core count. The last clean-clone run took 3961 s on
        8 cores, over the budget; the README names the benches that take the time.
 
 2. Cases from a second reading of the plan
@@ -213,5 +213,5 @@ the test or run that covers it.
    * - L9
      - The lane costs 2.3 CPU-s a bit, not 1.
      - Budget from the measured cost, never fewer bits or corners.
-     - ``.ci/run`` prints its wall time and core count. The last clean-clone run took 3900 s on
+     - ``.ci/run`` prints its wall time and core count. The last clean-clone run took 3961 s on
        8 cores, over the budget; the README names the benches that take the time.

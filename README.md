@@ -63,11 +63,11 @@ apertures and the front-end fit) are clocked with the edge that the pi bench mea
 slicer pins (97 ps 20-80 % at tt, 111 ps at slow, 81 ps at fast).
 
 The figures come from one `signoff run signoff/asabaudlink.toml` in `.ci/run` on a clean clone
-on 8 cores, which took 3900 s in all. Its check of the specification's rows took 3036 s, the
+on 8 cores, which took 3961 s in all. Its check of the specification's rows took 2927 s, the
 three lanes being the longest benches (block simulations and training, 12 to 14 min under CI's
-load, then 1,555 to 1,689 CPU-s of transient each, 4.3 to 4.7 CPU-s a bit, with the front-end fit
+load, then 1,507 to 1,752 CPU-s of transient each, 4.2 to 4.9 CPU-s a bit, with the front-end fit
 and the error slicer's decision runs beside it), with the model bench at about 25 min a corner
-beside them. The faults check then took 695 s and saw all three planted faults fail their rows:
+beside them. The faults check then took 891 s and saw all three planted faults fail their rows:
 the crossed interpolator cell (`pi_monotonic`), the gearbox without reset (`reset_unknown`) and
 the odd slicer clock driven from the even converter phase, which moved the model's
 `idle_restart` to 18 us at every corner. CI therefore runs more than twice as long as the 30
