@@ -7,7 +7,7 @@ PY          := $(VENV)/bin/python
 CONFIG      := signoff/asabaudlink.toml
 CORNER      ?= tt
 
-.PHONY: all setup lane test pytest signoff pending char crossed plots clean
+.PHONY: all setup lane test pytest signoff pending char crossed frontend-fit plots clean
 
 all: test
 
@@ -47,6 +47,11 @@ char: setup
 # ------------------------------------------------------------------ crossed corners, outside CI
 crossed: setup
 	$(PY) char/crossed/run.py $(if $(BLOCKS),--blocks $(BLOCKS)) $(if $(CORNERS),--corners $(CORNERS))
+
+# ------------------------------------------------------------------ clocked front end fitted, for diagnosis
+# CODES as the lane prints them: gdc,gdc2,dac,range,pi
+frontend-fit: setup
+	$(PY) char/frontend/fit_lane.py --corner $(CORNER) --codes $(CODES)
 
 plots: setup
 	$(PY) model/plot_channel.py

@@ -126,6 +126,10 @@ def response_file(workdir, half, pair):
     return pathlib.Path(workdir) / f"h_{int(half)}_{pair[0]:02d}_{pair[1]}.txt"
 
 
+def impedance_file(workdir, half):
+    return pathlib.Path(workdir) / f"z_{int(half)}.txt"
+
+
 def write_deck(header, netlist, workdir, pairs, modes, vdd):
     netlist_text = pathlib.Path(netlist).read_text()
     missing = [name for name in ("rx_pad", "rx_term", "rx_bias", "ctle_peak", "ctle_shelf")
@@ -152,9 +156,11 @@ def write_deck(header, netlist, workdir, pairs, modes, vdd):
         load = (f"c_slicer_p slp 0 {SLICERS * SLICER_INPUT_F:g}\n"
                 f"c_slicer_n sln 0 {SLICERS * SLICER_INPUT_F:g}")
 
+    # The receiver's differential input impedance at the pads is written once a mode, at
+    # the first pair, for the model's channel load.
     steps = []
     for half in modes:
-        for gdc, gdc2 in pairs:
+        for index, (gdc, gdc2) in enumerate(pairs):
             levels = dict(zip(GDC_PORTS, bus(gdc, 5)))
             levels.update(zip(GDC2_PORTS, bus(gdc2, 3)))
             levels["half"] = int(half)
@@ -163,8 +169,14 @@ def write_deck(header, netlist, workdir, pairs, modes, vdd):
                 f"ac dec {POINTS_PER_DECADE} {FREQ_START_HZ:g} {FREQ_STOP_HZ:g}",
                 "let h = (v(slp) - v(sln)) / (v(padp) - v(padn))",
                 f"wrdata {response_file(workdir, half, (gdc, gdc2))} h",
-                "destroy all",
             ]
+            if index == 0:
+                steps += [
+                    f"let z = {2 * PAD_SOURCE_OHM} * (v(padp) - v(padn)) "
+                    "/ (v(srcp) - v(cpl_p) - v(srcn) + v(cpl_n))",
+                    f"wrdata {impedance_file(workdir, half)} z",
+                ]
+            steps.append("destroy all")
 
     code_sources = "\n".join(f"v_{name} {name} 0 0" for name in GDC_PORTS + GDC2_PORTS + ["half"])
     deck = f"""* CTLE AC responses, {len(pairs)} code pairs, modes {','.join(str(int(m)) for m in modes)}
@@ -262,6 +274,15 @@ def operating_point(log_text):
     return result
 
 
+def read_impedance(workdir, half):
+    """Receiver input impedance per leg at the pads, (freq_hz, Z), from the run of one mode."""
+    freq = frequency_grid()
+    differential = read_response(impedance_file(workdir, half), freq)
+    if np.any(differential.real <= 0):
+        raise CtleError("the receiver's input impedance has a part that is not passive")
+    return freq, differential / 2
+
+
 def read_response(path, freq):
     """Complex H from a wrdata file of one vector, checked against the grid."""
     path = pathlib.Path(path)
@@ -290,6 +311,7 @@ def simulate(header, netlist, workdir, pairs, modes, vdd):
         if not (0 <= gdc < GDC_CODES and 0 <= gdc2 < GDC2_CODES):
             raise CtleError(f"code pair {gdc},{gdc2} out of range")
     for half in modes:
+        impedance_file(workdir, half).unlink(missing_ok=True)
         for pair in pairs:
             response_file(workdir, half, pair).unlink(missing_ok=True)
 

@@ -140,7 +140,7 @@ def quadrature_clocks(period):
     return "\n".join(lines)
 
 
-def model_phase_table(clk_phase_periods, period=2 * UI):
+def model_phase_table(clk_phase_periods, period=2 * UI, ui_s=UI):
     """Interpolator codes as sampling phases in UI after the launch of a bit at the transmitter.
 
     The I clock crosses zero half an edge after t = 0, the transmitter launches bit k at
@@ -148,7 +148,7 @@ def model_phase_table(clk_phase_periods, period=2 * UI):
     """
     reference = pi_bench.CLOCK_EDGE_S / 2
     instants = reference + np.asarray(clk_phase_periods, dtype=float) * period
-    return np.mod((instants - TX_START_S) / UI, 2.0)
+    return np.mod((instants - TX_START_S) / ui_s, 2.0)
 
 
 def write_deck(env, netlist, workdir, codes, bits):
@@ -295,6 +295,7 @@ def measure_lane(data, bits, vdd, effective_threshold_v, decision):
     ladder_mismatches, _ = disagreements(measure.sample(t, slicer_input - ladder, checked_instants),
                                          errors_bits[valid])
     early, late = measure.mm_votes(received[:2 * errors_bits.size], errors_bits)
+    error_high = measure.error_high_percent(received[:2 * errors_bits.size], errors_bits)
 
     energy = measure.energy_per_bit(t, data["i(v_vdd)"], vdd, SETTLE_BITS * UI, t[-1], BAUD)
     return {
@@ -307,6 +308,7 @@ def measure_lane(data, bits, vdd, effective_threshold_v, decision):
         "energy_pj_per_bit": energy,
         "votes_early": early,
         "votes_late": late,
+        "error_high_pct": error_high,
         "eout_checked": int(np.count_nonzero(clear)),
         "eout_mismatches": eout_mismatches,
         "eout_mismatches_at_edge": at_edge,
@@ -325,31 +327,28 @@ def disagreements(margin_v, error_bits):
     return int(np.count_nonzero((margin_v > 0)[clear] != error_bits[clear].astype(bool))), clear
 
 
-def model_comparison(parameters, codes, figures, fitted_eye):
-    """The model's deterministic eye at the same codes and pattern against the transistors.
+def model_comparison(parameters, codes, figures):
+    """The deterministic eye of the model that trained the logic, at the same codes and pattern.
 
-    fitted_eye is the eye of the front end fitted at these codes, read at the clock edges
-    as the lane's eye is, and it alone sets the margin and phase errors. The AC model's
-    eye is returned for information.
+    The model's front end comes from block simulations alone (AC responses with the
+    receiver's load and the kickback bench's line), and its eye is read at the
+    sampling phases of the interpolator table, as the lane's is read at its clock edges.
     """
     from model import frontend
 
     height, width = figures["eye_height_mv"], figures["eye_width_ui"]
     if not (height > 0 and width > 0):
         raise LaneError(f"the transistor eye is closed ({height:.1f} mV, {width:.3f} UI), so no margin compares")
-    model = fitted_eye
+    model = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(PRBS7_PERIOD), preset=PRESET)
     if not (math.isfinite(model.height_mv) and math.isfinite(model.width_ui)):
-        raise LaneError("the fitted model's eye is not finite")
+        raise LaneError("the model's eye is not finite")
     errors = (abs(model.height_mv - height) / height, abs(model.width_ui - width) / width)
-    ac_model = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(PRBS7_PERIOD), preset=PRESET)
     return {
         "model_eye_height_mv": model.height_mv,
         "model_eye_width_ui": model.width_ui,
         "model_sample_late_ui": model.even_late_ui,
         "sample_phase_error_ui": model.even_late_ui - figures["sample_late_ui"],
         "margin_error_pct": 100 * max(errors),
-        "model_ac_eye_height_mv": ac_model.height_mv,
-        "model_ac_eye_width_ui": ac_model.width_ui,
     }
 
 
@@ -380,18 +379,15 @@ def main():
     bits = transmitter.prbs7(BITS_SENT)
     deck, applied = write_deck(env, netlist, workdir, codes, bits)
 
-    # The front-end fit and the error slicer's decision instant at the lane's code run beside
-    # the lane transient and are shorter, so they add no wall time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fitting = pool.submit(model_bench.fit_front_end, env, workdir / "pulse_fit", parameters, blocks,
-                              codes, PRESET, netlist)
+    # The error slicer's decision instant at the lane's code runs beside the lane transient
+    # and is shorter, so it adds no wall time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
         deciding = pool.submit(threshold_bench.run_decision_instant, env["header"], netlist,
                                workdir / "decision", env["vdd"], codes["dac"], codes["dac_range"],
                                effective_threshold, blocks["clock_rise_ps"] * 1e-12)
         print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 27 CPU-min; "
               f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
         cpu_seconds = run_ngspice(deck, LANE_TIMEOUT)
-        fitted = fitting.result()
         decision = deciding.result()
     names = ["v(xlane.slp)", "v(xlane.sln)", "v(xlane.vthp)", "v(xlane.vthn)", "v(xlane.clk_e)",
              "v(xlane.clk_o)", "v(clk_div)", "i(v_vdd)"] + [f"v({name})" for name in DOUT_PORTS + EOUT_PORTS]
@@ -402,9 +398,7 @@ def main():
     figures["eout_threshold_mv"] = decision["threshold_v"] * 1e3
     figures["eout_gap_mv"] = decision["gap_v"] * 1e3
     figures["eout_decision_strays"] = decision["strays"]
-    figures.update(model_comparison(parameters, codes, figures, fitted.eye))
-    figures["fit_residual_rms_mv"] = fitted.fit.residual_rms_mv
-    figures["fit_cpu_s"] = fitted.fit.cpu_s
+    figures.update(model_comparison(parameters, codes, figures))
 
     (workdir / "codes.json").write_text(json.dumps({**codes, **applied}, indent=1, default=float))
     print(f"gdc_code = {codes['gdc']}")

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.blocks import decks                        # noqa: E402
 from benches.environment import bench_environment        # noqa: E402
-from model import frontend, measure, stateye              # noqa: E402
+from model import frontend, measure, stateye, transmitter  # noqa: E402
 from model.parameters import FULL_RATE_BAUD, LaneParameters  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -39,8 +39,10 @@ EXIT_LIMIT       = 2000                    # cycles the logic may take to return
 NOISE_PAIRS      = [(gdc, gdc2) for gdc in (0, 8, 16, 24, 31) for gdc2 in (0, 7)]
 CYCLE_UI         = 8                       # one clk_div cycle carries a word of 8 bits
 EYE_PLOT_FILE    = "stateye_inputs.npz"
+PRBS7_PERIOD     = 127
 PARAMETERS_FILE  = "parameters.pkl"
 CLOCK_RISE_PS    = (20.0, 400.0)           # plausible 20-80 % times of clk at the slicer pins
+TERMINATION_TOLERANCE = 0.03               # AC input at its lowest frequency against the DC bench
 
 
 class ModelError(RuntimeError):
@@ -55,14 +57,41 @@ def log(message):
 # block simulations
 # ------------------------------------------------------------------
 
-def _ctle_full(env, workdir):
-    from benches.ctle import ALL_PAIRS, run_ctle_ac
-    return run_ctle_ac(env["header"], env["netlist"], workdir / "ctle_full", ALL_PAIRS, half=False)
+def _ctle(env, workdir, half=False):
+    """Responses of every code pair and the receiver's input impedance per leg, in one mode."""
+    from benches.ctle import ALL_PAIRS, read_impedance, run_ctle_ac
+    folder = workdir / ("ctle_half" if half else "ctle_full")
+    responses = run_ctle_ac(env["header"], env["netlist"], folder, ALL_PAIRS, half=half)
+    return responses, read_impedance(folder, half=half)
 
 
-def _pi_table(env, workdir):
+def _termination(env, workdir):
+    deck = decks.termination_deck(env["header"], env["netlist"], workdir / "termination", env["vdd"])
+    return decks.read_termination(decks.run_ngspice(deck))
+
+
+def _kickback(env, workdir, apertures):
+    """Kickback at the bench's codes, read at the slicers' apertures once those are measured."""
+    from benches.kickback import run_kickback
+    return run_kickback(env["header"], env["netlist"], workdir / "kickback", env["vdd"], aperture_s=apertures,
+                        with_pattern=True)
+
+
+def receiver_load(load, termination_ohm):
+    """The load that the AC run gives, checked against the termination's DC resistance."""
+    freq, impedance = load
+    low = 2 * float(np.real(impedance[0]))
+    if not (math.isfinite(termination_ohm) and termination_ohm > 0):
+        raise ModelError(f"termination of {termination_ohm!r} ohm")
+    if abs(low - termination_ohm) > TERMINATION_TOLERANCE * termination_ohm:
+        raise ModelError(f"the receiver's input at {freq[0]:.3g} Hz is {low:.1f} ohm against the "
+                         f"termination's {termination_ohm:.1f} ohm at DC")
+    return low
+
+
+def _pi_table(env, workdir, half=0):
     from benches.pi import run_pi_table
-    table = run_pi_table(env["header"], env["netlist"], workdir / "pi", half=0)
+    table = run_pi_table(env["header"], env["netlist"], workdir / ("pi_half" if half else "pi"), half=half)
     missing = [name for name in ("clk_e", "clk_o", "clk_x") if name not in table]
     if missing:
         raise ModelError(f"interpolator table lacks {', '.join(missing)}")
@@ -94,8 +123,9 @@ def _thresholds(env, workdir, jobs, clock_rise_s):
                           clock_rise_s=clock_rise_s)
 
 
-def _offsets(env, workdir, cell):
-    deck = decks.offset_deck(env["header"], env["netlist"], workdir / "offset", env["vdd"], cell)
+def _offsets(env, workdir, cell, clock_rise_s):
+    deck = decks.offset_deck(env["header"], env["netlist"], workdir / "offset", env["vdd"], cell,
+                             clock_rise_s=clock_rise_s)
     return decks.read_offsets(decks.run_ngspice(deck))
 
 
@@ -168,7 +198,7 @@ def sampling_phases(table, aperture_s, ui_s=1 / FULL_RATE_BAUD):
         edges = np.asarray(table[clock], dtype=float)
         if edges.shape != (64,) or not np.all(np.isfinite(edges)):
             raise ModelError(f"phase table of {clock} must hold 64 finite phases")
-        phases[name] = np.mod(model_phase_table(edges) + aperture_s[slicer] / ui_s, 2.0)
+        phases[name] = np.mod(model_phase_table(edges, 2 * ui_s, ui_s) + aperture_s[slicer] / ui_s, 2.0)
     return phases
 
 
@@ -198,20 +228,39 @@ def characterise(env, workdir, workers=WORKERS):
     def threshold_job():
         return _thresholds(env, workdir, 2 if workers > 2 else 1, clock_rise_s())
 
+    # The kickback runs need no aperture, only their reading does, so they start at once.
+    apertures_found, apertures_done = {}, {"data": threading.Event(), "error": threading.Event()}
+
+    def aperture_kept(slicer):
+        try:
+            apertures_found[slicer] = aperture_job(slicer)
+            return apertures_found[slicer]
+        finally:
+            apertures_done[slicer].set()
+
+    def apertures():
+        for slicer, done in apertures_done.items():
+            done.wait()
+            if slicer not in apertures_found:
+                raise ModelError(f"no {slicer} aperture for the kickback reading")
+        return dict(apertures_found)
+
     # The interpolator first, as the longest and the one the slicer decks wait for; the
     # runs that need no clock edge fill the other workers meanwhile.
     jobs = {
         "pi":             pi_job,
-        "ctle":           lambda: _ctle_full(env, workdir),
+        "ctle":           lambda: _ctle(env, workdir),
         "ladder":         lambda: _ladder(env, workdir),
         "deser":          lambda: _deser(env, workdir),
+        "kickback":       lambda: _kickback(env, workdir, apertures),
         "threshold":      threshold_job,
-        "aperture":       lambda: aperture_job("data"),
-        "aperture_error": lambda: aperture_job("error"),
+        "aperture":       lambda: aperture_kept("data"),
+        "aperture_error": lambda: aperture_kept("error"),
+        "termination":    lambda: _termination(env, workdir),
         "ctle_wake":      lambda: _ctle_wake(env, workdir),
         "slicer_wake":    lambda: _slicer_wake(env, workdir),
-        "offset_data":    lambda: _offsets(env, workdir, "slicer_data"),
-        "offset_error":   lambda: _offsets(env, workdir, "slicer_err"),
+        "offset_data":    lambda: _offsets(env, workdir, "slicer_data", clock_rise_s()),
+        "offset_error":   lambda: _offsets(env, workdir, "slicer_err", clock_rise_s()),
         "noise":          lambda: _noise(env, workdir),
     }
     started = time.time()
@@ -220,10 +269,12 @@ def characterise(env, workdir, workers=WORKERS):
 
     aperture = {"data": found["aperture"], "error": found["aperture_error"]}
     (settle_0, half_lsb_0), (settle_1, half_lsb_1) = found["ladder"]
+    responses, load = found["ctle"]
+    kickback = found["kickback"]
     parameters = LaneParameters(
         source=f"block simulations at {env['corner']}",
         baud=FULL_RATE_BAUD,
-        responses=found["ctle"],
+        responses=frontend.loaded_responses(responses, load, kickback["pattern_compression"]),
         phases_ui=sampling_phases(found["pi"], aperture),
         threshold_mv=np.asarray(found["threshold"]["table_mv"], dtype=float),
         offset_sigma_mv=decks.offset_sigma_mv(found["offset_data"]),
@@ -232,8 +283,17 @@ def characterise(env, workdir, workers=WORKERS):
         ladder_settle_ns=max(settle_0, settle_1),
         deser_latency_ns=found["deser"],
         wake_us={"ctle": found["ctle_wake"], "slicer": max(found["slicer_wake"].values())},
+        kickback_offset_mv=kickback["pattern_offset_mv"],
     ).check()
     figures = {
+        "termination_ohm": found["termination"],
+        "receiver_low_ohm": receiver_load(load, found["termination"]),
+        "kickback_mv": kickback["disturbance_mv"],
+        "kickback_compression": kickback["pattern_compression"],
+        "kickback_offset_mv": kickback["pattern_offset_mv"],
+        "kickback_pattern_mv": kickback["pattern_disturbance_mv"],
+        "kickback_eye_held_mv": kickback["pattern_eye_held_mv"],
+        "kickback_eye_clocked_mv": kickback["pattern_eye_clocked_mv"],
         "offset_sigma_mv": parameters.offset_sigma_mv,
         "error_offset_sigma_mv": parameters.error_offset_sigma_mv,
         "offset_samples": len(found["offset_data"]),
@@ -303,7 +363,7 @@ def idle_restart_us(result, ui_s):
 
 
 # ------------------------------------------------------------------
-# front end fitted to a clocked transient
+# slicer phases
 # ------------------------------------------------------------------
 
 def sample_phases(parameters, code, centre_ui=None):
@@ -326,50 +386,103 @@ def clock_phases(parameters, figures, code, centre_ui=None):
     return float(np.mod(even - aperture, 2.0)), float(np.mod(odd - aperture, 2.0))
 
 
-def fit_front_end(env, workdir, parameters, figures, codes, preset, netlist=None, centre_ui=None):
-    """Clocked front end at trained codes through the channel, fitted to one pulse per UI parity."""
-    from benches.pulse_fit import fit_at_codes
-    even, odd = clock_phases(parameters, figures, codes["pi"], centre_ui)
-    if "clock_rise_ps" not in figures:
-        raise ModelError("the block figures hold no clock_rise_ps for the front-end deck")
-    return fit_at_codes(env["header"], netlist or env["netlist"], workdir, env["vdd"], codes, even, odd,
-                        figures["clock_rise_ps"] * 1e-12, preset)
+# ------------------------------------------------------------------
+# half speed
+# ------------------------------------------------------------------
+
+def characterise_half(env, workdir, parameters, figures, workers=WORKERS):
+    """Half-speed parameters from the CTLE, its load, the interpolator and the deserialiser at 1 GBd.
+
+    The slicers, the ladder, the noise and the kickback keep their full-rate figures, and the
+    apertures their full-rate delays in seconds.
+    """
+    workdir = pathlib.Path(workdir)
+    jobs = {
+        "ctle": lambda: _ctle(env, workdir, half=True),
+        "pi":   lambda: _pi_table(env, workdir, half=1),
+        "deser": lambda: decks.deser_latency_ns(env["header"], env["netlist"], workdir / "deser_half",
+                                                env["corner"], rate="half"),
+    }
+    started = time.time()
+    found = run_jobs(jobs, workers)
+    log(f"half-speed block simulations took {time.time() - started:.0f} s")
+    responses, load = found["ctle"]
+    aperture = {"data": figures["aperture_ps"] * 1e-12, "error": figures["aperture_error_ps"] * 1e-12}
+    ui_s = 2 / FULL_RATE_BAUD
+    return LaneParameters(**{
+        **parameters.__dict__,
+        "source": f"block simulations at {env['corner']}, half speed",
+        "baud": FULL_RATE_BAUD / 2,
+        "responses": frontend.loaded_responses(responses, load, figures["kickback_compression"]),
+        "phases_ui": sampling_phases(found["pi"], aperture, ui_s),
+        "deser_latency_ns": found["deser"],
+    }).check()
 
 
 # ------------------------------------------------------------------
 # statistical eye and BER
 # ------------------------------------------------------------------
 
-def slicer_eyes(parameters, result, fit):
+def slicer_eyes(parameters, result, preset):
     """Statistical eye of the even and odd data slicer around the eye centre, with the run's tracking.
 
-    Each slicer sees the fitted pulse of the UI parity it samples in, and the fit's
-    data-independent offset at its phase comes back as a decision threshold in mV.
+    Both slicers see the model's pulse at the trained codes, and the kickback's constant
+    part comes back as a decision threshold in mV.
     """
     codes = held_codes(result)
     window = result.window("track", "track_end")
-    eyes, pulses, thresholds = {}, {}, {}
-    centred = sample_phases(parameters, codes["pi"], codes["centre_ui"])
+    t, v = frontend.slicer_pulse(parameters, (codes["gdc"], codes["gdc2"]), preset)
+    eyes = {}
     for column, name in enumerate(("even", "odd")):
-        phase = centred[column]
-        t, v = fit.pulse(phase)
         errors = np.asarray(result.phase_error_ui[window, column], dtype=float)
         eyes[name] = stateye.StatisticalEye(t, v, parameters.ui_s, codes["centre_ui"],
                                             parameters.noise_rms_mv, parameters.offset_sigma_mv,
                                             tracking_ui=errors)
-        pulses[name] = (t, v)
-        thresholds[name] = -fit.offset(phase) * 1e3
-    return eyes, pulses, thresholds, codes
+    threshold_mv = -parameters.kickback_offset_mv
+    return eyes, (t, v), threshold_mv, codes
 
 
-def half_rate_main_mv(env, workdir, parameters, pair, preset):
-    """Main cursor at the slicer at half speed for a code pair, from its own AC run."""
-    from benches.ctle import run_ctle_ac
-    responses = run_ctle_ac(env["header"], env["netlist"], pathlib.Path(workdir) / f"ctle_half_{preset}",
-                            [pair], half=True)
-    half = LaneParameters(**{**parameters.__dict__, "baud": FULL_RATE_BAUD / 2, "responses": responses})
-    t, v = frontend.slicer_pulse(half, pair, preset)
-    return float(np.max(v) * 1e3)
+def worst_ber(parameters, runs, label):
+    """log10 BER of each data slicer, worst over presets and tone sets, and the eye of preset B with both tones.
+
+    A run that failed to train leaves no phase to estimate at, so it counts as BER 1.
+    """
+    worst = {"even": -math.inf, "odd": -math.inf}
+    chosen = None
+    for preset in PRESETS:
+        for tone_name in TONES:
+            result = runs[(preset, tone_name)]
+            if not result.trained:
+                log(f"{label}, preset {preset}, tones {tone_name}: training failed ({result.cause})")
+                worst = {name: 0.0 for name in worst}
+                continue
+            eyes, pulse, threshold_mv, codes = slicer_eyes(parameters, result, preset)
+            for name, eye in eyes.items():
+                value = eye.log10_ber(0.0, threshold_mv)
+                log(f"{label}, preset {preset}, tones {tone_name}, {name} slicer: log10 BER {value:.2f}")
+                worst[name] = max(worst[name], value)
+            if (preset, tone_name) == ("B", "both"):
+                name = max(eyes, key=lambda key: eyes[key].log10_ber(0.0, threshold_mv))
+                chosen = (name, eyes[name], pulse, threshold_mv, codes, result)
+    return worst, chosen
+
+
+def eye_figures(chosen, suffix=""):
+    """Eye of the chosen slicer at 1e-12, at its own centre and at the phase the loop holds."""
+    name, eye, _, threshold_mv, _, _ = chosen
+    return {
+        f"stat_eye_height_mv{suffix}": eye.height_mv(),
+        f"stat_eye_width_ui{suffix}": eye.width_ui(threshold_mv=threshold_mv),
+        f"stat_eye_centre_ui{suffix}": eye.centre_ui(),
+        f"held_eye_height_mv{suffix}": eye.height_mv(phase_ui=0.0),
+        f"held_eye_width_ui{suffix}": eye.width_ui(threshold_mv=threshold_mv, phase_ui=0.0),
+    }
+
+
+def training_jobs(parameters, workdir, prefix=""):
+    return {(preset, tone_name): (lambda p=preset, n=tone_name, t=tones:
+                                  _train(parameters, workdir / f"train{prefix}_{p}_{n}", p, t))
+            for preset in PRESETS for tone_name, tones in TONES.items()}
 
 
 # ------------------------------------------------------------------
@@ -382,17 +495,15 @@ def bench(env, workers=WORKERS):
     parameters, figures = characterise(env, workdir / "blocks", workers)
     ui_s = parameters.ui_s
 
-    # training runs
-    jobs = {}
-    for preset in PRESETS:
-        for tone_name, tones in TONES.items():
-            jobs[(preset, tone_name)] = (lambda p=preset, n=tone_name, t=tones:
-                                         _train(parameters, workdir / f"train_{p}_{n}", p, t))
+    # training runs, beside the half-speed block simulations
+    jobs = training_jobs(parameters, workdir)
     jobs[IDLE_RUN] = lambda: _train(parameters, workdir / "train_idle", IDLE_RUN[0], scenario="idle")
     jobs[("B", PPM_SWEEP[0])] = lambda: _train(parameters, workdir / f"train_ppm{PPM_SWEEP[0]}", "B",
                                                ppm=PPM_SWEEP[0])
+    jobs["half"] = lambda: characterise_half(env, workdir / "blocks_half", parameters, figures, 2)
     started = time.time()
     runs = run_jobs(jobs, workers)
+    half = runs.pop("half")
 
     # frequency offset, downwards until one is tracked
     tracked = 0
@@ -403,9 +514,12 @@ def bench(env, workers=WORKERS):
             tracked = ppm
             break
     figures["ppm_tracked"] = tracked
+
+    # half speed
+    runs_half = run_jobs(training_jobs(half, workdir, "_half"), workers)
     log(f"training runs took {time.time() - started:.0f} s")
 
-    # trained codes
+    # trained codes and the model's deterministic eye at them
     for preset in PRESETS:
         result = runs[(preset, "both")]
         figures[f"trained_{preset.lower()}"] = int(result.trained)
@@ -414,66 +528,35 @@ def bench(env, workers=WORKERS):
             codes = held_codes(result)
             for name in ("gdc", "gdc2", "dac", "dac_range", "pi"):
                 figures[f"{name}_{preset.lower()}"] = codes[name]
+    # at the codes of the run without jitter, which are the ones the lane takes
+    if runs[IDLE_RUN].trained:
+        codes = held_codes(runs[IDLE_RUN])
+        eye = frontend.deterministic_eye(parameters, codes, transmitter.prbs7(PRBS7_PERIOD), preset="B")
+        figures["det_eye_height_mv"] = eye.height_mv
+        figures["det_eye_width_ui"] = eye.width_ui
 
-    # fitted front end, beside the half-rate AC run
-    # Each preset is fitted once, at the codes of its first trained run. The clocks are placed
-    # at that run's eye centre, because the code held at the end of a run with jitter tones
-    # can lie a third of a UI away from it.
-    jobs = {}
+    # BER of each data slicer at its own phase, at both rates
+    for rate, rate_parameters, rate_runs, suffix in (("full rate", parameters, runs, ""),
+                                                     ("half speed", half, runs_half, "_half")):
+        worst, chosen = worst_ber(rate_parameters, rate_runs, rate)
+        figures[f"log10_ber_even{suffix}"] = worst["even"]
+        figures[f"log10_ber_odd{suffix}"] = worst["odd"]
+        figures[f"log10_ber{suffix}"] = max(worst.values())
+        if chosen is None:
+            continue
+        figures.update(eye_figures(chosen, suffix))
+        if not suffix:
+            name, eye, (t, v), threshold_mv, codes, result = chosen
+            np.savez(workdir / EYE_PLOT_FILE, t=t, v=v, ui_s=ui_s, delay_ui=codes["centre_ui"],
+                     noise_rms_mv=parameters.noise_rms_mv, offset_sigma_mv=parameters.offset_sigma_mv,
+                     tracking_ui=result.phase_error_ui[result.window("track", "track_end"),
+                                                       ("even", "odd").index(name)],
+                     run=f"bench model at {env['corner']}, {'/'.join(workdir.parts[-3:])}")
     for preset in PRESETS:
-        trained = [runs[(preset, name)] for name in TONES if runs[(preset, name)].trained]
-        if trained:
-            codes = held_codes(trained[0])
-            jobs[preset] = (lambda p=preset, c=codes:
-                            fit_front_end(env, workdir / f"pulse_fit_{p}", parameters, figures, c, p,
-                                          centre_ui=c["centre_ui"]))
-    if "gdc_b" in figures:
-        jobs["half_rate"] = lambda: half_rate_main_mv(env, workdir, parameters,
-                                                      (figures["gdc_b"], figures["gdc2_b"]), "B")
-    started = time.time()
-    after_training = run_jobs(jobs, workers)
-    log(f"pulse fits took {time.time() - started:.0f} s")
-    fits = {preset: after_training[preset] for preset in PRESETS if preset in after_training}
-    for preset, fitted in fits.items():
-        figures[f"fit_residual_rms_mv_{preset.lower()}"] = fitted.fit.residual_rms_mv
-        figures[f"fit_cpu_s_{preset.lower()}"] = fitted.fit.cpu_s
-    if "B" in fits:
-        figures["det_eye_height_mv"] = fits["B"].eye.height_mv
-        figures["det_eye_width_ui"] = fits["B"].eye.width_ui
-
-    # BER of each data slicer at its own phase
-    worst = {"even": -math.inf, "odd": -math.inf}
-    plot_inputs = None
-    for preset in PRESETS:
-        for tone_name in TONES:
-            result = runs[(preset, tone_name)]
-            if not result.trained:
-                # no lock leaves no phase to estimate at, so the run counts as BER 1
-                log(f"preset {preset}, tones {tone_name}: training failed ({result.cause})")
-                worst = {name: 0.0 for name in worst}
-                continue
-            eyes, pulses, thresholds, codes = slicer_eyes(parameters, result, fits[preset].fit)
-            for name, eye in eyes.items():
-                value = eye.log10_ber(0.0, thresholds[name])
-                log(f"preset {preset}, tones {tone_name}, {name} slicer: log10 BER {value:.2f}")
-                worst[name] = max(worst[name], value)
-            if (preset, tone_name) == ("B", "both"):
-                chosen = max(eyes, key=lambda name: eyes[name].log10_ber(0.0, thresholds[name]))
-                figures["stat_eye_height_mv"] = eyes[chosen].height_mv()
-                figures["stat_eye_width_ui"] = eyes[chosen].width_ui()
-                figures["stat_eye_centre_ui"] = eyes[chosen].centre_ui()
-                pulse = pulses[chosen]
-                plot_inputs = {"t": pulse[0], "v": pulse[1], "ui_s": ui_s, "delay_ui": codes["centre_ui"],
-                               "noise_rms_mv": parameters.noise_rms_mv,
-                               "offset_sigma_mv": parameters.offset_sigma_mv,
-                               "tracking_ui": result.phase_error_ui[result.window("track", "track_end"),
-                                                                    ("even", "odd").index(chosen)],
-                               "run": f"bench model at {env['corner']}, {'/'.join(workdir.parts[-3:])}"}
-    figures["log10_ber_even"] = worst["even"]
-    figures["log10_ber_odd"] = worst["odd"]
-    figures["log10_ber"] = max(worst.values())
-    if plot_inputs is not None:
-        np.savez(workdir / EYE_PLOT_FILE, **plot_inputs)
+        result = runs_half[(preset, "both")]
+        figures[f"trained_half_{preset.lower()}"] = int(result.trained)
+        if result.trained:
+            figures[f"dac_range_half_{preset.lower()}"] = held_codes(result)["dac_range"]
 
     # idle exit
     restart = idle_restart_us(runs[IDLE_RUN], ui_s)
@@ -486,12 +569,6 @@ def bench(env, workers=WORKERS):
         for name, value in held_codes(runs[IDLE_RUN]).items():
             if name != "centre_ui":
                 figures[f"{name}_b_plain"] = value
-
-    # DAC range at half speed
-    if "half_rate" in after_training:
-        main_mv = after_training["half_rate"]
-        figures["half_main_cursor_mv"] = main_mv
-        figures["dac_range_half"] = int(main_mv > parameters.threshold_mv[0][-1])
 
     # assumptions of the estimate
     figures["rj_rms_ui"] = stateye.RJ_RMS_UI

@@ -13,8 +13,13 @@
 .param vpre = -0.05
 
 * ------------------------------------------------------------------ supply and clock
+* The clock is a ramp with the 20-80 % time of the lane's slicer clocks at tt (clock_rise_ps of
+* the interpolator bench). Driving the slicer through pi and clkbuf instead cost 14 CPU-s a
+* search step, about 80 CPU-min for the 20 samples.
+.param clock_rise = 97p
+.param clock_ramp = {clock_rise/0.6}
 vsup  vdd   0     {vdd}
-vck   ck    0     pulse(0 {vdd} 0.975n 50p 50p 450p 1n)
+vck   ck    0     pulse(0 {vdd} {1n-clock_ramp/2} {clock_ramp} {clock_ramp} {500p-clock_ramp} 1n)
 rck   ck    clk   100
 
 * ------------------------------------------------------------------ inputs

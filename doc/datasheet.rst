@@ -106,14 +106,14 @@ or power at the typical corner from the block's own testbench.
      - 2.41 mA
      - 2.5 mA
    * - slicer_data
-     - StrongARM, nfet_01v8 w = 36 l = 0.18 input pair, NAND SR latch, 147 / 188 ps clk-to-q at
-       +-5 mV
-     - 0.55 to 0.60 pJ a decision
+     - StrongARM, nfet_01v8 w = 36 l = 0.18 input pair, a w = 18 dummy from each input to the
+       opposite drain against kickback, NAND SR latch, 153 / 193 ps clk-to-q at +-5 mV
+     - 0.74 to 0.77 pJ a decision
      - sigma <= 3.5 mV
    * - slicer_err
-     - StrongARM with an 18 um data pair and a 15 um threshold pair on the same tail, about
+     - StrongARM with an 18 um data pair and a 16.5 um threshold pair on the same tail, about
        25 fF from each threshold net to each input, so that both pairs see the same kicked
-       common mode; 222 / 163 / 124 ps clk-to-q at 5 mV at slow / tt / fast
+       common mode; 222 / 164 / 124 ps clk-to-q at 5 mV at slow / tt / fast
      - 0.55 to 0.60 pJ a decision
      - 5 mV in 250 ps
    * - dac_ladder
@@ -508,7 +508,9 @@ below gives the figures of the schematic, in the order ss_cold, ff_hot, ss_rc_lo
      - 0
 
 No block stopped working and every row of the specification held. The three budget misses stand
-in the pending list. The transistor lane was not run at the crossed corners.
+in the pending list. The transistor lane was not run at the crossed corners. These runs were made
+before the data slicers got their neutralising dummies and the error slicer its wider threshold
+pair, and were not repeated since.
 
 8. Open items
 =============

@@ -215,3 +215,100 @@ the test or run that covers it.
      - Budget from the measured cost, never fewer bits or corners.
      - ``.ci/run`` prints its wall time and core count. The last clean-clone run took 3961 s on
        8 cores, over the budget; the README names the benches that take the time.
+
+4. Findings on the trained lane
+===============================
+
+The lane trained by the logic on the model was read again from a clean clone at tt, slow and fast,
+with its netlists, its waveforms at the slicer inputs and clocks, the logic and the model. The
+table below keeps each finding with the test or run that covers it. Findings whose test is later
+work stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - K1
+     - The model that trains the logic was 17 to 30 % off the transistors, because kickback and
+       the termination's spread were missing from it, so the dLev it found lay above every
+       sample of a 1 at tt and fast and the error slicer carried no timing there.
+       ``model_agreement`` compared the lane with a pulse fitted to the same front end.
+     - Neutralising dummies on the input pairs of slicer_data. slicer_err carries none, because
+       its own dummies moved its threshold pair off the data pair's common mode (K9). The
+       model's front end comes from block simulations alone: the AC responses loaded by the
+       slicers, the receiver's input impedance on the channel (checked against the
+       termination's DC bench), and the kickback bench's line through the disturbances of a
+       PRBS7 pattern at the decision instants. The pulse fitted to the clocked front end runs
+       outside CI (``make frontend-fit``).
+     - The kickback bench's row ``slicer_kickback`` at every corner, the lane's
+       ``error_high_pct`` (row ``error_bit_share``) and ``model_agreement`` judged on the model
+       that trained the logic.
+   * - K2
+     - The logic misses 4 ns at the slow Liberty corners on the path from the captured vote into
+       the loop filter, and reset fans out unbuffered.
+     - A registered vote selecting sums formed a cycle ahead, and a buffered reset tree.
+     - The flow rows, which are later work.
+   * - K3
+     - The even-to-odd clock spacing rests on minimum-size converter inverters, with a sigma of
+       about 12 ps against 5 ps, and half speed is never simulated in pi or clkbuf.
+     - Gain ahead of a larger converter.
+     - A clock bench with 20 mismatch samples and the pi bench at both rates, which are later
+       work.
+   * - K4
+     - Two Monte Carlo runs of the same slicer disagreed by a factor of two (sigma 1.98 and
+       4.13 mV).
+     - The model's offset deck drew with the header's seed, because ngspice keeps the first
+       ``.option seed`` it reads. Its seed now comes ahead of the header and the deck checks
+       the seed in force. The row's 20 seeds draw an unusually narrow set of slicers.
+     - The model bench's ``offset_sigma_mv`` and the ``slicer_offset`` row, compared in the note
+       on the slicer offset Monte Carlo seed.
+   * - K5
+     - Random jitter was cut at 9 sigma, which set the printed BER, and half speed had no BER.
+     - Gaussian tails to the BER floor, the eye height and width at 1e-12 at the held phase,
+       and a half-speed estimate.
+     - ``tests/test_stateye.py`` (random jitter alone against the Q function), the model
+       bench's ``held_eye_height_mv`` and ``held_eye_width_ui``, and the row ``ber_half``.
+   * - K6
+     - The logic bench runs on idealised parameters and some cases check little.
+     - Cases on the model bench's parameter sets at slow and fast, each checking its outcome.
+     - The logic bench, later work.
+   * - K7
+     - The offset decks clocked the slicers with 50 ps edges, where the lane's rise in 81 to
+       111 ps.
+     - Both offset decks take the clock edge of the lane's clock path, the model's from the pi
+       bench at the corner and the row's at the tt figure.
+     - ``tests/test_model_bench.py`` (the decks' clock edges), the ``slicer_offset`` row and the
+       model bench's offset sigma. The drawn clock path is later work.
+   * - K8
+     - CI's time depends on the machine's load and will exceed 7,200 s on 2 cores.
+     - Cut the lane's CPU without fewer bits or corners, run configurations side by side.
+     - ``.ci/run`` prints its wall time, later work for the CPU seconds.
+   * - K9
+     - Neutralising only the input pairs could move the error slicer's threshold pair away from
+       the data pair's common mode.
+     - Neutralised in the same proportion, the threshold pair sat 34 to 45 mV off, so
+       slicer_err has no dummies and a 16.5 um threshold pair.
+     - The threshold bench's rows, among them ``threshold_common_mode``, on the clocked slicers
+       with the neutralised data slicers at every corner.
+   * - K10
+     - The dLev row needs the model's data level within about 15 % of the lane's, tighter than
+       ``model_agreement``.
+     - None to the row.
+     - The row ``error_bit_share`` itself.
+   * - K11
+     - A registered vote adds a cycle of latency unless the lines are formed ahead.
+     - Next phase and lines formed for each candidate step during the vote's cycle.
+     - The logic bench's jitter cases, later work.
+   * - K12
+     - The slow-cold Liberty corner must gate setup, not only be recorded.
+     - Setup and recovery slack taken over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
+     - The flow rows, later work.
+   * - K13
+     - The plan's runs exceed its CI budget, and a duty-cycle loop would multiply them.
+     - No duty-cycle loop, the fitted front-end pulse outside CI, the threshold rows from the
+       model bench.
+     - ``.ci/run`` prints its wall time; the fitted pulse now runs only as ``make frontend-fit``.

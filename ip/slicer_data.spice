@@ -9,6 +9,15 @@ XMT    tail clk  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6 ad=4.3
 XM1    sp   inp  tail vss  sky130_fd_pr__nfet_01v8     w=36   l=0.18 nf=4 ad=5.22  as=7.83  pd=37.16 ps=55.74
 XM2    sn   inn  tail vss  sky130_fd_pr__nfet_01v8     w=36   l=0.18 nf=4 ad=5.22  as=7.83  pd=37.16 ps=55.74
 
+* ------------------------------------------------------------------ kickback neutralisers
+* Each input also drives the opposite drain through a dummy of half the pair's width, source
+* and drain joined. Off while the drains sit at vdd, it adds the input device's two overlaps,
+* and once the drains fall it inverts to half the channel, as the input device does in triode,
+* so a drain difference no longer kicks the inputs apart. Wider dummies cut the kick late in
+* the decision further but kick the inputs apart earlier, at the sampling instant itself.
+XMN1   sn   inp  sn   vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=4 ad=2.61  as=3.915 pd=19.16 ps=28.74
+XMN2   sp   inn  sp   vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=4 ad=2.61  as=3.915 pd=19.16 ps=28.74
+
 * ------------------------------------------------------------------ regenerative latch
 * the latch nmos reaches the input at 0.26 of its own mismatch, so it is wider than speed needs
 XM3    rp   rn   sp   vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.15 nf=4 ad=1.45  as=2.175 pd=11.16 ps=16.74

@@ -7,14 +7,16 @@
 * The threshold pair shares the data pair's tail, so the decision is inp + vthn against
 * inn + vthp. The gain of each pair follows its own common mode at the sampling instant,
 * which the coupling capacitors below keep equal. The data pair is half the data slicer's
-* width to halve its kickback. The threshold pair is narrower again because the three
-* slicers' kick compresses the differential at inp and inn by more than at vthp and vthn,
-* and 15 um puts the threshold gain near 1 at every corner.
+* width to halve its kickback. The pairs carry no neutralising dummies: dummies in the same
+* proportion as the data slicer's moved the threshold pair's common mode 34 to 45 mV off the
+* data pair's at tt and fast and its gain to 0.795 at slow. The neutralised data slicers
+* compress inp and inn less than before, so the threshold pair is 16.5 um, which puts the
+* threshold gain between 0.88 and 1.10 over the corners.
 XMT    tail clk  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=30   l=0.15 nf=6 ad=4.35  as=5.8   pd=31.74 ps=42.32
 XM1    sp   inp  tail vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
 XM2    sn   inn  tail vss  sky130_fd_pr__nfet_01v8     w=18   l=0.18 nf=2 ad=2.61  as=5.22  pd=18.58 ps=37.16
-XM1T   sp   vthn tail vss  sky130_fd_pr__nfet_01v8     w=15   l=0.18 nf=2 ad=2.175 as=4.35  pd=15.58 ps=31.16
-XM2T   sn   vthp tail vss  sky130_fd_pr__nfet_01v8     w=15   l=0.18 nf=2 ad=2.175 as=4.35  pd=15.58 ps=31.16
+XM1T   sp   vthn tail vss  sky130_fd_pr__nfet_01v8     w=16.5 l=0.18 nf=2 ad=2.393 as=4.785 pd=17.08 ps=34.16
+XM2T   sn   vthp tail vss  sky130_fd_pr__nfet_01v8     w=16.5 l=0.18 nf=2 ad=2.393 as=4.785 pd=17.08 ps=34.16
 
 * ------------------------------------------------------------------ regenerative latch
 * the latch nmos reaches the input at 0.26 of its own mismatch, so it is wider than speed needs

@@ -191,6 +191,37 @@ def dc_gain():
 
 
 # ------------------------------------------------------------------
+# Receiver load
+# ------------------------------------------------------------------
+
+
+def loaded_response(freq_hz, load_ohm):
+    """Receive-pin voltage over open-circuit source voltage, per leg, into a load of its own.
+
+    load_ohm is the receiver's input impedance per leg at each frequency, with its pad,
+    so the channel is taken without the receive pad. The source is the module's 50 ohm.
+    """
+    freq = np.asarray(freq_hz, dtype=float)
+    load = np.asarray(load_ohm, dtype=complex)
+    if freq.ndim != 1 or freq.shape != load.shape or freq.size == 0:
+        raise ValueError("frequencies and loads must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(load))):
+        raise ValueError("frequencies and loads must be finite")
+    if np.any(freq <= 0) or np.any(load.real <= 0):
+        raise ValueError("frequencies must be positive and loads passive")
+    network = _leg(freq, rx_pad=False, coupling=True)
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
+    reflection = (load - PORT_IMPEDANCE) / (load + PORT_IMPEDANCE)
+    return s21 * (1 + reflection) / (1 - s22 * reflection) / 2
+
+
+def load_correction(freq_hz, load_ohm):
+    """Pin voltage into the receiver's own load over that into the channel model's 50 ohm and pad."""
+    freq = np.asarray(freq_hz, dtype=float)
+    return loaded_response(freq, load_ohm) / channel_response(freq)
+
+
+# ------------------------------------------------------------------
 # Pulse response by FFT
 # ------------------------------------------------------------------
 

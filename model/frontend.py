@@ -55,6 +55,27 @@ def slicer_pulse(parameters, pair, preset):
     return t, search.slicer_pulse(t, v, freq, h, parameters.baud)
 
 
+def loaded_responses(responses, load, compression):
+    """Front-end responses with the receiver's own load on the channel and the kickback folded in.
+
+    responses maps a code pair to (freq_hz, H) from the pads to the slicer inputs. load is
+    (freq_hz, Z) of the receiver per leg at the pads, on the same grid, and compression the
+    share by which the slicers' kickback moves their input toward zero at the decision
+    instant. The channel model's pins carry 50 ohm and a pad, so each H is scaled by the
+    pin voltage into Z over that into the model's load.
+    """
+    freq, impedance = (np.asarray(part) for part in load)
+    if not (math.isfinite(compression) and -0.5 < compression < 0.5):
+        raise ValueError(f"kickback compression {compression!r} is not plausible")
+    correction = channel.load_correction(freq, impedance) * (1.0 - compression)
+    result = {}
+    for pair, (pair_freq, h) in responses.items():
+        if np.shape(pair_freq) != freq.shape or not np.allclose(pair_freq, freq, rtol=1e-9):
+            raise ValueError(f"response of pair {pair} is not on the load's frequency grid")
+        result[pair] = (pair_freq, np.asarray(h) * correction)
+    return result
+
+
 # ------------------------------------------------------------------
 # cursors
 # ------------------------------------------------------------------

@@ -289,6 +289,23 @@ def mm_votes(data_bits, error_bits):
     return int(np.count_nonzero(votes > 0)), int(np.count_nonzero(votes < 0))
 
 
+def error_high_percent(data_bits, error_bits):
+    """Share of the even bits decided 1 whose error bit is high, in percent.
+
+    errors[k] belongs to data[2k]. The error slicer compares the sample with dLev, so on a
+    trained lane about half of the samples of a 1 lie above it.
+    """
+    data = _bits(data_bits, "data bits", 2)
+    errors = _bits(error_bits, "error bits")
+    if errors.size != (data.size + 1) // 2:
+        raise ValueError(f"{errors.size} error bits for {data.size} data bits, "
+                         f"expected {(data.size + 1) // 2}")
+    ones = data[0::2] == 1
+    if not np.any(ones):
+        raise ValueError("no even bit was decided 1")
+    return float(100.0 * np.count_nonzero(errors[ones]) / np.count_nonzero(ones))
+
+
 # ------------------------------------------------------------------
 # waveforms
 # ------------------------------------------------------------------

@@ -19,7 +19,10 @@ class LaneParameters:
     """Everything the lane model needs at one corner and one rate.
 
     responses maps (gdc_code, gdc2_code) to (freq_hz, H), the front end from the pins
-    to the slicer inputs. phases_ui maps "even", "odd" and "error" to the sampling
+    to the slicer inputs as the channel model's pulse at the pins sees it. Block
+    simulations fold into H the receiver's own load on the channel and the slicers'
+    kickback toward zero at the decision instant, whose constant part is
+    kickback_offset_mv. phases_ui maps "even", "odd" and "error" to the sampling
     instant of that slicer for each interpolator code, in UI after the launch of a bit
     at the transmitter, modulo one clock period (2 UI). threshold_mv[range][code] is
     the error slicer's effective threshold at its input.
@@ -35,6 +38,7 @@ class LaneParameters:
     ladder_settle_ns: float         # full-scale step to 1/2 LSB
     deser_latency_ns: float         # oldest sample of a word to its capture by the logic
     wake_us: dict = field(default_factory=dict)   # "ctle", "slicer": restart after pd
+    kickback_offset_mv: float = 0.0 # added to every slicer's input at its decision
 
     @property
     def ui_s(self):
@@ -60,6 +64,8 @@ class LaneParameters:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} must be finite and not negative")
+        if not math.isfinite(self.kickback_offset_mv):
+            raise ValueError("kickback_offset_mv must be finite")
         return self
 
 

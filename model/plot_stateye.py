@@ -48,8 +48,9 @@ def plot(eye, run, output):
     figure.colorbar(filled, ax=(top, bottom), label="log10 BER", shrink=0.6, anchor=(0.0, 1.0))
     top.plot([0.0], [0.0], marker="+", color="red", markersize=12)
     top.set_ylabel("threshold (mV)")
-    top.set_title(f"Statistical eye, preset B, {eye.height_mv():.0f} mV and {eye.width_ui():.2f} UI at 1e-12, "
-                  f"log10 BER {eye.log10_ber():.1f} at the held sample (+)\nrun {run}", fontsize=8)
+    top.set_title(f"Statistical eye, preset B, {eye.height_mv(phase_ui=0.0):.0f} mV and "
+                  f"{eye.width_ui(phase_ui=0.0):.2f} UI at 1e-12 and log10 BER {eye.log10_ber():.1f} "
+                  f"at the held sample (+)\nrun {run}", fontsize=8)
 
     bottom.semilogy(bathtub_phases, np.maximum(bathtub, 1e-20))
     bottom.axhline(stateye.TARGET_BER, color="grey", linestyle="--")

@@ -231,8 +231,8 @@ class SampleModel:
             offsets = stimulus.offset_sign * np.abs(offsets)
         if stimulus.offsets_mv is not None:
             offsets = np.array(stimulus.offsets_mv, dtype=float)
-        self.offsets_mv = offsets
-        self.offset_row = np.repeat(offsets, PERIODS)
+        self.offsets_mv = offsets + parameters.kickback_offset_mv
+        self.offset_row = np.repeat(self.offsets_mv, PERIODS)
         self.rng = np.random.default_rng(stimulus.seed + 1)
         self.noise = None
         self.noise_index = NOISE_BLOCK

@@ -18,10 +18,11 @@ TARGET_BER      = 1e-12
 
 PHASE_STEP_UI   = 1 / 400      # puts the dual-Dirac impulses and the RJ sigma on whole steps
 EYE_SPAN_UI     = 0.75         # bathtub and eye phases, either side of the sample
-RJ_TAIL_SIGMAS  = 9.0
-THRESHOLD_STEP  = 0.5e-3       # V, height search
-PRBS7_PERIOD    = 127
 BER_FLOOR       = 1e-300
+RJ_TAIL_SIGMAS  = float(-special.ndtri(BER_FLOOR))   # 37.05, the Gaussian tail beyond holds BER_FLOOR
+THRESHOLD_STEP  = 0.5e-3       # V, height search
+SCAN_STRIDE     = 8            # threshold steps between the first points of the height search
+PRBS7_PERIOD    = 127
 CHUNK           = 4_000_000    # erfc evaluations held at once
 
 
@@ -75,20 +76,24 @@ def _impulse(position, size, centre):
 def timing_kernel(step_ui, rj_rms_ui=RJ_RMS_UI, dj_ui=DJ_UI, tracking_ui=None, tones_uipp=()):
     """Probability of a sampling-phase displacement of j steps, j = -K..K.
 
-    Random jitter (Gaussian), dual-Dirac jitter (two impulses dj_ui apart), the loop's
-    tracking error (samples in UI, positive when the sample is late) and sinusoidal
-    tones given by their peak-to-peak size (arcsine each) are convolved.
+    Random jitter (Gaussian out to a tail of BER_FLOOR), dual-Dirac jitter (two impulses
+    dj_ui apart), the loop's tracking error (samples in UI, positive when the sample is late)
+    and sinusoidal tones given by their peak-to-peak size (arcsine each) are convolved.
     """
     step = _positive(step_ui, "step_ui")
     rj = _positive(rj_rms_ui, "rj_rms_ui", allow_zero=True)
     dj = _positive(dj_ui, "dj_ui", allow_zero=True)
     kernel = np.ones(1)
 
-    # random, bin masses from the Gaussian CDF
+    # random
+    # Bin masses are differences of the upper tail, mirrored, because the CDF rounds to exactly 1
+    # beyond 8 sigma. The kernel ends where the tail left off holds less than BER_FLOOR. Every
+    # convolution here is direct, because an FFT would bury the tails in rounding near 1e-16.
     if rj > 0:
-        reach = int(math.ceil(RJ_TAIL_SIGMAS * rj / step))
-        edges = (np.arange(-reach, reach + 2) - 0.5) * step / rj
-        kernel = np.convolve(kernel, np.diff(special.ndtr(edges)))
+        reach = int(math.ceil(RJ_TAIL_SIGMAS * rj / step - 0.5))
+        tail = special.ndtr(-(np.arange(reach + 1) + 0.5) * step / rj)
+        half = np.concatenate(([1.0 - 2.0 * tail[0]], -np.diff(tail)))
+        kernel = np.convolve(kernel, np.concatenate((half[:0:-1], half)))
 
     # dual-Dirac
     if dj > 0:
@@ -226,21 +231,26 @@ class StatisticalEye:
         phases = np.arange(-self.eye_steps, self.eye_steps + 1) * self.step_ui
         return phases, self.ber(phases, [threshold_mv])[:, 0]
 
-    def edges_ui(self, target=TARGET_BER, threshold_mv=0.0):
-        """Early and late edges of the widest phase span whose BER stays at or below target.
+    def edges_ui(self, target=TARGET_BER, threshold_mv=0.0, phase_ui=None):
+        """Early and late edges of a phase span whose BER stays at or below target.
 
-        The span need not hold the sample, so a loop that holds the wrong phase shows as a
-        span away from zero. A closed eye gives (0, 0).
+        Without phase_ui the widest span is taken. It need not hold the sample, so a loop that
+        holds the wrong phase shows as a span away from zero. With phase_ui the span is the one
+        that holds that phase. A closed eye, or a phase outside every span, gives (0, 0).
         """
         phases, ber = self.bathtub(threshold_mv)
-        return _open_edges(phases, ber, target, _widest_run(ber, target))
+        if phase_ui is None:
+            centre = _widest_run(ber, target)
+        else:
+            centre = int(self._steps([phase_ui])[0]) + self.eye_steps
+        return _open_edges(phases, ber, target, centre)
 
-    def width_ui(self, target=TARGET_BER, threshold_mv=0.0):
-        early, late = self.edges_ui(target, threshold_mv)
+    def width_ui(self, target=TARGET_BER, threshold_mv=0.0, phase_ui=None):
+        early, late = self.edges_ui(target, threshold_mv, phase_ui)
         return late - early
 
     def centre_ui(self, target=TARGET_BER):
-        """Middle of the open span at zero threshold, against the sample."""
+        """Middle of the widest open span at zero threshold, against the sample."""
         early, late = self.edges_ui(target)
         return 0.5 * (early + late)
 
@@ -250,8 +260,8 @@ class StatisticalEye:
             phase_ui = self.centre_ui(target)
         reach = np.max(np.abs(self.samples)) + 2 * self.offset_v + 10 * self.noise_v
         thresholds = np.arange(-reach, reach + THRESHOLD_STEP, THRESHOLD_STEP) * 1e3
-        ber = self.ber([phase_ui], thresholds)[0]
-        low, high = _open_edges(thresholds, ber, target, int(np.argmin(ber)))
+        low, high = _search_edges(thresholds, lambda picked: self.ber([phase_ui], thresholds[picked])[0],
+                                  target)
         return high - low
 
 
@@ -264,6 +274,41 @@ def _widest_run(ber, target):
     starts, ends = changes[0::2], changes[1::2]
     longest = int(np.argmax(ends - starts))
     return int((starts[longest] + ends[longest] - 1) // 2)
+
+
+def _search_edges(axis, evaluate, target, stride=SCAN_STRIDE):
+    """_open_edges around the lowest BER on axis, with ber from evaluate(indices) on part of it.
+
+    Every stride-th point is evaluated first, then every point between the open run found
+    there and its closed neighbours. The edges match those of the whole axis as long as the
+    BER stays below target between the open points of the first pass.
+    """
+    ber = np.full(axis.size, np.nan)
+    coarse = np.unique(np.append(np.arange(0, axis.size, stride), axis.size - 1))
+    ber[coarse] = evaluate(coarse)
+    best = int(np.argmin(ber[coarse]))
+
+    # open run of the first pass and its closed neighbours
+    if ber[coarse[best]] <= target:
+        first = last = best
+        while first > 0 and ber[coarse[first - 1]] <= target:
+            first -= 1
+        while last < coarse.size - 1 and ber[coarse[last + 1]] <= target:
+            last += 1
+        brackets = [(coarse[max(first - 1, 0)], coarse[first]),
+                    (coarse[last], coarse[min(last + 1, coarse.size - 1)])]
+    else:
+        # an eye narrower than the stride is looked for beside the lowest point
+        brackets = [(coarse[max(best - 1, 0)], coarse[min(best + 1, coarse.size - 1)])]
+
+    # every point of the brackets
+    fine = np.unique(np.concatenate([np.arange(low, high + 1) for low, high in brackets]))
+    fine = fine[np.isnan(ber[fine])]
+    if fine.size:
+        ber[fine] = evaluate(fine)
+    centre = int(np.nanargmin(ber))
+    ber[np.isnan(ber)] = target
+    return _open_edges(axis, ber, target, centre)
 
 
 def _open_edges(axis, ber, target, centre):

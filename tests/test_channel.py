@@ -255,3 +255,35 @@ print v(outp) v(inn) v(inp) v(outn)
     assert len(values) == 4, result.stdout[-2000:]
     for name, value in values.items():
         assert float(value) > 0.99, f"{name} pulled to {value} V at DC"
+
+
+# ------------------------------------------------------------------
+# receiver load
+# ------------------------------------------------------------------
+
+def test_load_of_the_model_pins_changes_nothing():
+    freq = np.logspace(5, 10, 51)
+    model_load = 1 / (1 / channel.PORT_IMPEDANCE + 2j * np.pi * freq * channel.RX_PAD_CAPACITANCE)
+    assert np.allclose(channel.load_correction(freq, model_load), 1.0, atol=1e-12)
+
+
+def test_resistive_load_scales_the_low_frequency_pins_as_a_divider():
+    # at 100 kHz the legs are resistive: 50 ohm source, the trace's DC resistance, and the load
+    series = channel.PORT_IMPEDANCE + channel.TRACE_R_DC * channel.TRACE_LENGTH
+    freq = np.array([1e5])
+    for load in (41.6, 58.3):
+        expected = (load / (load + series)) / (channel.PORT_IMPEDANCE / (channel.PORT_IMPEDANCE + series))
+        correction = channel.load_correction(freq, np.array([load + 0j]))
+        assert abs(correction[0]) == pytest.approx(expected, rel=2e-3)
+    low, high = (abs(channel.load_correction(freq, np.array([value + 0j]))[0]) for value in (41.6, 58.3))
+    assert low < 1 < high
+
+
+def test_garbled_load_raises():
+    freq = np.logspace(5, 10, 11)
+    with pytest.raises(ValueError):
+        channel.loaded_response(freq, np.full(10, 50.0 + 0j))
+    with pytest.raises(ValueError):
+        channel.loaded_response(freq, np.full(11, np.nan + 0j))
+    with pytest.raises(ValueError):
+        channel.loaded_response(freq, np.full(11, -50.0 + 0j))

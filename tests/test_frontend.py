@@ -114,3 +114,41 @@ def test_slicers_deciding_the_same_bits_raise(flat_lane):
     flat_lane.phases_ui["odd"] = flat_lane.phases_ui["even"].copy()
     with pytest.raises(ValueError):
         frontend.deterministic_eye(flat_lane, {"gdc": 0, "gdc2": 0, "pi": 0}, prbs7(127))
+
+
+# ------------------------------------------------------------------
+# receiver load and kickback
+# ------------------------------------------------------------------
+
+def model_load(freq):
+    from model import channel
+    return 1 / (1 / channel.PORT_IMPEDANCE + 2j * np.pi * freq * channel.RX_PAD_CAPACITANCE)
+
+
+def test_kickback_compression_scales_every_response():
+    freq = np.logspace(5, 10, 21)
+    responses = {(3, 1): (freq, np.full(21, 2.0 + 0j)), (4, 0): (freq, np.full(21, 1.0 + 1j))}
+    for compression in (0.1, -0.05):
+        loaded = frontend.loaded_responses(responses, (freq, model_load(freq)), compression)
+        for pair, (pair_freq, h) in responses.items():
+            assert np.allclose(loaded[pair][1], h * (1 - compression))
+            assert loaded[pair][0] is pair_freq
+
+
+def test_termination_below_the_model_load_lowers_every_response():
+    freq = np.logspace(5, 10, 21)
+    responses = {(3, 1): (freq, np.full(21, 2.0 + 0j))}
+    low = frontend.loaded_responses(responses, (freq, np.full(21, 41.6 + 0j)), 0.0)[(3, 1)][1]
+    high = frontend.loaded_responses(responses, (freq, np.full(21, 58.3 + 0j)), 0.0)[(3, 1)][1]
+    assert abs(low[0]) < 2.0 < abs(high[0])
+
+
+def test_load_off_the_grid_or_a_wild_compression_raises():
+    freq = np.logspace(5, 10, 21)
+    responses = {(3, 1): (freq, np.ones(21, dtype=complex))}
+    with pytest.raises(ValueError):
+        frontend.loaded_responses(responses, (freq * 1.1, model_load(freq)), 0.0)
+    with pytest.raises(ValueError):
+        frontend.loaded_responses(responses, (freq, model_load(freq)), float("nan"))
+    with pytest.raises(ValueError):
+        frontend.loaded_responses(responses, (freq, model_load(freq)), 0.8)

@@ -198,35 +198,27 @@ def test_margin_error_takes_the_worse_of_height_and_width(model_eye, height_scal
     parameters, codes, eye = model_eye
     figures = {"eye_height_mv": eye.height_mv * height_scale, "eye_width_ui": eye.width_ui * width_scale,
                "sample_late_ui": eye.even_late_ui - 0.05}
-    result = lane.model_comparison(parameters, codes, figures, eye)
+    result = lane.model_comparison(parameters, codes, figures)
     assert result["margin_error_pct"] == pytest.approx(expected_pct, rel=1e-6)
     assert result["sample_phase_error_ui"] == pytest.approx(0.05, abs=1e-9)
+    assert result["model_eye_height_mv"] == pytest.approx(eye.height_mv)
 
 
-def test_margin_error_uses_the_fitted_eye_and_reports_the_ac_eye(model_eye):
-    # the fitted eye is 30 % below the AC eye and 0.1 UI narrower, the transistors 10 % above the fit
+def test_margin_error_is_judged_on_the_model_that_trained(model_eye):
+    # a front end scaled by 0.8, as a termination below the channel's would give, shrinks the model's eye
     parameters, codes, eye = model_eye
-    fitted = measure.Eye(0.7 * eye.height_mv, eye.width_ui - 0.1, eye.width_ui - 0.1, eye.even_late_ui + 0.02)
-    figures = {"eye_height_mv": 1.1 * fitted.height_mv, "eye_width_ui": fitted.width_ui,
-               "sample_late_ui": eye.even_late_ui}
-    result = lane.model_comparison(parameters, codes, figures, fitted)
-    assert result["margin_error_pct"] == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
-    assert result["model_eye_height_mv"] == pytest.approx(fitted.height_mv)
-    assert result["model_ac_eye_height_mv"] == pytest.approx(eye.height_mv)
-    assert result["model_ac_eye_width_ui"] == pytest.approx(eye.width_ui)
-    assert result["sample_phase_error_ui"] == pytest.approx(0.02, abs=1e-9)
+    scaled = nominal()
+    scaled.responses = {pair: (freq, 0.8 * h) for pair, (freq, h) in scaled.responses.items()}
+    figures = {"eye_height_mv": eye.height_mv, "eye_width_ui": eye.width_ui, "sample_late_ui": eye.even_late_ui}
+    result = lane.model_comparison(scaled, codes, figures)
+    assert result["model_eye_height_mv"] == pytest.approx(0.8 * eye.height_mv, rel=1e-6)
+    assert result["margin_error_pct"] == pytest.approx(100 * 0.2, rel=1e-3)
 
 
 def test_margin_error_refuses_a_closed_transistor_eye(model_eye):
     parameters, codes, eye = model_eye
     with pytest.raises(lane.LaneError):
         lane.model_comparison(parameters, codes, {"eye_height_mv": -5.0, "eye_width_ui": 0.0,
-                                                  "sample_late_ui": 0.0}, eye)
+                                                  "sample_late_ui": 0.0})
 
 
-def test_margin_error_refuses_a_garbled_fitted_eye(model_eye):
-    parameters, codes, eye = model_eye
-    fitted = measure.Eye(float("nan"), eye.width_ui, eye.width_ui, 0.0)
-    with pytest.raises(lane.LaneError):
-        lane.model_comparison(parameters, codes, {"eye_height_mv": eye.height_mv, "eye_width_ui": eye.width_ui,
-                                                  "sample_late_ui": 0.0}, fitted)

@@ -342,3 +342,23 @@ def test_mm_votes_sign_on_pulse(offset_ui, later):
 def test_mm_votes_bad_input_raises(data, errors):
     with pytest.raises(ValueError):
         measure.mm_votes(data, errors)
+
+
+# ------------------------------------------------------------------
+# error_high_percent
+# ------------------------------------------------------------------
+
+def test_error_high_share_counts_even_ones_only():
+    # even bits 1, 0, 1, 1 with error bits 1, 1, 0, 0: one of the three ones is high
+    data = [1, 0, 0, 1, 1, 1, 1, 0]
+    assert measure.error_high_percent(data, [1, 1, 0, 0]) == pytest.approx(100 / 3)
+    assert measure.error_high_percent(data, [0, 1, 1, 1]) == pytest.approx(200 / 3)
+
+
+def test_error_high_share_garbled_or_without_ones_raises():
+    with pytest.raises(ValueError):
+        measure.error_high_percent([1, 0, 1, 0], [1, 0, 1])
+    with pytest.raises(ValueError):
+        measure.error_high_percent([0, 1, 0, 1], [1, 1])
+    with pytest.raises(ValueError):
+        measure.error_high_percent([1, 0, 2, 0], [1, 0])

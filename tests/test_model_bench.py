@@ -2,16 +2,19 @@
 # test_model_bench.py  measurements of the model bench's block runs
 # ------------------------------------------------------------------
 import math
+import pathlib
+import re
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from benches import aperture
 from benches import model_bench
-from benches import pulse_fit
 from benches.blocks import decks
 
 VDD = 1.8
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 NETLIST = """\
 .subckt toy a b
@@ -47,10 +50,37 @@ def test_template_key_left_over_raises():
 # offsets
 # ------------------------------------------------------------------
 
-def offset_log(first, second):
-    rows = [f"offset_0_{k} = {value * 1e-3:.6e}" for k, value in enumerate(first)]
+SLICER = """\
+.subckt slicer_data inp inn clk q qb vdd vss
+.ends slicer_data
+"""
+
+
+def offset_log(first, second, seed=decks.OFFSET_SEED):
+    rows = [f"offset_seed = {seed}"]
+    rows += [f"offset_0_{k} = {value * 1e-3:.6e}" for k, value in enumerate(first)]
     rows += [f"offset_1_{k} = {value * 1e-3:.6e}" for k, value in enumerate(second)]
     return "\n".join(["Circuit: test"] + rows)
+
+
+def clock_edges(deck_text):
+    """Mid-crossing and 20-80 % time of each rising edge of the offset deck's clock source."""
+    line = re.search(r"^vck\s+ck\s+0\s+pwl\((.*)\)", deck_text, re.M)[1]
+    values = [float(word) for word in line.split()]
+    points = list(zip(values[0::2], values[1::2]))
+    edges = []
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if high > low:
+            edges.append(((start + end) / 2, 0.6 * (end - start)))
+    return edges
+
+
+def offset_deck_text(tmp_path, **options):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SLICER)
+    deck = decks.offset_deck("header.spice", netlist, tmp_path / "offset", VDD, "slicer_data", count=2,
+                             **options)
+    return deck.read_text()
 
 
 def test_offsets_are_the_mean_of_both_searches():
@@ -71,6 +101,48 @@ def test_offset_searches_that_disagree_or_hit_the_edge_raise():
         decks.read_offsets(offset_log(edge, edge), count=10)
     with pytest.raises(decks.BlockError):
         decks.read_offsets(offset_log(first, first)[:-40], count=10)
+
+
+def test_offsets_drawn_with_another_seed_raise():
+    # ngspice keeps the first seed it reads, which is the header's when the deck's comes later
+    first = np.arange(10) - 4.5
+    with pytest.raises(decks.BlockError):
+        decks.read_offsets(offset_log(first, first - 3.0, seed=1), count=10)
+    unseeded = offset_log(first, first - 3.0).replace(f"offset_seed = {decks.OFFSET_SEED}\n", "")
+    with pytest.raises(decks.BlockError):
+        decks.read_offsets(unseeded, count=10)
+    assert decks.read_offsets(offset_log(first, first - 3.0, seed=77), count=10, seed=77) == pytest.approx(
+        first - 1.5)
+
+
+def test_offset_deck_clock_has_the_given_edge(tmp_path):
+    for rise_s in (81e-12, 111e-12):
+        edges = clock_edges(offset_deck_text(tmp_path, clock_rise_s=rise_s))
+        assert [middle for middle, _ in edges] == pytest.approx([1e-9, 2e-9], abs=1e-15)
+        assert [rise for _, rise in edges] == pytest.approx([rise_s, rise_s], rel=1e-3)
+    default = clock_edges(offset_deck_text(tmp_path))
+    assert default[0][1] == pytest.approx(aperture.CLOCK_RISE_S, rel=1e-3)
+
+
+def test_offset_deck_seeds_ahead_of_the_header(tmp_path):
+    text = offset_deck_text(tmp_path, seed=4242)
+    assert text.index(".option seed=4242") < text.index(".include header.spice")
+    assert "echo offset_seed = $rndseed" in text
+
+
+def test_offset_deck_rejects_an_edge_that_does_not_fit(tmp_path):
+    for rise_s in (0.0, -97e-12, float("nan"), 2 * decks.OFFSET_RISE_MAX_S, None, "97p"):
+        with pytest.raises(decks.BlockError):
+            offset_deck_text(tmp_path, clock_rise_s=rise_s)
+
+
+def test_row_deck_clock_has_the_lane_edge():
+    text = (ROOT / "benches" / "slicer.sp").read_text()
+    rise = re.search(r"^\.param\s+clock_rise\s*=\s*(\S+)p\s*$", text, re.M)
+    ramp = re.search(r"^\.param\s+clock_ramp\s*=\s*\{clock_rise/(\S+)\}\s*$", text, re.M)
+    assert float(rise[1]) * 1e-12 == pytest.approx(aperture.CLOCK_RISE_S)
+    assert 1 / float(ramp[1]) == pytest.approx(aperture.RAMP_PER_RISE)
+    assert re.search(r"^vck\s.*\{clock_ramp\}\s+\{clock_ramp\}", text, re.M)
 
 
 def test_offset_sigma_counts_the_mean_of_either_sign():
@@ -302,56 +374,68 @@ def test_clock_phases_follow_the_eye_centre_when_given():
     assert (even, odd) == pytest.approx((2.10 % 2.0, 1.10))
 
 
-def stand_in_fit():
-    """Pulses 100 mV high in even UIs and 80 mV in odd ones, peaking 16 UI after launch."""
-    t = np.arange(40 * 32) * 500e-12 / 32
-    peak = np.exp(-0.5 * ((t / 500e-12 - 16.5) / 0.6) ** 2)
-    offsets = np.zeros((2, 32))
-    offsets[1] = -0.004
-    return pulse_fit.PulseFit(t, np.stack([0.1 * peak, 0.08 * peak]), offsets, 0.5, 2.0)
-
-
-def trained_run(pi_code, errors_ui=0.0):
+def trained_run(pi_code, errors_ui=(0.0, 0.0)):
     run = stand_in_run()
     run.gdc, run.gdc2, run.dlev, run.dlev_range, run.pi_code = 9, 2, 45, 0, pi_code
     run.events["centre_ui"] = 16.5
-    run.phase_error_ui = np.full((30, 3), errors_ui)
+    run.phase_error_ui = np.zeros((30, 3))
+    run.phase_error_ui[:, 0], run.phase_error_ui[:, 1] = errors_ui
     run.window = lambda start, end: slice(10, 20)
     return run
 
 
-def test_each_slicer_sees_the_pulse_of_its_own_parity():
-    # code 3 puts the even slicer in an odd UI and the odd slicer in an even one; code 5 swaps them
-    phases = {"even": np.full(64, 0.5), "odd": np.full(64, 1.5)}
-    phases["even"][3], phases["odd"][3] = 1.5, 0.5
-    parameters = SimpleNamespace(ui_s=500e-12, phases_ui=phases, noise_rms_mv=1.0, offset_sigma_mv=0.0)
-    eyes, pulses, thresholds, codes = model_bench.slicer_eyes(parameters, trained_run(3), stand_in_fit())
-    assert pulses["even"][1].max() == pytest.approx(0.08, rel=1e-3)
-    assert pulses["odd"][1].max() == pytest.approx(0.1, rel=1e-3)
-    assert thresholds["even"] == pytest.approx(4.0)
-    assert thresholds["odd"] == pytest.approx(0.0)
-    assert eyes["even"].height_mv(phase_ui=0.0) < eyes["odd"].height_mv(phase_ui=0.0)
+def model_parameters(kickback_offset_mv=0.0):
+    from model import parameters as lane_parameters
+    nominal = lane_parameters.nominal()
+    nominal.kickback_offset_mv = kickback_offset_mv
+    return nominal.check()
+
+
+def test_both_slicers_see_the_model_pulse_with_their_own_tracking():
+    # the odd slicer tracks 0.15 UI off the centre, so its eye at the held phase is the lower one
+    parameters = model_parameters()
+    eyes, (t, v), threshold, codes = model_bench.slicer_eyes(parameters, trained_run(3, (0.0, 0.15)), "B")
+    from model import frontend
+    expected_t, expected_v = frontend.slicer_pulse(parameters, (9, 2), "B")
+    assert np.array_equal(t, expected_t) and np.array_equal(v, expected_v)
+    assert eyes["odd"].height_mv(phase_ui=0.0) < eyes["even"].height_mv(phase_ui=0.0)
     assert codes["pi"] == 3
-    eyes, pulses, thresholds, _ = model_bench.slicer_eyes(parameters, trained_run(5), stand_in_fit())
-    assert pulses["even"][1].max() == pytest.approx(0.1, rel=1e-3)
-    assert thresholds["odd"] == pytest.approx(4.0)
+    eyes, _, _, _ = model_bench.slicer_eyes(parameters, trained_run(3, (0.15, 0.0)), "B")
+    assert eyes["even"].height_mv(phase_ui=0.0) < eyes["odd"].height_mv(phase_ui=0.0)
+
+
+def test_kickback_offset_comes_back_as_the_threshold():
+    for offset in (-2.5, 3.0):
+        _, _, threshold, _ = model_bench.slicer_eyes(model_parameters(offset), trained_run(3), "B")
+        assert threshold == pytest.approx(-offset)
 
 
 def test_untrained_run_has_no_eye():
     run = trained_run(3)
     run.trained, run.cause, run.folder = False, "no lock", "train_B"
-    parameters = SimpleNamespace(ui_s=500e-12, phases_ui={"even": np.zeros(64), "odd": np.ones(64)},
-                                 noise_rms_mv=1.0, offset_sigma_mv=0.0)
     with pytest.raises(model_bench.ModelError, match="no lock"):
-        model_bench.slicer_eyes(parameters, run, stand_in_fit())
+        model_bench.slicer_eyes(model_parameters(), run, "B")
 
 
-def test_slicer_rows_follow_the_eye_centre_not_the_held_code():
-    # the code held under jitter samples at 1.9 UI, but the eye centre at 16.3 UI puts the even sample in an even UI
-    phases = {"even": np.full(64, 1.9), "odd": np.full(64, 0.9)}
-    parameters = SimpleNamespace(ui_s=500e-12, phases_ui=phases, noise_rms_mv=1.0, offset_sigma_mv=0.0)
-    run = trained_run(9)
-    run.events["centre_ui"] = 16.3
-    _, pulses, _, _ = model_bench.slicer_eyes(parameters, run, stand_in_fit())
-    assert pulses["even"][1].max() == pytest.approx(0.1, rel=1e-3)
-    assert pulses["odd"][1].max() == pytest.approx(0.08, rel=1e-3)
+
+
+# ------------------------------------------------------------------
+# receiver load and termination
+# ------------------------------------------------------------------
+
+def test_receiver_load_is_checked_against_the_termination():
+    freq = np.logspace(5, 10, 11)
+    load = (freq, np.full(11, 49.3 + 0j))
+    assert model_bench.receiver_load(load, 98.7) == pytest.approx(98.6)
+    for termination in (90.0, 108.0):
+        with pytest.raises(model_bench.ModelError):
+            model_bench.receiver_load(load, termination)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.receiver_load(load, float("nan"))
+
+
+def test_termination_is_read_from_the_log():
+    assert decks.read_termination("Circuit\nrdiff_ohm = 98.685\n") == pytest.approx(98.685)
+    for garbled in ("Circuit\n", "rdiff_ohm = nan\n", "rdiff_ohm = 5\n", "rdiff_ohm = x\n"):
+        with pytest.raises(decks.BlockError):
+            decks.read_termination(garbled)

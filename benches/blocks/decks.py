@@ -13,6 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import aperture                         # noqa: E402
 from model import measure                            # noqa: E402
 from model.pi_code import CELLS, code_to_lines       # noqa: E402
 
@@ -31,6 +32,9 @@ OFFSET_STEPS          = 9
 OFFSET_PRIOR_MV       = 50.0
 OFFSET_GAP_SPREAD_MV  = 0.5        # spread of the hysteresis gap over instances
 OFFSET_GAP_MV         = 10.0
+OFFSET_CLOCK_EDGES    = 2          # at 1 ns decides the prior, at 2 ns the trial
+OFFSET_RISE_MAX_S     = 180e-12    # the trial input must settle between the clock's fall and next rise
+OFFSET_STOP           = "2.8n"     # q is read in reset, held by the SR latch
 
 # ladder settling
 LADDER_STEPS_NS       = (2.0, 16.0)
@@ -171,13 +175,20 @@ def ctle_code_bits(gdc, gdc2, half=0):
 # slicer offset Monte Carlo
 # ------------------------------------------------------------------
 
-def offset_deck(header, netlist, workdir, vdd, cell, count=OFFSET_SAMPLES, seed=OFFSET_SEED):
-    """Deck that searches the offset of count instances of slicer_data or slicer_err."""
+def offset_deck(header, netlist, workdir, vdd, cell, count=OFFSET_SAMPLES, seed=OFFSET_SEED,
+                clock_rise_s=aperture.CLOCK_RISE_S):
+    """Deck that searches the offset of count instances of slicer_data or slicer_err.
+
+    clock_rise_s is the 20-80 % time of clk at the slicer pins, as the interpolator bench
+    measures it at the corner.
+    """
+    if not (isinstance(clock_rise_s, (int, float)) and 0 < clock_rise_s <= OFFSET_RISE_MAX_S):
+        raise BlockError(f"clock rise of {clock_rise_s!r} s does not fit the offset search")
     text = pathlib.Path(netlist).read_text()
     rows = []
     for k in range(count):
         rows += [f"vt{k} tp{k} pp dc 0", f"rp{k} tp{k} inp{k} 1k", f"rn{k} pn inn{k} 1k",
-                 f"rc{k} ck clk{k} 100", f"cq{k} q{k} 0 5f"]
+                 f"rc{k} ck clk{k} {aperture.CLOCK_OHMS:g}", f"cq{k} q{k} 0 5f"]
         nets = {"inp": f"inp{k}", "inn": f"inn{k}", "clk": f"clk{k}", "q": f"q{k}",
                 "vdd": "vdd", "vss": "0"}
         if cell == "slicer_data":
@@ -189,9 +200,10 @@ def offset_deck(header, netlist, workdir, vdd, cell, count=OFFSET_SAMPLES, seed=
         else:
             raise BlockError(f"no offset search for {cell}")
         rows.append(instance(text, cell, f"s{k}", nets))
+    clock = aperture.clock_pwl(aperture.PERIOD_S, False, vdd, OFFSET_CLOCK_EDGES, clock_rise_s)
 
     reach = OFFSET_REACH_MV * 1e-3
-    control = [f"let half = {vdd / 2:g}"]
+    control = [f"let half = {vdd / 2:g}", "echo offset_seed = $rndseed"]
     for prior, level in enumerate((-OFFSET_PRIOR_MV, OFFSET_PRIOR_MV)):
         pulse = f"0 1.55n 50p 50p 10n 20n"
         control += [f"alter @vpr[pulse] = [ {level * 0.5e-3:g} {pulse} ]",
@@ -204,7 +216,7 @@ def offset_deck(header, netlist, workdir, vdd, cell, count=OFFSET_SAMPLES, seed=
         # each element goes through a scalar vector and a string variable.
         for k in range(count):
             control += [f"let m{k} = mid[{k}]", f'set t{k} = "$&m{k}"', f"alter vt{k} dc = $t{k}"]
-        control += ["tran 5p 2.6n 0 20p", "let last = length(time) - 1"]
+        control += [f"tran 5p {OFFSET_STOP} 0 20p", "let last = length(time) - 1"]
         for k in range(count):
             control += [f"if v(q{k})[last] > half", f"let hi[{k}] = mid[{k}]", "else",
                         f"let lo[{k}] = mid[{k}]", "end"]
@@ -213,18 +225,22 @@ def offset_deck(header, netlist, workdir, vdd, cell, count=OFFSET_SAMPLES, seed=
             control += [f"let f{k} = found[{k}]", f"echo offset_{prior}_{k} = $&f{k}"]
     deck = fill("offset_mc.sp", {
         "CELL": cell, "COUNT": count, "HEADER": header, "NETLIST": netlist, "SEED": seed,
-        "VCM": f"{INPUT_COMMON_MODE}*vdd", "INSTANCES": "\n".join(rows),
+        "CLOCK": clock, "VCM": f"{INPUT_COMMON_MODE}*vdd", "INSTANCES": "\n".join(rows),
         "CONTROL": "\n".join(control)})
     return write(workdir, f"offset_{cell}.sp", deck)
 
 
-def read_offsets(log_text, count=OFFSET_SAMPLES):
+def read_offsets(log_text, count=OFFSET_SAMPLES, seed=OFFSET_SEED):
     """Offsets in mV of each instance, the mean of its two searches.
 
     The two searches of one instance start from opposite decisions and differ by the latch's
     hysteresis, which is much the same in every instance. A gap that varies from instance to
-    instance means the mismatch was drawn again between the searches.
+    instance means the mismatch was drawn again between the searches. The run must have drawn
+    with the deck's own seed.
     """
+    used = re.findall(r"^\s*offset_seed\s*=\s*(\S+)", log_text, re.M)
+    if used != [str(seed)]:
+        raise BlockError(f"offset run drew with seed {', '.join(used) or 'unknown'}, not {seed}")
     found = {}
     for match in re.finditer(r"^\s*offset_(\d)_(\d+)\s*=\s*(\S+)", log_text, re.M):
         found[(int(match.group(1)), int(match.group(2)))] = float(match.group(3)) * 1e3
@@ -521,16 +537,19 @@ def slicer_wake_us(time, decision, release_s, swap_s, vdd):
 # deserialiser latency
 # ------------------------------------------------------------------
 
-def deser_latency_ns(header, netlist, workdir, corner, bits=96):
-    """Oldest sample of a word to its capture by the logic, from the deserialiser bench at 2 GBd.
+def deser_latency_ns(header, netlist, workdir, corner, bits=96, rate="full"):
+    """Oldest sample of a word to its capture by the logic, from the deserialiser bench.
 
-    The word is launched on a falling edge of clk_div and captured half a clk_div period later.
+    The word is launched on a falling edge of clk_div and captured half a clk_div period
+    later. rate is "full" (2 GBd) or "half".
     """
     sys.path.insert(0, str(ROOT / "char"))
     from char.deser import deser_bench
     from kit_header import header as kit_header
 
-    period = deser_bench.PERIODS_S["full"]
+    if rate not in deser_bench.PERIODS_S:
+        raise BlockError(f"no deserialiser rate {rate!r}")
+    period = deser_bench.PERIODS_S[rate]
     data = deser_bench.prbs7(bits)
     errors = deser_bench.prbs7(bits // 2, seed=0x35) ^ 1
     text = deser_bench.deck(corner, period, data, errors, deser_bench.SLICER_DELAY_S)
@@ -546,3 +565,53 @@ def deser_latency_ns(header, netlist, workdir, corner, bits=96):
         raise BlockError(f"deserialiser bench failed: {result}")
     launch_ns = result.latency_first_cycles * period * 1e9
     return launch_ns - result.clock_to_out_ps * 1e-3 + 2 * period * 1e9
+
+
+# ------------------------------------------------------------------
+# termination
+# ------------------------------------------------------------------
+
+TERMINATION_DRIVE_V   = 0.05       # either side of the common mode
+TERMINATION_CM        = 0.69       # of vdd, near the centre tap's own level
+TERMINATION_CM_OHMS   = 20e3
+
+
+def termination_deck(header, netlist, workdir, vdd):
+    """DC deck of rx_term alone, driven differentially about its common mode."""
+    text = pathlib.Path(netlist).read_text()
+    row = instance(text, "rx_term", "term", {"inp": "inp", "inn": "inn", "vcm": "vcm", "vdd": "vdd", "vss": "0"})
+    deck = f"""* rx_term differential resistance
+.include {header}
+.include {netlist}
+
+v_vdd vdd 0 {vdd:g}
+v_cm  cm  0 {TERMINATION_CM * vdd:g}
+r_cm  cm  vcm {TERMINATION_CM_OHMS:g}
+v_p   inp cm {TERMINATION_DRIVE_V:g}
+v_n   inn cm {-TERMINATION_DRIVE_V:g}
+{row}
+
+.control
+set num_threads=1
+op
+let rdiff_ohm = {2 * TERMINATION_DRIVE_V:g} / (-i(v_p))
+echo "rdiff_ohm = $&rdiff_ohm"
+quit 0
+.endc
+.end
+"""
+    return write(workdir, "termination.sp", deck)
+
+
+def read_termination(log_text):
+    """Differential resistance in ohm from the termination deck's log."""
+    match = re.search(r"^\s*rdiff_ohm\s*=\s*(\S+)", log_text, re.M)
+    if not match:
+        raise BlockError("the termination deck printed no resistance")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise BlockError(f"unreadable termination resistance {match.group(1)!r}") from None
+    if not (math.isfinite(value) and 20 < value < 500):
+        raise BlockError(f"termination of {value!r} ohm is not plausible")
+    return value

@@ -5,14 +5,18 @@
 * Every slicer instance draws its own mismatch, so one deck holds all the samples.
 * Each instance has its own trial input, and all are searched by bisection at once,
 * once after a forced 0 and once after a forced 1 to cancel the latch's hysteresis.
+
+* ------------------------------------------------------------------ models and mismatch
+* The seed goes ahead of the header, because ngspice keeps the first .option seed it reads
+* and the header carries one of its own.
+.option seed=@SEED@
 .include @HEADER@
 .param MC_MM_SWITCH=1
-.option seed=@SEED@
 .include @NETLIST@
 
 * ------------------------------------------------------------------ supply and clock
 vsup  vdd   0     {vdd}
-vck   ck    0     pulse(0 {vdd} 0.975n 50p 50p 450p 1n)
+vck   ck    0     @CLOCK@
 
 * ------------------------------------------------------------------ prior, decided at 1 ns, then the trial at 2 ns
 vcm   cm    0     {@VCM@}
