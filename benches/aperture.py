@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
+from benches.spice import cpu_limit, passed_cpu_limit  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -190,11 +191,11 @@ def run_ngspice(deck, names):
     log = deck.with_suffix(".log")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise ApertureError(f"ngspice timed out after {NGSPICE_TIMEOUT_S} s on {deck}") from None
+                                text=True, preexec_fn=cpu_limit(NGSPICE_TIMEOUT_S))
     except FileNotFoundError:
         raise ApertureError("ngspice not found") from None
+    if passed_cpu_limit(result.returncode):
+        raise ApertureError(f"ngspice passed its {NGSPICE_TIMEOUT_S} s of CPU time on {deck}")
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or "Timestep too small" in text:

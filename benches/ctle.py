@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
+from benches.spice import cpu_limit, passed_cpu_limit  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -244,11 +245,10 @@ quit 0
 def run_ngspice(deck, timeout=NGSPICE_TIMEOUT_S):
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise CtleError(f"ngspice timed out after {timeout} s on {deck}") from None
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
+                                stderr=subprocess.STDOUT, preexec_fn=cpu_limit(timeout))
+    if passed_cpu_limit(result.returncode):
+        raise CtleError(f"ngspice passed its {timeout} s of CPU time on {deck}")
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", text, re.M):
         raise CtleError(f"ngspice failed on {deck}, see {log}")

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------
 # spice.py  ngspice batch runs of a deck, from text or from its file
 # ------------------------------------------------------------------
+import math
 import os
 import pathlib
 import re
+import resource
+import signal
 import subprocess
-import time
 
 
 def transient_control(saved, step, stop_s, max_step, raw_name):
@@ -19,6 +21,23 @@ def transient_control(saved, step, stop_s, max_step, raw_name):
             ".endc",
             ".end",
             ""]
+
+
+def cpu_limit(seconds):
+    """preexec_fn that stops the child once it has used this much CPU time.
+
+    The limit is on CPU time, not on the wall clock, so a loaded machine cannot trip it.
+    """
+    seconds = max(1, math.ceil(seconds))
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+    return limit
+
+
+def passed_cpu_limit(returncode):
+    """True when a child's exit code says it was stopped by its CPU limit."""
+    return returncode in (-signal.SIGXCPU, -signal.SIGKILL)
 
 
 def run_batch(text, workdir, name, error=RuntimeError, timeout_s=900):
@@ -39,27 +58,20 @@ def run_timed(deck, error=RuntimeError, timeout_s=3600):
 
     Returns the log's path and the CPU seconds of that ngspice alone: the run is waited for
     with wait4, so runs beside it in other threads do not count. error is raised when ngspice
-    is missing, times out, exits non-zero, or its log holds an error line, an abort or a time
-    step too small.
+    is missing, passes timeout_s of CPU time, exits non-zero, or its log holds an error line,
+    an abort or a time step too small.
     """
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                       stderr=subprocess.STDOUT)
+                                       stderr=subprocess.STDOUT, preexec_fn=cpu_limit(timeout_s))
         except FileNotFoundError as problem:
             raise error("ngspice is not on the path") from problem
-        deadline = time.monotonic() + timeout_s
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise error(f"ngspice timed out after {timeout_s} s on {deck}")
-            time.sleep(0.2)
+        _, status, usage = os.wait4(process.pid, 0)
+    if passed_cpu_limit(os.waitstatus_to_exitcode(status)):
+        raise error(f"ngspice passed its {timeout_s} s of CPU time on {deck}")
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I) or "aborted" in line.lower()]
     if os.waitstatus_to_exitcode(status) != 0 or failed or "Timestep too small" in text:

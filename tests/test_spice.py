@@ -52,12 +52,23 @@ def test_timed_run_with_an_error_raises_the_given_error(tmp_path):
         run_timed(deck, DeckError, timeout_s=60)
 
 
-def test_timed_run_past_its_time_raises(tmp_path):
+LONG = "* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 1m\n.endc\n.end\n"
+
+
+def test_timed_run_past_its_cpu_time_raises(tmp_path):
     from benches.spice import run_timed
     deck = tmp_path / "long.sp"
-    deck.write_text("* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 1m\n.endc\n.end\n")
-    with pytest.raises(DeckError, match="timed out"):
-        run_timed(deck, DeckError, timeout_s=0.5)
+    deck.write_text(LONG)
+    with pytest.raises(DeckError, match="CPU time"):
+        run_timed(deck, DeckError, timeout_s=1)
+
+
+def test_block_deck_past_its_cpu_time_raises(tmp_path):
+    from benches.blocks import decks
+    deck = tmp_path / "long.sp"
+    deck.write_text(LONG)
+    with pytest.raises(decks.BlockError, match="CPU time"):
+        decks.run_ngspice(deck, timeout=1)
 
 
 def test_timed_run_without_ngspice_raises(tmp_path, monkeypatch):

@@ -14,6 +14,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import aperture                         # noqa: E402
+from benches.spice import cpu_limit, passed_cpu_limit  # noqa: E402
 from model import measure                            # noqa: E402
 from model.pi_code import CELLS, code_to_lines       # noqa: E402
 
@@ -109,15 +110,14 @@ def bus(value, width):
 
 
 def run_ngspice(deck, timeout=NGSPICE_TIMEOUT_S):
-    """Run a deck in its own folder; raises on a non-zero exit, an error line or a time-out."""
+    """Run a deck in its own folder; raises on a non-zero exit, an error line or its CPU limit."""
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise BlockError(f"ngspice timed out after {timeout} s on {deck}") from None
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                stderr=subprocess.STDOUT, preexec_fn=cpu_limit(timeout))
+    if passed_cpu_limit(result.returncode):
+        raise BlockError(f"ngspice passed its {timeout} s of CPU time on {deck}")
     text = log.read_text(errors="replace")
     failed = re.search(r"^\s*error\b|timestep too small|singular matrix|aborted", text, re.I | re.M)
     if result.returncode != 0 or failed:
