@@ -243,81 +243,123 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - Source and run
    * - PRBS7 bit errors at 2 GBd, preset B
      - 0 of 312
-     - 0 of 312
+     - 0 of 304
      - 0 of 312
      - 0
      - schematic, lane bench
    * - Eye height at the slicer inputs
-     - 294 mV
-     - 326 mV
-     - 237 mV
+     - 324 mV
+     - 328 mV
+     - 268 mV
      - 80 mV at slow
      - schematic, lane bench
    * - Eye width at the slicer inputs
      - 0.84 UI
-     - 0.83 UI
+     - 0.81 UI
      - 0.83 UI
      - 0.35 UI at slow
      - schematic, lane bench
    * - Eye width at +-30 mV
-     - 0.72 UI
-     - 0.72 UI
-     - 0.69 UI
+     - 0.73 UI
+     - 0.70 UI
+     - 0.70 UI
      - (plan 0.61 UI)
      - schematic, lane bench
    * - Energy per bit
-     - 8.0 pJ
-     - 7.5 pJ
-     - 8.7 pJ
+     - 8.3 pJ
+     - 7.7 pJ
+     - 8.9 pJ
      - 20 pJ at tt
      - schematic, lane bench
    * - Codes from the logic (gDC, gDC2, DAC, interpolator)
-     - 9, 0, 44, 4
-     - 9, 1, 50, 61
-     - 12, 0, 37, 42
+     - 9, 3, 40, 6
+     - 10, 0, 52, 0
+     - 11, 5, 31, 43
      - 
      - model and RTL, lane bench
    * - Mueller-Muller votes early / late at those codes
      - 19 / 20
-     - 33 / 6
+     - 24 / 14
      - 21 / 20
      - 
      - schematic, lane bench
+   * - Error bits high among even samples of a 1
+     - 7.8 %
+     - 22.7 %
+     - 0.0 %
+     - 20 to 80 %
+     - schematic, lane bench
    * - Error bits at odds at the error slicer's decision instant
-     - 0 of 148
-     - 0 of 137
+     - 0 of 133
+     - 2 of 135
      - 0 of 150
      - 0
      - schematic, lane bench
    * - Error slicer's decision instant after its clock's mid-crossing, threshold there
-     - 15 ps, 193.9 mV
-     - 29 ps, 197.5 mV
-     - 1 ps, 177.6 mV
+     - 16 ps, 184.3 mV
+     - 26 ps, 214.6 mV
+     - 4 ps, 158.5 mV
      - 
      - schematic, lane bench (threshold deck at the lane's code)
    * - Model's eye against the lane's, worse of height and width
-     - 4.8 %
-     - 6.2 %
+     - 4.1 %
+     - 16.6 %
      - 1.9 %
      - 20 %
-     - model and schematic, lane bench
+     - model that trained the logic, and schematic, lane bench
+   * - Model's eye height at the lane's codes
+     - 337 mV
+     - 382 mV
+     - 271 mV
+     - 
+     - model, lane bench
    * - Model's sample against the lane's, from the eye centre
-     - -0.016 UI
-     - -0.016 UI
-     - -0.008 UI
+     - +0.039 UI
+     - +0.062 UI
+     - +0.039 UI
      - (plan 1/16 UI)
      - model and schematic, lane bench
+   * - Kickback at the decision instant, slow ramp
+     - 6.7 mV
+     - 5.9 mV
+     - 3.9 mV
+     - 10 mV
+     - schematic, kickback bench
+   * - Kickback line of PRBS7 at the decision instant, compression and offset
+     - 7.4 %, +0.1 mV
+     - 5.7 %, -0.2 mV
+     - 5.5 %, +0.3 mV
+     - 
+     - schematic, kickback runs of the model bench
+   * - Termination, DC
+     - 98.7 ohm
+     - 116.6 ohm
+     - 83.3 ohm
+     - 100 ohm +-20 %
+     - schematic, model bench
+   * - Data and error slicer offset sigma, 10 samples
+     - 2.63 / 5.93 mV
+     - 2.81 / 6.03 mV
+     - 2.61 / 7.06 mV
+     - 
+     - schematic with fixed-seed mismatch, model bench
    * - Estimated BER, log10, worst case
-     - -163
-     - -100
-     - -68
+     - -23
+     - -17
+     - -18
      - -12
      - model, model bench
-   * - Statistical eye of preset B with both tones at 1e-12
-     - 141 mV, 0.33 UI
-     - 165 mV, 0.37 UI
-     - 138 mV, 0.38 UI
+   * - Statistical eye of preset B with both tones at 1e-12, at the held phase
+     - 101 mV, 0.41 UI
+     - 125 mV, 0.37 UI
+     - 24 mV, 0.37 UI
      - 
+     - model, model bench
+   * - Estimated BER at half speed, log10, worst case
+     - 0
+     - 0
+     - 0
+     - -12
      - model, model bench
    * - Error-free data after leaving idle
      - 1.55 us
@@ -333,72 +375,72 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - model and RTL, model bench
    * - CTLE boost at 1 GHz, strongest codes
      - not run
-     - 18.5 dB
+     - 17.9 dB
      - not run
      - 10 dB at slow
      - schematic, ctle bench
    * - Half-speed boost against full rate, worst pair
      - not run
-     - 0.55 dB
+     - 0.26 dB
      - not run
      - 1.5 dB at slow
      - schematic, ctle bench
    * - Interpolator INL
-     - 0.69 LSB
+     - 0.70 LSB
      - 0.89 LSB
      - 0.73 LSB
      - 4 LSB after extraction
      - schematic, pi bench
    * - Interpolator smallest step
      - 0.58 LSB
-     - 0.49 LSB
+     - 0.51 LSB
      - 0.56 LSB
      - 0.05 LSB after extraction
      - schematic, pi bench
    * - Even-to-odd clock spacing against 1 UI
-     - 2.2 ps
-     - 2.6 ps
-     - 2.0 ps
+     - 2.1 ps
+     - 2.8 ps
+     - 1.9 ps
      - 5 ps
      - schematic, pi bench
    * - Error clock against even clock
-     - 0.09 ps
-     - 0.04 ps
-     - 0.16 ps
+     - 0.18 ps
+     - 0.47 ps
+     - 0.17 ps
      - 5 ps
      - schematic, pi bench
    * - Slicer clock 20-80 % rise at the pins, median of the code sweep
-     - 97 ps
-     - 111 ps
-     - 81 ps
+     - 94 ps
+     - 109 ps
+     - 80 ps
      - 
      - schematic, pi bench
    * - clkbuf power
      - 2.61 mW
-     - 2.39 mW
-     - 2.94 mW
+     - 2.38 mW
+     - 2.93 mW
      - (plan 3 mW)
      - schematic, pi bench
    * - Effective threshold gain, measured codes
-     - 0.96 to 0.97
-     - 0.88 to 0.94
-     - 0.99 to 1.05
+     - 0.91 to 0.99
+     - 0.88 to 0.93
+     - 1.01 to 1.09
      - 0.8 to 1.2
      - schematic, threshold bench
    * - Threshold pair against data pair common mode
-     - 19.2 mV
-     - 13.7 mV
-     - 21.7 mV
+     - 15.2 mV
+     - 26.1 mV
+     - 17.6 mV
      - 30 mV
      - schematic, threshold bench
    * - Ripple on vthp - vthn
-     - 0.36 LSB
-     - 0.34 LSB
-     - 0.61 LSB
+     - 0.46 LSB
+     - 0.31 LSB
+     - 0.71 LSB
      - 1 LSB
      - schematic, threshold bench
    * - Data slicer offset, mean +- 3 sigma of 20 samples
-     - 6.2 mV
+     - 6.3 mV
      - not run
      - not run
      - 15 mV
@@ -406,30 +448,37 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
 
 The lane figures come from 360 PRBS7 bits of which the first 60 and the deserialiser latency are
 not compared, so a run proves no low error rate. The lane runs at the codes that the logic found
-when it trained on the model at the same corner with preset B and no jitter. At those codes the
-Mueller-Muller votes of the transistors balance at tt and fast, and lean early at slow. The error
-slicer weighs its input over a window that reaches past its clock edge, so the lane measures, at
-its own DAC code and beside its transient, the instant after the clock's mid-crossing at which one
+when it trained on the model at the same corner with preset B and no jitter. The error slicer
+weighs its input over a window that reaches past its clock edge, so the lane measures, at its own
+DAC code and beside its transient, the instant after the clock's mid-crossing at which one
 threshold separates the decisions of a held, a rising and a falling input in the threshold deck,
-and the threshold there. Every error bit is then compared with the slicer input at that instant:
-no clear bit was at odds at any corner (22 of the 137 checked at slow were high, and every error
-bit was low at tt and fast, where the check bounds only the top of the samples). Compared at the
-mid-crossing with the threshold table instead, 14 of 146 at tt and 17 of 140 at slow would be at
-odds, as falling inputs read lower at the decision than at the edge. The model's eye at the same codes, bits and sampling phase, from the fitted
-front end, is within 4.8, 6.2 and 1.9 % of the transistors' at tt, slow and fast, and its sample
-lies within 0.016 UI of where the transistors sample. The eye at tt below shows the kickback
-notch at the clock edge on every trace.
+and the threshold there, and compares every clear error bit with the slicer input at that instant.
+Of the even samples decided 1, 7.8, 22.7 and 0.0 % gave a high error bit
+at tt, slow and fast, so at tt and fast the dLev that the logic found on the model lies above most
+of the lane's samples of a 1 (see the note on the slicer kickback and its neutralisers).
+
+The model that trained the logic has its eye within 4.1, 16.6 and 1.9 %
+of the transistors' at tt, slow and fast. Its front end is the AC response of pads, termination
+and both CTLE stages with the slicers in reset, scaled by the receiver's own input impedance on
+the channel and by the line that the kickback bench fits through the slicers' disturbance of a
+PRBS7 pattern at their decision instants (0.074, 0.057 and 0.055 of
+compression). The clocked slicers load the shelf's output more heavily than in reset, which a slow
+ramp does not show: on the ramp the disturbance at the decision instant is only
+6.7, 5.9 and 3.9 mV. The eye at tt below is the lane's own.
 
 .. image:: eye_lane_tt.png
 
 The model estimates BER on the statistical eye of each data slicer at its own phase, with 0.01 UI
-RMS random jitter, 0.02 UI dual-Dirac jitter, the loop's tracking error from the logic's own run
-under the sinusoidal tones, the slicers' offsets at 3 sigma of a 10-sample fixed-seed Monte Carlo
-at the corner (sigma 4.1 to 4.3 mV) and the noise of ``.noise`` (0.85 to 1.2 mV RMS). The eye of
-the trained codes comes from a front-end transient with the slicers clocked, fitted to a linear
-pulse response with one set of cursors for each UI parity. The estimate is an estimate, and far
-below 1e-12 it says only that the Gaussian tails of the assumed jitter and noise do not reach the
-sample. The plot below shows the statistical eye of preset B at tt with both tones.
+RMS random jitter with Gaussian tails down to a BER of 1e-300, 0.02 UI dual-Dirac jitter, the
+loop's tracking error from the logic's own run under the sinusoidal tones, the slicers' offsets at
+3 sigma of a 10-sample fixed-seed Monte Carlo at the corner (sigma
+2.63, 2.81 and 2.61 mV for the data slicers) and the noise of ``.noise``
+(0.91, 1.07 and 0.76 mV RMS). The estimate is an estimate. At half speed the
+Mueller-Muller zero lies 0.11 to 0.26 UI late of the eye centre (both presets leave a first
+precursor of about -50 mV at 1 GBd), the loop slips cycles under the 500 kHz tone on the
+transistor parameters, training fails its PRBS check in 8 of 18 runs and the estimate counts as
+BER 1 (see the note on the half-speed BER estimate). The plot below shows the statistical eye of
+preset B at tt with both tones.
 
 .. image:: stateye_tt.png
 
@@ -450,11 +499,12 @@ leg, 800 mVppd into a matched 100 ohm load at low frequency, 100 ps 20-80 % edge
 100 nF AC coupling on the module side, and FFE presets A [0.04, -0.2, 0.72, -0.04] and
 B [0.02, -0.14, 0.76, -0.08] on the taps c(-2), c(-1), c(0), c(+1). The quadrature clocks come
 through 50 ohm with 50 ps 20-80 % edges.
-The block decks of the model bench that clock slicers on their own (effective thresholds, apertures,
-the front-end fit) drive the slicer clocks through 100 ohm with a linear edge whose 20-80 % time
+The block decks of the model bench that clock slicers on their own (effective thresholds,
+apertures, offsets) drive the slicer clocks through 100 ohm with a linear edge whose 20-80 % time
 at the pins is the one the pi bench measures at the corner. The data slicers' aperture is taken at
 a zero crossing and the error slicer's at a 0.22 V threshold, near the dLev the lane trains to.
-The threshold bench on its own uses the tt edge, 97 ps.
+The threshold bench and the slicer offset row on their own use the tt edge, 97 ps. The kickback
+bench clocks the slicers through the interpolator and clkbuf from the bench's quadrature clocks.
 
 .. image:: channel_loss.png
 
@@ -516,6 +566,7 @@ pair, and were not repeated since.
 =============
 
 Every row of the specification that is not yet met or built is listed in ``signoff/pending``.
-These include the loop error at half speed under both jitter tones, the logic's OpenROAD flow,
-the layout of the interpolator and clock buffer, the transistor idle-exit run, the slicers'
-kickback against its budget and the budget misses of the crossed corners.
+These include the loop error and the BER at half speed under both jitter tones, the share of
+error bits high on samples of a 1 at tt and fast, two error bits at odds at slow, the logic's
+OpenROAD flow, the layout of the interpolator and clock buffer, the transistor idle-exit run and
+the budget misses of the crossed corners.

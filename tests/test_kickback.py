@@ -108,8 +108,9 @@ def test_missing_or_garbled_input_raises():
         kickback.figures(stopped, held, VDD, APERTURES)
 
 
-def test_held_deck_leaves_out_the_clock_path(tmp_path):
-    netlist = tmp_path / "cells.spice"
+def stub_netlist(folder):
+    """Empty subcircuits with the ports of the blocks that the held deck instantiates."""
+    netlist = folder / "cells.spice"
     ports = {"rx_pad": "pad core vdd vss", "rx_term": "inp inn vcm vdd vss",
              "rx_bias": "iref pd nbias_ctle nbias_clk nbias_dac vcm vdd vss",
              "ctle_peak": "inp inn outp outn gdc4 gdc3 gdc2 gdc1 gdc0 half pd nbias vdd vss",
@@ -117,6 +118,11 @@ def test_held_deck_leaves_out_the_clock_path(tmp_path):
              "dac_ladder": "code5 code4 code3 code2 code1 code0 range nbias vthp vthn vdd vss",
              "slicer_data": "inp inn clk q qb vdd vss", "slicer_err": "inp inn vthp vthn clk q vdd vss"}
     netlist.write_text("".join(f".subckt {name} {nets}\n.ends {name}\n" for name, nets in ports.items()))
+    return netlist
+
+
+def test_held_deck_leaves_out_the_clock_path(tmp_path):
+    netlist = stub_netlist(tmp_path)
     held = kickback.deck("header.spice", netlist, VDD, 9, 0, False, "held.raw")
     assert " pi\n" not in held and "clkbuf" not in held
     assert all(f"r_{name} {name} 0" in held for name in ("clk_e", "clk_o", "clk_x"))
@@ -155,14 +161,7 @@ def test_pattern_of_one_sign_raises():
 
 
 def test_pattern_deck_carries_the_lane_stimulus(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    ports = {"rx_pad": "pad core vdd vss", "rx_term": "inp inn vcm vdd vss",
-             "rx_bias": "iref pd nbias_ctle nbias_clk nbias_dac vcm vdd vss",
-             "ctle_peak": "inp inn outp outn gdc4 gdc3 gdc2 gdc1 gdc0 half pd nbias vdd vss",
-             "ctle_shelf": "inp inn outp outn gdc2_2 gdc2_1 gdc2_0 half pd nbias vdd vss",
-             "dac_ladder": "code5 code4 code3 code2 code1 code0 range nbias vthp vthn vdd vss",
-             "slicer_data": "inp inn clk q qb vdd vss", "slicer_err": "inp inn vthp vthn clk q vdd vss"}
-    netlist.write_text("".join(f".subckt {name} {nets}\n.ends {name}\n" for name, nets in ports.items()))
+    netlist = stub_netlist(tmp_path)
     text = kickback.deck("header.spice", netlist, VDD, 9, 0, False, "held.raw", ("tx.spice", "channel.spice"))
     assert ".include tx.spice" in text and "xchannel txp txn padp padn channel" in text
     assert "v_srcp" not in text

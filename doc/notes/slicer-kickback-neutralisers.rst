@@ -116,8 +116,23 @@ at slow only. The dLev that the logic finds still lies near the top of the lane'
 disturbances takes the whole range of inputs, while the samples of a 1 near dLev move further
 toward zero than the line gives. The error slicer's thresholds come from the threshold bench,
 which reads them against the input at the clock's mid-crossing with a held input, while the
-model samples at the aperture. Which of the two sets the gap was not run down, and the row stays
-in the pending list with these two attempts. The same lanes left 2 of 135 clear error bits at
+model samples at the aperture. The levels of the lanes' samples were read again at three instants after
+clk_e's mid-crossing. At tt the samples of a 1 had a median of 188 mV at the error slicer's
+aperture (11 ps before the mid-crossing), where the model put 183 mV, and of 172 mV at the
+lane's decision instant 16 ps after it, where the threshold table holds for a moving input. Their
+spread is narrow (163 to 179 mV from the 20th to the 80th percentile at that instant), so a
+level 5 % high already leaves most of them below dLev.
+
+A third attempt therefore sampled the model's error slicer at its decision instant, measured by
+the threshold deck at code 40 as the lane measures it (13 ps at tt, 28 ps at slow), and referred
+the threshold table to the model's samples through the pattern's line at that instant
+(compression 13.2 % against 7.9 % for the data slicers at tt, 9.6 % against 6.8 % at slow). The
+logic trained on that model chose code 39 at tt and 51 at slow, one code below attempt two. Read
+on the waveforms of the attempt-two lanes, whose data path does not depend on the DAC code, the
+share would be 15.6 % at tt and 28.6 % at slow. The fast corner's model run passed its
+wall-clock time-out on a loaded machine and gave no code. No lane was run on this model, and the
+change was not kept, because it left tt below 20 % at the cost of three more threshold-deck runs
+a corner. The row stays in the pending list with these three attempts. The same lanes left 2 of 135 clear error bits at
 odds with the error slicer's decision instant at slow (row ``error_bit_agreement``, 0 before the
 dummies), which also stays open.
 
