@@ -87,7 +87,7 @@ CI on a clean clone (`.ci/run`, 8 cores) took 5418 s in all on the commit before
 Its check of the specification's rows took about 3400 s, the longest benches being the three
 lanes (block simulations, the kickback bench and training, then 1,500 to 1,750 CPU-s of transient
 each) and the model bench (about 30 min a corner, 2,300 CPU-s, with the half-speed block
-simulations and twenty trainings). CI therefore runs three times as long as the 30 minutes it
+simulations and fourteen to sixteen trainings). CI therefore runs three times as long as the 30 minutes it
 aims at.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
