@@ -271,7 +271,8 @@ work stay in ``signoff/pending``.
      - Gaussian tails to the BER floor, the eye height and width at 1e-12 at the held phase,
        and a half-speed estimate.
      - ``tests/test_stateye.py`` (random jitter alone against the Q function), the model
-       bench's ``held_eye_height_mv`` and ``held_eye_width_ui``, and the row ``ber_half``.
+       bench's ``held_eye_height_mv`` and ``held_eye_width_ui``, and the row ``ber_half``
+       (not met; its runs are in the note on the half-speed BER estimate).
    * - K6
      - The logic bench runs on idealised parameters and some cases check little.
      - Cases on the model bench's parameter sets at slow and fast, each checking its outcome.

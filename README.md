@@ -83,12 +83,13 @@ precursor of about -50 mV there, and under the 500 kHz tone training fails its P
 18 runs. Seven changes to the half-speed gains and threshold search were run and none met the
 row; they are in the note on the half-speed BER estimate.
 
-CI on a clean clone (`.ci/run`, 8 cores) took 5418 s in all on the commit before these notes.
-Its check of the specification's rows took about 3400 s, the longest benches being the three
-lanes (block simulations, the kickback bench and training, then 1,500 to 1,750 CPU-s of transient
-each) and the model bench (about 30 min a corner, 2,300 CPU-s, with the half-speed block
-simulations and fourteen to sixteen trainings). CI therefore runs three times as long as the 30 minutes it
-aims at.
+CI on a clean clone (`.ci/run`, 8 cores, on the commit that added the half-speed attempts) took
+5642 s in all: 104 s of unit tests (669 passed, 2 expected failures), 3784 s for the
+specification's rows and 1703 s for the planted faults, all three of which failed their rows.
+The longest benches are the three lanes (block simulations, the kickback bench and training, then
+1,924 to 2,151 CPU-s of transient each under CI's load) and the model bench (1,650 to 1,720 s a
+corner, 2,230 to 2,310 CPU-s, with the half-speed block simulations and fourteen to sixteen
+trainings). CI therefore runs about three times as long as the 30 minutes it aims at.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
