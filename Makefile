@@ -5,9 +5,10 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV        := build/venv
 PY          := $(VENV)/bin/python
 CONFIG      := signoff/asabaudlink.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 
-.PHONY: all setup lane test pytest signoff pending char crossed frontend-fit plots clean
+.PHONY: all setup layout layout-png lane test pytest signoff pending char crossed frontend-fit plots clean
 
 all: test
 
@@ -19,8 +20,17 @@ $(VENV)/.stamp: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# ------------------------------------------------------------------ drawn clock path
+# The GDS is generated, never committed; both configurations read it.
+layout: setup
+	$(PY) layout/clock_path.py --out build/gds
+
+# pictures of the drawn blocks for the datasheet, committed
+layout-png: setup
+	$(PY) layout/clock_path.py --out build/gds --png doc
+
 # ------------------------------------------------------------------ lane at one corner
-lane: setup
+lane: setup layout
 	@echo "lane at $(CORNER): block simulations and training on the model take a few minutes, then the"
 	@echo "transistor transient takes about 27 min on one core (4.2 to 4.9 CPU-s a bit). ngspice's log grows in"
 	@echo "build/signoff/asabaudlink.sim.lane/spec/lane/$(CORNER)/lane.log"
@@ -32,9 +42,17 @@ test: pytest signoff pending
 pytest: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+# Every configuration runs side by side; each log is kept whole and its last line judged.
+signoff: setup layout
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config 2>&1 | tee build/signoff-$$name.log | sed -u "s/^/[$$name] /" ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "---------------- $$name: $$(tail -n 1 build/signoff-$$name.log)"; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "---------------- signoff/pending"

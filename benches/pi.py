@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -43,6 +44,8 @@ NGSPICE_TIMEOUT_S = 900
 FIGURES = ("inl_lsb", "min_step_lsb", "dnl_lsb", "duty_pct", "spacing_error_ps", "error_skew_ps",
            "clock_rise_ps", "pi_current_ma", "clkbuf_power_mw", "pd_slicer_clock_high",
            "pd_deser_clock_edges")
+# the half-speed run prints these again with the suffix _half
+HALF_FIGURES = ("inl_lsb", "min_step_lsb", "spacing_error_ps", "error_skew_ps", "duty_pct", "clkbuf_power_mw")
 SLICER_CLOCKS = ("clk_e", "clk_o", "clk_x")
 DESER_CLOCKS  = ("clk_d", "clkb_d")
 SAVED = tuple(f"v({name})" for name in SLICER_CLOCKS + DESER_CLOCKS) + (
@@ -141,7 +144,60 @@ def clock_load(netlist_text):
     return lines
 
 
-def deck(header, netlist, half, raw_path):
+# ==================================================================
+# The drawn blocks alone
+# ==================================================================
+# The clock configuration judges pi and clkbuf on their extracted netlists with no other
+# block in the deck. There the bias is the reference diode of rx_bias fed by the bench's
+# iref, and each clock drives the devices that its pins see in the slicer and deserialiser
+# schematics, read from ip/ and placed with their other terminals on the rails.
+def device_lines(text, gate):
+    """Kit MOS device lines of a subcircuit body whose gate is the named net."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0].upper().startswith("XM") and fields[2] == gate:
+            lines.append(fields)
+    return lines
+
+
+def gate_load(name, clock, fields):
+    """One clock-pin device of a block with drain, source and body on the rail of its kind."""
+    model = fields[5]
+    rail = "vdd_load" if "pfet" in model else "0"
+    return f"x{name}_{clock} {rail} {clock} {rail} {rail} " + " ".join(fields[5:])
+
+
+def drawn_bias_and_load(ip_folder):
+    """Bias and clock loads of the drawn blocks, from the schematics of the blocks around them."""
+    ip_folder = pathlib.Path(ip_folder)
+    bias = ip_folder / "rx_bias.spice"
+    reference = [line.split() for line in bias.read_text().splitlines() if line.upper().startswith("XM0 ")]
+    if len(reference) != 1 or reference[0][1:3] != ["iref", "iref"]:
+        raise RuntimeError(f"reference diode XM0 of rx_bias not found in {bias}")
+    lines = ["vload vdd_load 0 {vdd}",
+             "xmref iref iref 0 0 " + " ".join(reference[0][5:])]
+
+    for clock, block in (("clk_e", "slicer_data"), ("clk_o", "slicer_data"), ("clk_x", "slicer_err")):
+        devices = device_lines((ip_folder / f"{block}.spice").read_text(), "clk")
+        if not devices:
+            raise RuntimeError(f"no device on the clock pin of {block}")
+        lines += [gate_load(fields[0].lower(), clock, fields) for fields in devices]
+
+    first, second = deser_clock_sizes((ip_folder / "deser.spice").read_text())
+    sizes = [dict(item.split("=") for item in size.split()) for size in (first, second)]
+    for name, inner in (("clk_d", "ckt"), ("clkb_d", "ckc")):
+        for stage, (size, source, drain) in enumerate(((sizes[0], name, f"{inner}1"),
+                                                       (sizes[1], f"{inner}1", inner)), 1):
+            lines += [f"xdn_{inner}{stage} {drain} {source} 0 0 sky130_fd_pr__nfet_01v8 w={size['wn']} l=0.15",
+                      f"xdp_{inner}{stage} {drain} {source} vdd_load vdd_load sky130_fd_pr__pfet_01v8 "
+                      f"w={size['wp']} l=0.15"]
+        lines.append(f"cdes_{inner} {inner} 0 {DESER_TREE_F:.3e}")
+    lines += [f"cw_{name} {name} 0 {WIRE_F:.3e}" for name in SLICER_CLOCKS + DESER_CLOCKS]
+    return lines
+
+
+def deck(header, netlist, half, raw_path, drawn=False):
     period = clock_period(half)
     lines = [code_to_lines(code) for code in range(CODES)]
     sel = [[line[0][k] for line in lines] for k in range(CELLS)]
@@ -158,7 +214,8 @@ def deck(header, netlist, half, raw_path):
             "vpi   vdd_pi 0 {vdd}",
             "vcb   vdd_cb 0 {vdd}",
             f"iref  vdd    iref {IREF_A}",
-            "xbias iref pd nbias_ctle nbias_clk nbias_dac vcm vdd 0 rx_bias",
+            *(["* reference diode of rx_bias", "rclk iref nbias_clk 1"] if drawn else
+              ["xbias iref pd nbias_ctle nbias_clk nbias_dac vcm vdd 0 rx_bias"]),
             "",
             "* quadrature clocks, I leads Q by a quarter period"]
     for name, delay, inverted in (("clkip", 0.0, False), ("clkin", 0.0, True),
@@ -181,7 +238,7 @@ def deck(header, netlist, half, raw_path):
              "xpi clkip clkin clkqp clkqn " + " ".join(f"sel{k}" for k in reversed(range(CELLS)))
              + " si sq half nbias_clk outp outn vdd_pi 0 pi",
              "xcb outp outn pd nbias_clk " + " ".join(SLICER_CLOCKS + DESER_CLOCKS) + " vdd_cb 0 clkbuf",
-             *clock_load(pathlib.Path(netlist).read_text()),
+             *(drawn_bias_and_load(ROOT / "ip") if drawn else clock_load(pathlib.Path(netlist).read_text())),
              "",
              *transient_control(SAVED, "10p", tstop, "20p", raw_path)]
     return "\n".join(text)
@@ -385,7 +442,7 @@ def measure(waves, half):
             "duty": duties, "figures": figures, "period": period}
 
 
-def run_pi_table(header, netlist, workdir, half=0):
+def run_pi_table(header, netlist, workdir, half=0, drawn=False):
     """Simulate all 64 codes and return the phase tables (periods) with their figures.
 
     The tables of clk_e, clk_o and clk_x are under their own names, and clk_phase
@@ -397,7 +454,7 @@ def run_pi_table(header, netlist, workdir, half=0):
     raw = workdir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    run_ngspice(deck(header, netlist, half, raw.name), workdir, name)
+    run_ngspice(deck(header, netlist, half, raw.name, drawn), workdir, name)
     return measure(read_raw(raw), half)
 
 
@@ -413,7 +470,13 @@ def write_csv(table, path):
 # ==================================================================
 # Command bench
 # ==================================================================
-def main():
+def half_rate_figures(table):
+    """The half-speed run's rows, under names of their own."""
+    return {f"{name}_half": table["figures"][name] for name in HALF_FIGURES}
+
+
+def main(argv=None):
+    drawn = "--drawn" in (sys.argv[1:] if argv is None else argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -421,14 +484,21 @@ def main():
     except KeyError as error:
         print(f"missing environment variable {error}", file=sys.stderr)
         return 2
+
+    # both rates side by side, one ngspice process each
     try:
-        table = run_pi_table(header, netlist, workdir, half=0)
-        write_csv(table, workdir / "pi_phase.csv")
-    except (RuntimeError, ValueError) as error:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = {half: pool.submit(run_pi_table, header, netlist, workdir, half, drawn) for half in (0, 1)}
+            tables = {half: run.result() for half, run in runs.items()}
+        write_csv(tables[0], workdir / "pi_phase.csv")
+        write_csv(tables[1], workdir / "pi_phase_half.csv")
+        figures = {**tables[0]["figures"], **half_rate_figures(tables[1])}
+    except (RuntimeError, ValueError, KeyError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        value = table["figures"].get(name)
+
+    for name in FIGURES + tuple(f"{name}_half" for name in HALF_FIGURES):
+        value = figures.get(name)
         if value is None or not math.isfinite(value):
             print(f"figure {name} missing", file=sys.stderr)
             return 1

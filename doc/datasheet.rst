@@ -127,11 +127,12 @@ or power at the typical corner from the block's own testbench.
      - 1.09 mA
      - 2 mA
    * - clkbuf
-     - differential preamplifier, AC-coupled CML-to-CMOS converter, two inverter chains with
+     - interpolator outputs AC-coupled into two preamplifiers (the second limiting), a second
+       coupling to first inverters biased at a replica trip point, two inverter chains with
        keepers, one pd-gated NOR driver for each slicer clock, a dummy driver and load on the
        odd phase, ungated deserialiser drivers
-     - 2.61 mW with the slicers and deserialiser
-     - 3 mW
+     - 3.5 mW with the slicers and deserialiser at tt
+     - 3 mW (plan)
    * - deser
      - 28 transmission-gate flip-flops, Johnson divide-by-4 on clkb, words launched on the
        falling edge of clk_div
@@ -488,7 +489,130 @@ and the tracking after word_valid (dotted line), then idle and its exit.
 
 .. image:: training_tt.png
 
-6. Test conditions
+6. Layout
+=========
+
+The interpolator and the clock buffer are the lane's one drawn layout. ``layout/clock_path.py``
+draws both from its own device, tap, resistor and capacitor primitives with gdstk, and ``make
+layout`` writes their GDS into ``build/gds`` (generated in CI, never committed). Magic's full
+rules and the kit's KLayout deck find no violation, netgen matches each layout to its schematic,
+and the capacitance-only extraction is the netlist that every bench simulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Devices (schematic)
+     - Wiring capacitance
+   * - pi
+     - 93.8 x 62.5 um
+     - 5860.9 um2
+     - 188
+     - 511.9 fF
+   * - clkbuf
+     - 58.2 x 81.3 um
+     - 4734.3 um2
+     - 71
+     - 356.8 fF
+
+The interpolator's sixteen unit cells stand in two rows of eight facing a six-track channel that
+carries bip, bin, bqp, bqn, outp and outn. Cells 2k and 2k+1 lie point-symmetric about the
+array's centre, so every run of codes from either end has its I and Q devices centred there.
+Every other column is mirrored and swaps its output strips, so that outp and outn see the same
+junction and wire load. The two quadrature buffers are one cell, mirrored about the channel, with
+their slew capacitors in a row beside them. The clock buffer is drawn as two mirrored halves, from
+the AC coupling and the two preamplifiers up through the inverter chain, with the trip-point
+replica and its capacitor on the axis and the tails split across the halves. The slicer clock
+drivers stand symmetric about the axis (clk_e and clk_o outside, clk_x and the dummy inside), and
+b3p and b3n each split at the midpoint between their two drivers. A vss guard ring surrounds each
+block, and vss is the only net that taps the substrate.
+
+.. image:: layout_pi.png
+
+.. image:: layout_clkbuf.png
+
+The extraction gives the clock nets the wiring capacitance below, which replaces the former
+estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Former estimate
+   * - bip, bin, bqp, bqn
+     - about 50 fF each
+     - 15 fF
+   * - outp, outn
+     - 41.1, 41.0 fF
+     - 15 fF
+   * - b3p, b3n
+     - 18.4, 18.6 fF
+     - 8 fF
+   * - clk_e, clk_x, clk_o, clk_y (dummy)
+     - 5.2, 5.1, 5.2, 9.0 fF
+     - none inside the block
+
+The table below compares the interpolator bench on the schematics (no wire estimates) with the
+same bench on the extracted blocks alone, the configuration ``asabaudlink_clock``, whose bias is
+rx_bias's reference diode and whose clocks drive the slicers' and deserialiser's clock-pin
+devices. Each entry gives 2 GBd, then 1 GBd. The schematic column comes from ``signoff sim
+signoff/asabaudlink.toml pi --schematic``, the extracted one from ``signoff sim
+signoff/asabaudlink_clock.toml pi``, both run once outside CI on the committed sources; the
+lane's own pi bench on the extracted netlists is in section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - slow schematic
+     - slow extracted
+     - fast schematic
+     - fast extracted
+   * - INL (LSB)
+     - 0.87 / 1.13
+     - 0.79 / 1.02
+     - 0.72 / 0.95
+     - 0.84 / 0.86
+     - 1.03 / 1.38
+     - 0.94 / 1.24
+   * - Smallest step (LSB)
+     - 0.51 / 0.57
+     - 0.63 / 0.58
+     - 0.65 / 0.62
+     - 0.55 / 0.65
+     - 0.54 / 0.55
+     - 0.63 / 0.55
+   * - Even-to-odd spacing error (ps)
+     - 2.05 / 2.15
+     - 2.15 / 1.82
+     - 1.98 / 2.38
+     - 2.79 / 2.23
+     - 1.86 / 0.97
+     - 1.50 / 1.19
+   * - Error clock against even clock (ps)
+     - 0.19 / 0.10
+     - 0.02 / 0.02
+     - 0.45 / 0.09
+     - 0.02 / 0.02
+     - 0.17 / 0.16
+     - 0.01 / 0.01
+
+Under mismatch the spacing is the weak figure. The clock bench (``benches/clock.sp``) drives
+clkbuf through pi at code 8 with the slicer, dummy and deserialiser loads, and over 20
+fixed-seed samples at tt it gave a mean of 0.53 ps and a sigma of 6.53 ps, so mean +- 3 sigma
+spans -19.1 to 20.1 ps against +-5 ps (row ``clock_spacing_mismatch``, open). The former
+converter gave a sigma of 74.5 ps in the same bench. These figures come from ``signoff sim
+signoff/asabaudlink.toml clock --corner tt --samples 20`` with the extracted pi and the
+clkbuf schematic; the note on clkbuf even-to-odd spacing under mismatch holds the attempts. The
+first inverters carry about 91 % of that variance. Biasing each first inverter from its own output
+gave -7.2 to 6.7 ps in a copy of the schematic, still outside the row, and was not drawn.
+
+7. Test conditions
 ==================
 
 The channel is the project's own scikit-rf RLGC model of a host trace (1.15 m stripline, Dk 4.0,
@@ -508,7 +632,7 @@ bench clocks the slicers through the interpolator and clkbuf from the bench's qu
 
 .. image:: channel_loss.png
 
-7. Crossed corners
+8. Crossed corners
 ==================
 
 Every block's shortest bench was run once outside CI at the crossings that the supply and
@@ -545,28 +669,29 @@ below gives the figures of the schematic, in the order ss_cold, ff_hot, ss_rc_lo
      - -0.03 / 0.31 / 0.51 / 0.04 LSB
      - 1/2 LSB (budget), missed at ss_rc_low
    * - interpolator INL
-     - 1.47 / 0.81 / 1.27 / 0.53 LSB
+     - 1.47 (0.88) / 0.81 / 1.27 / 0.53 LSB
      - 4 LSB
    * - interpolator smallest step
-     - 0.164 / 0.584 / 0.361 / 0.594 LSB
+     - 0.164 (0.475) / 0.584 / 0.361 / 0.594 LSB
      - 0.05 LSB
    * - even-to-odd clock spacing against 1 UI
-     - 7.58 / 2.33 / 3.63 / 1.73 ps
-     - 5 ps (budget), missed at ss_cold
+     - 7.58 (4.33) / 2.33 / 3.63 / 1.73 ps
+     - 5 ps (budget)
    * - deserialiser bit errors, full and half rate
      - 0 of 144 at every corner
      - 0
 
-No block stopped working and every row of the specification held. The three budget misses stand
-in the pending list. The transistor lane was not run at the crossed corners. These runs were made
+No block stopped working and every row of the specification held. The figures in brackets at
+ss_cold come from the interpolator bench on the extracted pi and the rebuilt clkbuf, run once
+outside CI with the command in the note on the crossed corners; the rebuilt converter meets the
+spacing budget there. The two other budget misses stand in the pending list. The transistor lane was not run at the crossed corners. These runs were made
 before the data slicers got their neutralising dummies and the error slicer its wider threshold
 pair, and were not repeated since.
 
-8. Open items
+9. Open items
 =============
 
 Every row of the specification that is not yet met or built is listed in ``signoff/pending``.
-These include the loop error and the BER at half speed under both jitter tones, the share of
-error bits high on samples of a 1 at tt and fast, two error bits at odds at slow, the logic's
-OpenROAD flow, the layout of the interpolator and clock buffer, the transistor idle-exit run and
-the budget misses of the crossed corners.
+These include the loop error and the BER at half speed under both jitter tones, the clock
+spacing under mismatch, the logic's OpenROAD flow, the transistor idle-exit run and the budget
+misses of the crossed corners.

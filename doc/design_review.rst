@@ -255,9 +255,13 @@ work stay in ``signoff/pending``.
    * - K3
      - The even-to-odd clock spacing rests on minimum-size converter inverters, with a sigma of
        about 12 ps against 5 ps, and half speed is never simulated in pi or clkbuf.
-     - Gain ahead of a larger converter.
-     - A clock bench with 20 mismatch samples and the pi bench at both rates, which are later
-       work.
+     - The interpolator's outputs are AC-coupled into two preamplifiers, the second limiting,
+       ahead of a second coupling, and the first inverters are four times wider. No duty-cycle
+       loop. The clock bench's sigma fell from 74.5 to 6.53 ps, still above the row.
+     - The clock bench's row ``clock_spacing_mismatch`` (20 fixed-seed samples at tt, not met,
+       its attempts in the note on clkbuf even-to-odd spacing under mismatch), and the pi
+       bench at both rates with the rows ``pi_inl_half``, ``pi_monotonic_half``,
+       ``clock_spacing_half`` and ``clock_error_skew_half``.
    * - K4
      - Two Monte Carlo runs of the same slicer disagreed by a factor of two (sigma 1.98 and
        4.13 mV).
@@ -279,11 +283,13 @@ work stay in ``signoff/pending``.
      - The logic bench, later work.
    * - K7
      - The offset decks clocked the slicers with 50 ps edges, where the lane's rise in 81 to
-       111 ps.
+       111 ps, and the clock buffer's most sensitive nets carried no wire estimate.
      - Both offset decks take the clock edge of the lane's clock path, the model's from the pi
-       bench at the corner and the row's at the tt figure.
-     - ``tests/test_model_bench.py`` (the decks' clock edges), the ``slicer_offset`` row and the
-       model bench's offset sigma. The drawn clock path is later work.
+       bench at the corner and the row's at the tt figure. The drawn interpolator and clock
+       buffer replace the wire estimates, and every bench simulates their extracted netlists.
+     - ``tests/test_model_bench.py`` (the decks' clock edges), the ``slicer_offset`` row, the
+       model bench's offset sigma, the pi rows on the extracted netlists in both
+       configurations, among them ``pi_inl_drawn``.
    * - K8
      - CI's time depends on the machine's load and will exceed 7,200 s on 2 cores.
      - Cut the lane's CPU without fewer bits or corners, run configurations side by side.
@@ -311,5 +317,7 @@ work stay in ``signoff/pending``.
    * - K13
      - The plan's runs exceed its CI budget, and a duty-cycle loop would multiply them.
      - No duty-cycle loop, the fitted front-end pulse outside CI, the threshold rows from the
-       model bench.
-     - ``.ci/run`` prints its wall time; the fitted pulse now runs only as ``make frontend-fit``.
+       model bench. The clock bench costs about 17 CPU-s a sample, most of it in the 18 periods
+       in which its three couplings settle.
+     - ``.ci/run`` prints its wall time; the fitted pulse now runs only as ``make frontend-fit``;
+       the clock bench's 20 samples in CI.

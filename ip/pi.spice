@@ -44,12 +44,6 @@ XChp  outp halfp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XChn  outn halfn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMhp  halfp half vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMhn  halfn half vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimate
-Cwp   outp vss 10f
-Cwn   outn vss 10f
-Cwgp  gatep vss 3f
-Cwgn  gaten vss 3f
 .ends pi_buffer
 
 * ==================================================================
@@ -106,12 +100,4 @@ Xc15  sel15 bip bin bqp bqn nbias outp outn vdd vss pi_cell
 * output load, 750 ohm for 300 mV common-mode drop at 800 uA
 XRop  vdd outp vss sky130_fd_pr__res_high_po_2p85 l=5.32
 XRon  vdd outn vss sky130_fd_pr__res_high_po_2p85 l=5.32
-
-* wire estimate
-Cwbip bip  vss 15f
-Cwbin bin  vss 15f
-Cwbqp bqp  vss 15f
-Cwbqn bqn  vss 15f
-Cwop  outp vss 15f
-Cwon  outn vss 15f
 .ends pi

@@ -401,3 +401,84 @@ def test_schedule_keeps_idle_window_after_the_sweep():
         assert bench.measure_window(CODES - 1, period)[1] <= bench.pd_start(period) < start
         assert end - start == pytest.approx(bench.PD_PERIODS * period)
         assert bench.stop_time(period) > end
+
+
+# both rates in one run
+
+def fake_table(half):
+    figures = {name: (10.0 if half else 1.0) + index for index, name in enumerate(bench.FIGURES)}
+    return {name: [0.0] * CODES for name in ("clk_e", "clk_o", "clk_x")} | {"figures": figures}
+
+
+def test_half_figures_carry_the_half_run(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench, "run_pi_table", lambda header, netlist, workdir, half, drawn: fake_table(half))
+    assert bench.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    index = bench.FIGURES.index("spacing_error_ps")
+    assert float(printed["spacing_error_ps"]) == pytest.approx(1.0 + index)
+    assert float(printed["spacing_error_ps_half"]) == pytest.approx(10.0 + index)
+    assert "pd_slicer_clock_high_half" not in printed
+    assert (tmp_path / "pi_phase_half.csv").exists()
+
+
+def test_a_failed_rate_fails_the_bench(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+
+    def table(header, netlist, workdir, half, drawn):
+        if half:
+            raise RuntimeError("transient stopped")
+        return fake_table(half)
+    monkeypatch.setattr(bench, "run_pi_table", table)
+    assert bench.main() == 1
+
+
+def test_half_figures_need_every_row():
+    table = fake_table(1)
+    del table["figures"]["min_step_lsb"]
+    with pytest.raises(KeyError):
+        bench.half_rate_figures(table)
+
+
+# the drawn blocks alone
+
+def test_drawn_loads_come_from_the_neighbouring_schematics():
+    lines = bench.drawn_bias_and_load(ROOT / "ip")
+    reference, = [line for line in lines if line.startswith("xmref ")]
+    assert reference.split()[1:5] == ["iref", "iref", "0", "0"]
+    assert "w=4" in reference and "l=1" in reference and "m=2" in reference
+    for clock in ("clk_e", "clk_o", "clk_x"):
+        devices = [line.split() for line in lines if line.startswith("x") and line.split()[0].endswith(f"_{clock}")]
+        assert len(devices) == 5
+        assert all(fields[2] == clock for fields in devices)
+        # every other terminal on the rail of its kind
+        for fields in devices:
+            rail = "vdd_load" if "pfet" in fields[5] else "0"
+            assert fields[1] == fields[3] == fields[4] == rail
+    first = [line for line in lines if line.startswith("xdn_ckt1 ")]
+    assert first == ["xdn_ckt1 ckt1 clk_d 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15"]
+    assert any(line.startswith("xdp_ckc2 ckc ckc1 vdd_load") and "w=5.04" in line for line in lines)
+
+
+def neighbours_with(folder, block, old, new):
+    """Copies of the schematics around the drawn blocks, one of them edited."""
+    for name in ("rx_bias", "slicer_data", "slicer_err", "deser"):
+        text = (ROOT / "ip" / f"{name}.spice").read_text()
+        (folder / f"{name}.spice").write_text(text.replace(old, new) if name == block else text)
+    return folder
+
+
+@pytest.mark.parametrize("block, old, new, match", [("rx_bias", "XM0 ", "XM9 ", "XM0"),
+                                                   ("slicer_err", " clk ", " ck ", "slicer_err")])
+def test_drawn_loads_need_their_devices(tmp_path, block, old, new, match):
+    with pytest.raises(RuntimeError, match=match):
+        bench.drawn_bias_and_load(neighbours_with(tmp_path, block, old, new))
+
+
+def test_drawn_deck_has_no_other_block():
+    text = bench.deck("h.spice", "n.spice", 0, "x.raw", drawn=True)
+    instances = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
+    assert not {"rx_bias", "slicer_data", "slicer_err", "deser_inv"} & set(instances)
+    assert "xpi " in text and "xcb " in text

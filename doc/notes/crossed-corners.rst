@@ -559,6 +559,40 @@ architecture are missed, each at one crossing only.
   at the other corners, so the error follows the hot corners with low passives rather than the
   locked slow corner.
 
+The converter of clkbuf was since rebuilt for mismatch (note "clkbuf even-to-odd spacing under
+mismatch"). The clock bench, which drives it through pi at code 8 with the real clock loads, then
+gave the figures below at ss_cold without mismatch. The interpolator bench was not rerun there, so
+the table above still holds the former clkbuf's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt
+   * - spacing_error_ps
+     - −0.25
+     - 0.05
+   * - clk_x_skew_ps
+     - 0.77
+     - 0.19
+   * - clkbuf_power_mw
+     - 2.86
+     - 3.53
+
+The ss_cold run used a configuration that ``config_text`` of ``char/crossed/run.py`` writes for the
+corners ss_cold and tt, with the bench ``clock`` (``benches/clock.sp``) added, and the command
+``signoff sim build/clock-work/asabaudlink_crossed_clock.toml clock --corner ss_cold --samples 0 -j 1``.
+Like the other crossed runs it simulates pi from its schematic. The tt column comes from the
+project's configuration, which simulates the extracted pi.
+
+The interpolator bench was then run at ss_cold on the extracted pi (from ``make layout``) and the
+rebuilt clkbuf's schematic, with a copy of that configuration that adds pi's layout key
+(``signoff sim build/crossed-work/asabaudlink_crossed_pi.toml pi --corner ss_cold -j 1``). Over
+all 64 codes it gave an even-to-odd spacing error of 4.33 ps at 2 GBd and 2.53 ps at 1 GBd
+(budget 5 and 10 ps), an error-slicer skew of 0.84 ps, an INL of 0.88 LSB and a smallest step of
+0.47 LSB, where the former clkbuf and the schematic pi had given 7.6 ps and 0.16 LSB.
+
 The data slicer's clock-to-q at 5 mV reaches 237 ps at ss_rc_low, within the 250 ps budget. This
 equals the figure at the locked slow corner, because the slicer and its deck contain no kit
 resistor or capacitor. The effective threshold gain of the error slicer at code 63 lies between

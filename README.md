@@ -100,13 +100,14 @@ Two commands do all set-up on a fresh machine that has the tools of section 3.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the Python environment and runs the lane at the typical corner (`signoff sim signoff/asabaudlink.toml lane --corner tt`): block simulations and training of the logic on the model, then the transistor transient with the codes the logic found |
-| `make test` | builds the Python environment, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make lane` | builds the Python environment, draws pi and clkbuf, and runs the lane at the typical corner (`signoff sim signoff/asabaudlink.toml lane --corner tt`): block simulations and training of the logic on the model, then the transistor transient with the codes the logic found |
+| `make test` | builds the Python environment, draws pi and clkbuf, runs the unit tests, runs `signoff run` on both configurations in `signoff/` side by side and prints `signoff/pending` |
 
 `make lane CORNER=slow` runs the lane at another corner. Before it starts, it prints how long it
 takes and where ngspice's log grows. `make crossed` runs every block's shortest bench at the
 crossed corners outside CI. `make frontend-fit CORNER=tt CODES=gdc,gdc2,dac,range,pi` fits the
-clocked front end at a lane's codes, for diagnosis. `.ci/run` installs the system packages and then runs `make test`.
+clocked front end at a lane's codes, for diagnosis. `make layout-png` draws the layout pictures
+in `doc/`. `.ci/run` installs the system packages and then runs `make test`.
 
 ## 3. Tools
 
@@ -114,8 +115,9 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 the typical, slow and fast corners and compares the locked limits. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`. It also needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Icarus
-Verilog 13, Yosys with `read_slang`, and Python 3 with the packages of `requirements.txt`
-(numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), which `make` installs into `build/venv`.
+Verilog 13, Yosys with `read_slang`, Magic, netgen and KLayout (which signoff runs for DRC, LVS
+and extraction), and Python 3 with the packages of `requirements.txt` (numpy, scipy, scikit-rf,
+matplotlib, pytest, cocotb, gdstk), which `make` installs into `build/venv`.
 
 ## 4. Contents
 
@@ -123,9 +125,10 @@ Verilog 13, Yosys with `read_slang`, and Python 3 with the packages of `requirem
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only wires them |
 | `rtl/` | the logic `rx_logic`, one SystemVerilog module a file, with its description |
-| `benches/` | the sign-off benches (`lane`, `model`, `logic`, `ctle`, `pi`, `kickback`, `threshold`, `slicer`), their block decks, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
+| `layout/` | `clock_path.py`, the gdstk script that draws pi and clkbuf (`make layout` writes `build/gds`, never committed) |
+| `benches/` | the sign-off benches (`lane`, `model`, `logic`, `ctle`, `pi`, `clock`, `kickback`, `threshold`, `slicer`), their block decks, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
 | `model/` | channel, transmitter, reference CTLE, lane parameters, word-level sample model, front end, statistical eye, measurements and plots |
 | `char/` | gm/ID and delay sweeps used for sizing, design-time decks of each block, and the crossed-corner runs |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations (`asabaudlink`, the lane; `asabaudlink_clock`, the drawn clock path), their locked limits and the pending list |
 | `doc/` | datasheet, design review, bring-up record and design notes |
 | `tests/` | unit tests, and the deliberate test bugs in `tests/faults/` |
