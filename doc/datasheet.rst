@@ -131,7 +131,7 @@ or power at the typical corner from the block's own testbench.
        coupling to first inverters biased at a replica trip point, two inverter chains with
        keepers, one pd-gated NOR driver for each slicer clock, a dummy driver and load on the
        odd phase, ungated deserialiser drivers
-     - 3.5 mW with the slicers and deserialiser at tt
+     - 3.82 mW with the slicers and deserialiser at tt (extracted)
      - 3 mW (plan)
    * - deser
      - 28 transmission-gate flip-flops, Johnson divide-by-4 on clkb, words launched on the
@@ -230,8 +230,9 @@ this machine reported them (model, RTL).
 ==============
 
 The figures below name the run that made them. "Schematic" means transistors from the SPICE
-subcircuits with junction areas and estimated wire loads. Nothing is from an extracted layout
-yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
+subcircuits with junction areas and estimated wire loads. pi and clkbuf are always simulated from
+the netlists extracted from their layout (capacitance only), so every transistor figure of the
+lane carries them extracted. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -244,94 +245,94 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - Source and run
    * - PRBS7 bit errors at 2 GBd, preset B
      - 0 of 312
-     - 0 of 304
+     - 0 of 312
      - 0 of 312
      - 0
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Eye height at the slicer inputs
-     - 324 mV
-     - 328 mV
-     - 268 mV
+     - 300 mV
+     - 342 mV
+     - 239 mV
      - 80 mV at slow
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Eye width at the slicer inputs
-     - 0.84 UI
-     - 0.81 UI
+     - 0.86 UI
      - 0.83 UI
+     - 0.81 UI
      - 0.35 UI at slow
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Eye width at +-30 mV
-     - 0.73 UI
-     - 0.70 UI
-     - 0.70 UI
+     - 0.72 UI
+     - 0.72 UI
+     - 0.69 UI
      - (plan 0.61 UI)
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Energy per bit
-     - 8.3 pJ
-     - 7.7 pJ
      - 8.9 pJ
+     - 8.2 pJ
+     - 9.6 pJ
      - 20 pJ at tt
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Codes from the logic (gDC, gDC2, DAC, interpolator)
-     - 9, 3, 40, 6
-     - 10, 0, 52, 0
-     - 11, 5, 31, 43
+     - 9, 2, 40, 3
+     - 9, 0, 53, 60
+     - 11, 0, 31, 43
      - 
      - model and RTL, lane bench
    * - Mueller-Muller votes early / late at those codes
-     - 19 / 20
-     - 24 / 14
-     - 21 / 20
+     - 37 / 2
+     - 21 / 18
+     - 22 / 19
      - 
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Error bits high among even samples of a 1
-     - 7.8 %
-     - 22.7 %
-     - 0.0 %
+     - 31.2 %
+     - 20.8 %
+     - 12.2 %
      - 20 to 80 %
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Error bits at odds at the error slicer's decision instant
-     - 0 of 133
-     - 2 of 135
-     - 0 of 150
+     - 0 of 129
+     - 0 of 140
+     - 0 of 134
      - 0
-     - schematic, lane bench
+     - schematic and extracted pi and clkbuf, lane bench
    * - Error slicer's decision instant after its clock's mid-crossing, threshold there
-     - 16 ps, 184.3 mV
-     - 26 ps, 214.6 mV
-     - 4 ps, 158.5 mV
+     - 12 ps, 183.4 mV
+     - 26 ps, 218.0 mV
+     - 13 ps, 150.9 mV
      - 
-     - schematic, lane bench (threshold deck at the lane's code)
+     - schematic and extracted pi and clkbuf, lane bench (threshold deck at the lane's code)
    * - Model's eye against the lane's, worse of height and width
-     - 4.1 %
-     - 16.6 %
-     - 1.9 %
+     - 10.6 %
+     - 15.6 %
+     - 10.1 %
      - 20 %
-     - model that trained the logic, and schematic, lane bench
+     - model that trained the logic, and schematic and extracted pi and clkbuf, lane bench
    * - Model's eye height at the lane's codes
-     - 337 mV
-     - 382 mV
-     - 271 mV
+     - 332 mV
+     - 396 mV
+     - 263 mV
      - 
      - model, lane bench
    * - Model's sample against the lane's, from the eye centre
-     - +0.039 UI
-     - +0.062 UI
-     - +0.039 UI
-     - (plan 1/16 UI)
-     - model and schematic, lane bench
+     - +0.047 UI
+     - +0.070 UI
+     - +0.031 UI
+     - (plan 1/16 UI, missed at slow)
+     - model and schematic and extracted pi and clkbuf, lane bench
    * - Kickback at the decision instant, slow ramp
-     - 6.7 mV
-     - 5.9 mV
-     - 3.9 mV
+     - 4.9 mV
+     - 8.1 mV
+     - 8.9 mV
      - 10 mV
-     - schematic, kickback bench
+     - schematic and extracted pi and clkbuf, kickback bench
    * - Kickback line of PRBS7 at the decision instant, compression and offset
-     - 7.4 %, +0.1 mV
-     - 5.7 %, -0.2 mV
-     - 5.5 %, +0.3 mV
+     - 6.3 %, -0.0 mV
+     - 3.3 %, -0.5 mV
+     - 5.4 %, +0.1 mV
      - 
-     - schematic, kickback runs of the model bench
+     - schematic and extracted pi and clkbuf, kickback runs of the model bench
    * - Termination, DC
      - 98.7 ohm
      - 116.6 ohm
@@ -339,21 +340,21 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - 100 ohm +-20 %
      - schematic, model bench
    * - Data and error slicer offset sigma, 10 samples
-     - 2.63 / 5.93 mV
-     - 2.81 / 6.03 mV
-     - 2.61 / 7.06 mV
+     - 2.65 / 5.77 mV
+     - 2.82 / 6.31 mV
+     - 2.59 / 5.92 mV
      - 
      - schematic with fixed-seed mismatch, model bench
    * - Estimated BER, log10, worst case
-     - -23
-     - -17
-     - -18
+     - -13.7
+     - -15.6
+     - -27.8
      - -12
      - model, model bench
    * - Statistical eye of preset B with both tones at 1e-12, at the held phase
-     - 101 mV, 0.41 UI
-     - 125 mV, 0.37 UI
-     - 24 mV, 0.37 UI
+     - 127 mV, 0.36 UI
+     - 20 mV, 0.32 UI
+     - 73 mV, 0.35 UI
      - 
      - model, model bench
    * - Estimated BER at half speed, log10, worst case
@@ -386,42 +387,42 @@ yet. All come from one ``signoff run`` in ``.ci/run`` on a clean clone.
      - not run
      - 1.5 dB at slow
      - schematic, ctle bench
-   * - Interpolator INL
-     - 0.70 LSB
-     - 0.89 LSB
-     - 0.73 LSB
+   * - Interpolator INL, 2 GBd / 1 GBd
+     - 0.80 / 1.01 LSB
+     - 0.85 / 0.86 LSB
+     - 0.95 / 1.24 LSB
      - 4 LSB after extraction
-     - schematic, pi bench
-   * - Interpolator smallest step
-     - 0.58 LSB
-     - 0.51 LSB
-     - 0.56 LSB
+     - extracted pi and clkbuf, pi bench
+   * - Interpolator smallest step, 2 GBd / 1 GBd
+     - 0.57 / 0.55 LSB
+     - 0.55 / 0.60 LSB
+     - 0.58 / 0.56 LSB
      - 0.05 LSB after extraction
-     - schematic, pi bench
-   * - Even-to-odd clock spacing against 1 UI
-     - 2.1 ps
-     - 2.8 ps
-     - 1.9 ps
-     - 5 ps
-     - schematic, pi bench
-   * - Error clock against even clock
-     - 0.18 ps
-     - 0.47 ps
-     - 0.17 ps
-     - 5 ps
-     - schematic, pi bench
+     - extracted pi and clkbuf, pi bench
+   * - Even-to-odd clock spacing against 1 UI, 2 GBd / 1 GBd
+     - 2.18 / 1.96 ps
+     - 2.91 / 2.27 ps
+     - 1.49 / 1.21 ps
+     - 5 / 10 ps
+     - extracted pi and clkbuf, pi bench
+   * - Error clock against even clock, 2 GBd / 1 GBd
+     - 0.23 / 0.08 ps
+     - 0.67 / 0.10 ps
+     - 0.17 / 0.15 ps
+     - 5 / 10 ps
+     - extracted pi and clkbuf, pi bench
    * - Slicer clock 20-80 % rise at the pins, median of the code sweep
-     - 94 ps
-     - 109 ps
-     - 80 ps
+     - 100 ps
+     - 116 ps
+     - 85 ps
      - 
-     - schematic, pi bench
-   * - clkbuf power
-     - 2.61 mW
-     - 2.38 mW
-     - 2.93 mW
-     - (plan 3 mW)
-     - schematic, pi bench
+     - extracted pi and clkbuf, pi bench
+   * - clkbuf power, 2 GBd / 1 GBd
+     - 3.82 / 2.49 mW
+     - 3.55 / 2.30 mW
+     - 4.34 / 2.90 mW
+     - (plan 3 mW, missed at 2 GBd)
+     - extracted pi and clkbuf, pi bench
    * - Effective threshold gain, measured codes
      - 0.91 to 0.99
      - 0.88 to 0.93

@@ -23,8 +23,9 @@ rx_logic (RTL)       gearbox 8:16, Mueller-Muller loop, dLev, eye monitor, seque
 ## 1. Results
 
 The table below gives each figure with the run that made it and where it comes from. Every block
-of the lane ran as transistors from its schematic (SPICE subcircuit with junction areas and wire
-estimates); nothing is extracted from a layout yet. A transistor run proves no low error rate: it
+of the lane ran as transistors: pi and clkbuf from the netlists extracted from their layout
+(capacitance only), the others from their schematics (SPICE subcircuits with junction areas and
+wire estimates). A transistor run proves no low error rate: it
 gives its count of bits. A rate from the model is an estimate, which assumes 0.01 UI RMS random
 jitter with Gaussian tails, 0.02 UI dual-Dirac jitter, the loop's tracking error under the jitter
 tones, slicer offsets at 3 sigma of their fixed-seed Monte Carlo at the corner and the noise of
@@ -32,15 +33,15 @@ tones, slicer offsets at 3 sigma of their fixed-seed Monte Carlo at the corner a
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 2 GBd, preset B, codes from the logic | 0 of 312 at tt, 0 of 304 at slow, 0 of 312 at fast | 0 | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, height | 324 mV at tt, 328 mV at slow, 268 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic |
-| Eye at the slicer inputs, width | 0.84 UI at tt, 0.81 UI at slow, 0.83 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic |
-| Energy per bit, analog and deserialiser | 8.3 pJ/bit at tt (7.7 at slow, 8.9 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic |
-| Model that trained the logic against transistors, worse of eye height and width | 4.1 % at tt, 16.6 % at slow, 1.9 % at fast | 20 % | `signoff run`, bench `lane` | model against schematic |
-| Error bits high among even samples of a 1 | 7.8 % at tt, 22.7 % at slow, 0.0 % at fast (pending) | 20 to 80 % (project row) | `signoff run`, bench `lane` | transistors, schematic |
-| Kickback at each slicer's decision instant, slow ramp | 6.7 mV at tt, 5.9 mV at slow, 3.9 mV at fast | 10 mV (project row) | `signoff run`, bench `kickback` | transistors, schematic |
-| Estimated BER, log10, worst of presets, tone sets and data slicers | -23 at tt, -17 at slow, -18 at fast | -12 | `signoff run`, bench `model` | model, estimate |
-| Statistical eye at 1e-12 at the held phase, preset B, both tones | 101 mV and 0.41 UI at tt, 125 mV and 0.37 UI at slow, 24 mV and 0.37 UI at fast | | `signoff run`, bench `model` | model, estimate |
+| PRBS7 bit errors, 2 GBd, preset B, codes from the logic | 0 of 312 at tt, 0 of 312 at slow, 0 of 312 at fast | 0 | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Eye at the slicer inputs, height | 300 mV at tt, 342 mV at slow, 239 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Eye at the slicer inputs, width | 0.86 UI at tt, 0.83 UI at slow, 0.81 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Energy per bit, analog and deserialiser | 8.9 pJ/bit at tt (8.2 at slow, 9.6 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Model that trained the logic against transistors, worse of eye height and width | 10.6 % at tt, 15.6 % at slow, 10.1 % at fast | 20 % | `signoff run`, bench `lane` | model against the lane |
+| Error bits high among even samples of a 1 | 31.2 % at tt, 20.8 % at slow, 12.2 % at fast (pending) | 20 to 80 % (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Kickback at each slicer's decision instant, slow ramp | 4.9 mV at tt, 8.1 mV at slow, 8.9 mV at fast | 10 mV (project row) | `signoff run`, bench `kickback` | transistors, schematic and extracted pi and clkbuf |
+| Estimated BER, log10, worst of presets, tone sets and data slicers | -13.7 at tt, -15.6 at slow, -27.8 at fast | -12 | `signoff run`, bench `model` | model, estimate |
+| Statistical eye at 1e-12 at the held phase, preset B, both tones | 127 mV and 0.36 UI at tt, 20 mV and 0.32 UI at slow, 73 mV and 0.35 UI at fast | | `signoff run`, bench `model` | model, estimate |
 | Estimated BER at half speed, log10 | 0 at tt, 0 at slow, 0 at fast (pending) | -12 (project row) | `signoff run`, bench `model` | model, estimate |
 | Error-free data after leaving idle | 1.55 us at every corner | 2 us | `signoff run`, bench `model` | model, wake times from transistor benches |
 | Frequency offset tracked | 1000 ppm at every corner (largest of the sweep) | 300 ppm (stretch) | `signoff run`, bench `model` | model, RTL |
@@ -48,12 +49,15 @@ tones, slicer offsets at 3 sigma of their fixed-seed Monte Carlo at the corner a
 | Unknown outputs after reset with clk_div stopped | 0 | 0 | `signoff run`, bench `logic` | RTL in Icarus |
 | CTLE boost at 1 GHz over DC, strongest codes | 17.9 dB at slow | 10 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
 | Half-speed boost against full-rate boost | 0.26 dB worst pair at slow | 1.5 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
-| Interpolator INL | 0.70 to 0.89 LSB | 4 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
-| Interpolator smallest step | 0.51 to 0.58 LSB | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, schematic (not extracted) |
-| Even-to-odd slicer clock spacing against 1 UI | 2.1 ps at tt, 2.8 ps at slow, 1.9 ps at fast | 5 ps (project row) | `signoff run`, bench `pi` | transistors, schematic |
-| Error slicer's effective threshold gain | 0.91 to 0.99 at tt, 0.88 to 0.93 at slow, 1.01 to 1.09 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic |
-| Threshold pair against data pair common mode | 15.2 mV at tt, 26.1 mV at slow, 17.6 mV at fast | 30 mV (project row) | `signoff run`, bench `threshold` | transistors, schematic |
-| Error bits at odds with the slicer input at the error slicer's decision instant | 0 of 133 at tt, 2 of 135 at slow, 0 of 150 at fast | 0 (project row) | `signoff run`, bench `lane` | transistors, schematic |
+| Interpolator INL, 2 GBd / 1 GBd | 0.80 / 1.01 LSB at tt, 0.85 / 0.86 at slow, 0.95 / 1.24 at fast | 4 LSB after extraction | `signoff run`, bench `pi` | transistors, extracted pi and clkbuf |
+| Interpolator smallest step, 2 GBd / 1 GBd | 0.57 / 0.55 LSB at tt, 0.55 / 0.60 at slow, 0.58 / 0.56 at fast | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, extracted pi and clkbuf |
+| Even-to-odd slicer clock spacing against 1 UI, 2 GBd / 1 GBd | 2.2 / 2.0 ps at tt, 2.9 / 2.3 ps at slow, 1.5 / 1.2 ps at fast | 5 / 10 ps (project rows) | `signoff run`, bench `pi` | transistors, extracted pi and clkbuf |
+| Even-to-odd spacing under mismatch, mean +- 3 sigma of 20 samples | -17.3 to 17.5 ps at tt (sigma 5.8 ps, pending) | +-5 ps (project row) | `signoff run`, bench `clock` | transistors, extracted pi and clkbuf, fixed-seed mismatch |
+| Interpolator INL with its clock buffers, drawn blocks alone | 0.79 LSB at tt, 0.84 at slow, 0.94 at fast | 4 LSB | `signoff run` of `asabaudlink_clock`, bench `pi` | transistors, extracted pi and clkbuf |
+| Area of pi and clkbuf | 5,861 and 4,734 um2 | | `signoff run` of `asabaudlink_clock`, check `lvs` | layout |
+| Error slicer's effective threshold gain | 0.91 to 0.99 at tt, 0.88 to 0.93 at slow, 1.01 to 1.10 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic and extracted pi and clkbuf |
+| Threshold pair against data pair common mode | 15.2 mV at tt, 26.2 mV at slow, 17.6 mV at fast | 30 mV (project row) | `signoff run`, bench `threshold` | transistors, schematic and extracted pi and clkbuf |
+| Error bits at odds with the slicer input at the error slicer's decision instant | 0 of 129 at tt, 0 of 140 at slow, 0 of 134 at fast | 0 (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Data slicer offset, mean +- 3 sigma of 20 samples | 6.3 mV at tt (sigma 2.05 mV) | +-15 mV | `signoff run`, bench `slicer` | transistors, schematic, fixed-seed mismatch |
 
 The lane runs 360 PRBS7 bits through the module transmitter, the channel and the pads with every
@@ -71,25 +75,41 @@ to a transient of the clocked front end is kept for diagnosis outside CI (`make 
 The slicer decks (thresholds, apertures and offsets) are clocked with the edge that the pi bench
 measures at the slicer pins.
 
+The interpolator and the clock buffer are drawn by `layout/clock_path.py` (gdstk) and checked by
+signoff in their own configuration, `asabaudlink_clock`: Magic's DRC and the kit's KLayout deck,
+netgen's LVS, capacitance extraction, and the locked row `pi_inl_drawn` on the drawn blocks alone.
+Every bench of the lane's configuration simulates their extracted netlists. pi covers 93.8 x
+62.5 um (5,861 um2) and clkbuf 58.2 x 81.3 um (4,734 um2); datasheet section 6 gives the floorplan,
+the clock nets' wiring capacitance and the extracted figures. clkbuf's converter was rebuilt
+against mismatch with gain ahead of wider first inverters and no duty-cycle loop. Its even-to-odd
+spacing under 20 mismatch samples at tt still spans -19.1 to 20.1 ps against +-5 ps
+(`clock_spacing_mismatch`, open, with its attempts in the note on clkbuf even-to-odd spacing
+under mismatch).
+
 The data slicers carry neutralising dummies from each input to the opposite drain, which cut the
 kick that follows their decision three to five times (see the note on the slicer kickback and its
-neutralisers). Three project rows stay open after these changes. At tt and fast the dLev that
-the logic finds on the model still lies above most of the lane's samples of a 1
-(`error_bit_share`), after three attempts recorded in that note. At slow 2 of 135 clear error
-bits are at odds with the error slicer's decision instant (`error_bit_agreement`, 0 before the
-dummies). At half speed the half-speed BER counts as 1 (`ber_half`): the Mueller-Muller zero
+neutralisers). With the drawn clock path the error bits are high on 31.2 and 20.8 % of the
+samples of a 1 at tt and slow, but at fast the dLev that the logic finds on the model still lies
+above most of the lane's samples of a 1 (12.2 %, `error_bit_share`), after three attempts recorded
+in that note. No clear error bit is at odds with the error slicer's decision instant at any
+corner. At half speed the half-speed BER counts as 1 (`ber_half`): the Mueller-Muller zero
 lies 0.11 to 0.26 UI late of the eye centre at 1 GBd, because both presets leave a first
 precursor of about -50 mV there, and under the 500 kHz tone training fails its PRBS check in 8 of
 18 runs. Seven changes to the half-speed gains and threshold search were run and none met the
 row; they are in the note on the half-speed BER estimate.
 
-CI on a clean clone (`.ci/run`, 8 cores, on the commit that added the half-speed attempts) took
-5642 s in all: 104 s of unit tests (669 passed, 2 expected failures), 3784 s for the
-specification's rows and 1703 s for the planted faults, all three of which failed their rows.
-The longest benches are the three lanes (block simulations, the kickback bench and training, then
-1,924 to 2,151 CPU-s of transient each under CI's load) and the model bench (1,650 to 1,720 s a
-corner, 2,230 to 2,310 CPU-s, with the half-speed block simulations and fourteen to sixteen
-trainings). CI therefore runs about three times as long as the 30 minutes it aims at.
+CI on a clean clone (`.ci/run`, 8 cores) on the commit that drew the clock path ran the two
+configurations side by side. `asabaudlink_clock` ended in SIGNOFF PASS (DRC, LVS, extraction,
+`pi_inl_drawn` at every corner and the layout fault caught by LVS). `asabaudlink` ran its rows in
+3942 s, the three lanes taking 1,564 to 1,679 CPU-s of transient each, and failed on two things
+outside the pending list: the row `error_bit_agreement` was met at every corner with the drawn
+clock path, so its pending entry had to go, and the two planted faults in the pi and clkbuf
+schematics were no longer seen, because every bench now simulates those blocks from their
+layout. The next commit removed the entry and made those two faults simulate the patched
+schematic in their copy. `signoff run --only faults` on a copy of that commit caught both (the
+smallest step fell to -1.56 LSB, and error-free data after idle took 18 us against 2 us), but the
+whole CI was not run again on it. CI runs about three times as long as the 30 minutes it aims
+at.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
