@@ -106,9 +106,9 @@ outside the pending list: the row `error_bit_agreement` was met at every corner 
 clock path, so its pending entry had to go, and the two planted faults in the pi and clkbuf
 schematics were no longer seen, because every bench now simulates those blocks from their
 layout. The next commit removed the entry and made those two faults simulate the patched
-schematic in their copy. `signoff run --only faults` on a copy of that commit caught both (the
-smallest step fell to -1.56 LSB, and error-free data after idle took 18 us against 2 us), but the
-whole CI was not run again on it. CI runs about three times as long as the 30 minutes it aims
+schematic in their copy. In `signoff run --only faults` on a copy of that commit, the planted
+copies failed their rows (the smallest step fell to -1.56 LSB, and error-free data after idle took
+18 us against 2 us), but the run's own verdict and the whole CI were not awaited on it. CI runs about three times as long as the 30 minutes it aims
 at.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
