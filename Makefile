@@ -8,7 +8,12 @@ CONFIG      := signoff/asabaudlink.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 
-.PHONY: all setup layout layout-png lane test pytest signoff pending char crossed frontend-fit plots clean
+# One worker budget: every simulator run of every bench, configuration and fault copy
+# takes a slot of benches/workers.py, and there are as many slots as cores.
+WORKERS     ?= $(shell nproc)
+export ASABAUDLINK_WORKERS := $(WORKERS)
+
+.PHONY: all setup layout layout-png lane test pytest signoff pending cpu-table char crossed frontend-fit plots clean
 
 all: test
 
@@ -31,10 +36,10 @@ layout-png: setup
 
 # ------------------------------------------------------------------ lane at one corner
 lane: setup layout
-	@echo "lane at $(CORNER): block simulations and training on the model take a few minutes, then the"
-	@echo "transistor transient takes about 27 min on one core (4.2 to 4.9 CPU-s a bit). ngspice's log grows in"
-	@echo "build/signoff/asabaudlink.sim.lane/spec/lane/$(CORNER)/lane.log"
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	@echo "lane at $(CORNER): block simulations and training on the model take 5 to 10 minutes on $(WORKERS) cores,"
+	@echo "then the transistor transient takes 10 to 20 min on one core (1.5 to 3 CPU-s a bit, more on a loaded"
+	@echo "machine). ngspice's log grows in build/signoff/asabaudlink.sim.lane/spec/lane/$(CORNER)/lane.log"
+	signoff sim -j $(WORKERS) $(CONFIG) lane --corner $(CORNER)
 
 # ------------------------------------------------------------------ tests and sign-off
 test: pytest signoff pending
@@ -46,7 +51,7 @@ pytest: setup
 signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config 2>&1 | tee build/signoff-$$name.log | sed -u "s/^/[$$name] /" ) & \
+	  ( signoff run -j $(WORKERS) $$config 2>&1 | tee build/signoff-$$name.log | sed -u "s/^/[$$name] /" ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -57,6 +62,10 @@ signoff: setup layout
 pending:
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
+
+# CPU seconds of each bench in the last signoff run of every configuration
+cpu-table:
+	@python3 -m benches.workers cpu $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 # ------------------------------------------------------------------ design-time tables and plots
 char: setup

@@ -6,7 +6,6 @@
 * is smallest and slowest, so the converter's input slope is at its lowest.
 
 * ------------------------------------------------------------------ parameters
-.param vdd        = 1.8
 .param period     = 1n
 .param edge       = 83p
 .param source_ohm = 50
@@ -65,7 +64,6 @@ xerr  sin_p sin_n sth_p sth_n clk_x ee vdd_ld 0 slicer_err
 * ------------------------------------------------------------------ deserialiser load
 * Its two clock inverters per phase, sized as XCT1 and XCT2 in deser, with the
 * flip-flops and wire behind them lumped.
-.include ../ip/deser.spice
 xdes_ckt1 clk_d  ckt1 vdd_ld 0 deser_inv wn=0.84 wp=1.26
 xdes_ckt2 ckt1   ckt  vdd_ld 0 deser_inv wn=3.36 wp=5.04
 xdes_ckc1 clkb_d ckc1 vdd_ld 0 deser_inv wn=0.84 wp=1.26

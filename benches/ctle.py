@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -13,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
-from benches.spice import cpu_limit, passed_cpu_limit  # noqa: E402
+from benches.spice import bench_cpu_s, run_timed  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -243,16 +241,8 @@ quit 0
 # ------------------------------------------------------------------
 
 def run_ngspice(deck, timeout=NGSPICE_TIMEOUT_S):
-    log = deck.with_suffix(".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, preexec_fn=cpu_limit(timeout))
-    if passed_cpu_limit(result.returncode):
-        raise CtleError(f"ngspice passed its {timeout} s of CPU time on {deck}")
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", text, re.M):
-        raise CtleError(f"ngspice failed on {deck}, see {log}")
-    return text
+    log, _ = run_timed(deck, CtleError, timeout)
+    return log.read_text(errors="replace")
 
 
 def operating_point(log_text):
@@ -365,7 +355,7 @@ def main():
     half = {(gdc, gdc2): h for (half, gdc, gdc2), h in responses.items() if half == 1}
     results = {**figures(freq, full, half), **op}
     results["slicer_instances"] = SLICERS if slicers else 0
-    results["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    results["bench_cpu_s"] = bench_cpu_s()
     for name, value in results.items():
         if not np.isfinite(value):
             raise CtleError(f"figure {name} is not finite")

@@ -23,7 +23,8 @@ sys.path.insert(0, str(ROOT))
 from benches import pi as pi_bench                       # noqa: E402
 from benches.blocks.decks import bus, instance           # noqa: E402
 from benches.environment import bench_environment        # noqa: E402
-from benches.spice import run_batch, transient_control   # noqa: E402
+from benches import workers                               # noqa: E402
+from benches.spice import bench_cpu_s, run_batch, transient_control   # noqa: E402
 from model.measure import read_raw                       # noqa: E402
 from model.pi_code import CELLS, code_to_lines           # noqa: E402
 
@@ -42,6 +43,7 @@ SOURCE_SWING_V    = 0.45         # per leg, either side of zero at the end of th
 STEP_AT_S         = 1e-9         # the source steps to the ramp's start once the operating point is set
 WARMUP_S          = 10e-9        # clkbuf's coupling and the shelf settle
 RAMP_PERIODS      = 24
+RAMP_RUN_PERIODS  = 21           # the ramp runs stop here, once the ramp has left the judged span
 TAIL_S            = 1e-9
 SLICER_WIRE_F     = 10e-15
 OUTPUT_LOAD_F     = 5e-15
@@ -81,7 +83,7 @@ def source_pwl(sign):
 
 
 def stop_time():
-    return WARMUP_S + RAMP_PERIODS * PERIOD_S + TAIL_S
+    return WARMUP_S + RAMP_RUN_PERIODS * PERIOD_S
 
 
 def deck(header, netlist, vdd, gdc, gdc2, clocked, raw_name, pattern=None):
@@ -195,21 +197,33 @@ def pattern_lines(pattern):
             "xchannel txp txn padp padn channel"]
 
 
+def pattern_start_s():
+    """Time at which the transmitter's first bit leaves, PATTERN_LEAD_BITS ahead of the warm-up's end.
+
+    The start is moved by a third of a ps, so that the transmitter's edges end exactly where
+    the clock sources' edges end. Two breakpoints that close made ngspice restart its step
+    from a few tens of fs at every other bit, which cost a tenth of the clocked run.
+    """
+    from model import transmitter
+    edge = transmitter.RISE_20_80 * transmitter.RAMP_PER_RISE
+    return WARMUP_S - PATTERN_LEAD_BITS * PERIOD_S / 2 + pi_bench.CLOCK_EDGE_S - edge / 2
+
+
 def pattern_stop_time():
     return WARMUP_S + PATTERN_BITS * PERIOD_S / 2 + TAIL_S
 
 
-def simulate(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, with_pattern=False):
+def simulate(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, with_pattern=False, with_ramp=True):
     """The clocked and the held runs side by side; returns {(stimulus, clocked): saved vectors}."""
     from model import channel, transmitter
 
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    stimuli = {"ramp": None}
+    stimuli = {"ramp": None} if with_ramp else {}
     if with_pattern:
         # the transmitter's first bit leaves once clkbuf has settled
         transmitter.write_tx_spice(workdir / "tx.spice", transmitter.prbs7(PATTERN_BITS), PATTERN_PRESET,
-                                   start_ns=WARMUP_S * 1e9 - PATTERN_LEAD_BITS * PERIOD_S / 2 * 1e9)
+                                   start_ns=pattern_start_s() * 1e9)
         channel.write_spice(workdir / "channel.spice")
         stimuli["pattern"] = (workdir / "tx.spice", workdir / "channel.spice")
 
@@ -221,7 +235,7 @@ def simulate(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, with_pattern=Fal
         return read_raw(workdir / f"{name}.raw", KickbackError)
 
     jobs = [(stimulus, clocked) for stimulus in stimuli for clocked in (True, False)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=workers.worker_count(len(jobs))) as pool:
         return dict(zip(jobs, pool.map(one, jobs)))
 
 
@@ -295,6 +309,9 @@ def figures(clocked, held, vdd, aperture_s, span_v=SPAN_V):
         if kind not in aperture_s:
             raise KickbackError(f"no aperture delay for the {kind} slicer")
         level, disturbance = slicer_disturbance(clocked, held, clock, aperture_s[kind], vdd, span_v)
+        every, _ = slicer_disturbance(clocked, held, clock, aperture_s[kind], vdd, math.inf)
+        if abs(every[-1]) <= span_v:
+            raise KickbackError(f"{name} slicer: the run ends before the ramp leaves +-{span_v * 1e3:.0f} mV")
         if level.size < FEWEST_DECISIONS:
             raise KickbackError(f"{name} slicer: {level.size} decisions within +-{span_v * 1e3:.0f} mV, "
                                 f"at least {FEWEST_DECISIONS} needed")
@@ -341,19 +358,22 @@ def pattern_figures(clocked, held, vdd, aperture_s):
             "pattern_eye_held_mv": float(held_eye * 1e3), "pattern_eye_clocked_mv": float(clocked_eye * 1e3)}
 
 
-def run_kickback(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, aperture_s=None, with_pattern=False):
+def run_kickback(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, aperture_s=None, with_pattern=False,
+                 with_ramp=True):
     """Kickback figures at the codes.
 
     aperture_s is {"data": s, "error": s}, or a callable that returns it once the runs are
     done; without it the apertures are measured at the run's own clock edge. with_pattern adds
-    the PRBS7 runs whose line the model takes.
+    the PRBS7 runs whose line the model takes, and without with_ramp only those run.
     """
     from benches.aperture import run_aperture
 
+    if not (with_ramp or with_pattern):
+        raise KickbackError("no kickback run asked for")
     workdir = pathlib.Path(workdir)
-    runs = simulate(header, netlist, workdir, vdd, gdc, gdc2, with_pattern)
-    clocked, held = runs[("ramp", True)], runs[("ramp", False)]
-    rise = clock_rise_s(clocked, vdd)
+    runs = simulate(header, netlist, workdir, vdd, gdc, gdc2, with_pattern, with_ramp)
+    stimulus = "ramp" if with_ramp else "pattern"
+    rise = clock_rise_s(runs[(stimulus, True)], vdd)
     if callable(aperture_s):
         aperture_s = aperture_s()
     if aperture_s is None:
@@ -362,7 +382,7 @@ def run_kickback(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, aperture_s=N
                                        clock_rise_s=rise)
                      for kind in ("data", "error")}
             aperture_s = {kind: future.result() for kind, future in found.items()}
-    result = figures(clocked, held, vdd, aperture_s)
+    result = figures(runs[("ramp", True)], runs[("ramp", False)], vdd, aperture_s) if with_ramp else {}
     if with_pattern:
         result.update(pattern_figures(runs[("pattern", True)], runs[("pattern", False)], vdd, aperture_s))
     result["clock_rise_ps"] = rise * 1e12
@@ -389,6 +409,7 @@ def main():
         if not math.isfinite(value):
             raise KickbackError(f"figure {name} is not finite")
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bench_cpu_s = {bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ sent, and compares the transistor eye with the model's at the same codes.
 import argparse
 import json
 import math
+import os
 import pathlib
 import re
 import sys
@@ -28,8 +29,9 @@ from model.pi_code import code_to_lines          # noqa: E402
 from benches import model_bench                   # noqa: E402
 from benches import pi as pi_bench               # noqa: E402
 from benches.environment import bench_environment  # noqa: E402
-from benches.spice import run_timed  # noqa: E402
+from benches.spice import bench_cpu_s, run_timed  # noqa: E402
 from benches import threshold as threshold_bench  # noqa: E402
+from benches import workers                       # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -42,6 +44,8 @@ PRBS7_PERIOD  = 127
 SETTLE_BITS   = 60
 STEP_PS       = 5
 MAX_STEP_PS   = 20
+SOLVER        = "klu"        # factors the lane's matrix about six times faster than Sparse 1.3
+SMOOTH_TX     = False        # transmitter without breakpoints, see write_deck
 TX_START_S    = 1e-9
 LANE_TIMEOUT  = 3600         # seconds of CPU for the lane transient
 DAC_CODES     = 63
@@ -94,7 +98,8 @@ def find_codes(env, workdir):
     the clock rise that the pulse fit needs.
     """
     started = time.time()
-    parameters, blocks = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
+    parameters, blocks = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS,
+                                                  for_lane=True)
     codes = model_bench.train_codes(parameters, workdir, PRESET)
     print(f"codes found by the logic on the model in {time.time() - started:.0f} s: {codes}", file=sys.stderr)
     return parameters, codes, blocks
@@ -106,7 +111,8 @@ def given_codes(env, workdir, text):
         gdc, gdc2, dac, use_range, pi = (int(item) for item in text.split(","))
     except ValueError:
         raise LaneError(f"--codes wants gdc,gdc2,dac,range,pi as integers, got {text!r}") from None
-    parameters, blocks = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS)
+    parameters, blocks = model_bench.characterise(env, workdir / "blocks", workers=CHARACTERISE_WORKERS,
+                                                  for_lane=True)
     return parameters, {"gdc": gdc, "gdc2": gdc2, "dac": dac, "dac_range": use_range, "pi": pi}, blocks
 
 
@@ -154,7 +160,9 @@ def model_phase_table(clk_phase_periods, period=2 * UI, ui_s=UI):
 def write_deck(env, netlist, workdir, codes, bits):
     tx_path = workdir / "tx.spice"
     channel_path = workdir / "channel.spice"
-    transmitter.write_tx_spice(tx_path, bits, PRESET, baud=BAUD, start_ns=TX_START_S * 1e9)
+    # The smooth transmitter saves a third of the iterations but moves the clock edges by about
+    # 0.7 ps, which flips error-slicer decisions that lie within a few mV of the threshold.
+    transmitter.write_tx_spice(tx_path, bits, PRESET, baud=BAUD, start_ns=TX_START_S * 1e9, smooth=SMOOTH_TX)
     channel_model.write_spice(channel_path)
     vdd = env["vdd"]
     code_lines, applied = sources(codes, vdd)
@@ -171,6 +179,7 @@ def write_deck(env, netlist, workdir, codes, bits):
 .include {ROOT / 'ip/rx_lane.spice'}
 .include {channel_path}
 .include {tx_path}
+.option {SOLVER}
 
 * supply and bias
 v_vdd vdd 0 {vdd}
@@ -366,6 +375,9 @@ def main():
     workdir = env["dir"]
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = env["netlist"]
+
+    # The lane sets the length of the whole run, so its simulations go first.
+    os.environ[workers.URGENT_VARIABLE] = "1"
     stand_ins = [name for name in args.stand_in.split(",") if name]
     if stand_ins:
         netlist = substitute_stand_ins(netlist, stand_ins, workdir)
@@ -385,7 +397,7 @@ def main():
         deciding = pool.submit(threshold_bench.run_decision_instant, env["header"], netlist,
                                workdir / "decision", env["vdd"], codes["dac"], codes["dac_range"],
                                effective_threshold, blocks["clock_rise_ps"] * 1e-12)
-        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, about 27 CPU-min; "
+        print(f"lane: transistor transient of {len(bits)} bits at {env['corner']}, 10 to 20 CPU-min; "
               f"ngspice writes {workdir / 'lane.log'}", file=sys.stderr, flush=True)
         cpu_seconds = run_ngspice(deck, LANE_TIMEOUT)
         decision = deciding.result()
@@ -412,6 +424,7 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if stand_ins:
         print(f"stand_ins = {len(stand_ins)}")
+    print(f"bench_cpu_s = {bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import train  # noqa: E402
+from benches import train, workers  # noqa: E402
 from benches.logic import checks  # noqa: E402
 from model import parameters as lane_parameters  # noqa: E402
 from model.sample import Stimulus  # noqa: E402
@@ -328,7 +328,7 @@ def run_all(folder, sources, names=None):
     if names:
         plan = {name: plan[name] for name in names}
     results = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers.worker_count(WORKERS)) as pool:
         futures = {pool.submit(run_one, name, spec, folder, sources): name for name, spec in plan.items()}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
@@ -375,7 +375,7 @@ def main(argv=None):
         for name, value in case.figures.items():
             print(f"{name} = {value}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time():.1f}")
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime + time.process_time():.1f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     crashed = [name for name, result in results.items() if isinstance(result, Exception)]
     if crashed:

@@ -6,7 +6,6 @@ import json
 import math
 import pathlib
 import pickle
-import resource
 import sys
 import threading
 import time
@@ -20,8 +19,10 @@ sys.path.insert(0, str(ROOT))
 
 from benches.blocks import decks                        # noqa: E402
 from benches.environment import bench_environment        # noqa: E402
+from benches.spice import bench_cpu_s                    # noqa: E402
+from benches.workers import worker_count                 # noqa: E402
 from model import frontend, measure, stateye, transmitter  # noqa: E402
-from model.parameters import FULL_RATE_BAUD, LaneParameters  # noqa: E402
+from model.parameters import FULL_RATE_BAUD, LaneParameters, linear_phases, nominal  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -33,7 +34,7 @@ TONES            = {"both": ((1.0, 5e5), (0.1, 1e7)),
                     "high": ((0.1, 1e7),)}
 IDLE_RUN         = ("B", "none")           # no jitter, and its codes are printed for the lane
 TRACK_CYCLES     = 2500                    # five periods of the 500 kHz tone
-PPM_SWEEP        = (1000, 600, 300)        # the first one tracked ends the sweep
+PPM_OFFSET       = 300                     # the stretch row's offset, tracked or not
 TRAIN_TIMEOUT_S  = 900
 EXIT_LIMIT       = 2000                    # cycles the logic may take to return word_valid
 NOISE_PAIRS      = [(gdc, gdc2) for gdc in (0, 8, 16, 24, 31) for gdc2 in (0, 7)]
@@ -70,11 +71,15 @@ def _termination(env, workdir):
     return decks.read_termination(decks.run_ngspice(deck))
 
 
-def _kickback(env, workdir, apertures):
-    """Kickback at the bench's codes, read at the slicers' apertures once those are measured."""
+def _kickback(env, workdir, apertures, with_ramp=True):
+    """Kickback at the bench's codes, read at the slicers' apertures once those are measured.
+
+    The PRBS7 pattern's runs give the model its line. The slow ramp's runs give the
+    kickback row alone, so the lane leaves them out.
+    """
     from benches.kickback import run_kickback
     return run_kickback(env["header"], env["netlist"], workdir / "kickback", env["vdd"], aperture_s=apertures,
-                        with_pattern=True)
+                        with_pattern=True, with_ramp=with_ramp)
 
 
 def receiver_load(load, termination_ohm):
@@ -91,7 +96,8 @@ def receiver_load(load, termination_ohm):
 
 def _pi_table(env, workdir, half=0):
     from benches.pi import run_pi_table
-    table = run_pi_table(env["header"], env["netlist"], workdir / ("pi_half" if half else "pi"), half=half)
+    table = run_pi_table(env["header"], env["netlist"], workdir / ("pi_half" if half else "pi"), half=half,
+                         idle=False)
     missing = [name for name in ("clk_e", "clk_o", "clk_x") if name not in table]
     if missing:
         raise ModelError(f"interpolator table lacks {', '.join(missing)}")
@@ -150,13 +156,17 @@ def _ctle_wake(env, workdir):
 
 
 def _slicer_wake(env, workdir):
+    """Wake time of each slicer, and the odd and error clock edges after the even one in UI."""
     deck, clocks, vectors = decks.slicer_wake_deck(env["header"], env["netlist"], workdir / "slicer_wake",
                                                    env["vdd"])
     decks.run_ngspice(deck)
     waves = measure.read_wrdata(deck.parent / "slicer_wake.txt", vectors)
-    return {name: decks.slicer_wake_us(waves["time"], waves[f"v(q_{name})"], decks.SLICER_RELEASE_NS * 1e-9,
+    wake = {name: decks.slicer_wake_us(waves["time"], waves[f"v(q_{name})"], decks.SLICER_RELEASE_NS * 1e-9,
                                        decks.SLICER_SWAP_NS * 1e-9, env["vdd"])
             for name in ("even", "odd", "error")}
+    spacing = decks.clock_spacing_ui(waves["time"], {name: waves[f"v({net})"] for name, net in clocks.items()},
+                                     env["vdd"], [value * 1e-9 for value in decks.SLICER_SPACING_NS])
+    return {"wake": wake, "spacing_ui": spacing}
 
 
 def _deser(env, workdir):
@@ -173,7 +183,7 @@ def _timed(name, job):
 def run_jobs(jobs, workers):
     """Run {name: callable} in parallel; every failure is reported and raises once all are done."""
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=worker_count(workers)) as pool:
         futures = {name: pool.submit(_timed, name, job) for name, job in jobs.items()}
         for name, future in futures.items():
             try:
@@ -202,8 +212,13 @@ def sampling_phases(table, aperture_s, ui_s=1 / FULL_RATE_BAUD):
     return phases
 
 
-def characterise(env, workdir, workers=WORKERS):
-    """Block simulations at the corner; returns the full-rate LaneParameters and the block figures."""
+def characterise(env, workdir, workers=WORKERS, for_lane=False):
+    """Block simulations at the corner; returns the full-rate LaneParameters and the block figures.
+
+    for_lane leaves out the runs that a training without idle does not use: the wake
+    benches, the termination's DC check and the kickback's slow ramp, which only give rows
+    of the model bench.
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
@@ -252,7 +267,7 @@ def characterise(env, workdir, workers=WORKERS):
         "ctle":           lambda: _ctle(env, workdir),
         "ladder":         lambda: _ladder(env, workdir),
         "deser":          lambda: _deser(env, workdir),
-        "kickback":       lambda: _kickback(env, workdir, apertures),
+        "kickback":       lambda: _kickback(env, workdir, apertures, with_ramp=not for_lane),
         "threshold":      threshold_job,
         "aperture":       lambda: aperture_kept("data"),
         "aperture_error": lambda: aperture_kept("error"),
@@ -263,6 +278,9 @@ def characterise(env, workdir, workers=WORKERS):
         "offset_error":   lambda: _offsets(env, workdir, "slicer_err", clock_rise_s()),
         "noise":          lambda: _noise(env, workdir),
     }
+    if for_lane:
+        for name in ("termination", "ctle_wake", "slicer_wake"):
+            del jobs[name]
     started = time.time()
     found = run_jobs(jobs, workers)
     log(f"block simulations took {time.time() - started:.0f} s")
@@ -282,13 +300,11 @@ def characterise(env, workdir, workers=WORKERS):
         noise_rms_mv=max(found["noise"].values()),      # no pair is trained yet, so the worst of a grid
         ladder_settle_ns=max(settle_0, settle_1),
         deser_latency_ns=found["deser"],
-        wake_us={"ctle": found["ctle_wake"], "slicer": max(found["slicer_wake"].values())},
+        wake_us=({} if for_lane else {"ctle": found["ctle_wake"],
+                                      "slicer": max(found["slicer_wake"]["wake"].values())}),
         kickback_offset_mv=kickback["pattern_offset_mv"],
     ).check()
     figures = {
-        "termination_ohm": found["termination"],
-        "receiver_low_ohm": receiver_load(load, found["termination"]),
-        "kickback_mv": kickback["disturbance_mv"],
         "kickback_compression": kickback["pattern_compression"],
         "kickback_offset_mv": kickback["pattern_offset_mv"],
         "kickback_pattern_mv": kickback["pattern_disturbance_mv"],
@@ -301,14 +317,23 @@ def characterise(env, workdir, workers=WORKERS):
         "ladder_settle_ns": settle_0,
         "ladder_settle_range1_ns": settle_1,
         "deser_latency_ns": parameters.deser_latency_ns,
-        "ctle_wake_us": found["ctle_wake"],
-        "slicer_wake_us": max(found["slicer_wake"].values()),
         "aperture_ps": aperture["data"] * 1e12,
         "aperture_error_ps": aperture["error"] * 1e12,
         "threshold_gain_min": found["threshold"]["gain_min"],
         "threshold_gain_max": found["threshold"]["gain_max"],
     }
     figures["clock_rise_ps"] = measured_clock_rise_s(found["pi"]) * 1e12
+    if not for_lane:
+        threshold = found["threshold"]
+        figures["kickback_mv"] = kickback["disturbance_mv"]
+        figures["threshold_monotonic"] = 1 if threshold["monotonic"] else 0
+        figures["threshold_cm_difference_mv"] = threshold["cm_difference_mv"]
+        figures["threshold_ripple_lsb"] = threshold["ripple_lsb"]
+        figures["dac_power_mw"] = threshold["dac_power_mw"]
+        figures["termination_ohm"] = found["termination"]
+        figures["receiver_low_ohm"] = receiver_load(load, found["termination"])
+        figures["ctle_wake_us"] = found["ctle_wake"]
+        figures["slicer_wake_us"] = max(found["slicer_wake"]["wake"].values())
     with open(workdir / PARAMETERS_FILE, "wb") as handle:
         pickle.dump(parameters, handle)
     return parameters, figures
@@ -394,8 +419,10 @@ def characterise_half(env, workdir, parameters, figures, workers=WORKERS):
     """Half-speed parameters from the CTLE, its load, the interpolator and the deserialiser at 1 GBd.
 
     The slicers, the ladder, the noise and the kickback keep their full-rate figures, and the
-    apertures their full-rate delays in seconds.
+    apertures their full-rate delays in seconds. Returns the parameters and the 500 MHz
+    interpolator's figures under their _half names.
     """
+    from benches.pi import half_rate_figures
     workdir = pathlib.Path(workdir)
     jobs = {
         "ctle": lambda: _ctle(env, workdir, half=True),
@@ -409,7 +436,7 @@ def characterise_half(env, workdir, parameters, figures, workers=WORKERS):
     responses, load = found["ctle"]
     aperture = {"data": figures["aperture_ps"] * 1e-12, "error": figures["aperture_error_ps"] * 1e-12}
     ui_s = 2 / FULL_RATE_BAUD
-    return LaneParameters(**{
+    half = LaneParameters(**{
         **parameters.__dict__,
         "source": f"block simulations at {env['corner']}, half speed",
         "baud": FULL_RATE_BAUD / 2,
@@ -417,6 +444,7 @@ def characterise_half(env, workdir, parameters, figures, workers=WORKERS):
         "phases_ui": sampling_phases(found["pi"], aperture, ui_s),
         "deser_latency_ns": found["deser"],
     }).check()
+    return half, half_rate_figures(found["pi"])
 
 
 # ------------------------------------------------------------------
@@ -498,22 +526,15 @@ def bench(env, workers=WORKERS):
     # training runs, beside the half-speed block simulations
     jobs = training_jobs(parameters, workdir)
     jobs[IDLE_RUN] = lambda: _train(parameters, workdir / "train_idle", IDLE_RUN[0], scenario="idle")
-    jobs[("B", PPM_SWEEP[0])] = lambda: _train(parameters, workdir / f"train_ppm{PPM_SWEEP[0]}", "B",
-                                               ppm=PPM_SWEEP[0])
+    jobs[("B", PPM_OFFSET)] = lambda: _train(parameters, workdir / f"train_ppm{PPM_OFFSET}", "B", ppm=PPM_OFFSET)
     jobs["half"] = lambda: characterise_half(env, workdir / "blocks_half", parameters, figures, 2)
     started = time.time()
     runs = run_jobs(jobs, workers)
-    half = runs.pop("half")
+    half, half_figures = runs.pop("half")
+    figures.update(half_figures)
 
-    # frequency offset, downwards until one is tracked
-    tracked = 0
-    for ppm in PPM_SWEEP:
-        if ("B", ppm) not in runs:
-            runs[("B", ppm)] = _train(parameters, workdir / f"train_ppm{ppm}", "B", ppm=ppm)
-        if tracked_cleanly(runs[("B", ppm)]):
-            tracked = ppm
-            break
-    figures["ppm_tracked"] = tracked
+    # frequency offset: the row's own offset, with no sweep beyond it
+    figures["ppm_tracked"] = PPM_OFFSET if tracked_cleanly(runs[("B", PPM_OFFSET)]) else 0
 
     # half speed
     runs_half = run_jobs(training_jobs(half, workdir, "_half"), workers)
@@ -577,15 +598,61 @@ def bench(env, workers=WORKERS):
     return figures
 
 
+# ------------------------------------------------------------------
+# restart from idle on the wake benches alone
+# ------------------------------------------------------------------
+
+def spaced_phases(spacing_ui):
+    """Ideal interpolator phases with the odd and error slicers at the measured spacing from the even one."""
+    phases = linear_phases()
+    even = phases["even"]
+    return {"even": even, "odd": np.mod(even + spacing_ui["odd"], 2.0),
+            "error": np.mod(even + spacing_ui["error"], 2.0)}
+
+
+def restart_bench(env, workers=WORKERS):
+    """Idle exit on the model from the wake benches at the corner and the nominal front end.
+
+    The CTLE and slicer wake times and the slicer clocks' spacing come from the wake
+    benches, which run the clock path, and the rest of the model is the nominal set
+    (reference CTLE, ideal ladder and interpolator), so the run is short.
+    """
+    workdir = env["dir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    blocks = workdir / "blocks"
+    found = run_jobs({"ctle_wake": lambda: _ctle_wake(env, blocks),
+                      "slicer_wake": lambda: _slicer_wake(env, blocks)}, workers)
+    spacing = found["slicer_wake"]["spacing_ui"]
+    parameters = LaneParameters(**{
+        **nominal().__dict__,
+        "source": f"nominal front end, wake benches at {env['corner']}",
+        "phases_ui": spaced_phases(spacing),
+        "wake_us": {"ctle": found["ctle_wake"], "slicer": max(found["slicer_wake"]["wake"].values())},
+    }).check()
+    result = _train(parameters, workdir / "train_idle", IDLE_RUN[0], scenario="idle")
+    restart = idle_restart_us(result, parameters.ui_s)
+    if restart is None:
+        log("no error-free data after leaving idle within the run")
+        restart = (EXIT_LIMIT + TRACK_CYCLES) * CYCLE_UI * parameters.ui_s * 1e6
+    return {
+        "idle_restart_us": restart,
+        "trained": int(result.trained),
+        "ctle_wake_us": found["ctle_wake"],
+        "slicer_wake_us": max(found["slicer_wake"]["wake"].values()),
+        "odd_spacing_ui": spacing["odd"],
+        "error_spacing_ui": spacing["error"],
+    }
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Command bench model.")
+    parser = argparse.ArgumentParser(description="Command bench model, or with --restart the short restart bench.")
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--restart", action="store_true", help="only the wake benches and the idle exit")
     args = parser.parse_args(argv)
     started = time.time()
     env = bench_environment(ModelError)
-    figures = bench(env, args.workers)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    figures = restart_bench(env, args.workers) if args.restart else bench(env, args.workers)
+    figures["bench_cpu_s"] = bench_cpu_s()
     figures["wall_s"] = time.time() - started
     (env["dir"] / "figures.json").write_text(json.dumps(figures, indent=1, default=float))
     for name, value in figures.items():

@@ -2,6 +2,7 @@
 # pi.py  interpolator phase table over all 64 codes
 # ------------------------------------------------------------------
 """Phase of each slicer clock against the I input clock for every interpolator code."""
+import argparse
 import math
 import os
 import pathlib
@@ -15,15 +16,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.pi_code import CELLS, CODES, code_to_lines  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
-from benches.spice import run_batch, transient_control  # noqa: E402
+from benches import workers  # noqa: E402
+from benches.spice import bench_cpu_s, run_batch, transient_control  # noqa: E402
 
 # ==================================================================
 # Stimulus and schedule
 # ==================================================================
 # The code lines are PWL sources stepped inside one transient rather than altered
-# between runs, so the AC-coupled converter in clkbuf settles once and the whole
-# table costs about two CPU-minutes. pd is raised after the last code to check
-# that the slicer clocks stop while the deserialiser clocks run on.
+# between runs, so the AC-coupled converter in clkbuf settles once. pd is raised
+# after the last code to check that the slicer clocks stop while the deserialiser
+# clocks run on. Only the 1 GHz pi bench prints those idle rows, so a run that wants
+# the phase table alone can stop after the last code (idle false).
 
 # name              value
 SOURCE_OHMS       = 50.0
@@ -75,8 +78,9 @@ def pd_window(period):
     return start, start + PD_PERIODS * period
 
 
-def stop_time(period):
-    return pd_window(period)[1] + 0.5 * period
+def stop_time(period, idle=True):
+    end = pd_window(period)[1] if idle else pd_start(period)
+    return end + 0.5 * period
 
 
 # ==================================================================
@@ -197,13 +201,13 @@ def drawn_bias_and_load(ip_folder):
     return lines
 
 
-def deck(header, netlist, half, raw_path, drawn=False):
+def deck(header, netlist, half, raw_path, drawn=False, idle=True):
     period = clock_period(half)
     lines = [code_to_lines(code) for code in range(CODES)]
     sel = [[line[0][k] for line in lines] for k in range(CELLS)]
     si = [line[1] for line in lines]
     sq = [line[2] for line in lines]
-    tstop = stop_time(period)
+    tstop = stop_time(period, idle)
 
     text = [f"* pi phase table, {1e-9 / period:.1f} GHz clocks",
             f".include {header}",
@@ -231,7 +235,7 @@ def deck(header, netlist, half, raw_path, drawn=False):
     pd_points = [(0.0, 0), (pd_start(period), 0), (pd_start(period) + LINE_EDGE_S, 1)]
     pd_wave = " ".join(f"{time:.6e} {'{vdd}' if value else '0'}" for time, value in pd_points)
     text += [f"vhalf half 0 {'{vdd}' if half else '0'}",
-             f"vpd   s_pd 0 pwl({pd_wave})",
+             f"vpd   s_pd 0 pwl({pd_wave})" if idle else "vpd   s_pd 0 0",
              f"rpd   s_pd pd {LINE_OHMS}",
              "",
              "* blocks and the slicer and deserialiser loads",
@@ -240,6 +244,8 @@ def deck(header, netlist, half, raw_path, drawn=False):
              "xcb outp outn pd nbias_clk " + " ".join(SLICER_CLOCKS + DESER_CLOCKS) + " vdd_cb 0 clkbuf",
              *(drawn_bias_and_load(ROOT / "ip") if drawn else clock_load(pathlib.Path(netlist).read_text())),
              "",
+             # KLU reaches the same time points as the default Sparse 1.3 for a fifth to a quarter less CPU
+             ".option klu",
              *transient_control(SAVED, "10p", tstop, "20p", raw_path)]
     return "\n".join(text)
 
@@ -396,14 +402,14 @@ def idle_figures(waves, vdd, period):
     return {"pd_slicer_clock_high": slicer, "pd_deser_clock_edges": min(deser)}
 
 
-def measure(waves, half):
+def measure(waves, half, idle=True):
     """Phase tables and clock figures from the saved vectors of one run."""
     period = clock_period(half)
     for name in SAVED:
         if name not in waves:
             raise RuntimeError(f"vector {name} missing from the simulator output")
     time = waves["time"]
-    if time[-1] < stop_time(period) * 0.999:
+    if time[-1] < stop_time(period, idle) * 0.999:
         raise RuntimeError(f"transient stopped at {time[-1]:.4e} s")
     vdd = float(np.median(waves["v(vdd)"]))
     reference = crossings(time, waves["v(clkip)"] - waves["v(clkin)"], 0.0, True)
@@ -437,16 +443,18 @@ def measure(waves, half):
     figures["clock_rise_ps"] = 1e12 * float(np.median(rise))
     figures["pi_current_ma"] = 1e3 * supply["i(vpi)"]
     figures["clkbuf_power_mw"] = 1e3 * supply["i(vcb)"] * vdd
-    figures.update(idle_figures(waves, vdd, period))
+    if idle:
+        figures.update(idle_figures(waves, vdd, period))
     return {**phases, "clk_phase": phases["clk_e"], "spacing": spacing, "error_skew": skew,
             "duty": duties, "figures": figures, "period": period}
 
 
-def run_pi_table(header, netlist, workdir, half=0, drawn=False):
+def run_pi_table(header, netlist, workdir, half=0, drawn=False, idle=True):
     """Simulate all 64 codes and return the phase tables (periods) with their figures.
 
     The tables of clk_e, clk_o and clk_x are under their own names, and clk_phase
-    repeats clk_e.
+    repeats clk_e. With idle false the run ends after the last code and the
+    figures lack pd_slicer_clock_high and pd_deser_clock_edges.
     """
     workdir = pathlib.Path(workdir).resolve()
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
@@ -454,8 +462,8 @@ def run_pi_table(header, netlist, workdir, half=0, drawn=False):
     raw = workdir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
-    run_ngspice(deck(header, netlist, half, raw.name, drawn), workdir, name)
-    return measure(read_raw(raw), half)
+    run_ngspice(deck(header, netlist, half, raw.name, drawn, idle), workdir, name)
+    return measure(read_raw(raw), half, idle)
 
 
 def write_csv(table, path):
@@ -475,8 +483,14 @@ def half_rate_figures(table):
     return {f"{name}_half": table["figures"][name] for name in HALF_FIGURES}
 
 
+RATES = {"full": (0,), "half": (1,), "both": (0, 1)}
+
+
 def main(argv=None):
-    drawn = "--drawn" in (sys.argv[1:] if argv is None else argv)
+    parser = argparse.ArgumentParser(description="Command bench pi: the phase table at one rate or both.")
+    parser.add_argument("--drawn", action="store_true", help="the drawn blocks alone, with their neighbours' pins")
+    parser.add_argument("--rate", choices=sorted(RATES), default="both")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -485,24 +499,32 @@ def main(argv=None):
         print(f"missing environment variable {error}", file=sys.stderr)
         return 2
 
-    # both rates side by side, one ngspice process each
+    # each rate is one ngspice process, side by side, and only 1 GHz has idle rows
+    halves = RATES[args.rate]
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {half: pool.submit(run_pi_table, header, netlist, workdir, half, drawn) for half in (0, 1)}
+        with ThreadPoolExecutor(max_workers=workers.worker_count(len(halves))) as pool:
+            runs = {half: pool.submit(run_pi_table, header, netlist, workdir, half, args.drawn, not half)
+                    for half in halves}
             tables = {half: run.result() for half, run in runs.items()}
-        write_csv(tables[0], workdir / "pi_phase.csv")
-        write_csv(tables[1], workdir / "pi_phase_half.csv")
-        figures = {**tables[0]["figures"], **half_rate_figures(tables[1])}
+        figures = {}
+        if 0 in tables:
+            write_csv(tables[0], workdir / "pi_phase.csv")
+            figures.update(tables[0]["figures"])
+        if 1 in tables:
+            write_csv(tables[1], workdir / "pi_phase_half.csv")
+            figures.update(half_rate_figures(tables[1]))
     except (RuntimeError, ValueError, KeyError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name in FIGURES + tuple(f"{name}_half" for name in HALF_FIGURES):
+    names = (FIGURES if 0 in halves else ()) + (tuple(f"{name}_half" for name in HALF_FIGURES) if 1 in halves else ())
+    for name in names:
         value = figures.get(name)
         if value is None or not math.isfinite(value):
             print(f"figure {name} missing", file=sys.stderr)
             return 1
         print(f"{name} = {value:.4g}")
+    print(f"bench_cpu_s = {bench_cpu_s():.1f}")
     return 0
 
 

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.environment import bench_environment  # noqa: E402
 from model.measure import read_raw as read_ngspice_raw  # noqa: E402
-from benches.spice import run_batch, transient_control  # noqa: E402
+from benches import workers  # noqa: E402
+from benches.spice import bench_cpu_s, run_batch, transient_control  # noqa: E402
 from benches.aperture import CLOCK_RISE_S, RAMP_PER_RISE  # noqa: E402  (slicer clock edge at tt)
 
 # ==================================================================
@@ -215,6 +216,8 @@ def deck(header, netlist, plan, stop, raw_name, clock_rise_s=CLOCK_RISE_S):
              f"cwtp  vthp 0 {THRESHOLD_WIRE_F:.3e}",
              f"cwtn  vthn 0 {THRESHOLD_WIRE_F:.3e}",
              "",
+             # KLU gives the records of Sparse 1.3, which spent a quarter of the run factoring
+             ".option klu",
              *transient_control(SAVED, "5p", stop, "25p", raw_name)]
     return "\n".join(text)
 
@@ -406,7 +409,7 @@ def run_thresholds(header, netlist, workdir, vdd, jobs=JOBS, clock_rise_s=CLOCK_
         waves = simulate(header, netlist, workdir, f"threshold_{index}", plan, stop, vdd, clock_rise_s)
         return measure_run(waves, plan)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=workers.worker_count(jobs)) as pool:
         records = [record for chunk in pool.map(one, range(len(chunks))) for record in chunk]
     return summarize(records)
 
@@ -503,7 +506,7 @@ def run_decision_instant(header, netlist, workdir, vdd, code, range_bit, centre_
         chosen, decisions = segment_decisions(waves, plan[0], edges, run_vdd)
         return waves["time"], waves["v(slp)"] - waves["v(sln)"], chosen, decisions
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=workers.worker_count(3)) as pool:
         records = list(pool.map(one, (0.0, DECISION_SLOPE_V_S, -DECISION_SLOPE_V_S)))
     read, threshold, gap, strays = separating_instant(records)
     return {"delay_s": read, "threshold_v": threshold, "gap_v": gap, "strays": strays}
@@ -562,6 +565,7 @@ def main():
             print(f"figure {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.4g}")
+    print(f"bench_cpu_s = {bench_cpu_s():.1f}")
     return 0
 
 

@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import parameters as lane_parameters  # noqa: E402
 from model import sample  # noqa: E402
+from benches import workers  # noqa: E402
 from benches.spice import cpu_limit, passed_cpu_limit  # noqa: E402
 
 TOP_FILE        = ROOT / "benches" / "logic" / "logic_top.sv"
@@ -143,8 +144,9 @@ def simulate(folder, sources=None, seed=1, timeout_s=TIMEOUT_S):
     command = [sys.executable, str(pathlib.Path(__file__).resolve()), "--simulate", str(folder),
                "--seed", str(seed), *sources]
     environment = {key: value for key, value in os.environ.items() if key != "PYTEST_CURRENT_TEST"}
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment,
-                          preexec_fn=cpu_limit(timeout_s))
+    with workers.slot():
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment,
+                              preexec_fn=cpu_limit(timeout_s))
     if passed_cpu_limit(done.returncode):
         raise RuntimeError(f"logic simulation in {folder} passed its {timeout_s} s of CPU time")
     (folder / "simulate.log").write_text(done.stdout + done.stderr)

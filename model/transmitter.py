@@ -23,6 +23,11 @@ COUPLING_CAPACITANCE = 100e-9         # F per leg, module side
 # A linear ramp spends 60 % of its length between 20 % and 80 %.
 RAMP_PER_RISE = 1.0 / 0.6
 
+# The smooth source rounds each corner over this fraction of the ramp on
+# either side. It stays below 0.2, so the ramp is untouched from 20 % to 80 %.
+CORNER_FRACTION = 0.18
+CORNER_CHORDS   = 8
+
 TAP_OFFSETS = (-2, -1, 0, 1)
 PRESETS = {
     "A": (0.04, -0.20, 0.72, -0.04),
@@ -116,21 +121,76 @@ def pwl_points(levels, baud, start, rise):
     return points
 
 
-def _pwl_text(points, scale):
-    pairs = [f"{time * 1e12:.3f}p {value * scale:.6g}" for time, value in points]
+def rounded_points(points, half_width, chords=CORNER_CHORDS):
+    """Corner points with each inner corner replaced by chords of a parabola.
+
+    The parabola meets both segments half_width before and after the corner
+    with their slopes. The ends are kept as they are.
+    """
+    times = np.array([time for time, _ in points], dtype=float)
+    if times.size < 2 or not np.all(np.isfinite(times)):
+        raise ValueError("points must hold at least two finite times")
+    if not (half_width > 0 and chords >= 1):
+        raise ValueError("rounding needs a positive half width and at least one chord")
+    if np.any(np.diff(times) < 2 * half_width):
+        raise ValueError("corners closer than twice the rounding half width")
+
+    rounded = [tuple(points[0])]
+    for (t0, v0), (t1, v1), (t2, v2) in zip(points, points[1:], points[2:]):
+        before = (v1 - v0) / (t1 - t0)
+        after = (v2 - v1) / (t2 - t1)
+        if before == after:
+            rounded.append((t1, v1))
+            continue
+        for chord in range(chords + 1):
+            lead = 2 * half_width * chord / chords
+            value = v1 - before * half_width + before * lead + (after - before) * lead ** 2 / (4 * half_width)
+            rounded.append((t1 - half_width + lead, value))
+    rounded.append(tuple(points[-1]))
+    return rounded
+
+
+def _pwl_text(points, scale, separator=" "):
+    pairs = [f"{time * 1e12:.3f}p{separator}{value * scale:.6g}" for time, value in points]
     lines = []
     for first in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[first:first + 6]))
-    return "\n".join(lines)
+        lines.append("+ " + separator.join(pairs[first:first + 6]))
+    return (separator.rstrip() + "\n").join(lines)
 
 
 def write_tx_spice(path, bits, preset, baud=2e9, start_ns=1.0,
-                   rise_ps=RISE_20_80 * 1e12, name="module_tx"):
-    """Write the transmitter as an ngspice subcircuit `name outp outn`."""
+                   rise_ps=RISE_20_80 * 1e12, name="module_tx", smooth=False):
+    """Write the transmitter as an ngspice subcircuit `name outp outn`.
+
+    With smooth, the legs are behavioural sources with rounded corners, which set
+    no breakpoints.
+    """
     levels = ffe_levels(bits, preset)
     points = pwl_points(levels, baud, start_ns * 1e-9, rise_ps * 1e-12)
     amplitude = SWING_PPD / 2
     taps = " ".join(f"{tap:g}" for tap in preset_taps(preset))
+
+    if smooth:
+        # A behavioural pwl extrapolates its last segment, so the final level is
+        # held by one more point.
+        points.append((points[-1][0] + 1.0 / baud, points[-1][1]))
+        half_width = CORNER_FRACTION * RAMP_PER_RISE * rise_ps * 1e-12
+        points = rounded_points(points, half_width)
+        shape = f"* behavioural source without breakpoints, corners rounded over +-{half_width * 1e12:.3g} ps\n"
+        sources = f"""\
+bsrcp srcp 0 v=pwl(time,
+{_pwl_text(points, amplitude, ", ")}
++ )
+esrcn srcn 0 srcp 0 -1"""
+    else:
+        shape = ""
+        sources = f"""\
+vsrcp srcp 0 pwl(
+{_pwl_text(points, amplitude)}
++ )
+vsrcn srcn 0 pwl(
+{_pwl_text(points, -amplitude)}
++ )"""
 
     text = f"""\
 * ------------------------------------------------------------------
@@ -138,16 +198,11 @@ def write_tx_spice(path, bits, preset, baud=2e9, start_ns=1.0,
 * ------------------------------------------------------------------
 * {len(levels)} bits at {baud / 1e9:g} GBd from {start_ns:g} ns, preset {preset or 'none'} ({taps})
 * {SWING_PPD * 1e3:g} mVppd into 100 ohm differential, {rise_ps:g} ps 20-80 %
-
+{shape}
 .subckt {name} outp outn
 
 * sources
-vsrcp srcp 0 pwl(
-{_pwl_text(points, amplitude)}
-+ )
-vsrcn srcn 0 pwl(
-{_pwl_text(points, -amplitude)}
-+ )
+{sources}
 rsrcp srcp padp {SOURCE_RESISTANCE:g}
 rsrcn srcn padn {SOURCE_RESISTANCE:g}
 

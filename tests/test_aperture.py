@@ -45,6 +45,45 @@ def test_inverted_slicer_is_caught():
         aperture.bisect_flip(lambda offset: offset > 20 * PS, -150 * PS, 200 * PS)
 
 
+@pytest.mark.parametrize("instant, runs", [(-120 * PS, 14), (-12.4 * PS, 10), (-1.0 * PS, 7), (2.2 * PS, 7),
+                                           (5.9 * PS, 7), (31 * PS, 11), (180 * PS, 15)])
+def test_search_from_a_guess_finds_known_instant(instant, runs):
+    taken, calls = slicer_with_instant(instant)
+    found = aperture.search_flip(taken, 2.2 * PS, 4 * PS, (-150 * PS, 200 * PS), 0.25 * PS)
+    assert found == pytest.approx(instant, abs=0.13 * PS)
+    assert len(calls) <= runs
+
+
+def test_search_near_its_guess_takes_fewer_runs_than_the_full_bracket():
+    taken, near = slicer_with_instant(3.0 * PS)
+    aperture.search_flip(taken, 2.2 * PS, 4 * PS, (-150 * PS, 200 * PS), 0.25 * PS)
+    taken, full = slicer_with_instant(3.0 * PS)
+    aperture.bisect_flip(taken, -150 * PS, 200 * PS, 0.25 * PS)
+    assert len(near) == 7 and len(full) == 13
+
+
+def test_search_past_either_limit_raises():
+    taken, _ = slicer_with_instant(300 * PS)
+    with pytest.raises(ApertureError, match="still taken"):
+        aperture.search_flip(taken, 2.2 * PS, 4 * PS, (-150 * PS, 200 * PS))
+    taken, _ = slicer_with_instant(-200 * PS)
+    with pytest.raises(ApertureError, match="still missed"):
+        aperture.search_flip(taken, 2.2 * PS, 4 * PS, (-150 * PS, 200 * PS))
+
+
+def test_search_catches_an_inverted_slicer():
+    with pytest.raises(ApertureError):
+        aperture.search_flip(lambda offset: offset > 2 * PS, 2.2 * PS, 4 * PS, (-150 * PS, 200 * PS))
+
+
+def test_search_rejects_a_first_bracket_that_does_not_fit():
+    taken, calls = slicer_with_instant(0.0)
+    for half_width in (0.0, -4 * PS, 200 * PS):
+        with pytest.raises(ApertureError, match="first bracket"):
+            aperture.search_flip(taken, 0.0, half_width, (-150 * PS, 200 * PS))
+    assert not calls
+
+
 def test_flip_record_in_any_order():
     record = [(30 * PS, False), (-10 * PS, True), (21 * PS, True), (24 * PS, False), (100 * PS, False)]
     assert aperture.flip_instant(record) == pytest.approx(22.5 * PS)
@@ -153,3 +192,76 @@ def test_ramp_and_threshold_cross_the_given_level(tmp_path):
     assert "when input_difference=0.22 cross=1" in text and "when source_difference=0.22 cross=1" in text
     zero = aperture.write_deck(tmp_path / "h", tmp_path / "n", tmp_path / "z.sp", vdd, 0.0, True).read_text()
     assert "when input_difference=0 cross=1" in zero
+
+
+# runs of one process
+
+RC_DECK = """* rc
+v_in in 0 pwl(0 0 1n 0 2n 1)
+r1 in out 1k
+c1 out 0 1p
+.option klu noinit
+.control
+set num_threads=1
+.endc
+.end
+"""
+HALF_WAY = ["tran 1p 3n", "meas tran half_way when v(out)=0.5 cross=1", 'echo "result half_way = $&half_way"']
+
+
+def session_deck(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    deck = folder / "rc.sp"
+    deck.write_text(RC_DECK)
+    return deck
+
+
+def test_session_reruns_an_altered_source_in_one_process(tmp_path, monkeypatch):
+    deck = session_deck(tmp_path, monkeypatch)
+    with aperture.session(deck, timeout_s=60) as run:
+        first = aperture.parse_results(run(HALF_WAY), ("half_way",))["half_way"]
+        moved = aperture.parse_results(run(["alter @v_in[pwl] = [ 0 0 0.5n 0 1.5n 1 ]", *HALF_WAY]),
+                                       ("half_way",))["half_way"]
+    # a 1 V/ns ramp from 1 to 2 ns into 1 ns of RC reaches 0.5 V ln(2 - 2/e) ns after the ramp's end
+    assert first == pytest.approx(2e-9 + 1e-9 * np.log(2 - 2 / np.e), abs=2e-12)
+    assert moved - first == pytest.approx(-0.5e-9, abs=1e-12)
+    rows = (tmp_path / "ngspice_cpu.csv").read_text().splitlines()
+    assert len(rows) == 2 and rows[1].startswith(str(deck))
+    assert "result half_way" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_run_with_an_error_raises(tmp_path, monkeypatch):
+    deck = session_deck(tmp_path, monkeypatch)
+    with pytest.raises(ApertureError, match="no such vector"):
+        with aperture.session(deck, timeout_s=60) as run:
+            run(["tran 1p 3n", "meas tran half_way when v(nowhere)=0.5 cross=1"])
+
+
+def test_session_past_its_cpu_time_raises(tmp_path, monkeypatch):
+    deck = session_deck(tmp_path, monkeypatch)
+    with pytest.raises(ApertureError, match="CPU time"):
+        with aperture.session(deck, timeout_s=1) as run:
+            run(["tran 1p 3n 0 1e-30"])
+
+
+def test_session_without_ngspice_raises(tmp_path, monkeypatch):
+    deck = session_deck(tmp_path, monkeypatch)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ApertureError, match="not on the path"):
+        with aperture.session(deck):
+            pass
+
+
+def test_run_commands_read_the_judged_edge():
+    clocked = aperture.run_commands(1.8, 0.22)
+    judged = aperture.PERIOD_S * (1 + aperture.DECISION_EDGE)
+    assert f"rise={aperture.DECISION_EDGE + 1}" in clocked[1]
+    assert any(f"at={judged + aperture.READ_AFTER_S:.6e}" in line for line in clocked)
+    assert not any("clock_" in line for line in aperture.run_commands(1.8, 0.22, clocked=False))
+
+
+def test_session_deck_holds_no_run(tmp_path):
+    text = aperture.write_deck(tmp_path / "h", tmp_path / "n", tmp_path / "s.sp", 1.8, 0.0, True,
+                               session=True).read_text()
+    assert "set num_threads=1" in text and "tran " not in text and "quit" not in text
+    assert "v_inp inp_source 0 pwl(" in text

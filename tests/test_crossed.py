@@ -146,7 +146,7 @@ def test_configuration_carries_the_corners_cells_and_benches(tmp_path):
     assert "res" not in corners["tt"]
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert sorted(benches) == sorted(crossed.SIGNOFF_BENCHES)
-    assert "deser" in benches["pi"]["cell"] and "cell" not in benches["slicer"]
+    assert "deser" in benches["pi"]["cell"] and benches["slicer"]["cell"] == ["slicer_data"]
     assert "spec" not in config
     path = tmp_path / "crossed.toml"
     path.write_text(text)

@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------
 # test_kickback.py  kickback at the slicers' decision instants
 # ------------------------------------------------------------------
+import re
+
 import numpy as np
 import pytest
 
 from benches import kickback
+from benches import pi as pi_bench
+from model import transmitter
 
 VDD    = 1.8
 STEP   = 1e-12
@@ -21,7 +25,7 @@ def clock(time, first, rise=RISE):
     return VDD * (rising - falling) * (time > first - ramp / 2)
 
 
-def runs(kicks, offset_v=0.0, span_v=0.45):
+def runs(kicks, offset_v=0.0, span_v=0.5):
     """Clocked and held runs whose input ramps over the span.
 
     kicks maps a clock net to k: from each of its mid-crossings the input moves toward zero
@@ -75,6 +79,12 @@ def test_reading_before_the_kick_sees_none():
     # the kick starts at the mid-crossing, so an aperture 5 ps ahead of it reads nothing
     result = kickback.figures(*runs({"clk_e": 0.05, "clk_o": 0.05}), VDD, {"data": -5e-12, "error": -5e-12})
     assert result["disturbance_mv"] < 0.01
+
+
+def test_run_that_ends_inside_the_judged_span_raises():
+    # at 0.4 V the ramp still lies within +-300 mV at the odd slicer's last edge
+    with pytest.raises(kickback.KickbackError, match="ends before"):
+        kickback.figures(*runs({"clk_e": 0.01, "clk_o": 0.01}, span_v=0.4), VDD, APERTURES)
 
 
 def test_clock_rise_has_a_known_answer():
@@ -166,3 +176,30 @@ def test_pattern_deck_carries_the_lane_stimulus(tmp_path):
     assert ".include tx.spice" in text and "xchannel txp txn padp padn channel" in text
     assert "v_srcp" not in text
     assert f"{kickback.pattern_stop_time():.6e}" in text
+
+
+def clock_corners(delay, stop):
+    """Corner times of one clock source of the deck, its repeat unrolled up to stop."""
+    text = pi_bench.clock_pwl(delay, False, PERIOD)
+    times = [float(token) for token in re.search(r"pwl\((.*)\)", text).group(1).split()[0::2]]
+    repeat = float(re.search(r"r=(\S+)", text).group(1))
+    corners, shift = list(times), 0.0
+    while times[-1] + shift < stop:
+        shift += times[-1] - repeat
+        corners += [time + shift for time in times if time > repeat]
+    return np.array(corners)
+
+
+def test_transmitter_edges_end_on_the_clock_corners():
+    start = kickback.pattern_start_s()
+    nominal = kickback.WARMUP_S - kickback.PATTERN_LEAD_BITS * PERIOD / 2
+    assert 0 < nominal - start < 1e-12
+    levels = transmitter.ffe_levels(transmitter.prbs7(kickback.PATTERN_BITS), kickback.PATTERN_PRESET)
+    points = transmitter.pwl_points(levels, 2 / PERIOD, start, transmitter.RISE_20_80)
+    edges = np.array([time for time, _ in points[1:]])
+    stop = kickback.pattern_stop_time()
+    clock = np.concatenate([clock_corners(0.0, stop), clock_corners(PERIOD / 4, stop)])
+    gaps = np.array([np.min(np.abs(clock - edge)) for edge in edges])
+    # every transmitter corner either sits on a clock corner or stays clear of all of them
+    assert np.all((gaps < 1e-16) | (gaps > 50e-12))
+    assert np.count_nonzero(gaps < 1e-16) >= edges.size // 3

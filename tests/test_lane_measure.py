@@ -222,3 +222,13 @@ def test_margin_error_refuses_a_closed_transistor_eye(model_eye):
                                                   "sample_late_ui": 0.0})
 
 
+def test_deck_asks_for_klu_and_the_set_transmitter(tmp_path):
+    env = {"header": tmp_path / "header.spice", "corner": "tt", "vdd": VDD}
+    codes = {"gdc": 9, "gdc2": 2, "dac": 40, "dac_range": 0, "pi": 3}
+    deck, _ = lane.write_deck(env, tmp_path / "cells.spice", tmp_path, codes, transmitter.prbs7(40))
+    text = deck.read_text()
+    assert ".option klu" in text.splitlines()
+    assert f"tran {lane.STEP_PS}p " in text
+    source = (tmp_path / "tx.spice").read_text()
+    assert ("bsrcp srcp 0 v=pwl(time," in source) == lane.SMOOTH_TX
+    assert ("vsrcp srcp 0 pwl(" in source) != lane.SMOOTH_TX

@@ -274,6 +274,44 @@ def test_slicer_wake_without_a_wrong_hold_or_a_right_decision_raises():
         decks.slicer_wake_us(time, q, 28e-9, 24e-9, VDD)
 
 
+def square(time, delay_s, period_s=1e-9):
+    return np.where(np.mod(time - delay_s, period_s) < period_s / 2, VDD, 0.0)
+
+
+def spaced_clocks(odd_s, error_s):
+    time = np.arange(0, 20e-9, 2e-12)
+    return time, {"even": square(time, 0.1e-9), "odd": square(time, 0.1e-9 + odd_s),
+                  "error": square(time, 0.1e-9 + error_s)}
+
+
+def test_clock_spacing_is_read_in_ui_after_the_even_edge():
+    time, clocks = spaced_clocks(505e-12, -12e-12)
+    spacing = decks.clock_spacing_ui(time, clocks, VDD, (14e-9, 19.5e-9))
+    assert spacing["odd"] == pytest.approx(1.01, abs=0.005)
+    assert spacing["error"] == pytest.approx(-0.024, abs=0.005)
+
+
+def test_clock_spacing_of_an_odd_clock_on_the_even_phase_is_zero():
+    time, clocks = spaced_clocks(0.0, 0.0)
+    assert decks.clock_spacing_ui(time, clocks, VDD, (14e-9, 19.5e-9))["odd"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_clock_spacing_without_edges_raises():
+    time, clocks = spaced_clocks(500e-12, 0.0)
+    clocks["odd"] = np.zeros_like(time)
+    with pytest.raises(decks.BlockError):
+        decks.clock_spacing_ui(time, clocks, VDD, (14e-9, 19.5e-9))
+    with pytest.raises(decks.BlockError):
+        decks.clock_spacing_ui(time, spaced_clocks(500e-12, 0.0)[1], VDD, (25e-9, 30e-9))
+
+
+def test_restart_phases_put_each_slicer_at_its_measured_spacing():
+    phases = model_bench.spaced_phases({"odd": 1.02, "error": -0.03})
+    assert np.allclose(np.mod(phases["odd"] - phases["even"], 2.0), 1.02)
+    assert np.allclose(np.mod(phases["error"] - phases["even"] + 1.0, 2.0) - 1.0, -0.03)
+    assert phases["even"][1] - phases["even"][0] == pytest.approx(2.0 / 64)
+
+
 # ------------------------------------------------------------------
 # bench helpers
 # ------------------------------------------------------------------

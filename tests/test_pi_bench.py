@@ -205,7 +205,7 @@ def test_missing_load_blocks_raise(missing):
 def test_command_needs_its_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() != 0
+    assert bench.main([]) != 0
 
 
 def test_schedule_keeps_line_edges_out_of_windows():
@@ -401,6 +401,45 @@ def test_schedule_keeps_idle_window_after_the_sweep():
         assert bench.measure_window(CODES - 1, period)[1] <= bench.pd_start(period) < start
         assert end - start == pytest.approx(bench.PD_PERIODS * period)
         assert bench.stop_time(period) > end
+        assert bench.measure_window(CODES - 1, period)[1] < bench.stop_time(period, idle=False) < start
+
+
+def test_run_without_idle_window_stops_after_the_last_code():
+    waves = bench_waves()
+    inside = waves["time"] <= bench.stop_time(PERIOD, idle=False)
+    short = {name: values[inside] for name, values in waves.items()}
+    with pytest.raises(RuntimeError, match="stopped"):
+        bench.measure(short, half=0)
+    table = bench.measure(short, half=0, idle=False)
+    full = bench.measure(waves, half=0)
+    assert "pd_slicer_clock_high" not in table["figures"] and "pd_deser_clock_edges" not in table["figures"]
+    assert table["clk_e"] == pytest.approx(full["clk_e"], abs=1e-9)
+    assert table["figures"]["duty_pct"] == pytest.approx(full["figures"]["duty_pct"])
+
+
+def stop_of(text):
+    line, = [line for line in text.splitlines() if line.startswith("tran ")]
+    return float(line.split()[2])
+
+
+@pytest.mark.parametrize("half", [0, 1])
+def test_deck_without_idle_window_holds_pd_low_and_stops_early(half):
+    period = bench.clock_period(half)
+    text = bench.deck("h.spice", "n.spice", half, "x.raw", drawn=True, idle=False)
+    assert "vpd   s_pd 0 0" in text.splitlines()
+    assert stop_of(text) == pytest.approx(bench.stop_time(period, idle=False), rel=1e-6)
+    idle = bench.deck("h.spice", "n.spice", half, "x.raw", drawn=True)
+    assert stop_of(idle) == pytest.approx(bench.stop_time(period), rel=1e-6)
+    # the sweep itself is the same deck
+    changed = [line for line, other in zip(idle.splitlines(), text.splitlines()) if line != other]
+    assert len(idle.splitlines()) == len(text.splitlines())
+    assert [line.split()[0] for line in changed] == ["vpd", "tran"]
+
+
+def test_deck_uses_klu_ahead_of_the_analysis():
+    lines = bench.deck("h.spice", "n.spice", 0, "x.raw", drawn=True).splitlines()
+    assert lines.index(".option klu") < lines.index(".control")
+    assert any(line.startswith("tran 10p ") and line.endswith(" 0 20p") for line in lines)
 
 
 # both rates in one run
@@ -413,8 +452,8 @@ def fake_table(half):
 def test_half_figures_carry_the_half_run(monkeypatch, tmp_path, capsys):
     for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(bench, "run_pi_table", lambda header, netlist, workdir, half, drawn: fake_table(half))
-    assert bench.main() == 0
+    monkeypatch.setattr(bench, "run_pi_table", lambda header, netlist, workdir, half, drawn, idle: fake_table(half))
+    assert bench.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     index = bench.FIGURES.index("spacing_error_ps")
     assert float(printed["spacing_error_ps"]) == pytest.approx(1.0 + index)
@@ -427,12 +466,30 @@ def test_a_failed_rate_fails_the_bench(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
 
-    def table(header, netlist, workdir, half, drawn):
+    def table(header, netlist, workdir, half, drawn, idle):
         if half:
             raise RuntimeError("transient stopped")
         return fake_table(half)
     monkeypatch.setattr(bench, "run_pi_table", table)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
+
+
+@pytest.mark.parametrize("rate, present, absent", [("full", "spacing_error_ps", "spacing_error_ps_half"),
+                                                   ("half", "spacing_error_ps_half", "spacing_error_ps")])
+def test_one_rate_runs_and_prints_only_its_own_figures(monkeypatch, tmp_path, capsys, rate, present, absent):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    ran = []
+
+    def table(header, netlist, workdir, half, drawn, idle):
+        ran.append((half, idle))
+        return fake_table(half)
+    monkeypatch.setattr(bench, "run_pi_table", table)
+    assert bench.main(["--rate", rate]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # only the 1 GHz run prints the idle rows, so only it needs the pd window
+    assert ran == [(0, True) if rate == "full" else (1, False)]
+    assert present in printed and absent not in printed
 
 
 def test_half_figures_need_every_row():

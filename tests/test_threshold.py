@@ -269,6 +269,12 @@ def test_deck_clock_edge_follows_the_measured_rise(tmp_path):
         bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", plan, stop, "t.raw", 0.5e-9)
 
 
+def test_deck_solves_with_klu(tmp_path):
+    plan, stop = bench.schedule([(0, 21)])
+    lines = bench.deck(tmp_path / "h.spice", tmp_path / "n.spice", plan, stop, "t.raw").splitlines()
+    assert lines.index(".option klu") < lines.index(".control")
+
+
 # ------------------------------------------------------------------ decision instant
 
 def decision_record(slope_v_s, delay_s, threshold_v=0.2, levels=np.linspace(0.1, 0.3, 41)):

@@ -184,3 +184,98 @@ quit
     simulated = np.interp(t[window], t_spice, volts[:, 0] - volts[:, 1])
     error = np.max(np.abs(simulated - expected[window]))
     assert error < 0.02 * np.max(np.abs(expected))
+
+
+# ------------------------------------------------------------------
+# Smooth source
+# ------------------------------------------------------------------
+
+def _table_pairs(text):
+    body = text.split("v=pwl(time,")[1].split("\n+ )")[0]
+    values = re.findall(r"([-\d.e]+)p, ([-\d.e+]+)", body)
+    return np.array([(float(time) * 1e-12, float(value)) for time, value in values])
+
+
+def test_rounded_corner_known_values():
+    rising = np.array(transmitter.rounded_points([(0, 0), (1, 0), (2, 1), (3, 1)], 0.2, chords=4))
+    assert rising[1:6].ravel() == pytest.approx([0.8, 0, 0.9, 0.0125, 1.0, 0.05, 1.1, 0.1125, 1.2, 0.2])
+    assert rising[6:11].ravel() == pytest.approx([1.8, 0.8, 1.9, 0.8875, 2.0, 0.95, 2.1, 0.9875, 2.2, 1.0])
+    assert rising[[0, -1]].ravel() == pytest.approx([0, 0, 3, 1])
+    falling = np.array(transmitter.rounded_points([(0, 1), (1, 1), (2, 0), (3, 0)], 0.2, chords=4))
+    assert falling[3] == pytest.approx([1.0, 0.95])
+    assert falling[8] == pytest.approx([2.0, 0.05])
+
+
+@pytest.mark.parametrize("points, half_width, chords", [
+    ([(0, 0), (1, 0), (1.3, 1), (3, 1)], 0.2, 4),
+    ([(0, 0), (2, 0), (1, 1), (3, 1)], 0.2, 4),
+    ([(0, 0), (1, 0), (2, 1), (3, 1)], 0.0, 4),
+    ([(0, 0), (1, 0), (2, 1), (3, 1)], 0.2, 0),
+    ([(0, 0)], 0.2, 4),
+])
+def test_rounded_corner_rejects_bad_input(points, half_width, chords):
+    with pytest.raises(ValueError):
+        transmitter.rounded_points(points, half_width, chords)
+
+
+def test_smooth_source_keeps_levels_and_edges(tmp_path):
+    bits = transmitter.prbs7(127)
+    text = transmitter.write_tx_spice(tmp_path / "tx.spice", bits, "B", smooth=True).read_text()
+    assert "vsrcp" not in text and "esrcn srcn 0 srcp 0 -1" in text
+    pairs = _table_pairs(text)
+    assert np.all(np.diff(pairs[:, 0]) > 0)
+
+    amplitude = transmitter.SWING_PPD / 2
+    levels = transmitter.ffe_levels(bits, "B")
+    centres = 1e-9 + (np.arange(bits.size) + 0.5) * UI
+    assert np.interp(centres, pairs[:, 0], pairs[:, 1]) == pytest.approx(levels * amplitude, abs=1e-6)
+
+    # first edge, 0 V to the first level
+    edge = 1e-9
+    fine = np.linspace(edge - UI / 2, edge + UI / 2, 20001)
+    wave = np.interp(fine, pairs[:, 0], pairs[:, 1]) / (levels[0] * amplitude)
+    rise = np.interp(0.8, wave, fine) - np.interp(0.2, wave, fine)
+    assert rise == pytest.approx(transmitter.RISE_20_80, abs=0.01e-12)
+    assert np.interp(0.5, wave, fine) == pytest.approx(edge, abs=0.01e-12)
+
+    plain = _pwl_pairs(transmitter.write_tx_spice(tmp_path / "plain.spice", bits, "B").read_text(), "vsrcp")
+    plain = np.array(plain)
+    assert np.max(np.abs(np.interp(fine, plain[:, 0], plain[:, 1])
+                         - np.interp(fine, pairs[:, 0], pairs[:, 1]))) < 0.05 * amplitude
+
+
+def test_smooth_source_matches_pwl_in_ngspice(tmp_path):
+    bits = np.array([0] * 20 + [1] * 20 + [0] * 8)
+    outputs = {}
+    for smooth in (False, True):
+        name = "smooth" if smooth else "plain"
+        transmitter.write_tx_spice(tmp_path / f"{name}.spice", bits, None, smooth=smooth)
+        deck = tmp_path / f"{name}.cir"
+        deck.write_text(f"""\
+* transmitter into 50 ohm per leg
+.include {name}.spice
+xtx outp outn module_tx
+rloadp outp 0 50
+rloadn outn 0 50
+.control
+set num_threads=1
+tran 1p 26n 0 5p
+linearize
+wrdata {name}.txt v(outp) v(outn)
+quit
+.endc
+.end
+""")
+        channel.run_ngspice(deck)
+        t, volts = channel.read_wrdata(tmp_path / f"{name}.txt", 2)
+        outputs[name] = (t, volts[:, 0] - volts[:, 1])
+
+    t, plain = outputs["plain"]
+    smooth = np.interp(t, *outputs["smooth"])
+    assert np.max(np.abs(smooth - plain)) < 0.05 * transmitter.SWING_PPD
+    low, high = np.interp(10e-9, t, smooth), np.interp(20e-9, t, smooth)
+    assert high - low == pytest.approx(transmitter.SWING_PPD, rel=0.01)
+    assert np.interp(25e-9, t, smooth) == pytest.approx(low, abs=1e-3)
+    window = (t > 10.5e-9) & (t < 11.5e-9)
+    assert _rise_time(t[window], smooth[window], low, high) == pytest.approx(
+        _rise_time(t[window], plain[window], low, high), rel=0.02)

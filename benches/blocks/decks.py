@@ -4,7 +4,6 @@
 import math
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -14,7 +13,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import aperture                         # noqa: E402
-from benches.spice import cpu_limit, passed_cpu_limit  # noqa: E402
+from benches.spice import run_timed  # noqa: E402
 from model import measure                            # noqa: E402
 from model.pi_code import CELLS, code_to_lines       # noqa: E402
 
@@ -54,9 +53,11 @@ SLICER_SWAP_NS        = 24.0
 SLICER_RELEASE_NS     = 28.0
 SLICER_STOP_NS        = 34.0
 SLICER_PI_CODE        = 0
+SLICER_SPACING_NS     = (14.0, 19.5)  # clock edges read before idle, once clkbuf has settled
 CLOCK_PERIOD_S        = 1e-9
 CLOCK_SOURCE_OHMS     = 50.0
 DESER_TREE_F          = 45e-15
+DESER_MAX_STEP        = "50p"      # the latency moved 2 ps against a 10 ps step, at 0.6 of the CPU
 
 GDC_PORTS  = [f"gdc{k}" for k in range(4, -1, -1)]
 GDC2_PORTS = [f"gdc2_{k}" for k in range(2, -1, -1)]
@@ -111,18 +112,8 @@ def bus(value, width):
 
 def run_ngspice(deck, timeout=NGSPICE_TIMEOUT_S):
     """Run a deck in its own folder; raises on a non-zero exit, an error line or its CPU limit."""
-    deck = pathlib.Path(deck)
-    log = deck.with_suffix(".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT, preexec_fn=cpu_limit(timeout))
-    if passed_cpu_limit(result.returncode):
-        raise BlockError(f"ngspice passed its {timeout} s of CPU time on {deck}")
-    text = log.read_text(errors="replace")
-    failed = re.search(r"^\s*error\b|timestep too small|singular matrix|aborted", text, re.I | re.M)
-    if result.returncode != 0 or failed:
-        raise BlockError(f"ngspice failed on {deck}, see {log}")
-    return text
+    log, _ = run_timed(deck, BlockError, timeout, fails_on=("singular matrix",))
+    return log.read_text(errors="replace")
 
 
 def write(workdir, name, text):
@@ -533,6 +524,32 @@ def slicer_wake_us(time, decision, release_s, swap_s, vdd):
     return float((time[after][first] - release_s) * 1e6)
 
 
+def clock_spacing_ui(time, clocks, vdd, window_s, period_s=CLOCK_PERIOD_S):
+    """Rising edges of the odd and error slicer clocks after the even one's, in UI.
+
+    clocks maps "even", "odd" and "error" to their waveforms. Each even edge in the window
+    is paired with the other clock's edge that lies from a quarter period before it to
+    three quarters after it, and the median of those delays is taken. A UI is half a
+    clock period.
+    """
+    start, end = window_s
+    even = measure_edges(time, clocks["even"], vdd / 2)
+    even = even[(even >= start) & (even <= end)]
+    if even.size < 2:
+        raise BlockError("fewer than two even clock edges in the spacing window")
+    spacing = {}
+    for name in ("odd", "error"):
+        edges = measure_edges(time, clocks[name], vdd / 2)
+        delays = []
+        for edge in even:
+            after = edges[(edges >= edge - period_s / 4) & (edges < edge + 3 * period_s / 4)]
+            if after.size != 1:
+                raise BlockError(f"{name} clock has {after.size} edges in one period of the even clock")
+            delays.append(after[0] - edge)
+        spacing[name] = float(np.median(delays) / (period_s / 2))
+    return spacing
+
+
 # ------------------------------------------------------------------
 # deserialiser latency
 # ------------------------------------------------------------------
@@ -552,7 +569,7 @@ def deser_latency_ns(header, netlist, workdir, corner, bits=96, rate="full"):
     period = deser_bench.PERIODS_S[rate]
     data = deser_bench.prbs7(bits)
     errors = deser_bench.prbs7(bits // 2, seed=0x35) ^ 1
-    text = deser_bench.deck(corner, period, data, errors, deser_bench.SLICER_DELAY_S)
+    text = deser_bench.deck(corner, period, data, errors, deser_bench.SLICER_DELAY_S, max_step=DESER_MAX_STEP)
     own = kit_header(corner)
     if own not in text:
         raise BlockError("deserialiser deck does not carry the kit header where expected")

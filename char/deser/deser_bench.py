@@ -4,7 +4,6 @@
 import argparse
 import math
 import pathlib
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "char"))
 from delay import crossings, waveform  # noqa: E402
 from kit_header import CORNERS, header  # noqa: E402
+from benches.spice import run_timed  # noqa: E402
 from model.measure import compare_bits, read_wrdata, words_to_bits  # noqa: E402
 
 # stimulus              value
@@ -29,6 +29,7 @@ SLICER_DELAY_S        = 150e-12    # data change after the sampling edge
 FIRST_CLOCK_S         = 2e-9       # first rising edge of clk
 SETTLE_CYCLES         = 8          # clk cycles before words are checked
 PERIODS_S             = {"full": 1e-9, "half": 2e-9}
+NGSPICE_TIMEOUT_S     = 900
 
 DATA_PORTS  = [f"dout{k}" for k in range(8)]
 ERROR_PORTS = [f"eout{k}" for k in range(4)]
@@ -191,7 +192,7 @@ def _pwl(bits, first_edge, spacing, vdd, edge):
     return " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in points)
 
 
-def deck(corner, period, data, errors, slicer_delay, clock_skew=0.0, start="op"):
+def deck(corner, period, data, errors, slicer_delay, clock_skew=0.0, start="op", max_step=None):
     vdd = CORNERS[corner][3]
     cycles = len(data) // 2
     ramp = CLOCK_EDGE_S / 0.6
@@ -252,7 +253,7 @@ Cclk_div clk_div 0 {CLK_DIV_LOAD_F}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p {stop * 1e12:.1f}p{options}
+tran 10p {stop * 1e12:.1f}p{' 0 ' + max_step if max_step else ''}{options}
 wrdata waves.txt {saves}
 .endc
 .end
@@ -266,9 +267,9 @@ wrdata waves.txt {saves}
 def simulate(workdir, text):
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "bench.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=workdir, capture_output=True, text=True)
-    if result.returncode != 0 or not (workdir / "waves.txt").is_file():
-        raise RuntimeError(f"ngspice failed in {workdir}:\n{result.stdout[-3000:]}\n{result.stderr[-2000:]}")
+    run_timed(workdir / "bench.sp", RuntimeError, NGSPICE_TIMEOUT_S)
+    if not (workdir / "waves.txt").is_file():
+        raise RuntimeError(f"ngspice left no waves.txt in {workdir}")
 
 
 def run(corner, rate, bits, workdir, slicer_delay=SLICER_DELAY_S, clock_skew=0.0, start="op"):
