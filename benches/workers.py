@@ -102,21 +102,40 @@ def worker_count(wanted):
 # watch
 # ------------------------------------------------------------------
 
-def running(name, proc="/proc"):
-    """Processes whose command name is name, read from proc."""
+def parent(pid, proc="/proc"):
+    """Parent of a process from its stat line, or None once it has ended."""
+    try:
+        text = (pathlib.Path(proc) / str(pid) / "stat").read_text()
+    except OSError:
+        return None
+    return int(text[text.rindex(")") + 2:].split()[1])
+
+
+def descends(pid, root, proc="/proc"):
+    while pid not in (None, 0, 1):
+        if pid == root:
+            return True
+        pid = parent(pid, proc)
+    return pid == root
+
+
+def running(name, proc="/proc", root=None):
+    """Processes whose command name is name, read from proc; with root, only those below that process."""
     found = 0
     for entry in pathlib.Path(proc).iterdir():
         if not entry.name.isdigit():
             continue
         try:
-            if (entry / "comm").read_text().strip() == name:
-                found += 1
+            if (entry / "comm").read_text().strip() != name:
+                continue
         except OSError:
             continue
+        if root is None or descends(int(entry.name), root, proc):
+            found += 1
     return found
 
 
-def watch(path, name="ngspice", interval_s=0.25, samples=None):
+def watch(path, name="ngspice", interval_s=0.25, samples=None, root=None):
     """Write the most processes named name seen at once to path, each time it rises.
 
     Samples /proc every interval_s until stopped (or samples times), so a run shorter than
@@ -126,7 +145,7 @@ def watch(path, name="ngspice", interval_s=0.25, samples=None):
     most, taken, written = 0, 0, 0.0
     path.write_text(f"most {most} samples {taken}\n")
     while samples is None or taken < samples:
-        count = running(name)
+        count = running(name, root=root)
         taken += 1
         if count > most or time.time() - written > 1.0:
             most = max(most, count)
@@ -207,6 +226,7 @@ def main(argv=None):
     parser.add_argument("action", choices=("watch", "check", "cpu"))
     parser.add_argument("record", nargs="+", help="the watch record, or for cpu signoff's out folders")
     parser.add_argument("--name", default="ngspice")
+    parser.add_argument("--root", type=int, default=None, help="watch: count only processes below this one")
     parser.add_argument("--cores", type=int, default=None, help="check: the most allowed at once")
     args = parser.parse_args(argv)
     if args.action == "cpu":
@@ -214,7 +234,7 @@ def main(argv=None):
         return 0
     if args.action == "watch":
         signal.signal(signal.SIGTERM, lambda *_: sys.exit(0))
-        watch(args.record[0], args.name)
+        watch(args.record[0], args.name, root=args.root)
         return 0
     most, taken = read_watch(args.record[0])
     cores = args.cores or count()

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_workers.py  worker budget slots and the process watch
 # ------------------------------------------------------------------
+import os
 import shutil
 import subprocess
 import threading
@@ -79,10 +80,12 @@ def test_pools_never_exceed_the_budget(budget):
 
 # ------------------------------------------------------------------ watch
 
-def fake_proc(folder, names):
+def fake_proc(folder, names, parents=None):
     for number, name in enumerate(names, start=100):
         (folder / str(number)).mkdir(parents=True)
         (folder / str(number) / "comm").write_text(name + "\n")
+        ppid = (parents or {}).get(number, 1)
+        (folder / str(number) / "stat").write_text(f"{number} ({name}) S {ppid} {number} {number} 0\n")
     (folder / "self").mkdir()
     (folder / "999").mkdir()        # a process that ended while it was read
 
@@ -93,13 +96,22 @@ def test_running_counts_only_that_name(tmp_path):
     assert workers.running("python3", tmp_path) == 1
 
 
+def test_running_below_a_root_leaves_out_other_trees(tmp_path):
+    # 100 make, 101 ngspice below it, 102 python below make, 103 ngspice below 102, 104 ngspice elsewhere
+    fake_proc(tmp_path, ["make", "ngspice", "python3", "ngspice", "ngspice"],
+              parents={101: 100, 102: 100, 103: 102, 104: 1})
+    assert workers.running("ngspice", tmp_path, root=100) == 2
+    assert workers.running("ngspice", tmp_path, root=102) == 1
+    assert workers.running("ngspice", tmp_path) == 3
+
+
 def test_watch_sees_the_most_at_once(tmp_path):
     program = tmp_path / "fakespice"
     shutil.copy("/bin/sleep", program)
     children = [subprocess.Popen([str(program), "2"]) for _ in range(3)]
     record = tmp_path / "watch.txt"
     try:
-        most = workers.watch(record, "fakespice", interval_s=0.02, samples=20)
+        most = workers.watch(record, "fakespice", interval_s=0.02, samples=20, root=os.getpid())
     finally:
         for child in children:
             child.wait()
