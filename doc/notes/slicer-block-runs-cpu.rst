@@ -6,9 +6,9 @@ benches on the schematic netlist: the kickback runs on PRBS7 from the module tra
 through the channel (``benches/kickback.py``, slicer clocks held and running, the running ones
 driven by pi and clkbuf from their extracted layouts), the error slicer's threshold table in
 two decks (``benches/threshold.py``) and the aperture of the data and error slicers
-(``benches/aperture.py``). The kickback bench adds the slow-ramp runs and measures its own
-apertures, and the threshold bench runs the same two decks. Every run is ngspice 45 on one
-thread.
+(``benches/aperture.py``). The slow-ramp runs of the kickback bench give the kickback row,
+the kickback bench measures its own apertures, and the threshold bench runs the same two
+decks. Every run is ngspice 45 on one thread.
 
 Where the time went
 -------------------
@@ -16,9 +16,8 @@ Where the time went
 Every aperture run read the kit and expanded the three slicers again, about 1.2 s of CPU,
 before 2.6 s of transient that clocked four decisions ahead of the judged one at a maximum
 step of 2 ps. A slicer took 27 runs, because the bracket of -150 to 200 ps needed 13 for each
-ramp direction.
-The threshold decks solved their 2736 equations with Sparse 1.3, which spent 14.5 s of the
-59 s transient of one deck at tt in factoring and solving.
+ramp direction. The threshold decks solved their 2736 equations with Sparse 1.3, which spent
+14.5 s of the 59 s transient of one deck at tt in factoring and solving.
 
 In the clocked PRBS7 run, every other edge of the transmitter ended 0.33 ps after an edge of
 the clock sources ended. At each of these breakpoints ngspice restarted its step from about
@@ -55,51 +54,87 @@ of each corner at 1.8, 1.71 and 1.89 V. The threshold and aperture decks took a 
 100 ps at tt, and the 20-80 % time of clk_e in the old clocked PRBS7 run at slow (118.2 ps)
 and fast (85.3 ps). The kickback figures of both codes were read at the old apertures, which
 isolates the kickback runs. Read at the new apertures instead, the ramp's disturbance moves by
-0.17 mV at most and the PRBS7 eyes by 0.97 mV. The model, lane and kickback benches were not
-run end to end, and neither were signoff, the half-rate runs or the lane's decision-instant
-runs, whose decks now also solve with KLU.
+0.17 mV at most and the PRBS7 eyes by 0.97 mV. The lane's decision-instant runs, whose decks
+now also solve with KLU, were run once at tt (code 45 of range 0) and gave the same instant
+(16 ps) and threshold (203.005 mV). The model, lane and kickback benches were not run end to
+end, and neither were signoff or the half-rate runs.
 
 The table below gives the CPU seconds of each run, old against new, measured by wait4 with the
 old and new deck of a kind running side by side, so that both saw the same load from other
-work on the 8-core machine (load average 3.6 to 6.8). The same decks measured at other times
-differed by up to 40 %, so only the pairs are compared.
+work on the 8-core machine (load average 1.8 to 7.1). Each figure is the mean of two such
+passes, except for the apertures, which were measured once. The same deck differed by up to
+77 % between the passes, and the held PRBS7 run, which did not change, came out between 4 %
+faster and 19 % slower.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
 
    * - Run (old / new CPU s)
      - tt
      - slow
      - fast
    * - PRBS7, held
-     - 64 / 65
+     - 69 / 72
      - 70 / 67
-     - FAST
+     - 54 / 64
    * - PRBS7, clocked
-     - 220 / 207
-     - 209 / 187
-     - FAST
+     - 237 / 216
+     - 211 / 185
+     - 258 / 235
    * - Ramp, held
-     - 13 / 12
-     - 23 / 21
-     - FAST
+     - 16 / 16
+     - 18 / 16
+     - 18 / 16
    * - Ramp, clocked
-     - 63 / 56
-     - 71 / 58
-     - FAST
+     - 72 / 66
+     - 60 / 52
+     - 76 / 70
    * - Threshold, two decks
-     - 98 / 87
-     - 107 / 93
-     - FAST
+     - 112 / 96
+     - 107 / 91
+     - 129 / 102
    * - Apertures, data and error
      - 140 / 27
      - 159 / 33
-     - FAST
-   * - Model and lane share (PRBS7, threshold, apertures)
-     - 522 / 386
-     - 545 / 380
-     - FAST
+     - 161 / 32
+   * - All of the above
+     - 647 / 494
+     - 624 / 445
+     - 696 / 520
+
+ngspice's own count of Newton iterations (operating point and transient) does not depend on
+the load. The next table gives it for the same runs, old against new. The threshold decks
+take the same iterations and spend less on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run (old / new iterations)
+     - tt
+     - slow
+     - fast
+   * - PRBS7, held
+     - 24382 / 24164
+     - 24470 / 24037
+     - 20997 / 21197
+   * - PRBS7, clocked
+     - 39905 / 36264
+     - 39667 / 35593
+     - 42944 / 39256
+   * - Ramp, held
+     - 4668 / 4250
+     - 4776 / 4306
+     - 4322 / 3914
+   * - Ramp, clocked
+     - 10757 / 9570
+     - 10629 / 9474
+     - 12538 / 11166
+   * - Threshold, two decks
+     - 43821 / 43924
+     - 40528 / 40552
+     - 46642 / 46727
 
 The figures that the callers read are compared in the next table, old against new, with the
 difference allowed. The threshold table, its gains, monotonicity, common-mode difference,
@@ -161,6 +196,7 @@ new runs differs from the old by 0.5 to 0.8 mV rms and by up to 3 mV, because th
 now takes other time steps through each kick. Read 0.33 ps later, the old runs at fast move
 by only 0.02 mV in the worst disturbance and 0.005 mV in the offset, so the shift of the data
 accounts for little of it.
+
 The ramp runs keep every judged decision, so their figures are unchanged, while clock_rise_ps,
 the median over the ramp's edges, moves by up to 0.34 ps (102.17 to 101.91 ps at tt).
 
@@ -185,5 +221,5 @@ These were tried and not kept, because they moved a figure or gained too little.
   point the threshold pair's common mode climbs for about ten periods (1214 to 1290 mV at tt)
   and vthp - vthn at code 21 by 1.8 mV.
 
-The PRBS7 runs stay the largest item, at about 270 CPU-s a corner for the model and lane
-benches each.
+The PRBS7 runs stay the largest item, at 250 to 300 CPU-s a corner for each bench that runs
+them.
