@@ -4,27 +4,20 @@
 """Effective sampling instant of slicer_data and slicer_err after the 50 % rise of clk.
 
 A differential ramp crosses zero at a chosen time against the clock edge, and the
-crossing time at which the decision flips is found by bisection, from a bracket around
-the flip expected at tt. Rising and falling ramps are both run and averaged, so offset
-and hysteresis cancel.
+crossing time at which the decision flips is found by bisection. Rising and falling
+ramps are both run and averaged, so offset and hysteresis cancel.
 """
 import argparse
-import contextlib
-import itertools
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import spice, workers  # noqa: E402
 from benches.environment import bench_environment  # noqa: E402
-from benches.spice import cpu_limit, passed_cpu_limit, run_timed  # noqa: E402
+from benches.spice import run_timed  # noqa: E402
 
 # ------------------------------------------------------------------
 # settings
@@ -38,14 +31,11 @@ WIRE_F            = 10e-15
 DATA_SWING_V      = 0.4         # differential, end to end
 DATA_RAMP_S       = 400e-12     # 0-100 %, 1 mV/ps as at the lane's zero crossings
 COMMON_MODE       = 8 / 11      # of vdd, the shelf's common-mode target
-DECISION_EDGE     = 1           # rising edges of clk before the one that is judged
+DECISION_EDGE     = 4           # rising edges of clk before the one that is judged
 READ_AFTER_S      = 700e-12     # in reset, where the SR latch holds the decision
-MAX_STEP          = "3p"
-BRACKET_S         = (-150e-12, 200e-12)   # limits of the search
-FIRST_HALF_S      = 4e-12       # first bracket, either side of the expected flip
+BRACKET_S         = (-150e-12, 200e-12)
 TOLERANCE_S       = 0.25e-12
 NGSPICE_TIMEOUT_S = 300
-SESSION_TIMEOUT_S = 900         # CPU time of one slicer's search, all its runs
 
 SLICERS = ("data", "error")
 # The error slicer weighs its inputs later when it compares them with a threshold than at zero
@@ -53,11 +43,6 @@ SLICERS = ("data", "error")
 # clock edge), so its ramp crosses a threshold near the dLev that the lane trains to (range 0,
 # codes 40 to 51).
 ERROR_LEVEL_V = 0.22
-
-# Flips at tt (rising, falling), as crossings against the mid-crossing of the clock source,
-# which the pins see about 13 ps later. The rising search starts there, and the falling one
-# at the rising flip found plus the difference of the two.
-EXPECTED_S = {"data": (2.2e-12, 2.2e-12), "error": (65.6e-12, -64.5e-12)}
 
 
 class ApertureError(RuntimeError):
@@ -83,69 +68,35 @@ def clock_pwl(first_edge, inverted, vdd, edges, rise_s=CLOCK_RISE_S):
     return "pwl(" + " ".join(f"{time:.6e} {value:.4g}" for time, value in points) + ")"
 
 
-def ramp_points(crossing, rising, vdd, sign, level_v=0.0):
-    """Corners of one leg of the differential ramp whose difference crosses level_v at the given time."""
+def ramp_pwl(crossing, rising, vdd, sign, level_v=0.0):
+    """One leg of the differential ramp whose difference crosses level_v at the given time."""
     start, end = (-1, 1) if rising else (1, -1)
     common = COMMON_MODE * vdd + sign * level_v / 2
     half = sign * DATA_SWING_V / 4
     points = [(0.0, common + start * half), (crossing - DATA_RAMP_S / 2, common + start * half),
               (crossing + DATA_RAMP_S / 2, common + end * half)]
-    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def ramp_pwl(crossing, rising, vdd, sign, level_v=0.0):
-    """One leg of the ramp as the source's PWL."""
-    return f"pwl({ramp_points(crossing, rising, vdd, sign, level_v)})"
-
-
-# the statements that measure the clock edge, left out of an unclocked run
+# the deck's statements that measure the clock edge, left out of an unclocked deck
 CLOCK_MEASURE = re.compile(r"^(meas tran clock_|let clock_|echo \"result clock_)")
 
 
-def judged_edge():
-    """Source mid-crossing of the clock edge whose decision is read."""
-    return PERIOD_S + DECISION_EDGE * PERIOD_S
-
-
-def run_commands(vdd, level_v=0.0, clocked=True):
-    """Control lines of one run: the transient, its measurements and their result lines."""
-    judged = judged_edge()
-    edge = DECISION_EDGE + 1
-    lines = [f"tran 0.5p {judged + 0.8 * PERIOD_S:.6e} 0 {MAX_STEP}",
-             f"meas tran clock_rise when v(clk)={vdd / 2:.6g} rise={edge}",
-             f"meas tran clock_20 when v(clk)={0.2 * vdd:.6g} rise={edge}",
-             f"meas tran clock_80 when v(clk)={0.8 * vdd:.6g} rise={edge}",
-             "let clock_rise_time = clock_80 - clock_20",
-             "let input_difference = v(slp) - v(sln)",
-             "let source_difference = v(inp_source) - v(inn_source)",
-             f"meas tran input_crossing when input_difference={level_v:.6g} cross=1",
-             f"meas tran source_crossing when source_difference={level_v:.6g} cross=1",
-             f"meas tran q_data_level find v(q_data) at={judged + READ_AFTER_S:.6e}",
-             f"meas tran q_error_level find v(q_error) at={judged + READ_AFTER_S:.6e}"]
-    lines += [f'echo "result {name} = $&{vector}"' for name, vector in
-              (("source_crossing", "source_crossing"), ("input_crossing", "input_crossing"),
-               ("clock_rise", "clock_rise"), ("clock_rise_time", "clock_rise_time"),
-               ("q_data", "q_data_level"), ("q_error", "q_error_level"))]
-    # with the clocks stopped there is no edge to measure
-    return [line for line in lines if clocked or not CLOCK_MEASURE.match(line)]
-
-
 def write_deck(header, netlist, path, vdd, crossing, rising, clocked=True, clock_rise_s=CLOCK_RISE_S,
-               level_v=0.0, session=False):
+               level_v=0.0):
     """Three slicers on one input pair as in the lane, clk for data and error, clkb for odd.
 
     With clocked false the clocks stay low, so the slicers sit in reset and only load the
     inputs. That run gives the delay from the source ramp to the pins. The input difference
-    crosses level_v, which is also the error slicer's threshold vthp - vthn. A session deck
-    holds no run: the session gives its commands.
+    crosses level_v, which is also the error slicer's threshold vthp - vthn.
     """
     edges = DECISION_EDGE + 2
     first_edge = PERIOD_S
-    judged = judged_edge()
+    judged = first_edge + DECISION_EDGE * PERIOD_S
     clock = clock_pwl(first_edge, False, vdd, edges, clock_rise_s) if clocked else "0"
     clockb = clock_pwl(first_edge, True, vdd, edges, clock_rise_s) if clocked else "0"
     common = COMMON_MODE * vdd
-    commands = [] if session else [*run_commands(vdd, level_v, clocked), "quit 0"]
+    stop = judged + 0.8 * PERIOD_S
     text = f"""* slicer aperture, crossing {crossing * 1e12:+.2f} ps, {'rising' if rising else 'falling'}
 .include {header}
 .include {netlist}
@@ -183,11 +134,33 @@ c_q_odd   q_odd   0 5f
 c_qb_odd  qb_odd  0 5f
 c_q_error q_error 0 5f
 
-.option klu noinit
 .control
 set num_threads=1
+tran 0.5p {stop:.6e} 0 2p
+meas tran clock_rise when v(clk)={vdd / 2:.6g} rise={DECISION_EDGE + 1 if clocked else 1}
+meas tran clock_20 when v(clk)={0.2 * vdd:.6g} rise={DECISION_EDGE + 1 if clocked else 1}
+meas tran clock_80 when v(clk)={0.8 * vdd:.6g} rise={DECISION_EDGE + 1 if clocked else 1}
+let clock_rise_time = clock_80 - clock_20
+let input_difference = v(slp) - v(sln)
+let source_difference = v(inp_source) - v(inn_source)
+meas tran input_crossing when input_difference={level_v:.6g} cross=1
+meas tran source_crossing when source_difference={level_v:.6g} cross=1
+meas tran q_data_level find v(q_data) at={judged + READ_AFTER_S:.6e}
+meas tran q_error_level find v(q_error) at={judged + READ_AFTER_S:.6e}
+echo "result source_crossing = $&source_crossing"
+echo "result input_crossing = $&input_crossing"
+echo "result clock_rise = $&clock_rise"
+echo "result clock_rise_time = $&clock_rise_time"
+echo "result q_data = $&q_data_level"
+echo "result q_error = $&q_error_level"
+quit 0
+.endc
+.end
 """
-    text += "".join(f"{line}\n" for line in commands) + ".endc\n.end\n"
+    if not clocked:
+        # with the clocks stopped there is no edge to measure: drop the measurements of it,
+        # matched by their own statements so that no include path can match them
+        text = "\n".join(line for line in text.splitlines() if not CLOCK_MEASURE.match(line)) + "\n"
     pathlib.Path(path).write_text(text)
     return path
 
@@ -215,58 +188,6 @@ def parse_results(text, names):
 def run_ngspice(deck, names):
     log, _ = run_timed(deck, ApertureError, NGSPICE_TIMEOUT_S)
     return parse_results(log.read_text(errors="replace"), names)
-
-
-@contextlib.contextmanager
-def session(deck, timeout_s=SESSION_TIMEOUT_S):
-    """ngspice in pipe mode on a deck, yielding run(commands), which returns their output.
-
-    Reading the kit and expanding the slicers takes longer than a run of the deck, so the
-    runs of one slicer's search share a process. The session holds one slot of the worker
-    budget throughout, writes its log beside the deck and is recorded as one run.
-    """
-    deck = pathlib.Path(deck)
-    asked = time.time()
-    with workers.slot(), deck.with_suffix(".log").open("w") as log:
-        started = time.time()
-        try:
-            process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, text=True, bufsize=1,
-                                       stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                       preexec_fn=cpu_limit(timeout_s))
-        except FileNotFoundError as problem:
-            raise ApertureError("ngspice is not on the path") from problem
-        count = itertools.count(1)
-
-        def run(commands):
-            marker = f"done {next(count)}"
-            try:
-                process.stdin.write("".join(f"{command}\n" for command in [*commands, f'echo "{marker}"']))
-                process.stdin.flush()
-            except BrokenPipeError:
-                raise ApertureError(f"ngspice ended before a run of {deck}, see its log") from None
-            lines = []
-            while (line := process.stdout.readline()) and line.strip() != marker:
-                log.write(line)
-                lines.append(line)
-            if not line:
-                raise ApertureError(f"ngspice ended during a run of {deck}, see its log")
-            failed = [text.strip() for text in lines if re.match(r"\s*error", text, re.I)
-                      or "aborted" in text.lower() or "Timestep too small" in text]
-            if failed:
-                raise ApertureError(f"ngspice failed on {deck}: " + "; ".join(failed[:5]))
-            return "".join(lines)
-
-        try:
-            yield run
-        finally:
-            with contextlib.suppress(BrokenPipeError):
-                process.stdin.write("quit\n")
-            with contextlib.suppress(BrokenPipeError):
-                process.stdin.close()
-            _, status, usage = os.wait4(process.pid, 0)
-            spice.record(deck, usage.ru_utime + usage.ru_stime, time.time() - started, started - asked)
-            if passed_cpu_limit(os.waitstatus_to_exitcode(status)):
-                raise ApertureError(f"ngspice passed its {timeout_s} s of CPU time on {deck}")
 
 
 def decision(level, vdd, metastable_ok=False):
@@ -300,56 +221,13 @@ def bisect_flip(new_value_taken, low, high, tolerance=TOLERANCE_S):
         raise ApertureError(f"a crossing {low * 1e12:.1f} ps from the edge is still missed")
     if new_value_taken(high):
         raise ApertureError(f"a crossing {high * 1e12:.1f} ps from the edge is still taken")
-    return narrow_flip(new_value_taken, low, high, tolerance)
-
-
-def narrow_flip(new_value_taken, low, high, tolerance=TOLERANCE_S):
-    """Midpoint of a bracket, taken at low and missed at high, halved down to tolerance."""
-    # a bracket that halves onto the tolerance exactly stops there, not one rounding error later
-    while high - low > tolerance * (1 + 1e-9):
+    while high - low > tolerance:
         middle = (low + high) / 2
         if new_value_taken(middle):
             low = middle
         else:
             high = middle
     return (low + high) / 2
-
-
-def search_flip(new_value_taken, expected, half_width=FIRST_HALF_S, limits=BRACKET_S, tolerance=TOLERANCE_S):
-    """Crossing time at which the decision stops taking the new value, searched from a guess.
-
-    The first bracket reaches half_width either side of expected. When the flip lies
-    outside it, the end on the wrong side becomes the other end and the bracket doubles
-    away from it until it holds the flip, within limits. Past a limit the search raises as
-    bisect_flip does.
-    """
-    floor, ceiling = limits
-    if not (half_width > 0 and ceiling - floor >= 2 * half_width):
-        raise ApertureError("the first bracket must be positive and fit within the limits")
-    width = 2 * half_width
-    low = min(max(expected - half_width, floor), ceiling - width)
-    high = low + width
-
-    # flip below the first bracket
-    if not new_value_taken(low):
-        while True:
-            if low <= floor:
-                raise ApertureError(f"a crossing {low * 1e12:.1f} ps from the edge is still missed")
-            high, width = low, 2 * width
-            low = max(high - width, floor)
-            if new_value_taken(low):
-                break
-
-    # flip above it
-    elif new_value_taken(high):
-        while True:
-            if high >= ceiling:
-                raise ApertureError(f"a crossing {high * 1e12:.1f} ps from the edge is still taken")
-            low, width = high, 2 * width
-            high = min(low + width, ceiling)
-            if not new_value_taken(high):
-                break
-    return narrow_flip(new_value_taken, low, high, tolerance)
 
 
 def flip_instant(records):
@@ -400,38 +278,31 @@ def run_aperture(header, netlist, workdir, vdd, slicer="data", record=None,
     header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
     level_v = ERROR_LEVEL_V if slicer == "error" else 0.0
     lag = input_lag(header, netlist, workdir, vdd, level_v)
-    judged = judged_edge()
+    judged = PERIOD_S + DECISION_EDGE * PERIOD_S
     names = ("source_crossing", "clock_rise", "clock_rise_time", f"q_{slicer}")
-    deck = write_deck(header, netlist, workdir / f"aperture_{slicer}.sp", vdd, 0.0, True,
-                      clock_rise_s=clock_rise_s, level_v=level_v, session=True)
 
     flips, rise_times = {}, []
-    rising_guess, falling_guess = EXPECTED_S[slicer]
-    with session(deck) as run:
-        for rising in (True, False):
-            history = []
+    for rising in (True, False):
+        history = []
 
-            def new_value_taken(offset):
-                # the source crossing is placed so that the undisturbed pin crossing lands at offset
-                crossing = judged + offset - lag
-                ramps = [f"alter @v_{leg}[pwl] = [ {ramp_points(crossing, rising, vdd, sign, level_v)} ]"
-                         for leg, sign in (("inp", 1), ("inn", -1))]
-                values = parse_results(run([*ramps, *run_commands(vdd, level_v), "destroy all"]), names)
-                edge_error = values["clock_rise"] - judged
-                if abs(edge_error) > 50e-12:
-                    raise ApertureError(f"clock edge {edge_error * 1e12:.1f} ps from its place")
-                rise_times.append(values["clock_rise_time"])
-                # the two ends of the bracket must resolve cleanly
-                high = decision(values[f"q_{slicer}"], vdd, metastable_ok=len(history) >= 2)
-                taken = high if rising else not high
-                history.append((values["source_crossing"] + lag - values["clock_rise"], taken))
-                return taken
+        def new_value_taken(offset):
+            # the source crossing is placed so that the undisturbed pin crossing lands at offset
+            tag = f"{slicer}_{'rise' if rising else 'fall'}_{len(history):02d}"
+            deck = write_deck(header, netlist, workdir / f"aperture_{tag}.sp", vdd,
+                              offset - lag, rising, clock_rise_s=clock_rise_s, level_v=level_v)
+            values = run_ngspice(deck, names)
+            edge_error = values["clock_rise"] - judged
+            if abs(edge_error) > 50e-12:
+                raise ApertureError(f"clock edge {edge_error * 1e12:.1f} ps from its place")
+            rise_times.append(values["clock_rise_time"])
+            # the two ends of the bracket must resolve cleanly
+            high = decision(values[f"q_{slicer}"], vdd, metastable_ok=len(history) >= 2)
+            taken = high if rising else not high
+            history.append((values["source_crossing"] + lag - values["clock_rise"], taken))
+            return taken
 
-            if rising:
-                rising_found = search_flip(new_value_taken, rising_guess)
-            else:
-                search_flip(new_value_taken, rising_found + falling_guess - rising_guess)
-            flips["rise" if rising else "fall"] = flip_instant(history)
+        bisect_flip(new_value_taken, *BRACKET_S)
+        flips["rise" if rising else "fall"] = flip_instant(history)
 
     if record is not None:
         record.update(flips, lag=lag, clock_rise_time=float(sum(rise_times) / len(rise_times)))

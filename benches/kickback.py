@@ -197,18 +197,6 @@ def pattern_lines(pattern):
             "xchannel txp txn padp padn channel"]
 
 
-def pattern_start_s():
-    """Time at which the transmitter's first bit leaves, PATTERN_LEAD_BITS ahead of the warm-up's end.
-
-    The start is moved by a third of a ps, so that the transmitter's edges end exactly where
-    the clock sources' edges end. Two breakpoints that close made ngspice restart its step
-    from a few tens of fs at every other bit, which cost a tenth of the clocked run.
-    """
-    from model import transmitter
-    edge = transmitter.RISE_20_80 * transmitter.RAMP_PER_RISE
-    return WARMUP_S - PATTERN_LEAD_BITS * PERIOD_S / 2 + pi_bench.CLOCK_EDGE_S - edge / 2
-
-
 def pattern_stop_time():
     return WARMUP_S + PATTERN_BITS * PERIOD_S / 2 + TAIL_S
 
@@ -223,7 +211,7 @@ def simulate(header, netlist, workdir, vdd, gdc=GDC, gdc2=GDC2, with_pattern=Fal
     if with_pattern:
         # the transmitter's first bit leaves once clkbuf has settled
         transmitter.write_tx_spice(workdir / "tx.spice", transmitter.prbs7(PATTERN_BITS), PATTERN_PRESET,
-                                   start_ns=pattern_start_s() * 1e9)
+                                   start_ns=WARMUP_S * 1e9 - PATTERN_LEAD_BITS * PERIOD_S / 2 * 1e9)
         channel.write_spice(workdir / "channel.spice")
         stimuli["pattern"] = (workdir / "tx.spice", workdir / "channel.spice")
 

@@ -215,9 +215,10 @@ def sampling_phases(table, aperture_s, ui_s=1 / FULL_RATE_BAUD):
 def characterise(env, workdir, workers=WORKERS, for_lane=False):
     """Block simulations at the corner; returns the full-rate LaneParameters and the block figures.
 
-    for_lane leaves out the runs that a training without idle does not use: the wake
-    benches, the termination's DC check and the kickback's slow ramp, which only give rows
-    of the model bench.
+    for_lane leaves out the runs that give only figures of the model bench and nothing to
+    the training: the termination's DC check and the kickback's slow ramp. The wake
+    benches stay, because the sample model holds the slicers' decisions for the wake time
+    after pd falls at the start of training.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -279,8 +280,7 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
         "noise":          lambda: _noise(env, workdir),
     }
     if for_lane:
-        for name in ("termination", "ctle_wake", "slicer_wake"):
-            del jobs[name]
+        del jobs["termination"]
     started = time.time()
     found = run_jobs(jobs, workers)
     log(f"block simulations took {time.time() - started:.0f} s")
@@ -300,8 +300,7 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
         noise_rms_mv=max(found["noise"].values()),      # no pair is trained yet, so the worst of a grid
         ladder_settle_ns=max(settle_0, settle_1),
         deser_latency_ns=found["deser"],
-        wake_us=({} if for_lane else {"ctle": found["ctle_wake"],
-                                      "slicer": max(found["slicer_wake"]["wake"].values())}),
+        wake_us={"ctle": found["ctle_wake"], "slicer": max(found["slicer_wake"]["wake"].values())},
         kickback_offset_mv=kickback["pattern_offset_mv"],
     ).check()
     figures = {
@@ -332,8 +331,8 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
         figures["dac_power_mw"] = threshold["dac_power_mw"]
         figures["termination_ohm"] = found["termination"]
         figures["receiver_low_ohm"] = receiver_load(load, found["termination"])
-        figures["ctle_wake_us"] = found["ctle_wake"]
-        figures["slicer_wake_us"] = max(found["slicer_wake"]["wake"].values())
+    figures["ctle_wake_us"] = found["ctle_wake"]
+    figures["slicer_wake_us"] = max(found["slicer_wake"]["wake"].values())
     with open(workdir / PARAMETERS_FILE, "wb") as handle:
         pickle.dump(parameters, handle)
     return parameters, figures

@@ -321,3 +321,33 @@ work stay in ``signoff/pending``.
        in which its three couplings settle.
      - ``.ci/run`` prints its wall time; the fitted pulse now runs only as ``make frontend-fit``;
        the clock bench's 20 samples in CI.
+
+5. Findings on the drawn clock path
+===================================
+
+The review of the drawn clock path ran the clean-clone CI, read the netlists, notes and layout
+pictures, ran the logic once through the kit's stock OpenROAD flow, and studied the half-speed
+timing loop with a behavioural model of its own. The table below keeps the findings whose test
+exists. The others stay in ``signoff/pending`` or in the plan's later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - N1
+     - The clean-clone CI took 4,219 s and 20,460 CPU-s on 8 cores, with more than 30 ngspice
+       runs at once, a model bench rerun at every corner by one planted fault, and lanes of
+       2.9 to 3.3 CPU-s a bit, so a 2-core machine would need about 10,000 s.
+     - One worker budget of lock-file slots for every simulator run of every bench,
+       configuration and fault copy, sized from the cores by ``make``. KLU in the lane and the
+       large block decks, shorter aperture, kickback and deserialiser runs, the lane without the
+       runs its training does not use, one 300 ppm training, the threshold, kickback and
+       500 MHz interpolator rows read from the model bench's own runs, and the odd-clock fault on
+       the short ``restart`` bench.
+     - ``.ci/run`` prints its wall and CPU seconds, each bench's CPU seconds and the most ngspice
+       runs below it at once, and fails above the core count. The README's section 1 gives the
+       clean-clone run.

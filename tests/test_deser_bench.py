@@ -2,7 +2,6 @@
 # test_deser_bench.py  deserialiser bench measurements
 # ------------------------------------------------------------------
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -110,11 +109,3 @@ def test_average_power_signs_and_window():
     assert bench.average_power(t, current, VDD, 5.5e-9, 10e-9) == pytest.approx(5.4e-3, rel=1e-3)
     with pytest.raises(ValueError):
         bench.average_power(t, current, VDD, 5e-9, 11e-9)
-
-
-def test_deck_carries_its_largest_step_only_when_given():
-    data, errors = bench.prbs7(16), bench.prbs7(8, seed=0x35)
-    plain = bench.deck("tt", 1e-9, data, errors, bench.SLICER_DELAY_S)
-    stepped = bench.deck("tt", 1e-9, data, errors, bench.SLICER_DELAY_S, max_step="50p")
-    assert re.search(r"^tran 10p [0-9.]+p$", plain, re.M)
-    assert re.search(r"^tran 10p [0-9.]+p 0 50p$", stepped, re.M)

@@ -178,28 +178,3 @@ def test_pattern_deck_carries_the_lane_stimulus(tmp_path):
     assert f"{kickback.pattern_stop_time():.6e}" in text
 
 
-def clock_corners(delay, stop):
-    """Corner times of one clock source of the deck, its repeat unrolled up to stop."""
-    text = pi_bench.clock_pwl(delay, False, PERIOD)
-    times = [float(token) for token in re.search(r"pwl\((.*)\)", text).group(1).split()[0::2]]
-    repeat = float(re.search(r"r=(\S+)", text).group(1))
-    corners, shift = list(times), 0.0
-    while times[-1] + shift < stop:
-        shift += times[-1] - repeat
-        corners += [time + shift for time in times if time > repeat]
-    return np.array(corners)
-
-
-def test_transmitter_edges_end_on_the_clock_corners():
-    start = kickback.pattern_start_s()
-    nominal = kickback.WARMUP_S - kickback.PATTERN_LEAD_BITS * PERIOD / 2
-    assert 0 < nominal - start < 1e-12
-    levels = transmitter.ffe_levels(transmitter.prbs7(kickback.PATTERN_BITS), kickback.PATTERN_PRESET)
-    points = transmitter.pwl_points(levels, 2 / PERIOD, start, transmitter.RISE_20_80)
-    edges = np.array([time for time, _ in points[1:]])
-    stop = kickback.pattern_stop_time()
-    clock = np.concatenate([clock_corners(0.0, stop), clock_corners(PERIOD / 4, stop)])
-    gaps = np.array([np.min(np.abs(clock - edge)) for edge in edges])
-    # every transmitter corner either sits on a clock corner or stays clear of all of them
-    assert np.all((gaps < 1e-16) | (gaps > 50e-12))
-    assert np.count_nonzero(gaps < 1e-16) >= edges.size // 3

@@ -57,7 +57,6 @@ SLICER_SPACING_NS     = (14.0, 19.5)  # clock edges read before idle, once clkbu
 CLOCK_PERIOD_S        = 1e-9
 CLOCK_SOURCE_OHMS     = 50.0
 DESER_TREE_F          = 45e-15
-DESER_MAX_STEP        = "50p"      # the latency moved 2 ps against a 10 ps step, at 0.6 of the CPU
 
 GDC_PORTS  = [f"gdc{k}" for k in range(4, -1, -1)]
 GDC2_PORTS = [f"gdc2_{k}" for k in range(2, -1, -1)]
@@ -569,7 +568,7 @@ def deser_latency_ns(header, netlist, workdir, corner, bits=96, rate="full"):
     period = deser_bench.PERIODS_S[rate]
     data = deser_bench.prbs7(bits)
     errors = deser_bench.prbs7(bits // 2, seed=0x35) ^ 1
-    text = deser_bench.deck(corner, period, data, errors, deser_bench.SLICER_DELAY_S, max_step=DESER_MAX_STEP)
+    text = deser_bench.deck(corner, period, data, errors, deser_bench.SLICER_DELAY_S)
     own = kit_header(corner)
     if own not in text:
         raise BlockError("deserialiser deck does not carry the kit header where expected")

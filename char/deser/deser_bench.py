@@ -192,7 +192,7 @@ def _pwl(bits, first_edge, spacing, vdd, edge):
     return " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in points)
 
 
-def deck(corner, period, data, errors, slicer_delay, clock_skew=0.0, start="op", max_step=None):
+def deck(corner, period, data, errors, slicer_delay, clock_skew=0.0, start="op"):
     vdd = CORNERS[corner][3]
     cycles = len(data) // 2
     ramp = CLOCK_EDGE_S / 0.6
@@ -253,7 +253,7 @@ Cclk_div clk_div 0 {CLK_DIV_LOAD_F}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p {stop * 1e12:.1f}p{' 0 ' + max_step if max_step else ''}{options}
+tran 10p {stop * 1e12:.1f}p{options}
 wrdata waves.txt {saves}
 .endc
 .end

@@ -124,10 +124,17 @@ Two commands do all set-up on a fresh machine that has the tools of section 3.
 | `make test` | builds the Python environment, draws pi and clkbuf, runs the unit tests, runs `signoff run` on both configurations in `signoff/` side by side and prints `signoff/pending` |
 
 `make lane CORNER=slow` runs the lane at another corner. Before it starts, it prints how long it
-takes and where ngspice's log grows. `make crossed` runs every block's shortest bench at the
+takes and where ngspice's log grows. Both commands size the worker budget from the machine's
+cores (`WORKERS`, which `make test WORKERS=2` overrides): every ngspice run and every logic
+simulation of every bench, configuration and planted-fault copy takes one of that many slots
+(`benches/workers.py`), and `signoff` gets the same count as `-j`, so no more simulator runs go
+at once than there are cores. The lane bench's runs are served first, because the lane sets the
+length of the whole run. `make crossed` runs every block's shortest bench at the
 crossed corners outside CI. `make frontend-fit CORNER=tt CODES=gdc,gdc2,dac,range,pi` fits the
 clocked front end at a lane's codes, for diagnosis. `make layout-png` draws the layout pictures
-in `doc/`. `.ci/run` installs the system packages and then runs `make test`.
+in `doc/`. `.ci/run` installs the system packages, runs `make test`, and prints each bench's CPU
+seconds (`make cpu-table`), its own wall and CPU seconds, and the most ngspice runs that it had at
+once, sampled from `/proc` every quarter second, which fails the run when it exceeds the cores.
 
 ## 3. Tools
 
@@ -146,7 +153,7 @@ matplotlib, pytest, cocotb, gdstk), which `make` installs into `build/venv`.
 | `ip/` | one hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only wires them |
 | `rtl/` | the logic `rx_logic`, one SystemVerilog module a file, with its description |
 | `layout/` | `clock_path.py`, the gdstk script that draws pi and clkbuf (`make layout` writes `build/gds`, never committed) |
-| `benches/` | the sign-off benches (`lane`, `model`, `logic`, `ctle`, `pi`, `clock`, `kickback`, `threshold`, `slicer`), their block decks, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
+| `benches/` | the sign-off benches (`lane`, `model`, `restart`, `logic`, `ctle`, `pi`, `clock`, `slicer`), their block decks (the kickback, threshold and aperture runs among them), the worker budget, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
 | `model/` | channel, transmitter, reference CTLE, lane parameters, word-level sample model, front end, statistical eye, measurements and plots |
 | `char/` | gm/ID and delay sweeps used for sizing, design-time decks of each block, and the crossed-corner runs |
 | `signoff/` | the two configurations (`asabaudlink`, the lane; `asabaudlink_clock`, the drawn clock path), their locked limits and the pending list |
