@@ -326,7 +326,7 @@ lane carries them extracted. All come from one ``signoff run`` in ``.ci/run`` on
      - 8.1 mV
      - 8.9 mV
      - 10 mV
-     - schematic and extracted pi and clkbuf, kickback bench
+     - schematic and extracted pi and clkbuf, kickback ramp runs of the model bench
    * - Kickback line of PRBS7 at the decision instant, compression and offset
      - 6.3 %, -0.0 mV
      - 3.3 %, -0.5 mV
@@ -369,10 +369,10 @@ lane carries them extracted. All come from one ``signoff run`` in ``.ci/run`` on
      - 1.55 us
      - 2 us
      - model, model bench
-   * - Frequency offset tracked
-     - 1000 ppm
-     - 1000 ppm
-     - 1000 ppm
+   * - Frequency offset tracked (one training at the row's offset)
+     - 300 ppm
+     - 300 ppm
+     - 300 ppm
      - 300 ppm (stretch)
      - model and RTL, model bench
    * - CTLE boost at 1 GHz, strongest codes
@@ -392,25 +392,25 @@ lane carries them extracted. All come from one ``signoff run`` in ``.ci/run`` on
      - 0.85 / 0.86 LSB
      - 0.95 / 1.24 LSB
      - 4 LSB after extraction
-     - extracted pi and clkbuf, pi bench
+     - extracted pi and clkbuf, pi bench at 2 GBd and model bench at 1 GBd
    * - Interpolator smallest step, 2 GBd / 1 GBd
      - 0.57 / 0.55 LSB
      - 0.55 / 0.60 LSB
      - 0.58 / 0.56 LSB
      - 0.05 LSB after extraction
-     - extracted pi and clkbuf, pi bench
+     - extracted pi and clkbuf, pi bench at 2 GBd and model bench at 1 GBd
    * - Even-to-odd clock spacing against 1 UI, 2 GBd / 1 GBd
      - 2.18 / 1.96 ps
      - 2.91 / 2.27 ps
      - 1.49 / 1.21 ps
      - 5 / 10 ps
-     - extracted pi and clkbuf, pi bench
+     - extracted pi and clkbuf, pi bench at 2 GBd and model bench at 1 GBd
    * - Error clock against even clock, 2 GBd / 1 GBd
      - 0.23 / 0.08 ps
      - 0.67 / 0.10 ps
      - 0.17 / 0.15 ps
      - 5 / 10 ps
-     - extracted pi and clkbuf, pi bench
+     - extracted pi and clkbuf, pi bench at 2 GBd and model bench at 1 GBd
    * - Slicer clock 20-80 % rise at the pins, median of the code sweep
      - 100 ps
      - 116 ps
@@ -422,7 +422,7 @@ lane carries them extracted. All come from one ``signoff run`` in ``.ci/run`` on
      - 3.55 / 2.30 mW
      - 4.34 / 2.90 mW
      - (plan 3 mW, missed at 2 GBd)
-     - extracted pi and clkbuf, pi bench
+     - extracted pi and clkbuf, pi bench at 2 GBd and model bench at 1 GBd
    * - Effective threshold gain, measured codes
      - 0.91 to 0.99
      - 0.88 to 0.93
@@ -462,7 +462,7 @@ of the lane's samples of a 1 (see the note on the slicer kickback and its neutra
 The model that trained the logic has its eye within 4.1, 16.6 and 1.9 %
 of the transistors' at tt, slow and fast. Its front end is the AC response of pads, termination
 and both CTLE stages with the slicers in reset, scaled by the receiver's own input impedance on
-the channel and by the line that the kickback bench fits through the slicers' disturbance of a
+the channel and by the line that the model bench's kickback runs fit through the slicers' disturbance of a
 PRBS7 pattern at their decision instants (0.074, 0.057 and 0.055 of
 compression). The clocked slicers load the shelf's output more heavily than in reset, which a slow
 ramp does not show: on the ramp the disturbance at the decision instant is only
@@ -629,9 +629,70 @@ apertures, offsets) drive the slicer clocks through 100 ohm with a linear edge w
 at the pins is the one the pi bench measures at the corner. The data slicers' aperture is taken at
 a zero crossing and the error slicer's at a 0.22 V threshold, near the dLev the lane trains to.
 The threshold bench and the slicer offset row on their own use the tt edge, 97 ps. The kickback
-bench clocks the slicers through the interpolator and clkbuf from the bench's quadrature clocks.
+runs clock the slicers through the interpolator and clkbuf from the bench's quadrature clocks.
 
 .. image:: channel_loss.png
+
+Every bench, both configurations and every planted-fault copy share one worker budget of as many
+slots as the machine has cores, so no more ngspice runs or logic simulations go at once. The
+clean-clone ``.ci/run`` on the commit that brought the budget in took 2,505 s of wall time and
+16,645 CPU-s on 8 cores, had at most 8 ngspice runs at once in 9,330 samples of ``/proc``, and
+ended in SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the drawn clock path. The
+table below gives each bench's CPU seconds in that run, summed over its corners and samples.
+This misses the plan's 30 minutes and 9,000 CPU-s (``ci-budget`` in section 9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 10 20
+
+   * - Bench
+     - Runs
+     - Count
+     - CPU-s
+   * - lane
+     - tt, slow, fast
+     - 3
+     - 6,972
+   * - model
+     - tt, slow, fast
+     - 3
+     - 6,094
+   * - clock
+     - tt, mismatch samples
+     - 20
+     - 539
+   * - pi
+     - tt, slow, fast
+     - 3
+     - 501
+   * - pi of the drawn clock path
+     - tt, slow, fast
+     - 3
+     - 392
+   * - threshold
+     - tt, slow, fast
+     - 3
+     - 351
+   * - restart
+     - tt, slow, fast
+     - 3
+     - 238
+   * - logic
+     - no corner
+     - 1
+     - 188
+   * - slicer
+     - tt, mismatch samples
+     - 20
+     - 155
+   * - ctle
+     - slow
+     - 1
+     - 118
+   * - planted faults (pi, restart, logic)
+     - copies of the project
+     - 7
+     - 759
 
 8. Crossed corners
 ==================
@@ -694,5 +755,5 @@ pair, and were not repeated since.
 
 Every row of the specification that is not yet met or built is listed in ``signoff/pending``.
 These include the loop error and the BER at half speed under both jitter tones, the clock
-spacing under mismatch, the logic's OpenROAD flow, the transistor idle-exit run and the budget
-misses of the crossed corners.
+spacing under mismatch, the logic's OpenROAD flow, the transistor idle-exit run, the budget
+misses of the crossed corners and the CI budget.

@@ -343,11 +343,13 @@ exists. The others stay in ``signoff/pending`` or in the plan's later steps.
        runs at once, a model bench rerun at every corner by one planted fault, and lanes of
        2.9 to 3.3 CPU-s a bit, so a 2-core machine would need about 10,000 s.
      - One worker budget of lock-file slots for every simulator run of every bench,
-       configuration and fault copy, sized from the cores by ``make``. KLU in the lane and the
-       large block decks, shorter aperture, kickback and deserialiser runs, the lane without the
-       runs its training does not use, one 300 ppm training, the threshold, kickback and
-       500 MHz interpolator rows read from the model bench's own runs, and the odd-clock fault on
-       the short ``restart`` bench.
+       configuration and fault copy, sized from the cores by ``make``. KLU in the lane,
+       interpolator and threshold decks, the lane without the runs that give only model figures,
+       one 300 ppm training, the kickback and 500 MHz interpolator rows read from the model
+       bench's own runs, the 1 GHz table alone in the pi benches, and the odd-clock fault on the
+       short ``restart`` bench. Cheaper aperture, kickback-pattern and deserialiser runs moved
+       the trained codes and were taken out again.
      - ``.ci/run`` prints its wall and CPU seconds, each bench's CPU seconds and the most ngspice
-       runs below it at once, and fails above the core count. The README's section 1 gives the
-       clean-clone run.
+       runs below it at once, and fails above the core count. The clean-clone run of the commit
+       that brought the budget in took 2,505 s and 16,645 CPU-s with at most 8 ngspice runs at
+       once on 8 cores, so the budget stays open as ``ci-budget`` in ``signoff/pending``.

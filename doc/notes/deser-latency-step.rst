@@ -8,7 +8,7 @@ smallest of the print step and a fiftieth of the run. About 6,000 time points of
 iterations each made it one of the dearest block runs of the model bench (71 CPU-s at tt,
 108 CPU-s at half speed), although the deserialiser holds only about 200 transistors.
 
-The deck now gives a largest step of 50 ps, and the simulator's own error control places the
+A largest step of 50 ps was tried, leaving the simulator's own error control to place the
 edges. Each corner and rate was run once both ways with ``decks.deser_latency_ns`` on the tt,
 slow and fast kit headers and the schematic deserialiser, two runs side by side on a machine
 loaded to about 9 by other runs, so the CPU figures compare only within one row.
@@ -54,6 +54,9 @@ loaded to about 9 by other runs, so the CPU figures compare only within one row.
      - 64.4
 
 The latency moved by 4.2 ps at most, against the 3.5 to 6.5 ns window within which the logic
-takes a word, and every word of every run was received without error. The bench run outside CI
-(``char/deser/deser_bench.py``) keeps its 10 ps steps, because its delay windows are searched
-to 10 ps.
+takes a word, and every word of every run was received without error.
+
+The change was taken out again. Together with the changes of the aperture search and the
+kickback pattern's start, its 2 ps moved the codes that the logic trains on the model, and the
+lane at those codes missed two rows (note on the trained codes moved by sub-picosecond changes
+of the block runs). The deserialiser latency run keeps its 10 ps steps.

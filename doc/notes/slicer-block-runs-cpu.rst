@@ -223,3 +223,14 @@ These were tried and not kept, because they moved a figure or gained too little.
 
 The PRBS7 runs stay the largest item, at 250 to 300 CPU-s a corner for each bench that runs
 them.
+
+Taken out again
+---------------
+
+In the clean-clone CI run on the commit that carried these changes, the apertures' 0.05 to
+0.22 ps and the kickback line's shift moved the codes that the logic trains on the model at
+every corner, and the lane at those codes missed ``model_agreement`` at slow and
+``error_bit_agreement`` at tt and slow (note on the trained codes moved by sub-picosecond
+changes of the block runs). The aperture search and the start of the PRBS7 transmitter are
+therefore as they were before. KLU in the threshold and decision-instant decks, whose records
+did not change, and the shorter ramp runs stay.

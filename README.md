@@ -37,27 +37,28 @@ tones, slicer offsets at 3 sigma of their fixed-seed Monte Carlo at the corner a
 | Eye at the slicer inputs, height | 300 mV at tt, 342 mV at slow, 239 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Eye at the slicer inputs, width | 0.86 UI at tt, 0.83 UI at slow, 0.81 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Energy per bit, analog and deserialiser | 8.9 pJ/bit at tt (8.2 at slow, 9.6 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
-| Model that trained the logic against transistors, worse of eye height and width | 10.6 % at tt, 15.6 % at slow, 10.1 % at fast | 20 % | `signoff run`, bench `lane` | model against the lane |
+| Model that trained the logic against transistors, worse of eye height and width | 10.5 % at tt, 15.6 % at slow, 10.1 % at fast | 20 % | `signoff run`, bench `lane` | model against the lane |
 | Error bits high among even samples of a 1 | 31.2 % at tt, 20.8 % at slow, 12.2 % at fast (pending) | 20 to 80 % (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
-| Kickback at each slicer's decision instant, slow ramp | 4.9 mV at tt, 8.1 mV at slow, 8.9 mV at fast | 10 mV (project row) | `signoff run`, bench `kickback` | transistors, schematic and extracted pi and clkbuf |
+| Kickback at each slicer's decision instant, slow ramp | 4.8 mV at tt, 8.0 mV at slow, 8.8 mV at fast | 10 mV (project row) | `signoff run`, bench `model` (kickback runs) | transistors, schematic and extracted pi and clkbuf |
 | Estimated BER, log10, worst of presets, tone sets and data slicers | -13.7 at tt, -15.6 at slow, -27.8 at fast | -12 | `signoff run`, bench `model` | model, estimate |
 | Statistical eye at 1e-12 at the held phase, preset B, both tones | 127 mV and 0.36 UI at tt, 20 mV and 0.32 UI at slow, 73 mV and 0.35 UI at fast | | `signoff run`, bench `model` | model, estimate |
 | Estimated BER at half speed, log10 | 0 at tt, 0 at slow, 0 at fast (pending) | -12 (project row) | `signoff run`, bench `model` | model, estimate |
 | Error-free data after leaving idle | 1.55 us at every corner | 2 us | `signoff run`, bench `model` | model, wake times from transistor benches |
-| Frequency offset tracked | 1000 ppm at every corner (largest of the sweep) | 300 ppm (stretch) | `signoff run`, bench `model` | model, RTL |
+| Error-free data after leaving idle, wake benches on the nominal front end | 1.55 us at every corner | 2 us (project row) | `signoff run`, bench `restart` | model, wake times and slicer clock spacing from transistor benches |
+| Frequency offset tracked | 300 ppm at every corner (one training at the row's offset) | 300 ppm (stretch) | `signoff run`, bench `model` | model, RTL |
 | Logic bench cases failed | 1 of 16 (loop error at half speed under both tones, 0.379 UIpp against 0.37) | 0 | `signoff run`, bench `logic` | RTL around the model |
 | Unknown outputs after reset with clk_div stopped | 0 | 0 | `signoff run`, bench `logic` | RTL in Icarus |
 | CTLE boost at 1 GHz over DC, strongest codes | 17.9 dB at slow | 10 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
 | Half-speed boost against full-rate boost | 0.26 dB worst pair at slow | 1.5 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
-| Interpolator INL, 2 GBd / 1 GBd | 0.80 / 1.01 LSB at tt, 0.85 / 0.86 at slow, 0.95 / 1.24 at fast | 4 LSB after extraction | `signoff run`, bench `pi` | transistors, extracted pi and clkbuf |
-| Interpolator smallest step, 2 GBd / 1 GBd | 0.57 / 0.55 LSB at tt, 0.55 / 0.60 at slow, 0.58 / 0.56 at fast | 0.05 LSB after extraction | `signoff run`, bench `pi` | transistors, extracted pi and clkbuf |
-| Even-to-odd slicer clock spacing against 1 UI, 2 GBd / 1 GBd | 2.2 / 2.0 ps at tt, 2.9 / 2.3 ps at slow, 1.5 / 1.2 ps at fast | 5 / 10 ps (project rows) | `signoff run`, bench `pi` | transistors, extracted pi and clkbuf |
+| Interpolator INL, 2 GBd / 1 GBd | 0.80 / 1.01 LSB at tt, 0.85 / 0.86 at slow, 0.95 / 1.24 at fast | 4 LSB after extraction | `signoff run`, bench `pi` (2 GBd) and `model` (1 GBd) | transistors, extracted pi and clkbuf |
+| Interpolator smallest step, 2 GBd / 1 GBd | 0.57 / 0.55 LSB at tt, 0.55 / 0.60 at slow, 0.58 / 0.56 at fast | 0.05 LSB after extraction | `signoff run`, bench `pi` (2 GBd) and `model` (1 GBd) | transistors, extracted pi and clkbuf |
+| Even-to-odd slicer clock spacing against 1 UI, 2 GBd / 1 GBd | 2.2 / 2.0 ps at tt, 2.9 / 2.3 ps at slow, 1.5 / 1.2 ps at fast | 5 / 10 ps (project rows) | `signoff run`, bench `pi` (2 GBd) and `model` (1 GBd) | transistors, extracted pi and clkbuf |
 | Even-to-odd spacing under mismatch, mean +- 3 sigma of 20 samples | -17.3 to 17.5 ps at tt (sigma 5.8 ps, pending) | +-5 ps (project row) | `signoff run`, bench `clock` | transistors, extracted pi and clkbuf, fixed-seed mismatch |
 | Interpolator INL with its clock buffers, drawn blocks alone | 0.79 LSB at tt, 0.84 at slow, 0.94 at fast | 4 LSB | `signoff run` of `asabaudlink_clock`, bench `pi` | transistors, extracted pi and clkbuf |
 | Area of pi and clkbuf | 5,861 and 4,734 um2 | | `signoff run` of `asabaudlink_clock`, check `lvs` | layout |
-| Error slicer's effective threshold gain | 0.91 to 0.99 at tt, 0.88 to 0.93 at slow, 1.01 to 1.10 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic and extracted pi and clkbuf |
-| Threshold pair against data pair common mode | 15.2 mV at tt, 26.2 mV at slow, 17.6 mV at fast | 30 mV (project row) | `signoff run`, bench `threshold` | transistors, schematic and extracted pi and clkbuf |
-| Error bits at odds with the slicer input at the error slicer's decision instant | 0 of 129 at tt, 0 of 140 at slow, 0 of 134 at fast | 0 (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Error slicer's effective threshold gain | 0.91 to 0.99 at tt, 0.88 to 0.93 at slow, 1.01 to 1.10 at fast | 0.8 to 1.2 (project rows) | `signoff run`, bench `threshold` | transistors, schematic |
+| Threshold pair against data pair common mode | 15.2 mV at tt, 26.2 mV at slow, 17.6 mV at fast | 30 mV (project row) | `signoff run`, bench `threshold` | transistors, schematic |
+| Error bits at odds with the slicer input at the error slicer's decision instant | 0 of 129 at tt, 0 of 140 at slow, 0 of 133 at fast | 0 (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Data slicer offset, mean +- 3 sigma of 20 samples | 6.3 mV at tt (sigma 2.05 mV) | +-15 mV | `signoff run`, bench `slicer` | transistors, schematic, fixed-seed mismatch |
 
 The lane runs 360 PRBS7 bits through the module transmitter, the channel and the pads with every
@@ -68,7 +69,7 @@ word-level sample model with presets A and B at both rates, and estimates BER fo
 slicer at its own phase with the loop's tracking error under 1 UIpp at 500 kHz and 0.1 UIpp at
 10 MHz, together and each alone. Its front end is the AC response of pads, termination and both
 CTLE stages loaded by the slicers, scaled by the receiver's own input impedance on the channel
-(checked against the termination's DC deck) and by the line that the kickback bench fits
+(checked against the termination's DC deck) and by the line that its kickback runs fit
 through the slicers' disturbance of a PRBS7 pattern at their decision instants. The lane's
 `model_agreement` compares the lane's eye with that model's eye at the same codes. A pulse fitted
 to a transient of the clocked front end is kept for diagnosis outside CI (`make frontend-fit`).
@@ -98,18 +99,50 @@ precursor of about -50 mV there, and under the 500 kHz tone training fails its P
 18 runs. Seven changes to the half-speed gains and threshold search were run and none met the
 row; they are in the note on the half-speed BER estimate.
 
-CI on a clean clone (`.ci/run`, 8 cores) on the commit that drew the clock path ran the two
-configurations side by side. `asabaudlink_clock` ended in SIGNOFF PASS (DRC, LVS, extraction,
-`pi_inl_drawn` at every corner and the layout fault caught by LVS). `asabaudlink` ran its rows in
-3942 s, the three lanes taking 1,564 to 1,679 CPU-s of transient each, and failed on two things
-outside the pending list: the row `error_bit_agreement` was met at every corner with the drawn
-clock path, so its pending entry had to go, and the two planted faults in the pi and clkbuf
-schematics were no longer seen, because every bench now simulates those blocks from their
-layout. The next commit removed the entry and made those two faults simulate the patched
-schematic in their copy. In `signoff run --only faults` on a copy of that commit, the planted
-copies failed their rows (the smallest step fell to -1.56 LSB, and error-free data after idle took
-18 us against 2 us), but the run's own verdict and the whole CI were not awaited on it. CI runs about three times as long as the 30 minutes it aims
-at.
+CI on a clean clone (`.ci/run`, 8 cores) shares one worker budget: every ngspice run and logic
+simulation of every bench, of both configurations and of every planted-fault copy takes one of
+8 slots, and `signoff` runs with `-j 8`. On the commit that brought the budget in, the run took
+2,505 s of wall time and 16,645 CPU-s, and never had more than 8 ngspice runs at once
+(sampled every quarter second from `/proc`, 9,330 samples). `asabaudlink_clock` ended in
+SIGNOFF PASS and `asabaudlink` in SIGNOFF OPEN. The table below gives each bench's CPU seconds in
+that run, summed over its corners and samples, as `make cpu-table` prints them.
+
+| Configuration | Part | Bench | Runs | CPU-s |
+|---|---|---|---|---|
+| asabaudlink | rows | lane | 3 | 6,972 |
+| asabaudlink | rows | model | 3 | 6,094 |
+| asabaudlink | rows | clock | 20 | 539 |
+| asabaudlink | rows | pi | 3 | 501 |
+| asabaudlink_clock | rows | pi | 3 | 392 |
+| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 362 |
+| asabaudlink | rows | threshold | 3 | 351 |
+| asabaudlink | rows | restart | 3 | 238 |
+| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 206 |
+| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 191 |
+| asabaudlink | rows | logic | 1 | 188 |
+| asabaudlink | rows | slicer | 20 | 155 |
+| asabaudlink | rows | ctle | 1 | 118 |
+| all benches | | | 67 | 16,306 |
+
+The rest of the 16,645 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
+signoff itself. The three lanes took 991 to 1,091 CPU-s of transient each (2.8 to 3.0 CPU-s a
+bit on the machine loaded to its 8 slots) and about 1,100 CPU-s of block simulations and
+training, and the three model benches 2,005 to 2,050 CPU-s each.
+
+This misses the plan's CI budget of 30 minutes and 9,000 CPU-s (`ci-budget` in the pending
+list). The drawn clock path's CI took 4,219 s and 20,460 CPU-s. The KLU solver halves the
+lane transient's CPU time against the old deck at the same load, with every decision as before
+(see the note on the lane transient's CPU time), the interpolator and
+threshold decks gained KLU, which leaves their figures unchanged, the odd-clock fault
+reruns the short `restart` bench (wake benches and the idle exit on the nominal front end)
+instead of the model bench, the drawn-block configuration and the pi bench run the 1 GHz table
+alone, the model bench prints the 500 MHz interpolator rows and the kickback row from its own
+runs, and it trains once at 300 ppm instead of sweeping. What is left is mostly the block
+simulations that the lane and model benches each run at every corner, about 1,100 and 1,700
+CPU-s, and the lane's transient. Cheaper aperture, kickback-pattern and deserialiser runs were tried and
+taken out again, because their sub-picosecond changes moved the codes that the logic trains and
+the lane then missed `model_agreement` at slow (see the note on the trained codes moved by
+sub-picosecond changes of the block runs).
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
