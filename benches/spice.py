@@ -43,7 +43,7 @@ def passed_cpu_limit(returncode):
     return returncode in (-signal.SIGXCPU, -signal.SIGKILL)
 
 
-def run_batch(text, workdir, name, error=RuntimeError, timeout_s=900, urgent=False):
+def run_batch(text, workdir, name, error=RuntimeError, timeout_s=900):
     """Write workdir/name.sp, run it in ngspice's batch mode there and keep its log.
 
     Returns the log's text; error is raised as run_timed raises it.
@@ -52,11 +52,11 @@ def run_batch(text, workdir, name, error=RuntimeError, timeout_s=900, urgent=Fal
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
-    log, _ = run_timed(deck, error, timeout_s, urgent)
+    log, _ = run_timed(deck, error, timeout_s)
     return log.read_text(errors="replace")
 
 
-def run_timed(deck, error=RuntimeError, timeout_s=3600, urgent=False, fails_on=()):
+def run_timed(deck, error=RuntimeError, timeout_s=3600, fails_on=()):
     """Run a deck file in batch mode in its own folder, with its log beside it.
 
     The run takes one slot of the worker budget first, so it may wait. Returns the log's
@@ -68,7 +68,7 @@ def run_timed(deck, error=RuntimeError, timeout_s=3600, urgent=False, fails_on=(
     deck = pathlib.Path(deck)
     log = deck.with_suffix(".log")
     asked = time.time()
-    with workers.slot(urgent), log.open("w") as handle:
+    with workers.slot(), log.open("w") as handle:
         started = time.time()
         try:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
