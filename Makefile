@@ -12,6 +12,9 @@ CORNER      ?= tt
 # takes a slot of benches/workers.py, and there are as many slots as cores.
 WORKERS     ?= $(shell nproc)
 export ASABAUDLINK_WORKERS := $(WORKERS)
+# and one thread each: numpy's BLAS would otherwise start a thread a core in every bench
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
 .PHONY: all setup layout layout-png lane test pytest signoff pending cpu-table char crossed frontend-fit plots clean
 

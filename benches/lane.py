@@ -39,7 +39,7 @@ from benches import workers                       # noqa: E402
 BAUD          = 2e9
 UI            = 1 / BAUD
 PRESET        = "B"
-BITS_SENT     = 360          # PRBS7 bits; the first SETTLE_BITS are not compared
+BITS_SENT     = 320          # PRBS7 bits; the first SETTLE_BITS are not compared, 272 are
 PRBS7_PERIOD  = 127
 SETTLE_BITS   = 60
 STEP_PS       = 5

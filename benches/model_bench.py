@@ -180,10 +180,14 @@ def _timed(name, job):
     return result
 
 
-def run_jobs(jobs, workers):
-    """Run {name: callable} in parallel; every failure is reported and raises once all are done."""
+def run_jobs(jobs, workers, least=1):
+    """Run {name: callable} in parallel; every failure is reported and raises once all are done.
+
+    least threads run even on a smaller budget, for jobs that wait on one another; each
+    simulator run still takes its slot of the worker budget.
+    """
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=worker_count(workers)) as pool:
+    with ThreadPoolExecutor(max_workers=max(least, worker_count(workers))) as pool:
         futures = {name: pool.submit(_timed, name, job) for name, job in jobs.items()}
         for name, future in futures.items():
             try:
@@ -224,7 +228,8 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
     workdir.mkdir(parents=True, exist_ok=True)
 
     # The apertures and the thresholds wait for the interpolator run, whose clock edge they
-    # reuse. The pool starts jobs in order, so pi is always running or done before they start.
+    # reuse. The pool starts jobs in order and pi is second, so with two workers or more it is
+    # running or done before they start.
     pi_done, pi_found = threading.Event(), {}
 
     def pi_job():
@@ -261,14 +266,15 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
                 raise ModelError(f"no {slicer} aperture for the kickback reading")
         return dict(apertures_found)
 
-    # The interpolator first, as the longest and the one the slicer decks wait for; the
-    # runs that need no clock edge fill the other workers meanwhile.
+    # The kickback pattern first, as the longest run, and the interpolator next, as the one
+    # the slicer decks wait for; the runs that need no clock edge fill the other workers.
+    # The order sets only when each run starts, never what it finds.
     jobs = {
+        "kickback":       lambda: _kickback(env, workdir, apertures, with_ramp=not for_lane),
         "pi":             pi_job,
         "ctle":           lambda: _ctle(env, workdir),
         "ladder":         lambda: _ladder(env, workdir),
         "deser":          lambda: _deser(env, workdir),
-        "kickback":       lambda: _kickback(env, workdir, apertures, with_ramp=not for_lane),
         "threshold":      threshold_job,
         "aperture":       lambda: aperture_kept("data"),
         "aperture_error": lambda: aperture_kept("error"),
@@ -282,7 +288,8 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
     if for_lane:
         del jobs["termination"]
     started = time.time()
-    found = run_jobs(jobs, workers)
+    # two threads at least, since the kickback job waits for the aperture jobs
+    found = run_jobs(jobs, workers, least=2)
     log(f"block simulations took {time.time() - started:.0f} s")
 
     aperture = {"data": found["aperture"], "error": found["aperture_error"]}

@@ -4,6 +4,7 @@
 import math
 import pathlib
 import re
+import threading
 from types import SimpleNamespace
 
 import numpy as np
@@ -371,6 +372,24 @@ def test_failed_block_jobs_are_all_reported():
     with pytest.raises(model_bench.ModelError, match="first.*second"):
         model_bench.run_jobs({"first": broken, "fine": lambda: 1, "second": broken}, 2)
     assert model_bench.run_jobs({"fine": lambda: 1}, 1) == {"fine": 1}
+
+
+def test_a_job_that_waits_for_a_later_one_runs_on_a_one_core_budget(monkeypatch):
+    # as the kickback job waits for the aperture jobs queued after it
+    monkeypatch.setenv("ASABAUDLINK_WORKERS", "1")
+    done = threading.Event()
+
+    def waiting():
+        if not done.wait(timeout=10):
+            raise decks.BlockError("the later job never ran")
+        return "waited"
+
+    def later():
+        done.set()
+        return "ran"
+
+    found = model_bench.run_jobs({"waiting": waiting, "later": later}, 3, least=2)
+    assert found == {"waiting": "waited", "later": "ran"}
 
 
 # ------------------------------------------------------------------

@@ -56,3 +56,41 @@ The trained codes, and with them the lane's figures at those codes, therefore de
 figures below their own accuracy. A lane at slow with the interpolator two codes from the one
 trained before reads a model eye 22 % taller than its own. This sensitivity stands open in
 ``signoff/pending`` (``training-code-sensitivity``).
+
+Training alone with the phases shifted
+--------------------------------------
+
+To see how near the training lies to a tie, the lane's own model parameters of the last
+clean-clone CI run (``blocks/parameters.pkl`` of each corner's lane bench) were loaded and
+every interpolator phase of the even, odd and error tables was moved by +0.1 ps or -0.1 ps,
+with nothing else changed. The logic was then trained with preset B on each set
+(``model_bench.train_codes``, the lane bench's one training), nine runs in all. No ngspice run
+was involved, so the table shows the training alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Phases moved by
+     - tt (gDC, gDC2, DAC, interpolator)
+     - slow
+     - fast
+   * - 0 (as in CI)
+     - 9, 2, 40, 3
+     - 9, 0, 53, 60
+     - 11, 0, 31, 43
+   * - -0.1 ps
+     - 9, 2, 40, 3
+     - 9, 0, 53, 60
+     - 12, 0, 31, 44
+   * - +0.1 ps
+     - 12, 0, 40, 4
+     - 9, 0, 53, 59
+     - 12, 0, 31, 43
+
+A tenth of a picosecond, about a third of the interpolator table's own settling error (note on
+the interpolator phase table's CPU time), moves the CTLE codes at tt and at fast. At tt the
+search switches between the same two settings (9, 2 and 12, 0) that the changed block runs gave
+above, so two CTLE settings score within the search's resolution of each other there. Any
+change of a block run that the model reads, however small, is therefore a change of the lane's
+codes at some corner, and has to be judged by a whole lane run at every corner.
