@@ -55,6 +55,7 @@ PATTERN_LEAD_BITS = 16
 PATTERN_PRESET    = "B"
 PATTERN_SETTLE_S  = 5e-9         # after the warm-up, before the pattern's decisions are judged
 FEWEST_DECISIONS  = 10           # judged decisions that each slicer must give
+CROSSING_MATCH_S  = 125e-12      # a clocked zero crossing within a quarter UI of a held one is its own
 NGSPICE_TIMEOUT_S = 1200
 
 SLICERS = {                      # name: clock, slicer whose aperture applies
@@ -321,17 +322,50 @@ def figures(clocked, held, vdd, aperture_s, span_v=SPAN_V):
     return result
 
 
+def zero_crossings(time, value):
+    """Times at which value changes sign, linearly interpolated."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    index = np.nonzero((value[:-1] * value[1:] < 0) & (np.diff(time) > 0))[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def crossing_delay_s(clocked, held, start_s):
+    """Median delay of the clocked run's zero crossings of slp - sln after the held run's.
+
+    Each held crossing after start_s is paired with the nearest clocked one, and pairs
+    further apart than CROSSING_MATCH_S are dropped. The clocked slicers' input pairs draw
+    more gate charge than in reset, so with the same data the clocked input crosses later.
+    """
+    found = {}
+    for waves, label in ((clocked, "clocked"), (held, "held")):
+        missing = [name for name in ("time", "v(slp)", "v(sln)") if name not in waves]
+        if missing:
+            raise KickbackError(f"{label} run lacks {', '.join(missing)}")
+        found[label] = zero_crossings(waves["time"], np.asarray(waves["v(slp)"]) - np.asarray(waves["v(sln)"]))
+    late, early = found["clocked"], found["held"][found["held"] > start_s]
+    if late.size < 2 or early.size == 0:
+        raise KickbackError("the pattern's slicer input does not cross zero in both runs")
+    index = np.clip(np.searchsorted(late, early), 1, late.size - 1)
+    nearest = np.where(np.abs(late[index] - early) < np.abs(late[index - 1] - early), late[index], late[index - 1])
+    delays = (nearest - early)[np.abs(nearest - early) < CROSSING_MATCH_S]
+    if delays.size < FEWEST_DECISIONS:
+        raise KickbackError(f"{delays.size} zero crossings of the clocked run pair with the held run's")
+    return float(np.median(delays))
+
+
 def pattern_figures(clocked, held, vdd, aperture_s):
     """Straight line through the disturbances of PRBS7 samples at the decision instants, all slicers.
 
     With data moving every UI the clocked slicers also load the shelf's output more heavily
-    than in reset, so the line is steeper than the slow ramp's. The worst disturbance and the
-    inner eye of the held and clocked samples are given beside it.
+    than in reset, so the line is steeper than the slow ramp's. The worst disturbance, the
+    inner eye of the held and clocked samples, and the delay of the clocked input's zero
+    crossings after the held one's (crossing_delay_s, which the model does not take) are given
+    beside it.
     """
+    start_s = WARMUP_S + PATTERN_SETTLE_S
     inputs, disturbances = [], []
     for name, (clock, kind) in SLICERS.items():
-        level, disturbance = slicer_disturbance(clocked, held, clock, aperture_s[kind], vdd, math.inf,
-                                                WARMUP_S + PATTERN_SETTLE_S)
+        level, disturbance = slicer_disturbance(clocked, held, clock, aperture_s[kind], vdd, math.inf, start_s)
         if level.size < FEWEST_DECISIONS or level.min() >= 0 or level.max() <= 0:
             raise KickbackError(f"{name} slicer: the pattern gives {level.size} decisions of one sign or too few")
         inputs.append(level)
@@ -342,6 +376,7 @@ def pattern_figures(clocked, held, vdd, aperture_s):
     held_eye = level[ones].min() - level[~ones].max()
     clocked_eye = (level + disturbance)[ones].min() - (level + disturbance)[~ones].max()
     return {"pattern_compression": float(-slope), "pattern_offset_mv": float(intercept * 1e3),
+            "pattern_delay_ps": crossing_delay_s(clocked, held, start_s) * 1e12,
             "pattern_disturbance_mv": float(np.max(np.abs(disturbance)) * 1e3),
             "pattern_eye_held_mv": float(held_eye * 1e3), "pattern_eye_clocked_mv": float(clocked_eye * 1e3)}
 

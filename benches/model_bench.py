@@ -312,6 +312,7 @@ def characterise(env, workdir, workers=WORKERS, for_lane=False):
     ).check()
     figures = {
         "kickback_compression": kickback["pattern_compression"],
+        "kickback_delay_ps": kickback["pattern_delay_ps"],      # printed only; the model takes no delay
         "kickback_offset_mv": kickback["pattern_offset_mv"],
         "kickback_pattern_mv": kickback["pattern_disturbance_mv"],
         "kickback_eye_held_mv": kickback["pattern_eye_held_mv"],

@@ -178,3 +178,47 @@ def test_pattern_deck_carries_the_lane_stimulus(tmp_path):
     assert f"{kickback.pattern_stop_time():.6e}" in text
 
 
+
+
+def delayed_pattern_runs(delay_s, kick=0.05):
+    """Smooth PRBS-like input whose clocked copy is the held one delay_s later, then compressed."""
+    clocked, held = pattern_runs(0.0)
+    time = held["time"]
+    level = held["v(slp)"] - held["v(sln)"]
+    # first-order edges, so that every crossing lies between samples
+    smooth = np.empty_like(level)
+    smooth[0] = level[0]
+    alpha = STEP / 40e-12
+    for k in range(1, level.size):
+        smooth[k] = smooth[k - 1] + alpha * (level[k] - smooth[k - 1])
+    held["v(slp)"], held["v(sln)"] = VDD / 2 + smooth / 2, VDD / 2 - smooth / 2
+    late = np.interp(time - delay_s, time, smooth) * (1 - kick)
+    clocked["v(slp)"], clocked["v(sln)"] = VDD / 2 + late / 2, VDD / 2 - late / 2
+    return clocked, held
+
+
+def test_clocked_crossings_late_by_a_known_delay():
+    for delay in (30e-12, -12e-12):
+        clocked, held = delayed_pattern_runs(delay)
+        found = kickback.crossing_delay_s(clocked, held, kickback.WARMUP_S)
+        assert found == pytest.approx(delay, abs=0.5e-12)
+        # the runs swapped give the delay with its sign turned
+        assert kickback.crossing_delay_s(held, clocked, kickback.WARMUP_S) == pytest.approx(-delay, abs=0.5e-12)
+
+
+def test_pattern_figures_carry_the_crossing_delay():
+    clocked, held = delayed_pattern_runs(30e-12, kick=0.0)
+    result = kickback.pattern_figures(clocked, held, VDD, APERTURES)
+    assert result["pattern_delay_ps"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_crossing_delay_without_crossings_or_vectors_raises():
+    clocked, held = delayed_pattern_runs(30e-12)
+    flat = dict(held)
+    flat["v(slp)"], flat["v(sln)"] = np.full_like(held["time"], 1.0), np.full_like(held["time"], 0.8)
+    with pytest.raises(kickback.KickbackError):
+        kickback.crossing_delay_s(clocked, flat, kickback.WARMUP_S)
+    broken = dict(clocked)
+    del broken["v(sln)"]
+    with pytest.raises(kickback.KickbackError):
+        kickback.crossing_delay_s(broken, held, kickback.WARMUP_S)

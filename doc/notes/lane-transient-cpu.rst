@@ -283,3 +283,63 @@ again, and the threshold bench's decision instant was not run. Each deck ran onc
 were compared only between runs made at similar load. No tolerance other than the maximum step,
 no integration method other than the trapezoidal rule and no converted clock source was run in
 full.
+
+5. Later runs: load, tolerances and the number of bits
+------------------------------------------------------
+
+The tt deck of a later clean-clone CI run (codes 9, 2, 40, 0, 3), run again beside three other
+ngspice runs on the otherwise idle machine, took 1,062 CPU-s for the 360 bits against 1,065 CPU-s
+in CI, so the CPU seconds that CI prints for the lane are the deck's own work and not the load's.
+On its first 20 ns, ``.option bypass=1`` cut the iterations from 10,027 to 8,298, but run in full
+it lost every other edge of clk_div and got 11 of 176 compared bits wrong, as section 1 found
+before; ``method=gear`` took 2,804 time points against 2,689, ``trtol=10`` 2,424 and
+``reltol=2e-3`` 2,176 (8,253 iterations). The last two were not run in full, because they loosen
+the tolerances on which the error slicer's decisions within a few millivolts of its threshold
+rest.
+
+The bench now sends 320 bits (``BITS_SENT``) and compares 272 of them, two PRBS7 periods and 18
+bits more, instead of 360 and 312, which shortens the transient from 184 ns to 164 ns. The three
+lanes of that CI run, read again by ``measure_lane`` up to 164 ns with 320 bits, gave the same
+figures as on all 360 bits apart from the error-bit share:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, 360 bits / 320 bits
+     - tt
+     - slow
+     - fast
+   * - bits compared
+     - 312 / 272
+     - 312 / 272
+     - 312 / 272
+   * - bit errors
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - eye height, mV
+     - 300.5 / 300.5
+     - 342.2 / 342.2
+     - 239.0 / 239.0
+   * - eye width, UI
+     - 0.859 / 0.859
+     - 0.828 / 0.828
+     - 0.8125 / 0.8125
+   * - energy, pJ a bit
+     - 8.862 / 8.860
+     - 8.216 / 8.215
+     - 9.598 / 9.597
+   * - error bits high among even 1s, %
+     - 31.2 / 31.8
+     - 20.8 / 21.2
+     - 12.2 / 12.7
+   * - error bits at odds
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+With fewer settling bits instead the figures moved: 30 settling bits took 4.5 mV off the fast
+eye, and 40 put the slow error-bit share at 20.3 % on 360 bits, next to its 20 % limit, so the
+60 settling bits stay. The CPU time a bit compared does not fall with fewer bits, and stays
+near 3.5 CPU-s, against the plan's 2 CPU-s a bit (``lane-bench-cpu`` in the pending list).
