@@ -635,11 +635,13 @@ runs clock the slicers through the interpolator and clkbuf from the bench's quad
 
 Every bench, both configurations and every planted-fault copy share one worker budget of as many
 slots as the machine has cores, so no more ngspice runs or logic simulations go at once. The
-clean-clone ``.ci/run`` on the commit that brought the budget in took 2,505 s of wall time and
-16,645 CPU-s on 8 cores, had at most 8 ngspice runs at once in 9,330 samples of ``/proc``, and
-ended in SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the drawn clock path. The
-table below gives each bench's CPU seconds in that run, summed over its corners and samples.
-This misses the plan's 30 minutes and 9,000 CPU-s (``ci-budget`` in section 9).
+clean-clone ``.ci/run`` on 291ec12 took 895 s of wall time and 5,689 CPU-s on 8 cores, had at
+most 8 ngspice runs at once in 3,429 samples of ``/proc``, and ended in SIGNOFF OPEN for the
+lane's configuration and SIGNOFF PASS for the drawn clock path. The table below gives each
+bench's CPU seconds in that run, summed over its corners and samples. This is within the plan's
+30 minutes and 9,000 CPU-s on that machine (8 vCPUs, reported as AMD EPYC). On the machine of
+the earlier runs the same benches took 16,104 to 16,645 CPU-s and 2,429 s or more, so the logic's
+flow and a 1 GBd lane still have to be fitted to the budget there (``ci-budget`` in section 9).
 
 .. list-table::
    :header-rows: 1
@@ -652,47 +654,47 @@ This misses the plan's 30 minutes and 9,000 CPU-s (``ci-budget`` in section 9).
    * - lane
      - tt, slow, fast
      - 3
-     - 6,972
+     - 2,382
    * - model
      - tt, slow, fast
      - 3
-     - 6,094
+     - 1,982
    * - clock
      - tt, mismatch samples
      - 20
-     - 539
+     - 163
    * - pi
      - tt, slow, fast
      - 3
-     - 501
+     - 183
    * - pi of the drawn clock path
      - tt, slow, fast
      - 3
-     - 392
+     - 137
    * - threshold
      - tt, slow, fast
      - 3
-     - 351
+     - 120
    * - restart
      - tt, slow, fast
      - 3
-     - 238
+     - 79
    * - logic
      - no corner
      - 1
-     - 188
+     - 66
    * - slicer
      - tt, mismatch samples
      - 20
-     - 155
+     - 66
    * - ctle
      - slow
      - 1
-     - 118
+     - 55
    * - planted faults (pi, restart, logic)
      - copies of the project
      - 7
-     - 759
+     - 341
 
 8. Crossed corners
 ==================

@@ -352,4 +352,7 @@ exists. The others stay in ``signoff/pending`` or in the plan's later steps.
      - ``.ci/run`` prints its wall and CPU seconds, each bench's CPU seconds and the most ngspice
        runs below it at once, and fails above the core count. The clean-clone run of the commit
        that brought the budget in took 2,505 s and 16,645 CPU-s with at most 8 ngspice runs at
-       once on 8 cores, so the budget stays open as ``ci-budget`` in ``signoff/pending``.
+       once on 8 cores. The clean-clone run on 291ec12, on another 8-core machine, took 895 s
+       and 5,689 CPU-s with at most 8 at once, within the plan's 30 minutes and 9,000 CPU-s
+       there. The flow and the 1 GBd lane still have to fit the budget on the slower machine
+       (``ci-budget`` in ``signoff/pending``).

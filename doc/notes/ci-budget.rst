@@ -94,3 +94,18 @@ change of plan, not of settings: one characterisation a corner that both the lan
 rows read, or a model that agrees with the lane well enough that its block runs can be made
 coarser without the lane's rows failing at the codes that then come out. ``ci-budget`` stays in
 ``signoff/pending`` with the figures of the last clean-clone run.
+
+4. The run on another machine
+-----------------------------
+
+The clean-clone run on 291ec12 ran on another 8-core machine (8 vCPUs, reported as AMD EPYC)
+with no change to the benches. It took 895 s of wall time and 5,689 CPU-s, with at most 8
+ngspice runs at once in 3,429 samples, within the plan's budget there. The lane transients cost
+322 to 373 CPU-s for 320 bits against 864 to 978 in the run on 5e3a694, the lane benches 764 to
+833 CPU-s and the model benches 654 to 666, so the floor of section 3 scales by about 0.36 on
+that machine. The trained codes moved at every corner although nothing that the model reads had
+changed (tt 9, 3, 40, 3, slow 9, 0, 54, 59, fast 12, 0, 30, 43), and at those codes the slow
+lane's error bits were high on 19.7 % of the even samples of a 1 and ``model_agreement`` read
+19.4 % at slow. The budget therefore depends on the machine that CI lands on, and the plan's
+9,000 CPU-s stays out of reach on the slower one until one characterisation a corner serves
+both the lane and the model rows.

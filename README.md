@@ -101,48 +101,53 @@ row; they are in the note on the half-speed BER estimate.
 
 CI on a clean clone (`.ci/run`, 8 cores) shares one worker budget: every ngspice run and logic
 simulation of every bench, of both configurations and of every planted-fault copy takes one of
-8 slots, and `signoff` runs with `-j 8`. On the commit that brought the budget in, the run took
-2,505 s of wall time and 16,645 CPU-s, and never had more than 8 ngspice runs at once
-(sampled every quarter second from `/proc`, 9,330 samples). `asabaudlink_clock` ended in
-SIGNOFF PASS and `asabaudlink` in SIGNOFF OPEN. The table below gives each bench's CPU seconds in
-that run, summed over its corners and samples, as `make cpu-table` prints them.
+8 slots, and `signoff` runs with `-j 8`. The last clean-clone run (on 291ec12) took 895 s of
+wall time and 5,689 CPU-s, and never had more than 8 ngspice runs at once (sampled every
+quarter second from `/proc`, 3,429 samples).
+`asabaudlink_clock` ended in SIGNOFF PASS and `asabaudlink` in SIGNOFF OPEN, with the three
+planted faults caught. The table below gives each bench's CPU seconds in that run, summed over
+its corners and samples, as `make cpu-table` prints them.
 
 | Configuration | Part | Bench | Runs | CPU-s |
 |---|---|---|---|---|
-| asabaudlink | rows | lane | 3 | 6,972 |
-| asabaudlink | rows | model | 3 | 6,094 |
-| asabaudlink | rows | clock | 20 | 539 |
-| asabaudlink | rows | pi | 3 | 501 |
-| asabaudlink_clock | rows | pi | 3 | 392 |
-| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 362 |
-| asabaudlink | rows | threshold | 3 | 351 |
-| asabaudlink | rows | restart | 3 | 238 |
-| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 206 |
-| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 191 |
-| asabaudlink | rows | logic | 1 | 188 |
-| asabaudlink | rows | slicer | 20 | 155 |
-| asabaudlink | rows | ctle | 1 | 118 |
-| all benches | | | 67 | 16,306 |
+| asabaudlink | rows | lane | 3 | 2,382 |
+| asabaudlink | rows | model | 3 | 1,982 |
+| asabaudlink | rows | pi | 3 | 183 |
+| asabaudlink | rows | clock | 20 | 163 |
+| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 162 |
+| asabaudlink_clock | rows | pi | 3 | 137 |
+| asabaudlink | rows | threshold | 3 | 120 |
+| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 90 |
+| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 89 |
+| asabaudlink | rows | restart | 3 | 79 |
+| asabaudlink | rows | slicer | 20 | 66 |
+| asabaudlink | rows | logic | 1 | 66 |
+| asabaudlink | rows | ctle | 1 | 55 |
+| all benches | | | 67 | 5,573 |
 
-The rest of the 16,645 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
-signoff itself. The three lanes took 991 to 1,091 CPU-s of transient each (2.8 to 3.0 CPU-s a
-bit on the machine loaded to its 8 slots) and about 1,100 CPU-s of block simulations and
-training, and the three model benches 2,005 to 2,050 CPU-s each.
-
-This misses the plan's CI budget of 30 minutes and 9,000 CPU-s (`ci-budget` in the pending
-list). The drawn clock path's CI took 4,219 s and 20,460 CPU-s. The KLU solver halves the
-lane transient's CPU time against the old deck at the same load, with every decision as before
-(see the note on the lane transient's CPU time), the interpolator and
-threshold decks gained KLU, which leaves their figures unchanged, the odd-clock fault
-reruns the short `restart` bench (wake benches and the idle exit on the nominal front end)
-instead of the model bench, the drawn-block configuration and the pi bench run the 1 GHz table
-alone, the model bench prints the 500 MHz interpolator rows and the kickback row from its own
-runs, and it trains once at 300 ppm instead of sweeping. What is left is mostly the block
-simulations that the lane and model benches each run at every corner, about 1,100 and 1,700
-CPU-s, and the lane's transient. Cheaper aperture, kickback-pattern and deserialiser runs were tried and
-taken out again, because their sub-picosecond changes moved the codes that the logic trains and
-the lane then missed `model_agreement` at slow (see the note on the trained codes moved by
-sub-picosecond changes of the block runs).
+The rest of the 5,689 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
+signoff itself. Each lane bench cost 764 to 833 CPU-s, of which its transient took 322 to 373
+CPU-s for 320 bits (1.0 to 1.2 CPU-s a bit) and its block simulations and training about 440,
+and each model bench 654 to 666 CPU-s. This meets the plan's 30 minutes and 9,000 CPU-s on
+this machine (8 vCPUs, reported as AMD EPYC). The same 320-bit lane deck cost 864 to 978 CPU-s
+in the clean-clone run on 5e3a694 on the machine of the earlier runs, where the whole CI took
+16,104 CPU-s, and the runs before it 2,429 to 2,505 s and 16,359 to 16,645 CPU-s, so most of the
+margin comes from the machine and not from the benches. The drawn clock path's CI took
+4,219 s and 20,460 CPU-s there. The KLU solver halves the lane transient's CPU time against the old deck at the same load, with every
+decision as before (see the note on the lane transient's CPU time), the interpolator and
+threshold decks gained KLU, which leaves their figures unchanged, the odd-clock fault reruns
+the short `restart` bench (wake benches and the idle exit on the nominal front end) instead of
+the model bench, the drawn-block configuration and the pi bench run the 1 GHz table alone, the
+model bench prints the 500 MHz interpolator rows and the kickback row from its own runs, it
+trains once at 300 ppm instead of sweeping, and the lane compares 272 of 320 bits. Cheaper
+aperture, kickback-pattern and deserialiser runs were tried and taken out again, because their
+sub-picosecond changes moved the codes that the logic trains and the lane then missed
+`model_agreement` at slow (see the note on the trained codes moved by sub-picosecond changes
+of the block runs). On this machine the logic trained other codes at every corner, with no
+change in between to what the model reads (tt 9, 3, 40, 3 against 9, 2, 40, 3; slow 9, 0, 54, 59 against 9, 0, 53, 60; fast
+12, 0, 30, 43 against 11, 0, 31, 43), and the slow lane's error bits were high on 19.7 % of the
+even samples of a 1, below the 20 % of `error_bit_share`, where the earlier run's lane cut at
+320 bits read 21.2 %.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
