@@ -16,7 +16,7 @@ export ASABAUDLINK_WORKERS := $(WORKERS)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup layout layout-png lane test pytest signoff pending cpu-table char crossed frontend-fit plots clean
+.PHONY: all setup layout layout-png lane logic-parameters flow test pytest signoff pending cpu-table char crossed frontend-fit plots clean
 
 all: test
 
@@ -43,6 +43,22 @@ lane: setup layout
 	@echo "then the transistor transient takes 10 to 20 min on one core (1.5 to 3 CPU-s a bit, more on a loaded"
 	@echo "machine). ngspice's log grows in build/signoff/asabaudlink.sim.lane/spec/lane/$(CORNER)/lane.log"
 	signoff sim -j $(WORKERS) $(CONFIG) lane --corner $(CORNER)
+
+# ------------------------------------------------------------------ logic bench parameter sets, committed
+# The model bench's block simulations at slow and at fast, one corner after the other,
+# written to benches/logic as the sets on which the logic bench runs its corner cases.
+logic-parameters: setup layout
+	@for corner in slow fast; do \
+	  signoff sim -j $(WORKERS) $(CONFIG) parameters --corner $$corner --out build/logic-parameters/$$corner && \
+	  cp build/logic-parameters/$$corner/spec/parameters/$$corner/parameters.json \
+	     benches/logic/parameters_$$corner.json || exit 1; \
+	done
+
+# ------------------------------------------------------------------ logic's OpenROAD flow
+# The kit's stock flow on rtl/ in build/flow, on 2 slots of the worker budget, then
+# timing at the three Liberty corners. It took about 10 minutes on 2 threads.
+flow: setup
+	$(PY) benches/flow.py
 
 # ------------------------------------------------------------------ tests and sign-off
 test: pytest signoff pending

@@ -40,6 +40,13 @@ HALF_SLEW_UI_S      = 1.6e6       # 1 UIpp at 500 kHz
 HALF_CLOCK_HZ       = lane_parameters.FULL_RATE_BAUD / 2 / 8
 TONES               = ((1.0, 500e3), (0.1, 10e6))
 CAUSE_LIMITED       = ("no_eye", "no_lock")
+PPM                 = 300.0
+PPM_TOLERANCE       = 0.30        # share of the frequency that the offset needs
+FREQUENCY_LEAD      = 4           # tracking cycles before rdata carries FREQ
+LOGIC_LATENCY_LIMIT = 2           # cycles from a captured word to the new interpolator lines
+RANDOM_JITTER_UI    = 0.01        # rms, on the corner sets
+CORNERS             = ("slow", "fast")
+PARAMETER_FILES     = {corner: ROOT / "benches" / "logic" / f"parameters_{corner}.json" for corner in CORNERS}
 
 
 class BenchError(Exception):
@@ -62,12 +69,44 @@ def cycles(parameters, seconds):
     return int(round(seconds * parameters.baud / 8))
 
 
-def run_plan():
+def corner_sets(files=None):
+    """Parameter sets of each corner by rate, or the error that reading its file raised."""
+    found = {}
+    for corner, path in (files or PARAMETER_FILES).items():
+        try:
+            found[corner] = lane_parameters.read_file(path, corner).sets
+            missing = [rate for rate in ("full", "half") if rate not in found[corner]]
+            if missing:
+                raise ValueError(f"{path} holds no {' or '.join(missing)} set")
+        except (OSError, ValueError) as error:
+            found[corner] = BenchError(f"parameter file of {corner}: {error}")
+    return found
+
+
+def corner_runs(corner, sets):
+    """Lock and jitter runs on a corner's sets, with random jitter; an unreadable file fails them all."""
+    names = [f"{run}_{corner}" for run in ("preset_a", "preset_b", "jitter_full", "jitter_half")]
+    if isinstance(sets, Exception):
+        return dict.fromkeys(names, sets)
+    full, half = sets["full"], sets["half"]
+    jitter = Stimulus(random_jitter_ui=RANDOM_JITTER_UI)
+    tone_s = JITTER_PERIODS / TONES[0][1]
+    return dict(zip(names, (
+        dict(parameters=full, preset="A", stimulus=jitter),
+        dict(parameters=full, preset="B", stimulus=jitter),
+        dict(parameters=full, preset="A", stimulus=jitter, tracking_tones=TONES,
+             track_cycles=cycles(full, tone_s)),
+        dict(parameters=half, preset="A", stimulus=jitter, tracking_tones=TONES,
+             track_cycles=cycles(half, tone_s)),
+    )))
+
+
+def run_plan(files=None):
     full = lane_parameters.nominal()
     half = lane_parameters.nominal(baud=lane_parameters.FULL_RATE_BAUD / 2)
     tone_s = JITTER_PERIODS / TONES[0][1]
     exit_limit = 2 * cycles(full, EXIT_LIMIT_US * 1e-6)
-    return {
+    plan = {
         "preset_a":        dict(parameters=full, preset="A"),
         "preset_b_idle":   dict(parameters=full, preset="B", scenario="idle",
                                 idle_cycles=IDLE_CYCLES,
@@ -79,13 +118,16 @@ def run_plan():
         "error_stuck":     dict(parameters=full, preset="A", stimulus=Stimulus(fault="error_stuck_one")),
         "slow_ladder":     dict(parameters=dataclasses.replace(full, ladder_settle_ns=LADDER_BUDGET_NS),
                                 preset="B"),
-        "ppm":             dict(parameters=full, preset="A", stimulus=Stimulus(ppm=300.0)),
+        "ppm":             dict(parameters=full, preset="A", stimulus=Stimulus(ppm=PPM)),
         "half":            dict(parameters=half, preset="B"),
         "jitter_full":     dict(parameters=full, preset="A", tracking_tones=TONES,
                                 track_cycles=cycles(full, tone_s)),
         "jitter_half":     dict(parameters=half, preset="A", tracking_tones=TONES,
                                 track_cycles=cycles(half, tone_s)),
     }
+    for corner, sets in corner_sets(files).items():
+        plan.update(corner_runs(corner, sets))
+    return plan
 
 
 def run_one(name, spec, folder, sources):
@@ -196,9 +238,20 @@ def check_positions(case, result):
 
 
 def check_ppm(case, result):
-    if check_lock(case, result):
-        case.figures["ppm_frequency_register"] = result.frequency
-        case.notes.append(f"frequency register {result.frequency}")
+    if not check_lock(case, result):
+        return
+    window = result.window("track", "track_end")
+    held = checks.signed_register(result.trace["rdata"][window][FREQUENCY_LEAD:])
+    mean = float(np.mean(held))
+    expected = checks.offset_frequency(PPM)
+    case.figures["ppm_frequency_register"] = result.frequency
+    case.figures["ppm_frequency_mean"] = round(mean, 2)
+    case.figures["ppm_frequency_expected"] = round(expected, 2)
+    case.require(checks.within_share(mean, expected, PPM_TOLERANCE),
+                 f"frequency register {mean:.2f} on average while tracking, against {expected:.2f} "
+                 f"within {PPM_TOLERANCE:.0%}")
+    case.notes.append(f"frequency register {mean:.2f} on average ({held.min()} to {held.max()}), "
+                      f"{expected:.2f} for {PPM:g} ppm")
 
 
 def check_half(case, result, full):
@@ -245,15 +298,49 @@ def check_idle(case, result, baud=lane_parameters.FULL_RATE_BAUD):
     case.require(seen == 0, f"{seen} PRBS7 prediction errors after idle exit")
 
 
+def loop_error_ui(result):
+    """Even slicer's phase error of every word, with the model's random jitter taken out again.
+
+    The random jitter has a budget of its own in the horizontal closure, so the loop error
+    is the sampling phase against the jittered data without it.
+    """
+    with np.load(result.folder / "lane.npz") as data:
+        jitter = np.asarray(data["random_jitter"][:, 0], dtype=float)
+    error = np.asarray(result.phase_error_ui[:, 0], dtype=float)
+    if jitter.shape != error.shape:
+        raise ValueError(f"random jitter of {jitter.size} words against {error.size} phase errors")
+    return (error + jitter + 0.5) % 1.0 - 0.5
+
+
 def check_jitter(case, result, label):
     if not (ended(case, result) and case.require(
             result.trained, f"not trained before the tones started, cause {result.cause}")):
         return
-    error = result.phase_error_ui[result.window("track", "track_end"), 0]
+    window = result.window("track", "track_end")
+    error = loop_error_ui(result)[window]
     peak = checks.peak_to_peak(error)
+    case.figures[f"phase_error_pp_{label}_ui"] = round(checks.peak_to_peak(result.phase_error_ui[window, 0]), 4)
     case.figures[f"loop_error_pp_{label}_ui"] = round(peak, 4)
     case.figures[f"loop_error_mean_{label}_ui"] = round(float(np.mean(error)), 4)
     case.require(peak <= LOOP_BUDGET_UI, f"loop error {peak:.3f} UIpp over {LOOP_BUDGET_UI}")
+
+    # PRBS7 while the tones run
+    read = result.events.get("prbs_errors_track")
+    seen = result.prbs_errors_seen("track", "track_end")
+    case.figures[f"prbs_errors_{label}"] = seen
+    case.require(read == 0, f"PRBS_ERRORS reads {read} after tracking")
+    case.require(seen == 0, f"{seen} PRBS7 prediction errors in the words while tracking")
+
+    # The word is delivered latency_words cycles after it is taken and captured at the
+    # next edge, so the rest of the loop latency is the logic's own.
+    loop = checks.loop_latency_cycles(result.trace["pi"][window], result.samples[window])
+    logic = loop - result.latency_words - 1
+    case.figures[f"loop_latency_cycles_{label}"] = loop
+    case.figures[f"logic_latency_cycles_{label}"] = logic
+    case.require(logic <= LOGIC_LATENCY_LIMIT,
+                 f"{logic} cycles from a captured word to the new code, over {LOGIC_LATENCY_LIMIT}")
+    case.notes.append(f"loop error {peak:.3f} UIpp, {seen} PRBS7 errors, latency {loop} cycles "
+                      f"({result.latency_words} + 1 to the capture, {logic} in the logic)")
     histogram, edges = np.histogram(error, bins=np.arange(-0.5, 0.5 + 1 / 64, 1 / 64))
     rows = [f"{low:.5f},{count}" for low, count in zip(edges[:-1], histogram)]
     (result.folder / "phase_error_histogram.csv").write_text("phase_error_ui,count\n" + "\n".join(rows) + "\n")
@@ -279,7 +366,7 @@ def evaluate(results):
         "no_transitions_positive": ("quiet_positive", lambda c, r: check_failure(c, r, ("no_signal",))),
         "no_transitions_negative": ("quiet_negative", lambda c, r: check_failure(c, r, ("no_signal",))),
         "no_eye":                 ("closed_eye", lambda c, r: check_failure(c, r, CAUSE_LIMITED)),
-        "data_stuck_zero":        ("data_stuck", lambda c, r: check_failure(c, r, ())),
+        "data_stuck_zero":        ("data_stuck", lambda c, r: check_failure(c, r, ("no_signal",))),
         "error_stuck_one":        ("error_stuck", lambda c, r: check_failure(c, r, ("no_signal",))),
         "scan_settling":          ("slow_ladder", check_scan_settling),
         "scan_positions":         ("preset_a", check_positions),
@@ -289,6 +376,15 @@ def evaluate(results):
         "jitter_full_rate":       ("jitter_full", lambda c, r: check_jitter(c, r, "full")),
         "jitter_half_rate":       ("jitter_half", lambda c, r: check_jitter(c, r, "half")),
     }
+    for corner in CORNERS:
+        plan.update({
+            f"lock_preset_a_{corner}":    (f"preset_a_{corner}", check_lock),
+            f"lock_preset_b_{corner}":    (f"preset_b_{corner}", check_lock),
+            f"jitter_full_rate_{corner}": (f"jitter_full_{corner}",
+                                           lambda c, r, k=corner: check_jitter(c, r, f"full_{k}")),
+            f"jitter_half_rate_{corner}": (f"jitter_half_{corner}",
+                                           lambda c, r, k=corner: check_jitter(c, r, f"half_{k}")),
+        })
     cases = []
     for name, (run, check) in plan.items():
         case = Case(name)
@@ -327,9 +423,10 @@ def run_all(folder, sources, names=None):
     plan = run_plan()
     if names:
         plan = {name: plan[name] for name in names}
-    results = {}
+    results = {name: spec for name, spec in plan.items() if isinstance(spec, Exception)}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers.worker_count(WORKERS)) as pool:
-        futures = {pool.submit(run_one, name, spec, folder, sources): name for name, spec in plan.items()}
+        futures = {pool.submit(run_one, name, spec, folder, sources): name
+                   for name, spec in plan.items() if name not in results}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             try:
@@ -365,6 +462,9 @@ def main(argv=None):
         verdict = "pass" if case.passed else "FAIL"
         detail = "; ".join(case.problems + case.notes)
         print(f"logic: {case.name}: {verdict}. {detail}", file=sys.stderr)
+    missed = [case.name for case in cases if not case.passed]
+    if missed:
+        print(f"logic: missed cases: {', '.join(missed)}", file=sys.stderr)
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     if unknown is not None:

@@ -22,6 +22,7 @@ from benches.environment import bench_environment        # noqa: E402
 from benches.spice import bench_cpu_s                    # noqa: E402
 from benches.workers import worker_count                 # noqa: E402
 from model import frontend, measure, stateye, transmitter  # noqa: E402
+from model import parameters as lane_parameters          # noqa: E402
 from model.parameters import FULL_RATE_BAUD, LaneParameters, linear_phases, nominal  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -42,6 +43,9 @@ CYCLE_UI         = 8                       # one clk_div cycle carries a word of
 EYE_PLOT_FILE    = "stateye_inputs.npz"
 PRBS7_PERIOD     = 127
 PARAMETERS_FILE  = "parameters.pkl"
+PARAMETERS_JSON  = "parameters.json"
+PARAMETERS_BY    = ("make logic-parameters, which runs signoff sim signoff/asabaudlink.toml parameters "
+                    "--corner {corner}; not to be edited")
 CLOCK_RISE_PS    = (20.0, 400.0)           # plausible 20-80 % times of clk at the slicer pins
 TERMINATION_TOLERANCE = 0.03               # AC input at its lowest frequency against the DC bench
 
@@ -651,14 +655,45 @@ def restart_bench(env, workers=WORKERS):
     }
 
 
+# ------------------------------------------------------------------
+# parameter sets for the logic bench
+# ------------------------------------------------------------------
+
+def parameters_bench(env, workers=WORKERS):
+    """The corner's full-rate and half-speed parameters alone, written as parameters.json in the run folder.
+
+    characterise runs as the lane bench calls it, which gives the same parameters as the
+    model bench's own call and leaves out the runs that give only its figures.
+    """
+    workdir = env["dir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / PARAMETERS_JSON).unlink(missing_ok=True)
+    parameters, figures = characterise(env, workdir / "blocks", workers, for_lane=True)
+    half, half_figures = characterise_half(env, workdir / "blocks_half", parameters, figures, workers)
+    figures.update(half_figures)
+    lane_parameters.write_file(workdir / PARAMETERS_JSON, {"full": parameters, "half": half}, env["corner"],
+                               PARAMETERS_BY.format(corner=env["corner"]))
+    lane_parameters.read_file(workdir / PARAMETERS_JSON, env["corner"])
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Command bench model, or with --restart the short restart bench.")
+    parser = argparse.ArgumentParser(description="Command bench model, with --restart the short restart bench, "
+                                                 "or with --parameters its block simulations alone.")
     parser.add_argument("--workers", type=int, default=WORKERS)
-    parser.add_argument("--restart", action="store_true", help="only the wake benches and the idle exit")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--restart", action="store_true", help="only the wake benches and the idle exit")
+    choice.add_argument("--parameters", action="store_true",
+                        help="only the block simulations, written as parameters.json for the logic bench")
     args = parser.parse_args(argv)
     started = time.time()
     env = bench_environment(ModelError)
-    figures = restart_bench(env, args.workers) if args.restart else bench(env, args.workers)
+    if args.restart:
+        figures = restart_bench(env, args.workers)
+    elif args.parameters:
+        figures = parameters_bench(env, args.workers)
+    else:
+        figures = bench(env, args.workers)
     figures["bench_cpu_s"] = bench_cpu_s()
     figures["wall_s"] = time.time() - started
     (env["dir"] / "figures.json").write_text(json.dumps(figures, indent=1, default=float))

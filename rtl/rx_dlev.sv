@@ -24,8 +24,6 @@ module rx_dlev #(
     logic       up;
     logic       down;
     logic signed [3:0] tally;
-    logic       rise;
-    logic       fall;
 
     // On even bits decided 1, e = 1 counts up and e = 0 down. The sign of the sum is
     // taken over two pair sums, as in the phase detector.
@@ -52,43 +50,68 @@ module rx_dlev #(
     // While tracking, the level moves one code only after a net 8 decisions the same way.
     // A level that steps on every word shifts the phase detector's zero with it, and
     // the loop then hunts over several codes.
-    assign rise = up && (!fine || tally == 4'sd7);
-    assign fall = down && (!fine || tally == -4'sd7);
+    logic              rise_fine, fall_fine;
+    logic              rise, fall;
+    logic              tally_top, tally_bottom;
+    logic signed [3:0] tally_fine;
+    logic [6:0]        raised, lowered;
+    logic              top, bottom;
 
-    // The decision is registered and applied a cycle later. At the top of range 0 the
-    // code moves to range 1 at about the same level.
+    // tally_top and tally_bottom mark a tally of +7 and -7, kept beside it
+    assign rise_fine = up && tally_top;
+    assign fall_fine = down && tally_bottom;
+    assign rise      = fine ? rise_fine : up;
+    assign fall      = fine ? fall_fine : down;
+
+    // The next levels are formed from the registers alone, with flags for code 63 (top)
+    // and code 0 (bottom) kept beside the code rather than compared. At the top of range 0
+    // the code moves to range 1 at about the same level.
+    assign raised  = !top  ? {range, code + 6'd1}
+                   : range ? {1'b1, code}
+                           : {1'b1, 6'd32};
+    assign lowered = {range, bottom ? code : code - 6'd1};
+
+    assign tally_fine = (rise_fine || fall_fine) ? 4'sd0
+                      : up                       ? tally + 4'sd1
+                      : down                     ? tally - 4'sd1
+                                                 : tally;
+
+    // the decision is registered and applied a cycle later
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            up    <= 1'b0;
-            down  <= 1'b0;
-            tally <= '0;
-            code  <= START;
-            range <= 1'b0;
+            up           <= 1'b0;
+            down         <= 1'b0;
+            tally        <= '0;
+            tally_top    <= 1'b0;
+            tally_bottom <= 1'b0;
+            code   <= START;
+            range  <= 1'b0;
+            top    <= START == 6'd63;
+            bottom <= START == 6'd0;
         end else if (load) begin
-            up    <= 1'b0;
-            down  <= 1'b0;
-            tally <= '0;
-            code  <= START;
-            range <= half;
+            up           <= 1'b0;
+            down         <= 1'b0;
+            tally        <= '0;
+            tally_top    <= 1'b0;
+            tally_bottom <= 1'b0;
+            code   <= START;
+            range  <= half;
+            top    <= START == 6'd63;
+            bottom <= START == 6'd0;
         end else begin
-            up   <= enable && more;
-            down <= enable && fewer;
-            if (!fine || rise || fall)
-                tally <= '0;
-            else if (up)
-                tally <= tally + 1'b1;
-            else if (down)
-                tally <= tally - 1'b1;
-
+            up    <= enable && more;
+            down  <= enable && fewer;
+            tally        <= fine ? tally_fine : 4'sd0;
+            tally_top    <= fine && ((up && tally == 4'sd6) || (!up && !down && tally_top));
+            tally_bottom <= fine && ((down && tally == -4'sd6) || (!up && !down && tally_bottom));
             if (rise) begin
-                if (code != 6'd63)
-                    code <= code + 1'b1;
-                else if (!range) begin
-                    code  <= 6'd32;
-                    range <= 1'b1;
-                end
-            end else if (fall && code != 6'd0) begin
-                code <= code - 1'b1;
+                {range, code} <= raised;
+                top           <= code == 6'd62 || (top && range);
+                bottom        <= 1'b0;
+            end else if (fall) begin
+                {range, code} <= lowered;
+                top           <= 1'b0;
+                bottom        <= code == 6'd1 || bottom;
             end
         end
 

@@ -21,15 +21,32 @@ module rx_eye_search (
     logic [2:0] bit_index;
     logic       open;
     logic       seen;
+    logic       closing;
+    logic       showing;
+    logic       ending;
     logic       open_next;
     logic       seen_next;
     logic [5:0] result_next;
 
     assign trial = result | (6'd1 << bit_index);
 
+    // Each kept word is judged in the cycle after it, from registered flags. The next trial
+    // is needed only when the next scan slot starts, after a dLev slot, and the height at
+    // the end of the run.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            closing <= 1'b0;
+            showing <= 1'b0;
+            ending  <= 1'b0;
+        end else begin
+            closing <= word && (decided & ~error) != '0;
+            showing <= word && decided != '0;
+            ending  <= last;
+        end
+
     // a step passes when every kept even sample decided 1 has e = 1
-    assign open_next   = open && !(word && (decided & ~error) != '0);
-    assign seen_next   = seen || (word && decided != '0);
+    assign open_next   = open && !closing;
+    assign seen_next   = seen || showing;
     assign result_next = (open_next && seen_next) ? trial : result;
 
     // Between searches the trial rests at the first step's code and the range follows
@@ -48,7 +65,7 @@ module rx_eye_search (
             running <= 1'b1;
             open    <= 1'b1;
             seen    <= 1'b0;
-        end else if (running && last) begin
+        end else if (running && ending) begin
             open <= 1'b1;
             seen <= 1'b0;
             if (bit_index == 3'd0) begin

@@ -41,8 +41,6 @@ module rx_logic #(
     logic       rst_sync_n;
     logic [7:0] data;
     logic [3:0] error;
-    (* keep *) logic [7:0] vote_data;
-    (* keep *) logic [3:0] vote_error;
 
     rx_reset_sync reset_sync (
         .clk        (clk_div),
@@ -60,17 +58,9 @@ module rx_logic #(
             error <= eout;
         end
 
-    // The phase detector gets its own copy of the word, without reset for a shorter
-    // clock-to-output, because it sits in front of the phase register and the shared
-    // copy carries a large load. Nothing it feeds leaves reset before it is loaded.
-    always_ff @(posedge clk_div) begin
-        vote_data  <= dout;
-        vote_error <= eout;
-    end
-
     // ------------------------------------------------------------------ nets
-    logic        train_start, idle, prbs_clear;
-    logic        tracking, fine, fine_gear, clear_frequency, dlev_load, lock_restart;
+    logic        train_start, train_start_next, idle, idle_next, prbs_clear, half_next;
+    logic        tracking, gear, clear_frequency, dlev_load, lock_restart;
     logic        scan_start, detect_start, prbs_restart, prbs_enable, valid;
     logic [3:0]  state;
     logic        trained, failed;
@@ -84,7 +74,10 @@ module rx_logic #(
     logic [5:0]  trial, scan_height;
     logic        trial_range, height_range;
 
-    logic        early, late, vote_early, vote_late;
+    logic        early, late;
+    logic        vote_early, vote_late, vote_enable, voted_early, voted_late;
+    logic        lock_enable, lock_early, lock_late;
+    logic        loop_run, loop_half, loop_fine, loop_fine_full, loop_clear;
     logic [5:0]  code;
     logic [7:0]  fraction;
     logic signed [KI_SHIFT-1:0] frequency;
@@ -97,9 +90,6 @@ module rx_logic #(
     logic        prbs_locked, prbs_inverted, prbs_density_ok, prbs_word_error;
     logic [15:0] prbs_errors;
 
-    logic [15:0] sel_next;
-    logic        si_next, sq_next;
-
     assign even_bits = {data[6], data[4], data[2], data[0]};
 
     // ------------------------------------------------------------------ host registers
@@ -110,9 +100,12 @@ module rx_logic #(
         .wdata          (reg_wdata),
         .write          (reg_write),
         .rdata          (reg_rdata),
-        .train_start    (train_start),
-        .half           (half),
-        .idle           (idle),
+        .train_start      (train_start),
+        .train_start_next (train_start_next),
+        .half             (half),
+        .half_next        (half_next),
+        .idle             (idle),
+        .idle_next        (idle_next),
         .prbs_clear     (prbs_clear),
         .state          (state),
         .trained        (trained),
@@ -147,8 +140,11 @@ module rx_logic #(
     ) sequencer (
         .clk             (clk_div),
         .rst_n           (rst_sync_n),
-        .train_start     (train_start),
-        .idle            (idle),
+        .train_start      (train_start),
+        .train_start_next (train_start_next),
+        .idle             (idle),
+        .idle_next        (idle_next),
+        .half_next        (half_next),
         .detect_finished (detect_finished),
         .signal_present  (signal_present),
         .lock_window_end (lock_window_end),
@@ -163,7 +159,7 @@ module rx_logic #(
         .gdc             (gdc),
         .gdc2            (gdc2),
         .tracking        (tracking),
-        .fine            (fine),
+        .gear            (gear),
         .clear_frequency (clear_frequency),
         .dlev_load       (dlev_load),
         .lock_restart    (lock_restart),
@@ -230,36 +226,68 @@ module rx_logic #(
     );
 
     // ------------------------------------------------------------------ timing loop
+    // The phase detector captures its own copy of the word, because it sits in front of the
+    // phase register and the shared copy carries a large load.
     rx_phase_detect phase_detect (
         .clk   (clk_div),
-        .rst_n (rst_sync_n),
-        .data  (vote_data),
-        .error (vote_error),
+        .data  (dout),
+        .error (eout),
         .early (early),
         .late  (late)
     );
 
-    // At half speed the tracking gear starts with the PRBS check. Used from the threshold
-    // search on, it led the model lane to a pair that then failed the check.
-    assign fine_gear = half ? prbs_enable : fine;
+    // The vote is registered, and the loop filter's controls with it, so the whole filter
+    // runs a cycle behind the word. It forms the lines of every candidate step and loads
+    // them with the phase, so a word still reaches sel, si and sq at the second edge. The
+    // vote and its enable (tracking, in a dLev word) are registered apart and joined after
+    // the register, which keeps the phase detector's path to the register short. The lock
+    // detector's enable also drops the vote taken in the cycle of its restart.
+    always_ff @(posedge clk_div or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            vote_early     <= 1'b0;
+            vote_late      <= 1'b0;
+            vote_enable    <= 1'b0;
+            lock_enable    <= 1'b0;
+            loop_run       <= 1'b0;
+            loop_half      <= 1'b0;
+            loop_fine      <= 1'b0;
+            loop_fine_full <= 1'b0;
+            loop_clear     <= 1'b0;
+        end else begin
+            vote_early     <= early;
+            vote_late      <= late;
+            vote_enable    <= tracking && dlev_word;
+            lock_enable    <= tracking && dlev_word && !lock_restart;
+            loop_run       <= tracking;
+            loop_half      <= half;
+            loop_fine      <= gear;
+            loop_fine_full <= gear && !half;
+            loop_clear     <= clear_frequency;
+        end
 
-    assign vote_early = early && tracking && dlev_word;
-    assign vote_late  = late && tracking && dlev_word;
+    assign voted_early = vote_early && vote_enable;
+    assign voted_late  = vote_late && vote_enable;
+    assign lock_early  = vote_early && lock_enable;
+    assign lock_late   = vote_late && lock_enable;
 
     rx_loop_filter #(
         .KI_SHIFT (KI_SHIFT)
     ) loop_filter (
         .clk             (clk_div),
         .rst_n           (rst_sync_n),
-        .run             (tracking),
-        .early           (vote_early),
-        .late            (vote_late),
-        .half            (half),
-        .fine            (fine_gear),
-        .clear_frequency (clear_frequency),
+        .run             (loop_run),
+        .early           (voted_early),
+        .late            (voted_late),
+        .half            (loop_half),
+        .fine            (loop_fine),
+        .fine_full       (loop_fine_full),
+        .clear_frequency (loop_clear),
         .code            (code),
         .fraction        (fraction),
-        .frequency       (frequency)
+        .frequency       (frequency),
+        .sel             (sel),
+        .si              (si),
+        .sq              (sq)
     );
 
     rx_lock_detect #(
@@ -268,29 +296,11 @@ module rx_logic #(
         .clk        (clk_div),
         .rst_n      (rst_sync_n),
         .restart    (lock_restart),
-        .early      (vote_early),
-        .late       (vote_late),
+        .early      (lock_early),
+        .late       (lock_late),
         .settled    (lock_settled),
         .window_end (lock_window_end)
     );
-
-    rx_pi_decode pi_decode (
-        .code (code),
-        .sel  (sel_next),
-        .si   (si_next),
-        .sq   (sq_next)
-    );
-
-    always_ff @(posedge clk_div or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            sel <= '1;
-            si  <= 1'b0;
-            sq  <= 1'b0;
-        end else begin
-            sel <= sel_next;
-            si  <= si_next;
-            sq  <= sq_next;
-        end
 
     // ------------------------------------------------------------------ data level
     rx_dlev #(
@@ -300,7 +310,7 @@ module rx_logic #(
         .rst_n   (rst_sync_n),
         .load    (dlev_load),
         .half    (half),
-        .fine    (fine_gear),
+        .fine    (gear),
         .enable  (tracking && dlev_word),
         .decided (even_bits),
         .error   (error),

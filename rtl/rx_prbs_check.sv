@@ -23,7 +23,6 @@ module rx_prbs_check #(
     localparam int DENSITY_HIGH = (3 * DENSITY_BITS) / 5;         // 60 %, rounded down
     localparam int COUNT_WIDTH  = $clog2(DENSITY_BITS + 1);
     localparam int WORD_WIDTH   = $clog2(DENSITY_WORDS + 1);
-    localparam int SYNC_WIDTH   = $clog2(SYNC_WORDS + 1);
 
     // ------------------------------------------------------------------ LFSR
     // A state holds b[n-1-i] in bit i, as the transmitter's does. generated gives the
@@ -56,17 +55,14 @@ module rx_prbs_check #(
         return reversed(bits);
     endfunction
 
-    // balanced, so the count is three adder levels deep rather than a chain of eight
-    function automatic logic [3:0] ones8(logic [7:0] bits);
-        logic [1:0] pair0, pair1, pair2, pair3;
-        logic [2:0] quad0, quad1;
-        pair0 = {1'b0, bits[0]} + {1'b0, bits[1]};
-        pair1 = {1'b0, bits[2]} + {1'b0, bits[3]};
-        pair2 = {1'b0, bits[4]} + {1'b0, bits[5]};
-        pair3 = {1'b0, bits[6]} + {1'b0, bits[7]};
-        quad0 = {1'b0, pair0} + {1'b0, pair1};
-        quad1 = {1'b0, pair2} + {1'b0, pair3};
-        return {1'b0, quad0} + {1'b0, quad1};
+    // The ones of a byte are counted in two steps with a register between them, each half's
+    // ones first and their sum a cycle later.
+    function automatic logic [2:0] ones_of(logic [3:0] bits);
+        return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    endfunction
+
+    function automatic logic [5:0] halves(logic [7:0] bits);
+        return {ones_of(bits[7:4]), ones_of(bits[3:0])};
     endfunction
 
     // ------------------------------------------------------------------ first stage
@@ -85,9 +81,10 @@ module rx_prbs_check #(
     logic       clean;
     logic       clean_polarity;
     logic [6:0] seed;
-    logic [7:0] mismatch;
+    logic       seed_live;
+    logic [5:0] mismatch_halves;
     logic       checked;
-    logic [7:0] density_word;
+    logic [5:0] density_halves;
     logic       density_valid;
     logic [3:0] ones;
     logic       ones_valid;
@@ -99,9 +96,10 @@ module rx_prbs_check #(
             clean          <= 1'b0;
             clean_polarity <= 1'b0;
             seed           <= '0;
-            mismatch       <= '0;
+            seed_live      <= 1'b0;
+            mismatch_halves <= '0;
             checked        <= 1'b0;
-            density_word   <= '0;
+            density_halves <= '0;
             density_valid  <= 1'b0;
             ones           <= '0;
             ones_valid     <= 1'b0;
@@ -110,11 +108,12 @@ module rx_prbs_check #(
             clean          <= (syndrome == 8'h00) || (syndrome == 8'hFF);
             clean_polarity <= syndrome[0];
             seed           <= reversed(data[7:1]) ^ {7{syndrome[0]}};
-            mismatch       <= data ^ {8{inverted}} ^ expected;
+            seed_live      <= syndrome[0] ? data[7:1] != '1 : data[7:1] != '0;
+            mismatch_halves <= halves(data ^ {8{inverted}} ^ expected);
             checked        <= enable && locked && density_ok && !restart;
-            density_word   <= data;
+            density_halves <= halves(data);
             density_valid  <= enable && !restart;
-            ones           <= ones8(density_word);
+            ones           <= {1'b0, density_halves[5:3]} + {1'b0, density_halves[2:0]};
             ones_valid     <= density_valid && !restart;
             if (enable)
                 history <= reversed(data[7:1]);
@@ -123,14 +122,16 @@ module rx_prbs_check #(
     // ------------------------------------------------------------------ lock
     // Hunt on the syndrome, then run the reference free so that an error counts once.
     // Lock is decided a word late, so the seed is moved on by one word as it is loaded.
-    logic [SYNC_WIDTH-1:0] clean_words;
+    // The clean words in a row are counted as a thermometer up to SYNC_WORDS, so that
+    // lock needs no compare.
+    logic [SYNC_WORDS-1:0] clean_words;
     logic                  polarity;
     logic                  fresh;
     logic                  lock_now;
 
-    assign fresh     = !clean || (clean_words != '0 && clean_polarity != polarity);
-    assign lock_now  = !locked && word_valid && !fresh && density_ok && seed != '0
-                    && clean_words >= SYNC_WIDTH'(SYNC_WORDS - 1);
+    assign fresh     = !clean || (clean_words[0] && clean_polarity != polarity);
+    assign lock_now  = !locked && word_valid && !fresh && density_ok && seed_live
+                    && clean_words[SYNC_WORDS-2];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -150,33 +151,45 @@ module rx_prbs_check #(
                 inverted  <= clean_polarity;
                 reference <= advanced(seed);
             end else if (!locked && word_valid) begin
-                if (fresh) begin
-                    clean_words <= SYNC_WIDTH'(clean);
-                    polarity    <= clean_polarity;
-                end else begin
-                    clean_words <= (clean_words == SYNC_WIDTH'(SYNC_WORDS)) ? clean_words
-                                                                           : clean_words + 1'b1;
-                    polarity    <= clean_polarity;
-                end
+                clean_words <= fresh ? SYNC_WORDS'(clean) : {clean_words[SYNC_WORDS-2:0], 1'b1};
+                polarity    <= clean_polarity;
             end
         end
 
     // ------------------------------------------------------------------ density
+    // The ones of a window count in a 4-bit low part and a high part that takes the low
+    // part's carry a cycle later. The window's last word leaves the high part with its
+    // carry taken in and the low sum unwrapped, and the next cycle adds the two.
+    localparam int HIGH_WIDTH = COUNT_WIDTH - 4;
+
     logic [WORD_WIDTH-1:0]  density_words;
-    logic [COUNT_WIDTH-1:0] density_ones;
+    logic [3:0]             ones_low;
+    logic [HIGH_WIDTH-1:0]  ones_high;
+    logic                   ones_carry;
+    logic [4:0]             ones_sum;
+    logic [4:0]             window_low;
+    logic [HIGH_WIDTH-1:0]  window_high;
     logic [COUNT_WIDTH-1:0] window_ones;
     logic                   window_done;
+
+    assign ones_sum    = {1'b0, ones_low} + 5'(ones);
+    assign window_ones = {window_high + HIGH_WIDTH'(window_low[4]), window_low[3:0]};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             density_words <= '0;
-            density_ones  <= '0;
-            window_ones   <= '0;
+            ones_low      <= '0;
+            ones_high     <= '0;
+            ones_carry    <= 1'b0;
+            window_low    <= '0;
+            window_high   <= '0;
             window_done   <= 1'b0;
             density_ok    <= 1'b0;
         end else if (restart) begin
             density_words <= '0;
-            density_ones  <= '0;
+            ones_low      <= '0;
+            ones_high     <= '0;
+            ones_carry    <= 1'b0;
             window_done   <= 1'b0;
             density_ok    <= 1'b0;
         end else begin
@@ -184,13 +197,21 @@ module rx_prbs_check #(
             if (ones_valid) begin
                 if (density_words == WORD_WIDTH'(DENSITY_WORDS - 1)) begin
                     density_words <= '0;
-                    density_ones  <= '0;
-                    window_ones   <= density_ones + COUNT_WIDTH'(ones);
+                    ones_low      <= '0;
+                    ones_high     <= '0;
+                    ones_carry    <= 1'b0;
+                    window_low    <= ones_sum;
+                    window_high   <= ones_high + HIGH_WIDTH'(ones_carry);
                     window_done   <= 1'b1;
                 end else begin
                     density_words <= density_words + 1'b1;
-                    density_ones  <= density_ones + COUNT_WIDTH'(ones);
+                    ones_low      <= ones_sum[3:0];
+                    ones_high     <= ones_high + HIGH_WIDTH'(ones_carry);
+                    ones_carry    <= ones_sum[4];
                 end
+            end else if (ones_carry) begin
+                ones_high  <= ones_high + 1'b1;
+                ones_carry <= 1'b0;
             end
             if (window_done)
                 density_ok <= window_ones >= COUNT_WIDTH'(DENSITY_LOW)
@@ -198,38 +219,49 @@ module rx_prbs_check #(
         end
 
     // ------------------------------------------------------------------ error count
-    // A low byte and a high byte with a registered carry. A carry out of a full high
-    // byte sets saturated, which holds the count at 0xFFFF.
-    logic [3:0] count;
-    logic [7:0] errors_low;
-    logic [7:0] errors_high;
-    logic       low_carry;
-    logic       saturated;
+    // Four 4-bit parts, each taking a registered carry from the part below. A carry out of
+    // a full top part sets saturated, which holds the count at 0xFFFF. The checker locks
+    // only after a restart and counts nothing before it locks, so the count is clear at lock.
+    localparam int ERROR_PARTS = 4;
+
+    logic [3:0]               count;
+    logic [3:0]               error_parts [ERROR_PARTS];
+    logic [ERROR_PARTS-1:1]   error_carries;
+    logic [4:0]               errors_sum;
+    logic                     saturated;
+
+    assign errors_sum = {1'b0, error_parts[0]} + 5'(count);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            count       <= '0;
-            word_error  <= 1'b0;
-            errors_low  <= '0;
-            errors_high <= '0;
-            low_carry   <= 1'b0;
-            saturated   <= 1'b0;
-        end else if (restart || lock_now) begin
-            count       <= '0;
-            word_error  <= 1'b0;
-            errors_low  <= '0;
-            errors_high <= '0;
-            low_carry   <= 1'b0;
-            saturated   <= 1'b0;
+            count         <= '0;
+            word_error    <= 1'b0;
+            error_carries <= '0;
+            saturated     <= 1'b0;
+            for (int part = 0; part < ERROR_PARTS; part++)
+                error_parts[part] <= '0;
+        end else if (restart) begin
+            count         <= '0;
+            word_error    <= 1'b0;
+            error_carries <= '0;
+            saturated     <= 1'b0;
+            for (int part = 0; part < ERROR_PARTS; part++)
+                error_parts[part] <= '0;
         end else begin
-            count                   <= checked ? ones8(mismatch) : '0;
-            word_error              <= checked && mismatch != '0;
-            {low_carry, errors_low} <= {1'b0, errors_low} + 9'(count);
-            errors_high             <= errors_high + 8'(low_carry);
-            if (low_carry && errors_high == 8'hFF)
+            count      <= checked ? {1'b0, mismatch_halves[5:3]} + {1'b0, mismatch_halves[2:0]} : '0;
+            word_error <= checked && mismatch_halves != '0;
+            {error_carries[1], error_parts[0]} <= errors_sum;
+            for (int part = 1; part < ERROR_PARTS; part++) begin
+                if (error_carries[part])
+                    error_parts[part] <= error_parts[part] + 1'b1;
+                if (part < ERROR_PARTS - 1)
+                    error_carries[part + 1] <= error_carries[part] && error_parts[part] == 4'hF;
+            end
+            if (error_carries[ERROR_PARTS - 1] && error_parts[ERROR_PARTS - 1] == 4'hF)
                 saturated <= 1'b1;
         end
 
-    assign errors = saturated ? 16'hFFFF : {errors_high, errors_low};
+    assign errors = saturated ? 16'hFFFF
+                              : {error_parts[3], error_parts[2], error_parts[1], error_parts[0]};
 
 endmodule

@@ -13,8 +13,11 @@ module rx_registers (
 
     // control
     output logic        train_start,
+    output logic        train_start_next,
     output logic        half,
+    output logic        half_next,
     output logic        idle,
+    output logic        idle_next,
     output logic        prbs_clear,
 
     // status sources
@@ -51,11 +54,33 @@ module rx_registers (
     localparam logic [3:0] FREQ            = 4'h9;
 
     logic        train;
+    logic        port_write;
+    logic [3:0]  port_addr;
+    logic [3:0]  port_data;
     logic        control_write;
     logic [15:0] cycles_low;
     logic [15:0] cycles_high;
+    logic [15:0] selected;
 
-    assign control_write = write && addr == CONTROL;
+    // ------------------------------------------------------------------ port
+    // Every host input is registered as it arrives. A write acts at the next edge, and the
+    // read multiplexer takes the registered address, so the port inputs see flip-flops only.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            port_write <= 1'b0;
+            port_addr  <= '0;
+            port_data  <= '0;
+        end else begin
+            port_write <= write;
+            port_addr  <= addr;
+            port_data  <= wdata[3:0];
+        end
+
+    // the CONTROL outputs as they will stand after the next edge
+    assign control_write    = port_write && port_addr == CONTROL;
+    assign train_start_next = control_write && port_data[0] && !train;
+    assign half_next        = control_write ? port_data[1] : half;
+    assign idle_next        = control_write ? port_data[2] : idle;
 
     // ------------------------------------------------------------------ CONTROL
     // train starts on a 0 to 1 write, and prbs_clear is a pulse that reads 0
@@ -67,13 +92,12 @@ module rx_registers (
             train_start <= 1'b0;
             prbs_clear  <= 1'b0;
         end else begin
-            train_start <= control_write && wdata[0] && !train;
-            prbs_clear  <= control_write && wdata[3];
-            if (control_write) begin
-                train <= wdata[0];
-                half  <= wdata[1];
-                idle  <= wdata[2];
-            end
+            train_start <= train_start_next;
+            prbs_clear  <= control_write && port_data[3];
+            half <= half_next;
+            idle <= idle_next;
+            if (control_write)
+                train <= port_data[0];
         end
 
     // ------------------------------------------------------------------ read
@@ -81,19 +105,24 @@ module rx_registers (
     assign cycles_high = train_cycles[31:16];
 
     always_comb
-        case (addr)
-            CONTROL:         rdata = {13'd0, idle, half, train};
-            STATUS:          rdata = {4'd0, dac_range, word_valid, prbs_inverted, cause,
-                                      failed, trained, state};
-            CTLE:            rdata = {8'd0, gdc2, gdc};
-            DLEV:            rdata = {9'd0, dlev_range, dlev_code};
-            PHASE:           rdata = {phase_fraction, 2'd0, phase_code};
-            EYE:             rdata = {9'd0, eye_range, eye_height};
-            PRBS_ERRORS:     rdata = prbs_errors;
-            TRAIN_CYCLES_LO: rdata = cycles_low;
-            TRAIN_CYCLES_HI: rdata = cycles_high;
-            FREQ:            rdata = frequency;
-            default:         rdata = '0;
+        case (port_addr)
+            CONTROL:         selected = {13'd0, idle, half, train};
+            STATUS:          selected = {4'd0, dac_range, word_valid, prbs_inverted, cause,
+                                         failed, trained, state};
+            CTLE:            selected = {8'd0, gdc2, gdc};
+            DLEV:            selected = {9'd0, dlev_range, dlev_code};
+            PHASE:           selected = {phase_fraction, 2'd0, phase_code};
+            EYE:             selected = {9'd0, eye_range, eye_height};
+            PRBS_ERRORS:     selected = prbs_errors;
+            TRAIN_CYCLES_LO: selected = cycles_low;
+            TRAIN_CYCLES_HI: selected = cycles_high;
+            FREQ:            selected = frequency;
+            default:         selected = '0;
         endcase
+
+    // rdata holds the register addressed two cycles before, as it stood in the cycle before
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rdata <= '0;
+        else        rdata <= selected;
 
 endmodule

@@ -56,10 +56,13 @@ module rx_slot_schedule #(
     logic next_running;
     logic next_kept;
     logic next_end;
+    logic penultimate;
 
+    // penultimate marks the cycle in which position reaches SLOT_CYCLES - 2 while the slot
+    // runs, a cycle ahead, so the DAC's select needs no compare
     assign next_running = busy && !leading && !slot_end;
     assign next_kept    = next_running && position >= 6'(DISCARD_WORDS - 1);
-    assign next_end     = next_running && position == 6'(SLOT_CYCLES - 2);
+    assign next_end     = penultimate;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -85,18 +88,21 @@ module rx_slot_schedule #(
     // ------------------------------------------------------------------ sequence
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            busy      <= 1'b0;
-            detecting <= 1'b0;
-            leading   <= 1'b0;
-            slot      <= '0;
-            position  <= '0;
+            busy        <= 1'b0;
+            detecting   <= 1'b0;
+            leading     <= 1'b0;
+            slot        <= '0;
+            position    <= '0;
+            penultimate <= 1'b0;
         end else if (start_scan || start_detect) begin
-            busy      <= 1'b1;
-            detecting <= start_detect;
-            leading   <= 1'b1;
-            slot      <= '0;
-            position  <= '0;
+            busy        <= 1'b1;
+            detecting   <= start_detect;
+            leading     <= 1'b1;
+            slot        <= '0;
+            position    <= '0;
+            penultimate <= 1'b0;
         end else if (busy) begin
+            penultimate <= next_running && position == 6'(SLOT_CYCLES - 3);
             if (leading) begin
                 leading <= 1'b0;
             end else if (slot_end) begin
@@ -114,7 +120,7 @@ module rx_slot_schedule #(
             select_next = DETECT;
         else if (start_scan)
             select_next = SCAN;
-        else if (busy && !leading && position == 6'(SLOT_CYCLES - 2))
+        else if (penultimate)
             select_next = (last_slot || !odd_slot) ? DLEV : SCAN;
         else if (!busy)
             select_next = DLEV;

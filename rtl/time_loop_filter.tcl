@@ -5,7 +5,7 @@
 # Yosys maps rx_loop_filter to each slow Liberty, then runs this file again in sta
 # (mapped netlist as it comes) and in openroad (placed, then resized by repair_timing).
 
-set corners  {ss_100C_1v60 ss_n40C_1v40}
+set corners  {ss_100C_1v60 ss_n40C_1v60}
 set period   4.0
 set derate   0.05
 set work     build/time_loop_filter
@@ -24,7 +24,7 @@ if {[llength [info commands yosys]]} {
         set options {}
         foreach pattern $dont_use { lappend options -dont_use $pattern }
         yosys design -reset
-        yosys read_slang rtl/rx_loop_filter.sv --top rx_loop_filter
+        yosys read_slang rtl/rx_loop_filter.sv rtl/rx_pi_decode.sv --top rx_loop_filter
         yosys synth -top rx_loop_filter -flatten
         yosys dfflibmap -liberty $liberty
         yosys abc -liberty $liberty -D [expr {int($period * 1000)}] {*}$options

@@ -73,5 +73,38 @@ async def lock_needs_votes(dut):
     assert cycle == WINDOW + 2
 
 
+async def steady_windows(dut, early, late, windows=3):
+    """Vote on every cycle with a pattern of one window's length, and return settled at
+    each window_end. Every window after the first holds exactly early and late votes."""
+    await FallingEdge(dut.clk)
+    dut.restart.value = 1
+    await FallingEdge(dut.clk)
+    dut.restart.value = 0
+    votes = [1] * early + [-1] * late
+    votes = [votes[i] for i in sorted(range(WINDOW), key=lambda i: (i * 7919) % WINDOW)]
+    found = []
+    for cycle in range(windows * WINDOW + 4):
+        vote = votes[cycle % WINDOW]
+        dut.early.value = int(vote > 0)
+        dut.late.value = int(vote < 0)
+        await ReadOnly()
+        if int(dut.window_end.value):
+            found.append(int(dut.settled.value))
+        await FallingEdge(dut.clk)
+    dut.early.value = 0
+    dut.late.value = 0
+    return found[1:]
+
+
+@cocotb.test()
+async def lock_full_windows(dut):
+    await start(dut)
+    # with a vote on every cycle the bound reaches 16, so a difference of 16 passes
+    assert await steady_windows(dut, 72, 56) == [1, 1]
+    assert await steady_windows(dut, 56, 72) == [1, 1]
+    assert await steady_windows(dut, 73, 55) == [0, 0]
+    assert await steady_windows(dut, 55, 73) == [0, 0]
+
+
 def test_lock_detect():
-    simulate("rx_lock_detect", "test_rtl_lock_detect", 2)
+    simulate("rx_lock_detect", "test_rtl_lock_detect", 3)

@@ -5,6 +5,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
+from model.pi_code import code_to_lines
 from model.transmitter import prbs7
 from test_rtl_runner import BUILD, RTL, simulate
 
@@ -72,8 +73,12 @@ async def write(dut, address, value):
 
 
 async def read(dut, address):
+    """The register as it stood before the second rising edge after the address, which loads
+    reg_rdata."""
     await FallingEdge(dut.clk_div)
     dut.reg_addr.value = address
+    await RisingEdge(dut.clk_div)
+    await RisingEdge(dut.clk_div)
     await ReadOnly()
     return int(dut.reg_rdata.value)
 
@@ -97,6 +102,39 @@ async def logic_reset_values(dut):
     await write(dut, CONTROL, HALF)
     assert await read(dut, CONTROL) == HALF
     assert int(dut.half.value) == 1
+
+
+@cocotb.test()
+async def logic_host_port_is_registered(dut):
+    await start(dut)
+    # a write is taken at the first edge and acts at the second
+    await FallingEdge(dut.clk_div)
+    dut.reg_addr.value = CONTROL
+    dut.reg_wdata.value = HALF
+    dut.reg_write.value = 1
+    await RisingEdge(dut.clk_div)
+    await ReadOnly()
+    assert int(dut.half.value) == 0
+    await FallingEdge(dut.clk_div)
+    dut.reg_write.value = 0
+    await RisingEdge(dut.clk_div)
+    await ReadOnly()
+    assert int(dut.half.value) == 1
+
+    # The address is taken at one edge, and rdata takes that register at the next, as it
+    # stood before that edge. CONTROL was addressed at the write's edges.
+    assert int(dut.reg_rdata.value) == 0
+    await RisingEdge(dut.clk_div)
+    await ReadOnly()
+    assert int(dut.reg_rdata.value) == HALF
+    await FallingEdge(dut.clk_div)
+    dut.reg_addr.value = DLEV
+    await RisingEdge(dut.clk_div)
+    await ReadOnly()
+    assert int(dut.reg_rdata.value) == HALF
+    await RisingEdge(dut.clk_div)
+    await ReadOnly()
+    assert int(dut.reg_rdata.value) == 32
 
 
 @cocotb.test()
@@ -138,7 +176,7 @@ async def logic_signal_passes_detect_and_votes_reach_sel_in_2_cycles(dut):
     await write(dut, CONTROL, TRAIN | HALF)
     await wait_state(dut, {SETTLE}, T_WAKE + 200)
 
-    # silence the votes, then one word with a single early vote
+    # silence the votes, then words whose votes are early, early, none, late
     lane.mode = "zero"
     for _ in range(8):
         await FallingEdge(dut.clk_div)
@@ -149,22 +187,38 @@ async def logic_signal_passes_detect_and_votes_reach_sel_in_2_cycles(dut):
     lane.mode = "hold"
     await FallingEdge(dut.clk_div)
     assert int(dut.sel.value) == sel
-    dut.dout.value = 0b00000011
-    dut.eout.value = 0b0000
-    await FallingEdge(dut.clk_div)
-    dut.dout.value = 0
-    changes, codes = [], []
-    for edge in range(4):
+    words = [0b00000011, 0b00000011, 0b10000000, 0b00000001]
+    steps = [1, 1, 0, -1]
+    seen = []
+    for edge in range(len(words) + 4):
+        dut.dout.value = words[edge] if edge < len(words) else 0
+        dut.eout.value = 0
         await RisingEdge(dut.clk_div)
         await ReadOnly()
-        changes.append(int(dut.sel.value) != sel)
-        codes.append((int(dut.reg_rdata.value) & 0x3F) - code)
+        seen.append((lines(dut), int(dut.reg_rdata.value) & 0x3F))
         await FallingEdge(dut.clk_div)
-        dut.dout.value = 0
-    # captured at edge 0, phase register at edge 1, sel at edge 2, 1 code at half speed
-    assert codes == [1, 1, 1, 1]
-    assert changes == [False, True, True, True]
+
+    # A word is captured at edge 0 and its vote registered at edge 1, and the phase and
+    # the lines move together at edge 2, by 1 code a vote at half speed. PHASE reads the
+    # phase of the edge before, because reg_rdata is registered.
+    def expected(edge):
+        return (code + sum(steps[:max(0, edge - 1)])) % 64
+
+    for edge, (found, phase) in enumerate(seen):
+        assert found == code_lines(expected(edge)), f"edge {edge}: lines of code {expected(edge)} expected"
+        assert phase == expected(edge - 1), f"edge {edge}: code {phase}, expected {expected(edge - 1)}"
+
+
+def lines(dut):
+    sel = int(dut.sel.value)
+    return [(sel >> k) & 1 for k in range(16)], int(dut.si.value), int(dut.sq.value)
+
+
+def code_lines(code):
+    sel, si, sq = code_to_lines(code)
+    return [int(bit) for bit in sel], int(si), int(sq)
+
 
 def test_logic():
-    simulate("rx_logic", "test_rtl_logic", 4, sources=sorted(RTL.glob("*.sv")),
+    simulate("rx_logic", "test_rtl_logic", 5, sources=sorted(RTL.glob("*.sv")),
              parameters={"T_WAKE": T_WAKE}, build_dir=BUILD / "rx_logic_short_wake")

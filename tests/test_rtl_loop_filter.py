@@ -12,6 +12,7 @@ import pytest
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
+from model.pi_code import code_to_lines
 from test_rtl_runner import RTL, simulate
 
 FREQUENCY_BITS  = 7             # frequency unit 2^-7 code
@@ -19,7 +20,7 @@ FREQUENCY_LIMIT = 32            # 1/4 code a cycle
 RANDOM_CYCLES   = 3000
 RECURRENCE_BITS = 10
 YOSYS_TIMEOUT_S = 120
-SOURCES         = [RTL / "rx_loop_filter.sv"]
+SOURCES         = [RTL / "rx_loop_filter.sv", RTL / "rx_pi_decode.sv"]
 
 
 # ------------------------------------------------------------------
@@ -117,12 +118,21 @@ class Reference:
 
 async def start(dut):
     dut.rst_n.value = 0
-    for name in ("run", "early", "late", "half", "fine", "clear_frequency"):
+    for name in ("run", "early", "late", "half", "fine", "fine_full", "clear_frequency"):
         getattr(dut, name).value = 0
     Clock(dut.clk, 4, unit="ns", impl="gpi").start()
     await FallingEdge(dut.clk)
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+    # reset leaves the steps at 0, and the clear that starts every training forms them
+    dut.clear_frequency.value = 1
+    await FallingEdge(dut.clk)
+    dut.clear_frequency.value = 0
+
+
+def lines(dut):
+    sel = int(dut.sel.value)
+    return [(sel >> k) & 1 for k in range(16)], int(dut.si.value), int(dut.sq.value)
 
 
 async def cycle(dut, run=1, early=0, late=0, half=0, clear=0, fine=0):
@@ -131,6 +141,7 @@ async def cycle(dut, run=1, early=0, late=0, half=0, clear=0, fine=0):
     dut.late.value = late
     dut.half.value = half
     dut.fine.value = fine
+    dut.fine_full.value = int(fine and not half)
     dut.clear_frequency.value = clear
     await RisingEdge(dut.clk)
     await ReadOnly()
@@ -267,6 +278,9 @@ async def loop_matches_reference(dut):
         got = await cycle(dut, **inputs)
         reference.clock(**inputs)
         assert got == reference.code, f"cycle {index}"
+        # the lines move with the code, at the same edge
+        sel, si, sq = code_to_lines(reference.code)
+        assert lines(dut) == (list(sel), si, sq), f"cycle {index}"
         assert dut.frequency.value.to_signed() == reference.frequency, f"cycle {index}"
 
 
@@ -279,8 +293,9 @@ def test_loop_filter():
 # ------------------------------------------------------------------
 
 def recurrence_widths(sources, top, workdir):
-    """Map each register that feeds itself within one cycle to the number of its own bits
-    in the combinational fan-in of its widest bit."""
+    """Map each register that lies on a one-cycle loop to the widest recurrence through it:
+    the most bits of any one register of that loop (itself, or a register that it feeds
+    and that feeds it back) in the combinational fan-in of one of its bits."""
     if shutil.which("yosys") is None:
         raise RuntimeError("yosys is not on PATH")
     netlist = workdir / f"{top}.json"
@@ -292,15 +307,6 @@ def recurrence_widths(sources, top, workdir):
     if run.returncode != 0 or not netlist.is_file():
         raise RuntimeError(f"yosys failed on {files}:\n{run.stdout}\n{run.stderr}")
     module = json.loads(netlist.read_text())["modules"][top]
-
-    # a register is named by its own net rather than by an output that aliases it
-    names = {}
-    ports = set(module["ports"])
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[0] in ports):
-        if not net.get("hide_name"):
-            for bit in net["bits"]:
-                if isinstance(bit, int):
-                    names.setdefault(bit, name)
 
     drivers = {}
     flops = {}
@@ -319,6 +325,22 @@ def recurrence_widths(sources, top, workdir):
     if not flops:
         raise RuntimeError(f"no registers in {top}")
 
+    # A register is named by a net that holds only register outputs, rather than by a
+    # port, a submodule's net or a combinational net that aliases some of its bits.
+    names = {}
+    ports = set(module["ports"])
+
+    def preference(item):
+        name, net = item
+        registered = all(bit in flops for bit in net["bits"] if isinstance(bit, int))
+        return not registered, name in ports, "." in name, name
+
+    for name, net in sorted(module["netnames"].items(), key=preference):
+        if not net.get("hide_name"):
+            for bit in net["bits"]:
+                if isinstance(bit, int):
+                    names.setdefault(bit, name)
+
     def fan_in(bits):
         found, stack, visited = set(), list(bits), set()
         while stack:
@@ -332,12 +354,19 @@ def recurrence_widths(sources, top, workdir):
                 stack.extend(drivers.get(bit, ()))
         return found
 
+    sources_of = {q: fan_in(inputs) for q, inputs in flops.items()}
+    feeds = {}
+    for q, found in sources_of.items():
+        feeds.setdefault(names.get(q), set()).update(names.get(bit) for bit in found)
+
     widths = {}
-    for q, inputs in flops.items():
+    for q, found in sources_of.items():
         register = names.get(q)
-        own = {bit for bit in fan_in(inputs) if names.get(bit) == register}
-        if q in own:
-            widths[register] = max(widths.get(register, 0), len(own))
+        loop = {other for other in feeds[register]
+                if other == register or register in feeds.get(other, ())}
+        for other in loop:
+            count = sum(1 for bit in found if names.get(bit) == other)
+            widths[register] = max(widths.get(register, 0), count)
     return widths
 
 
@@ -353,6 +382,23 @@ def test_recurrence_width_known_answer(tmp_path):
         "endmodule\n")
     widths = recurrence_widths(source, "accumulate", tmp_path)
     assert widths == {"wide": 18, "narrow": 10}
+
+
+def test_recurrence_through_two_registers_known_answer(tmp_path):
+    # each register's next value is the other's plus a step, so the loop is 12 bits wide
+    # although neither feeds itself; a register fed only from the loop is not on it
+    source = tmp_path / "alternate.sv"
+    source.write_text(
+        "module alternate (input logic clk, input logic [11:0] step, output logic [11:0] first,\n"
+        "                  output logic [11:0] second, output logic [11:0] copy);\n"
+        "  always_ff @(posedge clk) begin\n"
+        "    first <= second + step;\n"
+        "    second <= first - step;\n"
+        "    copy <= first;\n"
+        "  end\n"
+        "endmodule\n")
+    widths = recurrence_widths(source, "alternate", tmp_path)
+    assert widths == {"first": 12, "second": 12}
 
 
 def test_loop_filter_recurrence(tmp_path):

@@ -5,7 +5,7 @@ import random
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from test_rtl_runner import simulate
 
@@ -26,18 +26,18 @@ def reference_vote(previous, data, error):
 
 
 async def start(dut):
-    dut.rst_n.value = 0
     dut.data.value = 0
     dut.error.value = 0
     Clock(dut.clk, 4, unit="ns", impl="gpi").start()
     await FallingEdge(dut.clk)
     await FallingEdge(dut.clk)
-    dut.rst_n.value = 1
 
 
 async def vote(dut, data, error):
+    """The vote on a word, which the detector captures at the next rising edge."""
     dut.data.value = data
     dut.error.value = error
+    await RisingEdge(dut.clk)
     await ReadOnly()
     result = int(dut.early.value) - int(dut.late.value)
     await FallingEdge(dut.clk)

@@ -36,8 +36,8 @@ def test_output_without_reset_is_counted(tmp_path):
 def test_synchronous_reset_is_counted(tmp_path):
     # pd, gdc and gdc2 with a reset that waits for a clock edge
     rtl = broken_copy(tmp_path, "rx_sequencer.sv",
-                      "current != IDLE;\n\n    always_ff @(posedge clk or negedge rst_n)",
-                      "current != IDLE;\n\n    always_ff @(posedge clk)")
+                      "stepping && current.next;\n\n    always_ff @(posedge clk or negedge rst_n)",
+                      "stepping && current.next;\n\n    always_ff @(posedge clk)")
     count, names = reset_unknown_outputs(tmp_path / "run", rtl)
     assert count >= 2 * (1 + 5 + 3)
     assert "pd[0] (clk_div=0)" in names and "pd[0] (clk_div=1)" in names

@@ -20,6 +20,7 @@ TRACK_CYCLES   = 1500
 IDLE_CYCLES    = 300
 IDLE_SETTLE    = 4             # word_valid drops at the next falling edge of word_clk
 RESUME_LIMIT   = 2000
+FREQ_READS     = 32
 
 # one packed input and one packed output, so the testbench touches two handles a cycle
 WRAPPER = """\
@@ -159,8 +160,11 @@ class Bench:
         await self.cycle()
 
     async def read(self, address):
+        """The port registers the address and reg_rdata, so the value comes two cycles after
+        the address, and the status address goes out meanwhile for the cycles that follow."""
         await self.cycle(address)
-        return await self.cycle(address)
+        await self.cycle()
+        return await self.cycle()
 
     async def until(self, mask, limit):
         for _ in range(limit):
@@ -239,8 +243,10 @@ async def training_at_300_ppm(dut):
     bench = await start(dut, Lane(ppm=300.0))
     status, _ = await train(bench)
     assert status & TRAINED, f"status {status:#06x}"
-    frequency = await bench.read(FREQ)
-    frequency -= (frequency & 0x8000) << 1
+    # The frequency register hunts by about 10 units around its mean, so the mean of
+    # FREQ_READS reads is taken.
+    reads = [await bench.read(FREQ) for _ in range(FREQ_READS)]
+    frequency = sum(value - ((value & 0x8000) << 1) for value in reads) / len(reads)
     # 300 ppm is 0.077 code a cycle. The transmitter is faster, so the phase register
     # must move to earlier samples.
     codes_per_cycle = frequency / 2 ** KI_SHIFT

@@ -12,6 +12,9 @@ PRBS7_PERIOD   = 127
 WORD_BITS      = 8
 CODES          = 64
 CODE_UI        = 2 / CODES    # the 64 codes span one clock period of 2 UI
+FREQUENCY_UNIT = 2.0 ** -7    # code a cycle, KI_SHIFT of rx_loop_filter
+LONGEST_LAG    = 12           # cycles searched for the loop latency
+VOTED_SHARE    = 0.5          # of the code steps that the votes must account for at that lag
 
 
 # ------------------------------------------------------------------
@@ -176,3 +179,54 @@ def peak_to_peak(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("no finite values")
     return float(values.max() - values.min())
+
+
+def loop_latency_cycles(codes, words, longest=LONGEST_LAG):
+    """Cycles from the cycle a word is taken to the first cycle sampled with the code its vote moved.
+
+    Each vote is set against the code step at every lag up to longest, and the lag whose
+    steps follow the votes best is the latency. The frequency register steps the code too,
+    but the votes must account for VOTED_SHARE of the steps at that lag.
+    """
+    codes = np.asarray(codes, dtype=np.int64)
+    words = np.asarray(words)
+    if codes.ndim != 1 or codes.shape != words.shape or codes.size <= longest + 1:
+        raise ValueError(f"need codes and words of one window, more than {longest + 1} cycles")
+    decided = votes(words)
+    steps = (np.diff(codes) + CODES // 2) % CODES - CODES // 2
+    if not np.any(decided) or not np.any(steps):
+        raise ValueError("no votes or no code steps in the window")
+    scores = np.array([np.sum(decided[:codes.size - lag] * steps[lag - 1:]) for lag in range(1, longest + 1)])
+    best = int(np.argmax(scores))
+    if scores[best] < VOTED_SHARE * np.abs(steps).sum():
+        raise ValueError(f"the votes account for {scores[best]:.0f} of {np.abs(steps).sum()} code steps "
+                         f"at best, so the code steps do not follow them")
+    return best + 1
+
+
+# ------------------------------------------------------------------
+# frequency register
+# ------------------------------------------------------------------
+
+def signed_register(values):
+    """16-bit register reads as two's-complement values."""
+    values = np.asarray(values, dtype=np.int64)
+    if values.size == 0 or np.any((values < 0) | (values > 0xFFFF)):
+        raise ValueError("register reads must be 16-bit values")
+    return np.where(values & 0x8000, values - 0x10000, values)
+
+
+def offset_frequency(ppm, cycle_ui=WORD_BITS):
+    """Frequency register that tracks a transmitter ppm fast, in the register's units."""
+    # The eye moves ppm x 1e-6 x 8 UI earlier each cycle of clk_div (2.4e-3 UI at 300 ppm),
+    # which is -0.077 code of 1/32 UI, and the register counts 2^-7 code a cycle, so -9.8.
+    if not (np.isfinite(ppm) and np.isfinite(cycle_ui) and cycle_ui > 0):
+        raise ValueError("ppm and cycle_ui must be finite, cycle_ui positive")
+    return float(-ppm * 1e-6 * cycle_ui / CODE_UI / FREQUENCY_UNIT)
+
+
+def within_share(value, expected, share):
+    """True when value lies within share of expected, on either side."""
+    if not all(np.isfinite([value, expected, share])) or expected == 0 or share <= 0:
+        raise ValueError("need finite figures, a non-zero expected value and a positive share")
+    return bool(abs(value - expected) <= share * abs(expected))

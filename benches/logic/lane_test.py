@@ -38,7 +38,7 @@ SHIFTS = {name: (sum(width for _, width in FIELDS[:index]), (1 << width) - 1)
 
 RESET_CYCLES = 8
 EYE_WORDS    = 256            # last words whose error-slicer phase sets the model's eye
-TRACE_NAMES  = ("pd", "half", "gdc", "gdc2", "dac", "dac_range", "pi", "word_valid", "status")
+TRACE_NAMES  = ("pd", "half", "gdc", "gdc2", "dac", "dac_range", "pi", "word_valid", "status", "rdata")
 
 
 def field(taps, name):
@@ -50,11 +50,24 @@ def field(taps, name):
 # bench
 # ------------------------------------------------------------------
 
+class JitterKeepingModel(sample.SampleModel):
+    """The sample model, keeping each word's mean random jitter per slicer (even, odd, error)."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.random_jitter = []
+
+    def draw_noise(self):
+        jitter, noise = super().draw_noise()
+        self.random_jitter.append(np.reshape(jitter, (3, sample.PERIODS)).mean(axis=1))
+        return jitter, noise
+
+
 class LaneBench:
     def __init__(self, dut, setup):
         self.dut = dut
         self.setup = setup
-        self.model = sample.SampleModel(setup["parameters"], setup["preset"], setup["stimulus"],
+        self.model = JitterKeepingModel(setup["parameters"], setup["preset"], setup["stimulus"],
                                         pulse=setup["pulse"])
         self.period_ns = 8 * setup["parameters"].ui_s * 1e9
         self.trace = {name: [] for name in TRACE_NAMES}
@@ -64,15 +77,36 @@ class LaneBench:
         self.rdata = 0
         self.events = {}
         self.host = (0, 0, STATUS)
+        self.address_read = STATUS
 
     def drive_host(self, write, data, address):
         self.host = (write, data, address)
         self.dut.host.value = (write << 20) | (data << 4) | address
 
-    async def cycle(self):
-        """One clk_div cycle: read what the logic set at the rising edge, answer with the model's word."""
+    async def cycle(self, check=None, then=None):
+        """One clk_div cycle: read what the logic set at the rising edge, answer with the model's word.
+
+        The port registers the address, and reg_rdata is registered after the read
+        multiplexer, so the value read now is that of the address driven a cycle before, as the
+        register stood in the cycle before. The status and rdata traces take it one entry back.
+        check(status) is taken on it before the model steps, and then() runs if it holds, so
+        that an action on the status reaches the model in the same cycle as with a read that
+        is not registered. Returns whether check held.
+        """
         await FallingEdge(self.dut.clk_div)
         taps = self.resolved_taps()
+        trace = self.trace
+        self.rdata = field(taps, "reg_rdata")
+        if self.address_read == STATUS:
+            self.status = self.rdata
+        self.address_read = self.host[2]
+        if trace["status"]:
+            trace["status"][-1] = self.status
+            trace["rdata"][-1] = self.rdata
+        held = check is not None and bool(check(self.status))
+        if held and then is not None:
+            then()
+
         codes = sample.Codes(
             gdc=field(taps, "gdc"), gdc2=field(taps, "gdc2"), dac=field(taps, "dac"),
             dac_range=field(taps, "dac_range"),
@@ -82,10 +116,7 @@ class LaneBench:
         dout, eout = self.model.step(codes)
         self.dut.lane.value = (eout << 8) | dout
 
-        self.rdata = field(taps, "reg_rdata")
-        if self.host[2] == STATUS:
-            self.status = self.rdata
-        trace = self.trace
+        # the status and rdata entries of this cycle stand until the next read replaces them
         trace["pd"].append(codes.pd)
         trace["half"].append(codes.half)
         trace["gdc"].append(codes.gdc)
@@ -95,11 +126,13 @@ class LaneBench:
         trace["pi"].append(codes.pi)
         trace["word_valid"].append(field(taps, "word_valid"))
         trace["status"].append(self.status)
+        trace["rdata"].append(self.rdata)
 
         word_clk = field(taps, "word_clk")
         if word_clk and not self.word_clk:
             self.words.append((len(trace["pi"]) - 1, field(taps, "word"), field(taps, "word_valid")))
         self.word_clk = word_clk
+        return held
 
     def resolved_taps(self):
         """The logic's outputs as an integer; an unknown bit is noted and read as 0.
@@ -117,28 +150,39 @@ class LaneBench:
     def now(self):
         return len(self.trace["pi"])
 
-    async def write(self, address, data):
-        self.drive_host(1, data, address)
-        await self.cycle()
-        self.drive_host(0, 0, STATUS)
-        await self.cycle()
+    async def write(self, address, data, then=STATUS):
+        """One cycle of write strobe, then the address then; returns the cycle it acts in.
 
-    async def read(self, address):
+        The port registers the write and acts at the next edge, so a write put out now acts
+        in the cycle after the next one.
+        """
+        self.drive_host(1, data, address)
+        acting = self.now + 1
+        await self.cycle()
+        self.drive_host(0, 0, then)
+        return acting
+
+    async def read(self, address, then=(0, 0, STATUS)):
+        """A register's value in the second cycle of the read, which takes three.
+
+        The address is held for two cycles and the host drives then (write, data, address)
+        in the third, in which the value arrives.
+        """
         self.drive_host(0, 0, address)
         await self.cycle()
         await self.cycle()
-        value = self.rdata
-        self.drive_host(0, 0, STATUS)
+        self.drive_host(*then)
         await self.cycle()
-        return value
+        return self.rdata
 
-    async def run_until(self, done, limit):
-        """Cycles until done(status) holds or the limit passes; returns whether it held."""
+    async def run_until(self, done, limit, then=None):
+        """Cycles until done(status) holds or the limit passes; returns the count of cycles up
+        to the one whose status held, that one included, or -1. then() runs before the model's
+        step in the cycle that sees it."""
         for _ in range(limit):
-            await self.cycle()
-            if done(self.status):
-                return True
-        return False
+            if await self.cycle(check=done, then=then):
+                return self.now - 1
+        return -1
 
 
 # ------------------------------------------------------------------
@@ -155,6 +199,8 @@ async def lane(dut):
     half = HALF if setup["parameters"].half else 0
 
     # reset with the clock running
+    # The port acts on a write a cycle after it takes it, so every write below goes out a
+    # cycle earlier than the cycle it is meant for, and the last reset cycle carries the first.
     dut.rst_n.value = 0
     dut.lane.value = 0
     bench.drive_host(0, 0, STATUS)
@@ -163,42 +209,54 @@ async def lane(dut):
     for _ in range(RESET_CYCLES):
         await bench.cycle()
     dut.rst_n.value = 1
-    for _ in range(RESET_CYCLES):
+    for _ in range(RESET_CYCLES - 1):
         await bench.cycle()
 
     # training
     await bench.write(CONTROL, half)
-    bench.events["train"] = bench.now
-    await bench.write(CONTROL, half | TRAIN)
-    ended = await bench.run_until(lambda status: status & (TRAINED | FAILED), limits["train"])
-    bench.events["train_end"] = bench.now if ended else -1
+    await bench.cycle()
+    bench.events["train"] = await bench.write(CONTROL, half | TRAIN)
+
+    def tones():
+        if bench.status & TRAINED:
+            bench.model.start_tones(setup["tracking_tones"])
+
+    bench.events["train_end"] = await bench.run_until(lambda status: status & (TRAINED | FAILED),
+                                                      limits["train"], then=tones)
 
     # tracking
+    # The tones start with the model's step that sees the trained state. After one more
+    # status the host holds the FREQ address, so the rdata trace carries the frequency
+    # register and the status trace keeps its last value.
     if bench.status & TRAINED:
-        bench.model.start_tones(setup["tracking_tones"])
         await bench.write(CONTROL, half | TRAIN | PRBS_CLEAR)
         bench.events["track"] = bench.now
-        for _ in range(limits["track"]):
+        await bench.cycle()
+        bench.drive_host(0, 0, FREQ)
+        for _ in range(limits["track"] - 1):
             await bench.cycle()
         bench.events["track_end"] = bench.now
-        bench.events["prbs_errors_track"] = await bench.read(PRBS_ERRORS)
 
         # idle and exit
+        # The idle write goes out with the last cycle of the read before it.
         if setup["scenario"] == "idle":
+            bench.events["prbs_errors_track"] = await bench.read(PRBS_ERRORS,
+                                                                 then=(1, half | TRAIN | IDLE, CONTROL))
             bench.events["idle"] = bench.now
-            await bench.write(CONTROL, half | TRAIN | IDLE)
-            for _ in range(limits["idle"]):
+            bench.drive_host(0, 0, STATUS)
+            for _ in range(limits["idle"] + 1):
                 await bench.cycle()
-            bench.events["exit"] = bench.now
-            await bench.write(CONTROL, half | TRAIN)
-            back = await bench.run_until(lambda status: status & WORD_VALID, limits["exit"])
-            bench.events["exit_valid"] = bench.now if back else -1
-            if back:
+            bench.events["exit"] = await bench.write(CONTROL, half | TRAIN)
+            bench.events["exit_valid"] = await bench.run_until(lambda status: status & WORD_VALID,
+                                                               limits["exit"])
+            if bench.events["exit_valid"] >= 0:
                 await bench.write(CONTROL, half | TRAIN | PRBS_CLEAR)
                 bench.events["after_exit"] = bench.now
                 for _ in range(limits["track"]):
                     await bench.cycle()
                 bench.events["after_exit_end"] = bench.now
+        else:
+            bench.events["prbs_errors_track"] = await bench.read(PRBS_ERRORS)
 
     # registers
     registers = [await bench.read(address) for address in range(REGISTERS)]
@@ -222,6 +280,7 @@ def save(folder, bench, registers):
         folder / "lane.npz",
         words=np.array(bench.words, dtype=np.int64).reshape(-1, 3),
         phase_error=record["phase_error"].mean(axis=2).astype(np.float32),
+        random_jitter=np.array(model.random_jitter, dtype=np.float32).reshape(-1, 3),
         bit=(record["bit"][:, 0, :] % sample.PRBS7_PERIOD).astype(np.int16),
         settled=record["settled"],
         word=record["word"],

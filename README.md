@@ -167,7 +167,11 @@ cores (`WORKERS`, which `make test WORKERS=2` overrides): every ngspice run and 
 simulation of every bench, configuration and planted-fault copy takes one of that many slots
 (`benches/workers.py`), and `signoff` gets the same count as `-j`, so no more simulator runs go
 at once than there are cores. The lane bench's runs are served first, because the lane sets the
-length of the whole run. `make crossed` runs every block's shortest bench at the
+length of the whole run. `make flow` runs the logic's flow bench alone (the kit's stock
+OpenROAD flow in `build/flow` on 2 slots, then timing at ss_100C_1v60, ss_n40C_1v60 and
+ff_n40C_1v95). `make logic-parameters` regenerates the slow and fast parameter sets in
+`benches/logic/` that the logic bench's corner cases run on, from the model bench's block
+simulations at those corners. `make crossed` runs every block's shortest bench at the
 crossed corners outside CI. `make frontend-fit CORNER=tt CODES=gdc,gdc2,dac,range,pi` fits the
 clocked front end at a lane's codes, for diagnosis. `make layout-png` draws the layout pictures
 in `doc/`. `.ci/run` installs the system packages, runs `make test`, and prints each bench's CPU
@@ -180,8 +184,8 @@ The project needs the sign-off command `signoff`, which judges every row of the 
 the typical, slow and fast corners and compares the locked limits. Only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`. It also needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Icarus
-Verilog 13, Yosys with `read_slang`, Magic, netgen and KLayout (which signoff runs for DRC, LVS
-and extraction), and Python 3 with the packages of `requirements.txt` (numpy, scipy, scikit-rf,
+Verilog 13, Yosys with `read_slang`, OpenROAD with the stock flow at `$FLOW_HOME` (the logic's
+flow bench), Magic, netgen and KLayout (which signoff runs for DRC, LVS and extraction), and Python 3 with the packages of `requirements.txt` (numpy, scipy, scikit-rf,
 matplotlib, pytest, cocotb, gdstk), which `make` installs into `build/venv`.
 
 ## 4. Contents
@@ -190,8 +194,9 @@ matplotlib, pytest, cocotb, gdstk), which `make` installs into `build/venv`.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and `rx_lane.spice`, which only wires them |
 | `rtl/` | the logic `rx_logic`, one SystemVerilog module a file, with its description |
+| `flow/` | the stock OpenROAD flow's settings for the logic, its constraints and the per-corner timing script that the `flow` bench runs |
 | `layout/` | `clock_path.py`, the gdstk script that draws pi and clkbuf (`make layout` writes `build/gds`, never committed) |
-| `benches/` | the sign-off benches (`lane`, `model`, `restart`, `logic`, `ctle`, `pi`, `clock`, `slicer`), their block decks (the kickback, threshold and aperture runs among them), the worker budget, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
+| `benches/` | the sign-off benches (`lane`, `model`, `restart`, `logic`, `flow`, `ctle`, `pi`, `clock`, `slicer`), their block decks (the kickback, threshold and aperture runs among them), the worker budget, the cocotb harness and the behavioural stand-ins used while the lane was brought up |
 | `model/` | channel, transmitter, reference CTLE, lane parameters, word-level sample model, front end, statistical eye, measurements and plots |
 | `char/` | gm/ID and delay sweeps used for sizing, design-time decks of each block, and the crossed-corner runs |
 | `signoff/` | the two configurations (`asabaudlink`, the lane; `asabaudlink_clock`, the drawn clock path), their locked limits and the pending list |
