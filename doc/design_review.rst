@@ -250,8 +250,11 @@ work stay in ``signoff/pending``.
    * - K2
      - The logic misses 4 ns at the slow Liberty corners on the path from the captured vote into
        the loop filter, and reset fans out unbuffered.
-     - A registered vote selecting sums formed a cycle ahead, and a buffered reset tree.
-     - The flow rows, which are later work.
+     - A registered vote selecting sums and lines formed a cycle ahead, and a reset tree that
+       the flow buffers and times for recovery and removal.
+     - The ``flow`` bench's rows: routing, antennas, hold, derate and period met, setup
+       -0.959 ns at ss_n40C_1v60 and -0.407 ns at ss_100C_1v60 (``flow_setup`` in
+       ``signoff/pending``, its attempts in the note on the logic's setup slack).
    * - K3
      - The even-to-odd clock spacing rests on minimum-size converter inverters, with a sigma of
        about 12 ps against 5 ps, and half speed is never simulated in pi or clkbuf.
@@ -279,8 +282,12 @@ work stay in ``signoff/pending``.
        (not met; its runs are in the note on the half-speed BER estimate).
    * - K6
      - The logic bench runs on idealised parameters and some cases check little.
-     - Cases on the model bench's parameter sets at slow and fast, each checking its outcome.
-     - The logic bench, later work.
+     - Cases on the model bench's parameter sets at slow and fast, committed beside their
+       generator (``make logic-parameters``), with 0.01 UI RMS of random jitter. The jitter
+       cases count PRBS errors, the 300 ppm case holds the frequency register within 30 % of
+       the offset's value, and the stuck-at-zero case requires no_signal.
+     - The logic bench's 24 cases, of which the three half-speed jitter cases fail
+       (``logic_failures`` in ``signoff/pending``).
    * - K7
      - The offset decks clocked the slicers with 50 ps edges, where the lane's rise in 81 to
        111 ps, and the clock buffer's most sensitive nets carried no wire estimate.
@@ -309,11 +316,13 @@ work stay in ``signoff/pending``.
    * - K11
      - A registered vote adds a cycle of latency unless the lines are formed ahead.
      - Next phase and lines formed for each candidate step during the vote's cycle.
-     - The logic bench's jitter cases, later work.
+     - The logic bench's jitter cases at both rates, which print the latency (2 cycles from a
+       word's capture to the lines), and ``tests/test_rtl_logic.py``.
    * - K12
      - The slow-cold Liberty corner must gate setup, not only be recorded.
      - Setup and recovery slack taken over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
-     - The flow rows, later work.
+     - The ``flow`` bench's ``flow.setup_slack_ns`` and ``flow.hold_slack_ns``, worst over the
+       three corners, each timed in its own session on parasitics extracted at its RC corner.
    * - K13
      - The plan's runs exceed its CI budget, and a duty-cycle loop would multiply them.
      - No duty-cycle loop, the fitted front-end pulse outside CI, the threshold rows from the
@@ -356,3 +365,13 @@ exists. The others stay in ``signoff/pending`` or in the plan's later steps.
        and 5,689 CPU-s with at most 8 at once, within the plan's 30 minutes and 9,000 CPU-s
        there. The flow and the 1 GBd lane still have to fit the budget on the slower machine
        (``ci-budget`` in ``signoff/pending``).
+   * - N7
+     - The routed logic was 3.5 ns short of 4 ns at ss_n40C_1v60 on 290 endpoints, and the
+       flow took 21 minutes on 2 threads in every CI.
+     - Registered vote with lines formed ahead, time-outs and counts in narrow parts with
+       registered carries, a one-hot sequencer and a registered host port (a write acts a cycle
+       later, a read is valid two cycles after its address), 610 flip-flops and about 3,300
+       cells after synthesis. The flow bench holds 2 slots of the worker budget.
+     - The ``flow`` bench's rows and its CPU seconds in the CI table. Setup is still
+       -0.959 ns at ss_n40C_1v60 (``flow_setup`` in ``signoff/pending``, note on the logic's
+       setup slack).

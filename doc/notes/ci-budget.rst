@@ -109,3 +109,9 @@ lane's error bits were high on 19.7 % of the even samples of a 1 and ``model_agr
 19.4 % at slow. The budget therefore depends on the machine that CI lands on, and the plan's
 9,000 CPU-s stays out of reach on the slower one until one characterisation a corner serves
 both the lane and the model rows.
+
+The clean-clone run on 6e9b595, with the logic's flow as a bench of its own on 2 slots of the
+budget, took 1,185 s and 7,455 CPU-s on the same machine, with at most 8 ngspice runs at once in
+4,555 samples. The flow took 907 CPU-s, the lane transients 409 to 435 CPU-s and the lane
+benches 895 to 934, against 764 to 833 in the run without the flow, so the lanes' runs cost about
+15 % more beside it although the budget kept the simulators within the cores.

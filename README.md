@@ -22,7 +22,8 @@ rx_logic (RTL)       gearbox 8:16, Mueller-Muller loop, dLev, eye monitor, seque
 
 ## 1. Results
 
-The table below gives each figure with the run that made it and where it comes from. Every block
+The table below gives each figure with the run that made it and where it comes from. The lane,
+model, logic and flow figures come from the clean-clone CI run on 6e9b595. Every block
 of the lane ran as transistors: pi and clkbuf from the netlists extracted from their layout
 (capacitance only), the others from their schematics (SPICE subcircuits with junction areas and
 wire estimates). A transistor run proves no low error rate: it
@@ -33,20 +34,23 @@ tones, slicer offsets at 3 sigma of their fixed-seed Monte Carlo at the corner a
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 2 GBd, preset B, codes from the logic | 0 of 312 at tt, 0 of 312 at slow, 0 of 312 at fast | 0 | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
-| Eye at the slicer inputs, height | 300 mV at tt, 342 mV at slow, 239 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
-| Eye at the slicer inputs, width | 0.86 UI at tt, 0.83 UI at slow, 0.81 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| PRBS7 bit errors, 2 GBd, preset B, codes from the logic | 0 of 272 at tt, 0 of 272 at slow, 0 of 272 at fast | 0 | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Eye at the slicer inputs, height | 302 mV at tt, 328 mV at slow, 249 mV at fast | 80 mV at slow | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Eye at the slicer inputs, width | 0.86 UI at tt, 0.84 UI at slow, 0.84 UI at fast | 0.35 UI at slow (0.45 stretch) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Energy per bit, analog and deserialiser | 8.9 pJ/bit at tt (8.2 at slow, 9.6 at fast) | 20 pJ/bit at tt | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
-| Model that trained the logic against transistors, worse of eye height and width | 10.5 % at tt, 15.6 % at slow, 10.1 % at fast | 20 % | `signoff run`, bench `lane` | model against the lane |
-| Error bits high among even samples of a 1 | 31.2 % at tt, 20.8 % at slow, 12.2 % at fast (pending) | 20 to 80 % (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
+| Model that trained the logic against transistors, worse of eye height and width | 11.1 % at tt, 19.4 % at slow, 7.0 % at fast | 20 % | `signoff run`, bench `lane` | model against the lane |
+| Error bits high among even samples of a 1 | 34.8 % at tt, 19.7 % at slow (pending), 21.1 % at fast | 20 to 80 % (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Kickback at each slicer's decision instant, slow ramp | 4.8 mV at tt, 8.0 mV at slow, 8.8 mV at fast | 10 mV (project row) | `signoff run`, bench `model` (kickback runs) | transistors, schematic and extracted pi and clkbuf |
-| Estimated BER, log10, worst of presets, tone sets and data slicers | -13.7 at tt, -15.6 at slow, -27.8 at fast | -12 | `signoff run`, bench `model` | model, estimate |
-| Statistical eye at 1e-12 at the held phase, preset B, both tones | 127 mV and 0.36 UI at tt, 20 mV and 0.32 UI at slow, 73 mV and 0.35 UI at fast | | `signoff run`, bench `model` | model, estimate |
+| Estimated BER, log10, worst of presets, tone sets and data slicers | -12.8 at tt, -15.6 at slow, -15.5 at fast | -12 | `signoff run`, bench `model` | model, estimate |
+| Statistical eye at 1e-12 at the held phase, preset B, both tones | 116 mV and 0.36 UI at tt, 20 mV and 0.32 UI at slow, 81 mV and 0.38 UI at fast | | `signoff run`, bench `model` | model, estimate |
 | Estimated BER at half speed, log10 | 0 at tt, 0 at slow, 0 at fast (pending) | -12 (project row) | `signoff run`, bench `model` | model, estimate |
 | Error-free data after leaving idle | 1.55 us at every corner | 2 us | `signoff run`, bench `model` | model, wake times from transistor benches |
 | Error-free data after leaving idle, wake benches on the nominal front end | 1.55 us at every corner | 2 us (project row) | `signoff run`, bench `restart` | model, wake times and slicer clock spacing from transistor benches |
 | Frequency offset tracked | 300 ppm at every corner (one training at the row's offset) | 300 ppm (stretch) | `signoff run`, bench `model` | model, RTL |
-| Logic bench cases failed | 1 of 16 (loop error at half speed under both tones, 0.379 UIpp against 0.37) | 0 | `signoff run`, bench `logic` | RTL around the model |
+| Logic bench cases failed | 3 of 24 (loop error at half speed under both tones on the nominal, slow and fast sets, 0.379, 0.404 and 0.554 UIpp against 0.37, pending) | 0 | `signoff run`, bench `logic` | RTL around the model |
+| Logic after the stock flow: routing and antenna violations | 0 and 0 | 0 | `signoff run`, bench `flow` | routed sky130hd netlist |
+| Logic's worst setup and hold slack, 5 % derate, over ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 | setup -0.959 ns at ss_n40C_1v60 (pending), hold +0.114 ns at ff_n40C_1v95 | 0 at 4 ns | `signoff run`, bench `flow` | routed netlist, parasitics extracted at each RC corner |
+| Logic's cells, area and power estimate | 3,308 cells after synthesis, 4,125 placed, 76,202 um2 core, 18.5 mW at tt with 0.2 activity (9.2 pJ/bit at 2 GBd, beside the analog figure) | (plan 2 to 4 mW, pending) | `signoff run`, bench `flow` | routed netlist, estimate |
 | Unknown outputs after reset with clk_div stopped | 0 | 0 | `signoff run`, bench `logic` | RTL in Icarus |
 | CTLE boost at 1 GHz over DC, strongest codes | 17.9 dB at slow | 10 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
 | Half-speed boost against full-rate boost | 0.26 dB worst pair at slow | 1.5 dB at slow | `signoff run`, bench `ctle` | transistors, schematic |
@@ -101,53 +105,59 @@ row; they are in the note on the half-speed BER estimate.
 
 CI on a clean clone (`.ci/run`, 8 cores) shares one worker budget: every ngspice run and logic
 simulation of every bench, of both configurations and of every planted-fault copy takes one of
-8 slots, and `signoff` runs with `-j 8`. The last clean-clone run (on 291ec12) took 895 s of
-wall time and 5,689 CPU-s, and never had more than 8 ngspice runs at once (sampled every
-quarter second from `/proc`, 3,429 samples).
+8 slots, the flow bench holds 2 of them for its whole run, and `signoff` runs with `-j 8`. The
+last clean-clone run (on 6e9b595) took 1,185 s of wall time and 7,455 CPU-s, and never had more
+than 8 ngspice runs at once (sampled every quarter second from `/proc`, 4,555 samples).
 `asabaudlink_clock` ended in SIGNOFF PASS and `asabaudlink` in SIGNOFF OPEN, with the three
 planted faults caught. The table below gives each bench's CPU seconds in that run, summed over
 its corners and samples, as `make cpu-table` prints them.
 
 | Configuration | Part | Bench | Runs | CPU-s |
 |---|---|---|---|---|
-| asabaudlink | rows | lane | 3 | 2,382 |
-| asabaudlink | rows | model | 3 | 1,982 |
-| asabaudlink | rows | pi | 3 | 183 |
-| asabaudlink | rows | clock | 20 | 163 |
-| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 162 |
-| asabaudlink_clock | rows | pi | 3 | 137 |
-| asabaudlink | rows | threshold | 3 | 120 |
-| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 90 |
-| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 89 |
-| asabaudlink | rows | restart | 3 | 79 |
-| asabaudlink | rows | slicer | 20 | 66 |
-| asabaudlink | rows | logic | 1 | 66 |
-| asabaudlink | rows | ctle | 1 | 55 |
-| all benches | | | 67 | 5,573 |
+| asabaudlink | rows | lane | 3 | 2,732 |
+| asabaudlink | rows | model | 3 | 2,237 |
+| asabaudlink | rows | flow | 1 | 907 |
+| asabaudlink | rows | pi | 3 | 198 |
+| asabaudlink | rows | clock | 20 | 184 |
+| asabaudlink_clock | rows | pi | 3 | 162 |
+| asabaudlink | rows | logic | 1 | 152 |
+| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 151 |
+| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 142 |
+| asabaudlink | rows | threshold | 3 | 132 |
+| asabaudlink | rows | restart | 3 | 96 |
+| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 73 |
+| asabaudlink | rows | slicer | 20 | 72 |
+| asabaudlink | rows | ctle | 1 | 61 |
+| all benches | | | 68 | 7,300 |
 
-The rest of the 5,689 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
-signoff itself. Each lane bench cost 764 to 833 CPU-s, of which its transient took 322 to 373
-CPU-s for 320 bits (1.0 to 1.2 CPU-s a bit) and its block simulations and training about 440,
-and each model bench 654 to 666 CPU-s. This meets the plan's 30 minutes and 9,000 CPU-s on
-this machine (8 vCPUs, reported as AMD EPYC). The same 320-bit lane deck cost 864 to 978 CPU-s
-in the clean-clone run on 5e3a694 on the machine of the earlier runs, where the whole CI took
-16,104 CPU-s, and the runs before it 2,429 to 2,505 s and 16,359 to 16,645 CPU-s, so most of the
-margin comes from the machine and not from the benches. The drawn clock path's CI took
-4,219 s and 20,460 CPU-s there. The KLU solver halves the lane transient's CPU time against the old deck at the same load, with every
-decision as before (see the note on the lane transient's CPU time), the interpolator and
-threshold decks gained KLU, which leaves their figures unchanged, the odd-clock fault reruns
-the short `restart` bench (wake benches and the idle exit on the nominal front end) instead of
-the model bench, the drawn-block configuration and the pi bench run the 1 GHz table alone, the
-model bench prints the 500 MHz interpolator rows and the kickback row from its own runs, it
-trains once at 300 ppm instead of sweeping, and the lane compares 272 of 320 bits. Cheaper
-aperture, kickback-pattern and deserialiser runs were tried and taken out again, because their
-sub-picosecond changes moved the codes that the logic trains and the lane then missed
-`model_agreement` at slow (see the note on the trained codes moved by sub-picosecond changes
-of the block runs). On this machine the logic trained other codes at every corner, with no
-change in between to what the model reads (tt 9, 3, 40, 3 against 9, 2, 40, 3; slow 9, 0, 54, 59 against 9, 0, 53, 60; fast
-12, 0, 30, 43 against 11, 0, 31, 43), and the slow lane's error bits were high on 19.7 % of the
-even samples of a 1, below the 20 % of `error_bit_share`, where the earlier run's lane cut at
-320 bits read 21.2 %.
+The rest of the 7,455 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
+signoff itself. Each lane bench cost 895 to 934 CPU-s, of which its transient took 409 to 435
+CPU-s for 320 bits (1.3 to 1.4 CPU-s a bit) and its block simulations and training about 480,
+each model bench 722 to 772 CPU-s, and the flow 541 s of wall time on 2 threads. The run before
+it, without the flow, took 895 s and 5,689 CPU-s, with lane benches of 764 to 833 CPU-s. This
+meets the plan's 30 minutes and 9,000 CPU-s on this machine (8 vCPUs, reported as AMD EPYC). The
+same 320-bit lane deck cost 864 to 978 CPU-s in the clean-clone run on 5e3a694 on the machine of
+the earlier runs, where the whole CI took 16,104 CPU-s, and the runs before it 2,429 to 2,505 s
+and 16,359 to 16,645 CPU-s, so most of the margin comes from the machine and not from the
+benches. The drawn clock path's CI took 4,219 s and 20,460 CPU-s there. The KLU solver halves
+the lane transient's CPU time against the old deck at the same load, with every decision as
+before (see the note on the lane transient's CPU time), the interpolator and threshold decks
+gained KLU, which leaves their figures unchanged, the odd-clock fault reruns the short `restart`
+bench (wake benches and the idle exit on the nominal front end) instead of the model bench, the
+drawn-block configuration and the pi bench run the 1 GHz table alone, the model bench prints the
+500 MHz interpolator rows and the kickback row from its own runs, it trains once at 300 ppm
+instead of sweeping, and the lane compares 272 of 320 bits. Cheaper aperture, kickback-pattern
+and deserialiser runs were tried and taken out again, because their sub-picosecond changes moved
+the codes that the logic trains and the lane then missed `model_agreement` at slow (see the note
+on the trained codes moved by sub-picosecond changes of the block runs). On this machine the
+logic trained other codes at every corner, with no change in between to what the model reads (tt
+9, 3, 40, 3 against 9, 2, 40, 3, slow 9, 0, 54, 59 against 9, 0, 53, 60, fast 12, 0, 30, 43
+against 11, 0, 31, 43), and the slow lane's error bits were high on 19.7 % of the even samples
+of a 1, below the 20 % of `error_bit_share`, where the earlier run's lane cut at 320 bits read
+21.2 %. The PHASE register, from which the lane takes its interpolator code, now moves a cycle
+after the lines, and at the end of training at fast it held code 42 where it held 43 before,
+with the same lines on every cycle of the training. The fast lane's error bits were then high on
+21.1 %.
 
 Rows of the specification that are not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
