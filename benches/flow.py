@@ -32,6 +32,7 @@ PLATFORM            = "sky130hd"
 DESIGN              = "rx_logic"
 VARIANT             = "base"
 SLACK_AGREEMENT_NS  = 1e-3         # end report against report_worst_slack, both at 4 digits
+RECURRENCE          = "loop_filter.phase_high"   # register whose one-cycle recurrence is reported
 
 # Liberty corner and the RC corner of its extraction
 CORNERS = {
@@ -299,6 +300,15 @@ def block_of(endpoint):
     return instance.split(".", 1)[0] if "." in instance else "top"
 
 
+def recurrence_slack(text):
+    """Worst setup slack of the phase register into itself, from report_checks -format end."""
+    rows = endpoints(text, "setup")
+    stray = [name for group, name, _ in rows if group != CLOCK or not name.startswith(RECURRENCE)]
+    if stray:
+        raise FlowError(f"the recurrence report ends at {stray[0]}, outside the phase register")
+    return min(slack for _, _, slack in rows)
+
+
 def corner_slacks(setup_text, hold_text, worst_text):
     """Worst setup and hold slack of one corner, each checked against report_worst_slack."""
     setup, hold = endpoints(setup_text, "setup"), endpoints(hold_text, "hold")
@@ -545,6 +555,8 @@ def main(argv=None):
         figures.add(f"hold_slack_{corner}_ns", lambda: result["hold"])
         figures.add(f"setup_failing_{corner}", lambda: len(result["failing"]["setup"]))
         figures.add(f"hold_failing_{corner}", lambda: len(result["failing"]["hold"]))
+        figures.add(f"phase_recurrence_slack_{corner}_ns",
+                    lambda: recurrence_slack(read(work / "timing" / corner / "recurrence.rpt")))
     for corner in CORNERS:
         figures.add(f"clock_latency_{corner}_ns",
                     lambda: session_values(session(corner))["mean_clock_arrival_ns"])

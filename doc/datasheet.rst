@@ -252,6 +252,8 @@ below gives the figures of the clean-clone CI run on 6e9b595 (routed netlist).
      - -0.959 ns (108 endpoints), -0.407 ns (54), +0.639 ns, not met at 4 ns
    * - hold slack at the same corners
      - +0.125 ns, +0.173 ns, +0.114 ns
+   * - the phase register's one-cycle recurrence, setup slack at the same corners
+     - -0.839 ns, -0.291 ns, +2.613 ns
    * - power at tt_025C_1v80 and 250 MHz, every net but the clocks at 0.2 activity
      - 18.5 mW (6.8 mW clock tree, 7.5 mW flip-flops), 9.2 pJ/bit at 2 GBd
    * - flow time

@@ -77,6 +77,13 @@ report_checks -path_delay max -format end -group_path_count 100000 -endpoint_pat
 report_checks -path_delay min -format end -group_path_count 100000 -endpoint_path_count 1 \
     -digits 4 > $out/hold.rpt
 
+# phase register into itself, the loop filter's one-cycle recurrence
+set phase [get_cells loop_filter.phase_high*]
+if {![llength $phase]} { error "no cell of the phase register loop_filter.phase_high" }
+report_checks -path_delay max -from $phase -to $phase -format end -group_path_count 100000 \
+    -endpoint_path_count 1 -digits 4 > $out/recurrence.rpt
+report_checks -path_delay max -from $phase -to $phase -format full -digits 3 > $out/recurrence_path.rpt
+
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {fanout cap slew} \
     -digits 3 > $out/setup_paths.rpt
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {fanout cap slew} \

@@ -169,3 +169,26 @@ def test_a_corner_with_unextracted_nets_fails(tmp_path):
         flow.corner_result(tmp_path, "unannotated_loaded 2\n")
     with pytest.raises(flow.FlowError):
         flow.corner_result(tmp_path, text("session.log"))
+
+
+# ------------------------------------------------------------------ phase recurrence
+def test_recurrence_gives_the_worst_of_the_phase_register():
+    assert flow.recurrence_slack(text("recurrence_end.rpt")) == pytest.approx(-0.8391)
+
+
+def test_recurrence_worst_in_either_order():
+    lines = text("recurrence_end.rpt").splitlines()
+    head, rows = lines[:5], lines[5:]
+    assert flow.recurrence_slack("\n".join(head + rows[::-1])) == pytest.approx(-0.8391)
+
+
+def test_recurrence_with_another_register_fails():
+    with pytest.raises(flow.FlowError):
+        flow.recurrence_slack(text("recurrence_stray.rpt"))
+
+
+def test_recurrence_empty_or_garbled_fails():
+    with pytest.raises(flow.FlowError):
+        flow.recurrence_slack("")
+    with pytest.raises(flow.FlowError):
+        flow.recurrence_slack(text("recurrence_end.rpt").replace("-0.8391 (VIOLATED)", "-0.8391 (MET)"))

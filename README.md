@@ -106,7 +106,7 @@ row; they are in the note on the half-speed BER estimate.
 CI on a clean clone (`.ci/run`, 8 cores) shares one worker budget: every ngspice run and logic
 simulation of every bench, of both configurations and of every planted-fault copy takes one of
 8 slots, the flow bench holds 2 of them for its whole run, and `signoff` runs with `-j 8`. The
-last clean-clone run (on 6e9b595) took 1,185 s of wall time and 7,455 CPU-s, and never had more
+clean-clone run on 6e9b595 took 1,185 s of wall time and 7,455 CPU-s, and never had more
 than 8 ngspice runs at once (sampled every quarter second from `/proc`, 4,555 samples).
 `asabaudlink_clock` ended in SIGNOFF PASS and `asabaudlink` in SIGNOFF OPEN, with the three
 planted faults caught. The table below gives each bench's CPU seconds in that run, summed over
