@@ -677,8 +677,9 @@ flow holds 2 of them. The clean-clone ``.ci/run`` on 6e9b595 took 1,185 s of wal
 7,455 CPU-s on 8 cores, had at most 8 ngspice runs at once in 4,555 samples of ``/proc``, and
 ended in SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the drawn clock path. The
 table below gives each bench's CPU seconds in that run, summed over its corners and samples. This
-is within the plan's 30 minutes and 9,000 CPU-s on that machine (8 vCPUs, reported as AMD EPYC).
-On the machine of the earlier runs the benches without the flow took 16,104 to 16,645 CPU-s and
+is within the plan's 30 minutes and 9,000 CPU-s on that machine (8 vCPUs, reported as AMD EPYC),
+but the clean-clone run on a109431, with the same figures and codes, took 1,480 s and 9,499 CPU-s
+there. On the machine of the earlier runs the benches without the flow took 16,104 to 16,645 CPU-s and
 2,429 s or more, so the budget still has to be met there (``ci-budget`` in section 9).
 
 .. list-table::

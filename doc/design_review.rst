@@ -363,8 +363,9 @@ exists. The others stay in ``signoff/pending`` or in the plan's later steps.
        that brought the budget in took 2,505 s and 16,645 CPU-s with at most 8 ngspice runs at
        once on 8 cores. The clean-clone run on 291ec12, on another 8-core machine, took 895 s
        and 5,689 CPU-s with at most 8 at once, within the plan's 30 minutes and 9,000 CPU-s
-       there. The flow and the 1 GBd lane still have to fit the budget on the slower machine
-       (``ci-budget`` in ``signoff/pending``).
+       there. With the flow, the run on 6e9b595 took 1,185 s and 7,455 CPU-s and the run on
+       a109431, with the same figures, 1,480 s and 9,499 CPU-s, so the budget is not held from
+       run to run (``ci-budget`` in ``signoff/pending``).
    * - N7
      - The routed logic was 3.5 ns short of 4 ns at ss_n40C_1v60 on 290 endpoints, and the
        flow took 21 minutes on 2 threads in every CI.

@@ -115,3 +115,9 @@ budget, took 1,185 s and 7,455 CPU-s on the same machine, with at most 8 ngspice
 4,555 samples. The flow took 907 CPU-s, the lane transients 409 to 435 CPU-s and the lane
 benches 895 to 934, against 764 to 833 in the run without the flow, so the lanes' runs cost about
 15 % more beside it although the budget kept the simulators within the cores.
+
+The clean-clone run on a109431, which adds only the flow's report of the phase register's
+recurrence, gave the same trained codes and figures on the same machine but took 1,480 s and
+9,499 CPU-s, with lane transients of 515 to 612 CPU-s and a flow of 1,122 CPU-s. The CPU seconds
+of identical simulations thus varied by about a third between runs on one machine, and the plan's
+9,000 CPU-s was missed by 499 CPU-s in that run. The budget stays open.

@@ -134,8 +134,12 @@ The rest of the 7,455 CPU-s went to the unit tests, the layout, DRC, LVS and ext
 signoff itself. Each lane bench cost 895 to 934 CPU-s, of which its transient took 409 to 435
 CPU-s for 320 bits (1.3 to 1.4 CPU-s a bit) and its block simulations and training about 480,
 each model bench 722 to 772 CPU-s, and the flow 541 s of wall time on 2 threads. The run before
-it, without the flow, took 895 s and 5,689 CPU-s, with lane benches of 764 to 833 CPU-s. This
-meets the plan's 30 minutes and 9,000 CPU-s on this machine (8 vCPUs, reported as AMD EPYC). The
+it, without the flow, took 895 s and 5,689 CPU-s, with lane benches of 764 to 833 CPU-s. The
+clean-clone run on a109431, which only adds the flow's report of the phase recurrence, gave the
+same figures and codes on the same machine but took 1,480 s and 9,499 CPU-s (lane transients 515
+to 612 CPU-s), so the machine's speed varied by about a third between runs. The plan's 30 minutes
+and 9,000 CPU-s were met in two of these three runs on this machine (8 vCPUs, reported as AMD
+EPYC) and missed by 499 CPU-s in the last. The
 same 320-bit lane deck cost 864 to 978 CPU-s in the clean-clone run on 5e3a694 on the machine of
 the earlier runs, where the whole CI took 16,104 CPU-s, and the runs before it 2,429 to 2,505 s
 and 16,359 to 16,645 CPU-s, so most of the margin comes from the machine and not from the
