@@ -16,7 +16,7 @@ export ASABAUDLINK_WORKERS := $(WORKERS)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup layout layout-png lane logic-parameters flow test pytest signoff pending cpu-table char crossed frontend-fit plots clean
+.PHONY: all setup layout layout-png lane logic-parameters ber-seeds flow test pytest signoff pending cpu-table char crossed frontend-fit plots clean
 
 all: test
 
@@ -53,6 +53,15 @@ logic-parameters: setup layout
 	  cp build/logic-parameters/$$corner/spec/parameters/$$corner/parameters.json \
 	     benches/logic/parameters_$$corner.json || exit 1; \
 	done
+
+# ------------------------------------------------------------------ seeded BER trainings, outside CI
+# Eight trainings with the estimate's own jitter and offsets on every sample, each tracked
+# for 125,000 cycles, at one corner and preset (the model bench runs tt with preset A).
+PRESET ?= A
+
+ber-seeds: setup layout
+	ASABAUDLINK_SEEDED_PRESET=$(PRESET) signoff sim -j $(WORKERS) $(CONFIG) seeds --corner $(CORNER) \
+	  --out build/ber-seeds/$(CORNER)-$(PRESET)
 
 # ------------------------------------------------------------------ logic's OpenROAD flow
 # The kit's stock flow on rtl/ in build/flow, on 2 slots of the worker budget, then

@@ -299,17 +299,12 @@ def check_idle(case, result, baud=lane_parameters.FULL_RATE_BAUD):
 
 
 def loop_error_ui(result):
-    """Even slicer's phase error of every word, with the model's random jitter taken out again.
+    """Even slicer's phase error of every word, with the jitter drawn on each sample taken out again.
 
     The random jitter has a budget of its own in the horizontal closure, so the loop error
     is the sampling phase against the jittered data without it.
     """
-    with np.load(result.folder / "lane.npz") as data:
-        jitter = np.asarray(data["random_jitter"][:, 0], dtype=float)
-    error = np.asarray(result.phase_error_ui[:, 0], dtype=float)
-    if jitter.shape != error.shape:
-        raise ValueError(f"random jitter of {jitter.size} words against {error.size} phase errors")
-    return (error + jitter + 0.5) % 1.0 - 0.5
+    return train.loop_error_ui(result)[:, 0]
 
 
 def check_jitter(case, result, label):

@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+import os
 import pathlib
 import pickle
 import sys
@@ -48,6 +49,15 @@ PARAMETERS_BY    = ("make logic-parameters, which runs signoff sim signoff/asaba
                     "--corner {corner}; not to be edited")
 CLOCK_RISE_PS    = (20.0, 400.0)           # plausible 20-80 % times of clk at the slicer pins
 TERMINATION_TOLERANCE = 0.03               # AC input at its lowest frequency against the DC bench
+
+
+# Trainings with the estimate's own jitter and offsets on every sample: at tt with preset A in
+# the model bench, and at any corner and preset in the seeds bench
+SEEDED_CORNERS   = ("tt",)
+SEEDED_PRESET    = "A"
+SEEDS            = tuple(range(1, 9))
+SEEDED_TRACK     = 125_000                 # 1e6 bits, 250 periods of the 500 kHz tone
+PRESET_VARIABLE  = "ASABAUDLINK_SEEDED_PRESET"
 
 
 class ModelError(RuntimeError):
@@ -399,6 +409,106 @@ def idle_restart_us(result, ui_s):
 
 
 # ------------------------------------------------------------------
+# trainings with the estimate's own jitter and offsets
+# ------------------------------------------------------------------
+
+def seeded_stimulus(parameters, seed):
+    """Random and dual-Dirac jitter on every sample and both data slicers at +3 sigma.
+
+    The error slicer's offset is drawn from its own sigma with the seed, which also draws
+    the noise and jitter.
+    """
+    from model.sample import Stimulus
+    data_mv = stateye.OFFSET_SIGMAS * parameters.offset_sigma_mv
+    error_mv = float(np.random.default_rng(seed).normal()) * parameters.error_offset_sigma_mv
+    return Stimulus(random_jitter_ui=stateye.RJ_RMS_UI, dual_dirac_ui=stateye.DJ_UI,
+                    offsets_mv=(data_mv, data_mv, error_mv), seed=seed)
+
+
+def seeded_jobs(parameters, workdir, preset, seeds=SEEDS, track_cycles=SEEDED_TRACK):
+    """One training a seed, tracking both tones once trained."""
+    from benches.train import train
+
+    def job(seed):
+        return train(parameters, preset, pathlib.Path(workdir) / f"seed{seed}_{preset}",
+                     stimulus=seeded_stimulus(parameters, seed), tracking_tones=TONES["both"],
+                     track_cycles=track_cycles, exit_limit=EXIT_LIMIT,
+                     timeout_s=TRAIN_TIMEOUT_S + track_cycles // 50)
+
+    return {("seed", seed): (lambda s=seed: job(s)) for seed in seeds}
+
+
+def seeded_ber(parameters, result, preset):
+    """log10 BER of the worse data slicer and offset sign over the whole tracking window; 0 untrained.
+
+    The eye carries the estimate's jitter and offsets itself, so the tracking error is the
+    loop's phase against the data with the jitter drawn on each sample taken out.
+    """
+    from benches.train import loop_error_ui
+    if not result.trained:
+        return 0.0
+    codes = held_codes(result)
+    t, v = frontend.slicer_pulse(parameters, (codes["gdc"], codes["gdc2"]), preset)
+    errors = loop_error_ui(result)[result.window("track", "track_end")]
+    worst = -math.inf
+    for column in range(2):
+        eye = stateye.StatisticalEye(t, v, parameters.ui_s, codes["centre_ui"], parameters.noise_rms_mv,
+                                     parameters.offset_sigma_mv, tracking_ui=errors[:, column])
+        worst = max(worst, eye.log10_ber(0.0, -parameters.kickback_offset_mv))
+    return worst
+
+
+def seeded_figures(parameters, runs, preset):
+    """Each seed's trained codes, loop error and BER, and the worst BER, from the seeded runs."""
+    from benches.train import loop_error_ui
+    figures, worst, tracked = {}, -math.inf, []
+    seeds = sorted(key[1] for key in runs if isinstance(key, tuple) and key[0] == "seed")
+    if not seeds:
+        raise ModelError("no seeded training to estimate from")
+    for seed in seeds:
+        result = runs[("seed", seed)]
+        ber = seeded_ber(parameters, result, preset)
+        name = f"seed{seed}_{preset.lower()}"
+        figures[f"{name}_trained"] = int(result.trained)
+        if result.trained:
+            for code, value in held_codes(result).items():
+                if code != "centre_ui":
+                    figures[f"{name}_{code}"] = value
+            errors = loop_error_ui(result)[result.window("track", "track_end"), 0]
+            figures[f"{name}_loop_error_pp_ui"] = float(np.ptp(errors))
+            tracked.append(errors.size)
+        figures[f"{name}_log10_ber"] = ber
+        log(f"seed {seed}, preset {preset}: trained {int(result.trained)} ({result.cause}), codes "
+            f"{result.gdc}/{result.gdc2}/{result.dlev}/{result.pi_code}, log10 BER {ber:.2f}")
+        worst = max(worst, ber)
+    figures["log10_ber_seeds"] = worst
+    figures["seeds"] = len(seeds)
+    figures["seeds_trained"] = len(tracked)
+    if tracked:
+        figures["seeded_track_cycles"] = min(tracked)
+    return figures
+
+
+def seeded_preset():
+    preset = os.environ.get(PRESET_VARIABLE, SEEDED_PRESET)
+    if preset not in PRESETS:
+        raise ModelError(f"{PRESET_VARIABLE}={preset!r} names no preset")
+    return preset
+
+
+def seeds_bench(env, workers=WORKERS):
+    """The corner's block simulations, then the seeded trainings with one preset."""
+    workdir = env["dir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    parameters, _ = characterise(env, workdir / "blocks", workers, for_lane=True)
+    preset = seeded_preset()
+    runs = run_jobs(seeded_jobs(parameters, workdir, preset), workers)
+    figures = seeded_figures(parameters, runs, preset)
+    figures["seeded_preset_b"] = int(preset == "B")
+    return figures
+
+
+# ------------------------------------------------------------------
 # slicer phases
 # ------------------------------------------------------------------
 
@@ -534,8 +644,9 @@ def bench(env, workers=WORKERS):
     parameters, figures = characterise(env, workdir / "blocks", workers)
     ui_s = parameters.ui_s
 
-    # training runs, beside the half-speed block simulations
-    jobs = training_jobs(parameters, workdir)
+    # training runs, beside the half-speed block simulations; the seeded ones first, as the longest
+    jobs = seeded_jobs(parameters, workdir, SEEDED_PRESET) if env["corner"] in SEEDED_CORNERS else {}
+    jobs.update(training_jobs(parameters, workdir))
     jobs[IDLE_RUN] = lambda: _train(parameters, workdir / "train_idle", IDLE_RUN[0], scenario="idle")
     jobs[("B", PPM_OFFSET)] = lambda: _train(parameters, workdir / f"train_ppm{PPM_OFFSET}", "B", ppm=PPM_OFFSET)
     jobs["half"] = lambda: characterise_half(env, workdir / "blocks_half", parameters, figures, 2)
@@ -543,6 +654,9 @@ def bench(env, workers=WORKERS):
     runs = run_jobs(jobs, workers)
     half, half_figures = runs.pop("half")
     figures.update(half_figures)
+    if env["corner"] in SEEDED_CORNERS:
+        seeded = {key: runs.pop(key) for key in list(runs) if isinstance(key, tuple) and key[0] == "seed"}
+        figures.update(seeded_figures(parameters, seeded, SEEDED_PRESET))
 
     # frequency offset: the row's own offset, with no sweep beyond it
     figures["ppm_tracked"] = PPM_OFFSET if tracked_cleanly(runs[("B", PPM_OFFSET)]) else 0
@@ -679,12 +793,15 @@ def parameters_bench(env, workers=WORKERS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Command bench model, with --restart the short restart bench, "
-                                                 "or with --parameters its block simulations alone.")
+                                                 "with --parameters its block simulations alone, or with "
+                                                 "--seeds the seeded trainings.")
     parser.add_argument("--workers", type=int, default=WORKERS)
     choice = parser.add_mutually_exclusive_group()
     choice.add_argument("--restart", action="store_true", help="only the wake benches and the idle exit")
     choice.add_argument("--parameters", action="store_true",
                         help="only the block simulations, written as parameters.json for the logic bench")
+    choice.add_argument("--seeds", action="store_true",
+                        help=f"only the block simulations and the seeded trainings, preset from {PRESET_VARIABLE}")
     args = parser.parse_args(argv)
     started = time.time()
     env = bench_environment(ModelError)
@@ -692,6 +809,8 @@ def main(argv=None):
         figures = restart_bench(env, args.workers)
     elif args.parameters:
         figures = parameters_bench(env, args.workers)
+    elif args.seeds:
+        figures = seeds_bench(env, args.workers)
     else:
         figures = bench(env, args.workers)
     figures["bench_cpu_s"] = bench_cpu_s()

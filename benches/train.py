@@ -92,6 +92,21 @@ class TrainResult:
         return prbs7_errors((chosen[:, 1:2] >> np.arange(16)) & 1)
 
 
+def loop_error_ui(result):
+    """Phase error of every word and slicer (even, odd, error) with the jitter drawn on each sample taken out.
+
+    What remains is the loop's sampling phase against the data that the tones displace.
+    """
+    with np.load(result.folder / "lane.npz") as data:
+        if "sample_jitter" not in data.files:
+            raise ValueError(f"{result.folder / 'lane.npz'} keeps no sample jitter")
+        jitter = np.asarray(data["sample_jitter"], dtype=float)
+    error = np.asarray(result.phase_error_ui, dtype=float)
+    if jitter.shape != error.shape:
+        raise ValueError(f"sample jitter of shape {jitter.shape} against phase errors of shape {error.shape}")
+    return (error + jitter + 0.5) % 1.0 - 0.5
+
+
 def prbs7_errors(bits):
     """Failed predictions b[n] = b[n-6] xor b[n-7] in a PRBS7 stream of either polarity.
 

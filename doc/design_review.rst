@@ -330,6 +330,11 @@ work stay in ``signoff/pending``.
        in which its three couplings settle.
      - ``.ci/run`` prints its wall time; the fitted pulse now runs only as ``make frontend-fit``;
        the clock bench's 20 samples in CI.
+   * - K14
+     - With the estimate's jitter and offsets on the samples, preset A locks 0.12 to 0.17 UI late
+       of the eye centre and reads log10 BER -6.1 at tt.
+     - None kept after four groups of attempts.
+     - Row ``ber_jitter_seeds``, pending.
 
 5. Findings on the drawn clock path
 ===================================

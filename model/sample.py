@@ -4,7 +4,7 @@
 """Samples that reach the logic, one deserialiser word per clk_div cycle.
 
 A sample taken at receiver time t (in UI) sees the transmitter's bit stream at
-position x = t (1 + 1e-6 ppm) - J(t), where J is the sinusoidal and random jitter in
+position x = t (1 + 1e-6 ppm) - J(t), where J is the sinusoidal, random and dual-Dirac jitter in
 UI. With the pulse at the slicer p(tau), tau in UI after a bit's launch,
 
     y(x) = sum_m s[floor(x) - m] p(m + frac(x))
@@ -53,6 +53,7 @@ class Stimulus:
     tones: tuple = ()               # (UIpp, Hz) pairs
     ppm: float = 0.0                # transmitter faster when positive
     random_jitter_ui: float = 0.0   # rms
+    dual_dirac_ui: float = 0.0      # distance between the two impulses
     noise: bool = True
     seed: int = 1
     offset_sign: int = 0            # 0 draws the sign, +1 or -1 forces it
@@ -76,6 +77,8 @@ class Stimulus:
             raise ValueError("ppm must be finite and below 1e4")
         if not (math.isfinite(self.random_jitter_ui) and self.random_jitter_ui >= 0):
             raise ValueError("random_jitter_ui must be finite and not negative")
+        if not (math.isfinite(self.dual_dirac_ui) and 0 <= self.dual_dirac_ui < 1):
+            raise ValueError("dual_dirac_ui must be finite, not negative and below 1 UI")
         return self
 
 
@@ -234,6 +237,8 @@ class SampleModel:
         self.offsets_mv = offsets + parameters.kickback_offset_mv
         self.offset_row = np.repeat(self.offsets_mv, PERIODS)
         self.rng = np.random.default_rng(stimulus.seed + 1)
+        # a generator of its own, so that runs without dual-Dirac jitter draw as before
+        self.dirac_rng = np.random.default_rng(stimulus.seed + 2)
         self.noise = None
         self.noise_index = NOISE_BLOCK
 
@@ -292,7 +297,11 @@ class SampleModel:
         if self.noise_index >= NOISE_BLOCK:
             rj = self.rng.normal(0.0, 1.0, (NOISE_BLOCK, 3 * PERIODS))
             mv = self.rng.normal(0.0, 1.0, (NOISE_BLOCK, 3 * PERIODS))
-            self.noise = (rj * self.stimulus.random_jitter_ui,
+            rj = rj * self.stimulus.random_jitter_ui
+            if self.stimulus.dual_dirac_ui > 0:
+                sides = self.dirac_rng.integers(0, 2, rj.shape) * 2 - 1
+                rj = rj + 0.5 * self.stimulus.dual_dirac_ui * sides
+            self.noise = (rj,
                           mv * (self.parameters.noise_rms_mv if self.stimulus.noise else 0.0))
             self.noise_index = 0
         index = self.noise_index

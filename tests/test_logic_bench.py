@@ -65,7 +65,7 @@ def trained_result(folder, lag=5, **changes):
         trace=trace, phase_error_ui=np.zeros((LENGTH, 3)), bits=np.zeros((LENGTH, 4), dtype=np.int16),
         settled=np.ones(LENGTH, dtype=bool), samples=samples, words=words, latency_words=2)
     fields.update(changes)
-    np.savez(folder / "lane.npz", random_jitter=np.zeros((LENGTH, 3), dtype=np.float32))
+    np.savez(folder / "lane.npz", sample_jitter=np.zeros((LENGTH, 3), dtype=np.float32))
     return train.TrainResult(**fields)
 
 
@@ -187,14 +187,14 @@ def test_loop_error_leaves_the_random_jitter_out(tmp_path):
     loop = 0.15 * np.sin(np.arange(LENGTH) * 2 * np.pi / 500)
     jitter = 0.02 * rng.standard_normal((LENGTH, 3))
     result = trained_result(tmp_path, phase_error_ui=loop[:, None] - jitter)
-    np.savez(tmp_path / "lane.npz", random_jitter=jitter.astype(np.float32))
+    np.savez(tmp_path / "lane.npz", sample_jitter=jitter.astype(np.float32))
     assert bench.loop_error_ui(result) == pytest.approx(loop, abs=1e-6)
     case = case_of(bench, {"jitter_full": result}, "jitter_full_rate")
     assert case.figures["loop_error_pp_full_ui"] == pytest.approx(0.3, abs=2e-3)
     assert case.figures["phase_error_pp_full_ui"] > 0.35
 
     # without the kept jitter, or with it of another length, the case cannot pass
-    np.savez(tmp_path / "lane.npz", random_jitter=jitter[:-1].astype(np.float32))
+    np.savez(tmp_path / "lane.npz", sample_jitter=jitter[:-1].astype(np.float32))
     assert not case_of(bench, {"jitter_full": result}, "jitter_full_rate").passed
     (tmp_path / "lane.npz").unlink()
     with pytest.raises(OSError):

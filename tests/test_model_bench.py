@@ -467,6 +467,105 @@ def test_kickback_offset_comes_back_as_the_threshold():
         assert threshold == pytest.approx(-offset)
 
 
+# ------------------------------------------------------------------
+# seeded trainings
+# ------------------------------------------------------------------
+
+def seeded_run(folder, even_ui, odd_ui, seed_jitter=7):
+    """A trained run whose loop holds the even and odd slicer at fixed phases, with jitter on every sample."""
+    run = trained_run(3)
+    run.folder, run.cause = folder, "none"
+    loop = np.column_stack([np.full(30, even_ui), np.full(30, odd_ui), np.zeros(30)])
+    jitter = 0.02 * np.random.default_rng(seed_jitter).standard_normal((30, 3))
+    run.phase_error_ui = loop - jitter
+    np.savez(folder / "lane.npz", sample_jitter=jitter.astype(np.float32))
+    return run
+
+
+def held_eye_ber(parameters, phase_ui, preset="A"):
+    from model import frontend, stateye
+    t, v = frontend.slicer_pulse(parameters, (9, 2), preset)
+    eye = stateye.StatisticalEye(t, v, parameters.ui_s, 16.5, parameters.noise_rms_mv, parameters.offset_sigma_mv)
+    return eye.log10_ber(phase_ui, -parameters.kickback_offset_mv)
+
+
+def test_seeded_stimulus_puts_both_data_slicers_at_three_sigma():
+    parameters = model_parameters()
+    stimulus = model_bench.seeded_stimulus(parameters, 5)
+    assert stimulus.offsets_mv[:2] == pytest.approx((3 * parameters.offset_sigma_mv,) * 2)
+    assert (stimulus.random_jitter_ui, stimulus.dual_dirac_ui) == pytest.approx((0.01, 0.02))
+    assert stimulus.tones == () and stimulus.seed == 5
+    # the error slicer's offset follows the seed
+    again = model_bench.seeded_stimulus(parameters, 5).offsets_mv[2]
+    other = model_bench.seeded_stimulus(parameters, 6).offsets_mv[2]
+    assert again == stimulus.offsets_mv[2] and other != again
+    assert abs(stimulus.offsets_mv[2]) < 5 * parameters.error_offset_sigma_mv
+
+
+def test_seeded_ber_follows_the_loop_phase_without_the_sample_jitter(tmp_path):
+    # a loop held 0.2 UI late reads the held eye 0.2 UI late, and not 0.2 UI early
+    parameters = model_parameters()
+    late = model_bench.seeded_ber(parameters, seeded_run(tmp_path, 0.2, 0.2), "A")
+    assert late == pytest.approx(held_eye_ber(parameters, 0.2), abs=0.01)
+    early = model_bench.seeded_ber(parameters, seeded_run(tmp_path, -0.2, -0.2), "A")
+    assert early == pytest.approx(held_eye_ber(parameters, -0.2), abs=0.01)
+    assert late > early + 10
+
+
+def test_seeded_ber_takes_the_worse_slicer_in_both_orders(tmp_path):
+    parameters = model_parameters()
+    expected = held_eye_ber(parameters, 0.2)
+    for even, odd in ((0.2, 0.0), (0.0, 0.2)):
+        assert model_bench.seeded_ber(parameters, seeded_run(tmp_path, even, odd), "A") == pytest.approx(
+            expected, abs=0.01)
+
+
+def test_seeded_ber_of_a_failed_training_is_one(tmp_path):
+    run = seeded_run(tmp_path, 0.0, 0.0)
+    run.trained = False
+    assert model_bench.seeded_ber(model_parameters(), run, "A") == 0.0
+
+
+def test_seeded_ber_without_the_kept_jitter_raises(tmp_path):
+    run = seeded_run(tmp_path, 0.0, 0.0)
+    (tmp_path / "lane.npz").unlink()
+    with pytest.raises(OSError):
+        model_bench.seeded_ber(model_parameters(), run, "A")
+    np.savez(tmp_path / "lane.npz", sample_jitter=np.zeros((29, 3), dtype=np.float32))
+    with pytest.raises(ValueError):
+        model_bench.seeded_ber(model_parameters(), run, "A")
+
+
+def test_seeded_figures_take_the_worst_seed_in_both_orders(tmp_path):
+    parameters = model_parameters()
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    for late_seed in (1, 2):
+        runs = {("seed", 1): seeded_run(first, 0.2 if late_seed == 1 else 0.0, 0.0),
+                ("seed", 2): seeded_run(second, 0.2 if late_seed == 2 else 0.0, 0.0)}
+        figures = model_bench.seeded_figures(parameters, runs, "A")
+        assert figures["log10_ber_seeds"] == pytest.approx(held_eye_ber(parameters, 0.2), abs=0.01)
+        assert figures[f"seed{late_seed}_a_log10_ber"] == figures["log10_ber_seeds"]
+        assert (figures["seeds"], figures["seeds_trained"], figures["seed1_a_pi"]) == (2, 2, 3)
+
+    # a seed that failed to train counts as BER 1
+    runs[("seed", 1)].trained = False
+    assert model_bench.seeded_figures(parameters, runs, "A")["log10_ber_seeds"] == 0.0
+    with pytest.raises(model_bench.ModelError):
+        model_bench.seeded_figures(parameters, {("A", "both"): runs[("seed", 2)]}, "A")
+
+
+def test_seeded_preset_comes_from_the_environment(monkeypatch):
+    monkeypatch.delenv(model_bench.PRESET_VARIABLE, raising=False)
+    assert model_bench.seeded_preset() == "A"
+    monkeypatch.setenv(model_bench.PRESET_VARIABLE, "B")
+    assert model_bench.seeded_preset() == "B"
+    monkeypatch.setenv(model_bench.PRESET_VARIABLE, "C")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.seeded_preset()
+
+
 def test_untrained_run_has_no_eye():
     run = trained_run(3)
     run.trained, run.cause, run.folder = False, "no lock", "train_B"

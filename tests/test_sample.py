@@ -130,6 +130,25 @@ def test_jitter_tone_swings_its_amplitude():
     assert np.ptp(error) == pytest.approx(0.4, abs=0.01)
 
 
+def test_dual_dirac_jitter_sits_on_two_impulses_around_the_random_part():
+    plain = model(sample.Stimulus(noise=False, random_jitter_ui=0.01, seed=4))
+    both = model(sample.Stimulus(noise=False, random_jitter_ui=0.01, dual_dirac_ui=0.04, seed=4))
+    run(plain, 300, pi=16)
+    run(both, 300, pi=16)
+    # the random draw is the same, so the difference is the dual-Dirac part alone, +-0.02 UI
+    moved = plain.record.arrays()["position"] - both.record.arrays()["position"]
+    assert np.allclose(np.abs(moved), 0.02, atol=1e-9)
+    assert 0.4 < np.mean(moved > 0) < 0.6
+
+
+def test_no_dual_dirac_jitter_draws_as_before():
+    first = model(sample.Stimulus(noise=False, random_jitter_ui=0.01, seed=4))
+    second = model(sample.Stimulus(noise=False, random_jitter_ui=0.01, dual_dirac_ui=0.0, seed=4))
+    run(first, 50, pi=16)
+    run(second, 50, pi=16)
+    assert np.array_equal(first.record.arrays()["position"], second.record.arrays()["position"])
+
+
 def test_words_arrive_after_the_deserialiser_latency():
     lane = model()
     delivered = run(lane, 30)
@@ -188,7 +207,9 @@ def test_missing_or_malformed_parameters_raise():
     with pytest.raises(ValueError):
         run(model(), 1, gdc=3)
     for stimulus in (sample.Stimulus(pattern="ones"), sample.Stimulus(fault="stuck"),
-                     sample.Stimulus(tones=((1.0,),)), sample.Stimulus(offsets_mv=(1.0, 2.0))):
+                     sample.Stimulus(tones=((1.0,),)), sample.Stimulus(offsets_mv=(1.0, 2.0)),
+                     sample.Stimulus(dual_dirac_ui=-0.02), sample.Stimulus(dual_dirac_ui=float("nan")),
+                     sample.Stimulus(dual_dirac_ui=1.5)):
         with pytest.raises(ValueError):
             model(stimulus)
 

@@ -112,6 +112,34 @@ def test_prbs7_errors_of_either_polarity():
         train.prbs7_errors(bits[:10])
 
 
+def stand_in_result(folder, phase_error_ui, sample_jitter=None):
+    if sample_jitter is not None:
+        np.savez(folder / "lane.npz", sample_jitter=np.asarray(sample_jitter, dtype=np.float32))
+    return type("Result", (), {"folder": folder, "phase_error_ui": np.asarray(phase_error_ui, dtype=float)})()
+
+
+def test_loop_error_takes_the_sample_jitter_out_of_every_slicer(tmp_path):
+    rng = np.random.default_rng(3)
+    loop = np.column_stack([np.full(400, 0.12), np.full(400, -0.08), np.zeros(400)])
+    jitter = 0.03 * rng.standard_normal((400, 3))
+    result = stand_in_result(tmp_path, loop - jitter, jitter)
+    assert train.loop_error_ui(result) == pytest.approx(loop, abs=1e-6)
+
+    # wrapped at half a UI, as the phase error is
+    result = stand_in_result(tmp_path, np.full((10, 3), 0.45), np.full((10, 3), 0.1))
+    assert train.loop_error_ui(result) == pytest.approx(np.full((10, 3), -0.45), abs=1e-6)
+
+
+def test_loop_error_without_its_jitter_raises(tmp_path):
+    with pytest.raises(OSError):
+        train.loop_error_ui(stand_in_result(tmp_path, np.zeros((5, 3))))
+    np.savez(tmp_path / "lane.npz", random_jitter=np.zeros((5, 3)))
+    with pytest.raises(ValueError):
+        train.loop_error_ui(stand_in_result(tmp_path, np.zeros((5, 3))))
+    with pytest.raises(ValueError):
+        train.loop_error_ui(stand_in_result(tmp_path, np.zeros((5, 3)), np.zeros((4, 3))))
+
+
 def test_peak_to_peak():
     assert checks.peak_to_peak([0.1, -0.2, 0.05]) == pytest.approx(0.3)
     with pytest.raises(ValueError):

@@ -51,15 +51,15 @@ def field(taps, name):
 # ------------------------------------------------------------------
 
 class JitterKeepingModel(sample.SampleModel):
-    """The sample model, keeping each word's mean random jitter per slicer (even, odd, error)."""
+    """The sample model, keeping each word's mean random and dual-Dirac jitter per slicer (even, odd, error)."""
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
-        self.random_jitter = []
+        self.sample_jitter = []
 
     def draw_noise(self):
         jitter, noise = super().draw_noise()
-        self.random_jitter.append(np.reshape(jitter, (3, sample.PERIODS)).mean(axis=1))
+        self.sample_jitter.append(np.reshape(jitter, (3, sample.PERIODS)).mean(axis=1))
         return jitter, noise
 
 
@@ -280,7 +280,7 @@ def save(folder, bench, registers):
         folder / "lane.npz",
         words=np.array(bench.words, dtype=np.int64).reshape(-1, 3),
         phase_error=record["phase_error"].mean(axis=2).astype(np.float32),
-        random_jitter=np.array(model.random_jitter, dtype=np.float32).reshape(-1, 3),
+        sample_jitter=np.array(model.sample_jitter, dtype=np.float32).reshape(-1, 3),
         bit=(record["bit"][:, 0, :] % sample.PRBS7_PERIOD).astype(np.int16),
         settled=record["settled"],
         word=record["word"],
