@@ -55,7 +55,8 @@ The top subcircuit ``rx_lane`` has the pins below. Codes are static CMOS levels 
      - interpolator cells to the I pair, and I and Q sign
    * - clkip, clkin, clkqp, clkqn
      - in
-     - quadrature clocks at half the baud rate
+     - quadrature clocks at half the baud rate, clkq lagging clki by a quarter period, so that a
+       higher interpolator code gives a later clock
    * - dout7..dout0
      - out
      - data word, dout0 the earliest bit (an even bit)
