@@ -269,9 +269,10 @@ not part of it.
 The figures below name the run that made them. "Schematic" means transistors from the SPICE
 subcircuits with junction areas and estimated wire loads. pi and clkbuf are always simulated from
 the netlists extracted from their layout (capacitance only), so every transistor figure of the
-lane carries them extracted. The lane's rows down to the model's sample placement come from the ``signoff run`` of the
-clean-clone ``.ci/run`` on 6e9b595. The rows from the kickback on were recorded from earlier
-clean-clone runs of the same benches.
+lane carries them extracted. The lane's rows down to the model's sample placement and the rows of
+the estimated BER and the statistical eye come from the ``signoff run`` of the clean-clone
+``.ci/run`` on f2edc9e, whose lane figures equal those of the run on 6e9b595. The other rows from
+the kickback on were recorded from earlier clean-clone runs of the same benches.
 
 .. list-table::
    :header-rows: 1
@@ -385,15 +386,22 @@ clean-clone runs of the same benches.
      - 
      - schematic with fixed-seed mismatch, model bench
    * - Estimated BER, log10, worst case
-     - -13.7
+     - -12.8
      - -15.6
-     - -27.8
+     - -15.5
      - -12
      - model, model bench
+   * - Estimated BER, log10, preset A, worst of eight seeds trained with the assumed jitter and
+       offsets
+     - -6.10
+     - -12.23
+     - -7.33
+     - -12 (project row at tt, pending)
+     - model, model bench at tt, ``make ber-seeds`` at slow and fast
    * - Statistical eye of preset B with both tones at 1e-12, at the held phase
-     - 127 mV, 0.36 UI
+     - 116 mV, 0.36 UI
      - 20 mV, 0.32 UI
-     - 73 mV, 0.35 UI
+     - 81 mV, 0.38 UI
      - 
      - model, model bench
    * - Estimated BER at half speed, log10, worst case
@@ -513,13 +521,26 @@ The model estimates BER on the statistical eye of each data slicer at its own ph
 RMS random jitter with Gaussian tails down to a BER of 1e-300, 0.02 UI dual-Dirac jitter, the
 loop's tracking error from the logic's own run under the sinusoidal tones, the slicers' offsets at
 3 sigma of a 10-sample fixed-seed Monte Carlo at the corner (sigma
-2.63, 2.81 and 2.61 mV for the data slicers) and the noise of ``.noise``
+2.65, 2.82 and 2.59 mV for the data slicers) and the noise of ``.noise``
 (0.91, 1.07 and 0.76 mV RMS). The estimate is an estimate. At half speed the
 Mueller-Muller zero lies 0.11 to 0.26 UI late of the eye centre (both presets leave a first
 precursor of about -50 mV at 1 GBd), the loop slips cycles under the 500 kHz tone on the
 transistor parameters, training fails its PRBS check in 8 of 18 runs and the estimate counts as
-BER 1 (see the note on the half-speed BER estimate). The plot below shows the statistical eye of
-preset B at tt with both tones.
+BER 1 (see the note on the half-speed BER estimate).
+
+For the worst-case row the logic trains and tracks on samples that carry the noise and one
+fixed-seed draw of the slicer offsets (0.3 to 0.8 sigma) but no random or dual-Dirac jitter, and
+the tracking error comes from 2,500 cycles. For the seeded row the training and tracking runs
+carry the assumed jitter and offsets: 0.01 UI RMS random and 0.02 UI dual-Dirac jitter on every
+sample, both data slicers at +3 sigma and the error slicer at an offset drawn from its own sigma,
+under eight seeds, each tracked for 125,000 cycles (1e6 bits) under both tones. With preset A
+the Mueller-Muller zero lies 0.12 to 0.17 UI late of the centre of the 1e-12 eye, and over that
+window the loop's late excursions (0.19 to 0.24 UI after the lock) pass its late edge, so preset
+A reads -6.10 at tt, -12.23 at slow and -7.33 at fast. Preset B reads -21.4, -36.9 and -21.1
+there (``make ber-seeds``). The row is not met, and its attempts are in the note on the BER
+estimate with the estimate's own jitter and offsets on the samples.
+
+The plot below shows the statistical eye of preset B at tt with both tones.
 
 .. image:: stateye_tt.png
 
@@ -674,13 +695,14 @@ runs clock the slicers through the interpolator and clkbuf from the bench's quad
 
 Every bench, both configurations and every planted-fault copy share one worker budget of as many
 slots as the machine has cores, so no more ngspice runs or logic simulations go at once, and the
-flow holds 2 of them. The clean-clone ``.ci/run`` on 6e9b595 took 1,185 s of wall time and
-7,455 CPU-s on 8 cores, had at most 8 ngspice runs at once in 4,555 samples of ``/proc``, and
+flow holds 2 of them. The clean-clone ``.ci/run`` on f2edc9e took 1,175 s of wall time and
+7,586 CPU-s on 8 cores, had at most 8 ngspice runs at once in 4,523 samples of ``/proc``, and
 ended in SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the drawn clock path. The
-table below gives each bench's CPU seconds in that run, summed over its corners and samples. This
-is within the plan's 30 minutes and 9,000 CPU-s on that machine (8 vCPUs, reported as AMD EPYC),
-but the clean-clone run on a109431, with the same figures and codes, took 1,480 s and 9,499 CPU-s
-there. On the machine of the earlier runs the benches without the flow took 16,104 to 16,645 CPU-s and
+table below gives each bench's CPU seconds in that run, summed over its corners and samples. The
+model bench's eight seeded trainings at tt add about 430 CPU-s. This is within the plan's 30
+minutes and 9,000 CPU-s on that machine (8 vCPUs, reported as AMD EPYC), but the clean-clone run
+on a109431, with the same figures and codes and no seeded trainings, took 1,480 s and 9,499 CPU-s
+on a machine of the same kind. On the machine of the earlier runs the benches without the flow took 16,104 to 16,645 CPU-s and
 2,429 s or more, so the budget still has to be met there (``ci-budget`` in section 9).
 
 .. list-table::
@@ -691,54 +713,54 @@ there. On the machine of the earlier runs the benches without the flow took 16,1
      - Runs
      - Count
      - CPU-s
-   * - lane
-     - tt, slow, fast
-     - 3
-     - 2,732
    * - model
      - tt, slow, fast
      - 3
-     - 2,237
+     - 2,618
+   * - lane
+     - tt, slow, fast
+     - 3
+     - 2,551
    * - flow
      - no corner
      - 1
-     - 907
-   * - pi
-     - tt, slow, fast
-     - 3
-     - 198
+     - 904
    * - clock
      - tt, mismatch samples
      - 20
-     - 184
+     - 201
+   * - pi
+     - tt, slow, fast
+     - 3
+     - 197
    * - pi of the drawn clock path
      - tt, slow, fast
      - 3
-     - 162
+     - 148
    * - logic
      - no corner
      - 1
-     - 152
+     - 134
    * - threshold
      - tt, slow, fast
      - 3
-     - 132
+     - 123
    * - restart
      - tt, slow, fast
      - 3
-     - 96
+     - 88
    * - slicer
      - tt, mismatch samples
      - 20
-     - 72
+     - 73
    * - ctle
      - slow
      - 1
-     - 61
+     - 56
    * - planted faults (pi, restart, logic)
      - copies of the project
      - 7
-     - 366
+     - 359
 
 8. Crossed corners
 ==================
@@ -800,6 +822,7 @@ pair, and were not repeated since.
 =============
 
 Every row of the specification that is not yet met or built is listed in ``signoff/pending``.
-These include the loop error and the BER at half speed under both jitter tones, the clock
+These include the loop error and the BER at half speed under both jitter tones, the BER of
+preset A with the estimate's own jitter and offsets on the samples, the clock
 spacing under mismatch, the logic's OpenROAD flow, the transistor idle-exit run, the budget
 misses of the crossed corners and the CI budget.

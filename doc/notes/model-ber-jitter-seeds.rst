@@ -1,8 +1,9 @@
 BER estimate with the estimate's own jitter and offsets on the samples
 ======================================================================
 
-The model bench's ``ber`` row trains the logic on samples that carry noise but no random or
-dual-Dirac jitter and no slicer offset, and estimates from 2,500 tracked cycles. The row
+The model bench's ``ber`` row trains the logic on samples that carry noise and one fixed-seed
+draw of the slicer offsets (0.3 to 0.8 sigma) but no random or dual-Dirac jitter, and estimates
+from 2,500 tracked cycles. The row
 ``ber_jitter_seeds`` trains and tracks with what the estimate assumes: 0.01 UI RMS random and
 0.02 UI dual-Dirac jitter on every sampling instant, both data slicers at +3 sigma of their
 Monte Carlo and the error slicer at an offset drawn from its own sigma. Eight seeds with preset A
@@ -49,7 +50,7 @@ Cause
 With preset A the Mueller-Muller zero, h(-1) = h(+1), lies 0.12 to 0.17 UI late of the centre
 of the 1e-12 eye at the pairs that the training picks (gDC 9 to 15), because the preset leaves a
 first precursor of about -40 mV at the pulse's peak. Without a loop error that eye ends 0.14 to
-0.18 UI after the lock. The loop's error under both tones is 0.37 to 0.43 UIpp, made of the bang-bang
+0.18 UI after the lock. The loop's error under both tones is 0.37 to 0.44 UIpp, made of the bang-bang
 hunting (+-2 to 3 interpolator codes at 5 cycles of loop latency, 0.2 UIpp with no tone), the
 10 MHz tone (+-0.07 UI in the mean, more than the tone's own +-0.05 UI) and the lag behind the
 500 kHz tone (+-0.03 UI). Its late excursions reach 0.18 to 0.24 UI after the lock, with about 1 %

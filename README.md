@@ -23,7 +23,8 @@ rx_logic (RTL)       gearbox 8:16, Mueller-Muller loop, dLev, eye monitor, seque
 ## 1. Results
 
 The table below gives each figure with the run that made it and where it comes from. The lane,
-model, logic and flow figures come from the clean-clone CI run on 6e9b595. Every block
+model, logic and flow figures come from the clean-clone CI run on f2edc9e, which gave the same
+figures and codes as the run on 6e9b595 before it. Every block
 of the lane ran as transistors: pi and clkbuf from the netlists extracted from their layout
 (capacitance only), the others from their schematics (SPICE subcircuits with junction areas and
 wire estimates). A transistor run proves no low error rate: it
@@ -42,6 +43,7 @@ tones, slicer offsets at 3 sigma of their fixed-seed Monte Carlo at the corner a
 | Error bits high among even samples of a 1 | 34.8 % at tt, 19.7 % at slow (pending), 21.1 % at fast | 20 to 80 % (project row) | `signoff run`, bench `lane` | transistors, schematic and extracted pi and clkbuf |
 | Kickback at each slicer's decision instant, slow ramp | 4.8 mV at tt, 8.0 mV at slow, 8.8 mV at fast | 10 mV (project row) | `signoff run`, bench `model` (kickback runs) | transistors, schematic and extracted pi and clkbuf |
 | Estimated BER, log10, worst of presets, tone sets and data slicers | -12.8 at tt, -15.6 at slow, -15.5 at fast | -12 | `signoff run`, bench `model` | model, estimate |
+| Estimated BER, log10, preset A, worst of eight seeds trained and tracked with the assumed jitter and offsets on every sample | -6.10 at tt (pending); -12.23 at slow and -7.33 at fast from `make ber-seeds` | -12 (project row at tt) | `signoff run`, bench `model` (tt); `make ber-seeds` (slow, fast) | model, estimate |
 | Statistical eye at 1e-12 at the held phase, preset B, both tones | 116 mV and 0.36 UI at tt, 20 mV and 0.32 UI at slow, 81 mV and 0.38 UI at fast | | `signoff run`, bench `model` | model, estimate |
 | Estimated BER at half speed, log10 | 0 at tt, 0 at slow, 0 at fast (pending) | -12 (project row) | `signoff run`, bench `model` | model, estimate |
 | Error-free data after leaving idle | 1.55 us at every corner | 2 us | `signoff run`, bench `model` | model, wake times from transistor benches |
@@ -74,7 +76,13 @@ slicer at its own phase with the loop's tracking error under 1 UIpp at 500 kHz a
 10 MHz, together and each alone. Its front end is the AC response of pads, termination and both
 CTLE stages loaded by the slicers, scaled by the receiver's own input impedance on the channel
 (checked against the termination's DC deck) and by the line that its kickback runs fit
-through the slicers' disturbance of a PRBS7 pattern at their decision instants. The lane's
+through the slicers' disturbance of a PRBS7 pattern at their decision instants. These trainings carry the front end's noise
+and one fixed-seed draw of the slicer offsets on their samples, but no random or dual-Dirac
+jitter, and the estimate adds the assumed jitter and 3-sigma offsets.
+At tt the model bench also trains preset A under eight noise and jitter seeds with 0.01 UI RMS
+random and 0.02 UI dual-Dirac jitter on every sample and both data slicers at +3 sigma, tracks
+each for 125,000 cycles under both tones and judges the worst estimate (`ber_jitter_seeds`).
+`make ber-seeds CORNER=slow PRESET=B` runs the same at another corner or preset. The lane's
 `model_agreement` compares the lane's eye with that model's eye at the same codes. A pulse fitted
 to a transient of the clocked front end is kept for diagnosis outside CI (`make frontend-fit`).
 The slicer decks (thresholds, apertures and offsets) are clocked with the edge that the pi bench
@@ -103,43 +111,53 @@ precursor of about -50 mV there, and under the 500 kHz tone training fails its P
 18 runs. Seven changes to the half-speed gains and threshold search were run and none met the
 row; they are in the note on the half-speed BER estimate.
 
+With the estimate's own jitter and offsets on the samples, preset A reads log10 BER -6.10 at tt
+(`ber_jitter_seeds`, pending), -12.23 at slow and -7.33 at fast, while preset B reads -21.1 to
+-36.9 at every corner. With preset A the Mueller-Muller zero lies 0.12 to 0.17 UI late of the
+centre of the 1e-12 eye, and over 125,000 cycles the loop's late excursions under both tones
+(0.19 to 0.24 UI) pass its late edge, where the 2,500 cycles of the `ber` row read -12.8. Four
+groups of changes to the logic (tracking gears, a threshold search late of the loop's code and
+two ways of moving the lock with the error slicer's threshold) did not meet the row, and are in
+the note on the BER estimate with the estimate's own jitter and offsets on the samples.
+
 CI on a clean clone (`.ci/run`, 8 cores) shares one worker budget: every ngspice run and logic
 simulation of every bench, of both configurations and of every planted-fault copy takes one of
 8 slots, the flow bench holds 2 of them for its whole run, and `signoff` runs with `-j 8`. The
-clean-clone run on 6e9b595 took 1,185 s of wall time and 7,455 CPU-s, and never had more
-than 8 ngspice runs at once (sampled every quarter second from `/proc`, 4,555 samples).
+clean-clone run on f2edc9e took 1,175 s of wall time and 7,586 CPU-s, and never had more
+than 8 ngspice runs at once (sampled every quarter second from `/proc`, 4,523 samples).
 `asabaudlink_clock` ended in SIGNOFF PASS and `asabaudlink` in SIGNOFF OPEN, with the three
 planted faults caught. The table below gives each bench's CPU seconds in that run, summed over
 its corners and samples, as `make cpu-table` prints them.
 
 | Configuration | Part | Bench | Runs | CPU-s |
 |---|---|---|---|---|
-| asabaudlink | rows | lane | 3 | 2,732 |
-| asabaudlink | rows | model | 3 | 2,237 |
-| asabaudlink | rows | flow | 1 | 907 |
-| asabaudlink | rows | pi | 3 | 198 |
-| asabaudlink | rows | clock | 20 | 184 |
-| asabaudlink_clock | rows | pi | 3 | 162 |
-| asabaudlink | rows | logic | 1 | 152 |
-| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 151 |
-| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 142 |
-| asabaudlink | rows | threshold | 3 | 132 |
-| asabaudlink | rows | restart | 3 | 96 |
-| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 73 |
-| asabaudlink | rows | slicer | 20 | 72 |
-| asabaudlink | rows | ctle | 1 | 61 |
-| all benches | | | 68 | 7,300 |
+| asabaudlink | rows | model | 3 | 2,618 |
+| asabaudlink | rows | lane | 3 | 2,551 |
+| asabaudlink | rows | flow | 1 | 904 |
+| asabaudlink | rows | clock | 20 | 201 |
+| asabaudlink | rows | pi | 3 | 197 |
+| asabaudlink | fault pi_cell_outputs_crossed | pi | 3 | 156 |
+| asabaudlink_clock | rows | pi | 3 | 148 |
+| asabaudlink | rows | logic | 1 | 134 |
+| asabaudlink | fault gearbox_word_no_reset | logic | 1 | 133 |
+| asabaudlink | rows | threshold | 3 | 123 |
+| asabaudlink | rows | restart | 3 | 88 |
+| asabaudlink | rows | slicer | 20 | 73 |
+| asabaudlink | fault odd_clock_on_even_phase | restart | 3 | 70 |
+| asabaudlink | rows | ctle | 1 | 56 |
+| all benches | | | 68 | 7,451 |
 
-The rest of the 7,455 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
-signoff itself. Each lane bench cost 895 to 934 CPU-s, of which its transient took 409 to 435
-CPU-s for 320 bits (1.3 to 1.4 CPU-s a bit) and its block simulations and training about 480,
-each model bench 722 to 772 CPU-s, and the flow 541 s of wall time on 2 threads. The run before
-it, without the flow, took 895 s and 5,689 CPU-s, with lane benches of 764 to 833 CPU-s. The
-clean-clone run on a109431, which only adds the flow's report of the phase recurrence, gave the
-same figures and codes on the same machine but took 1,480 s and 9,499 CPU-s (lane transients 515
-to 612 CPU-s), so the machine's speed varied by about a third between runs. The plan's 30 minutes
-and 9,000 CPU-s were met in two of these three runs on this machine (8 vCPUs, reported as AMD
-EPYC) and missed by 499 CPU-s in the last. The
+The rest of the 7,586 CPU-s went to the unit tests, the layout, DRC, LVS and extraction, and
+signoff itself. Each lane bench cost 810 to 892 CPU-s, of which its transient took 323 to 366
+CPU-s for 320 bits (1.0 to 1.1 CPU-s a bit) and its block simulations and training the rest, the
+model bench 718 and 744 CPU-s at slow and fast and 1,156 CPU-s at tt, where its eight seeded
+trainings of 125,000 tracked cycles add about 430, and the flow 532 s of wall time on 2 threads.
+The runs on 6e9b595 and a109431, without the seeded trainings, gave the same figures and codes on
+a machine of the same kind and took 1,185 s and 7,455 CPU-s and 1,480 s and 9,499 CPU-s (lane
+transients of 409 to 435 and 515 to 612 CPU-s), so the machine's speed varied by about a third
+between runs. The run on 291ec12, without the flow, took 895 s and 5,689 CPU-s. The plan's 30
+minutes and 9,000 CPU-s were met in three of these four runs on machines of this kind (8 vCPUs,
+reported as AMD EPYC) and missed by 499 CPU-s in one. The
 same 320-bit lane deck cost 864 to 978 CPU-s in the clean-clone run on 5e3a694 on the machine of
 the earlier runs, where the whole CI took 16,104 CPU-s, and the runs before it 2,429 to 2,505 s
 and 16,359 to 16,645 CPU-s, so most of the margin comes from the machine and not from the
@@ -183,7 +201,9 @@ simulation of every bench, configuration and planted-fault copy takes one of tha
 at once than there are cores. The lane bench's runs are served first, because the lane sets the
 length of the whole run. `make flow` runs the logic's flow bench alone (the kit's stock
 OpenROAD flow in `build/flow` on 2 slots, then timing at ss_100C_1v60, ss_n40C_1v60 and
-ff_n40C_1v95). `make logic-parameters` regenerates the slow and fast parameter sets in
+ff_n40C_1v95). `make ber-seeds CORNER=fast PRESET=A` runs the model bench's
+block simulations and its eight seeded trainings at one corner and preset (about 15 minutes on 8
+cores). `make logic-parameters` regenerates the slow and fast parameter sets in
 `benches/logic/` that the logic bench's corner cases run on, from the model bench's block
 simulations at those corners. `make crossed` runs every block's shortest bench at the
 crossed corners outside CI. `make frontend-fit CORNER=tt CODES=gdc,gdc2,dac,range,pi` fits the
